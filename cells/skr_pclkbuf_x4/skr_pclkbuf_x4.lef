@@ -1,0 +1,66 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO skr_pclkbuf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN skr_pclkbuf_x4 0 0 ;
+  SIZE 3.840 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2314 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.740 1.590 1.410 1.900 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.6554 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.590 0.500 1.750 1.590 ;
+        RECT 2.695 0.500 2.855 3.020 ;
+        RECT 1.590 1.590 2.695 1.900 ;
+        RECT 2.855 1.590 3.010 1.900 ;
+        RECT 1.590 1.900 1.750 3.020 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 3.840 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.995 0.220 1.155 0.760 ;
+      RECT 2.100 0.220 2.260 0.760 ;
+      RECT 3.205 0.220 3.365 0.760 ;
+      RECT 0.400 0.500 0.560 3.020 ;
+      RECT 0.560 1.150 1.410 1.410 ;
+      RECT 0.995 2.080 1.155 3.560 ;
+      RECT 2.100 2.080 2.260 3.560 ;
+      RECT 3.205 2.080 3.365 3.560 ;
+  END
+END skr_pclkbuf_x4
+
+END LIBRARY
