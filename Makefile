@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup library test clean
+.PHONY: all setup library liberty test clean
 
 all: library
 
@@ -20,7 +20,19 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q -e .
 	touch $@
 
-setup: $(VENV)/.installed
+# klayout-pex (parasitic extraction) needs Python 3.12: its own venv from pyenv's 3.12.1.
+PEX_VENV := .venv-pex
+PEX_PYTHON ?= $(shell pyenv root 2>/dev/null || echo $$HOME/.pyenv)/versions/3.12.1/bin/python
+KPEX_VERSION := 0.6.12
+
+$(PEX_VENV)/.installed-$(KPEX_VERSION):
+	@test -x $(PEX_PYTHON) || { echo "Python 3.12 for klayout-pex not found at $(PEX_PYTHON) (set PEX_PYTHON)"; exit 1; }
+	$(PEX_PYTHON) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/python -m pip install -q --upgrade pip
+	$(PEX_VENV)/bin/python -m pip install -q klayout-pex==$(KPEX_VERSION)
+	touch $@
+
+setup: $(VENV)/.installed $(PEX_VENV)/.installed-$(KPEX_VERSION)
 
 # Every cell: GDS under build/gds, and the committed CDL, LEF and Verilog views regenerated.
 library: setup

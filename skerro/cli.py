@@ -107,6 +107,62 @@ def abut(cells):
         raise SkerroError("abutment array is not DRC clean")
 
 
+@main.command()
+@click.argument("cells", default="all")
+@click.option("--force", is_flag=True, help="Extract even when the netlist is up to date.")
+def pex(cells, force):
+    """Parasitic extraction (klayout-pex 2.5D, RC) into build/pex/CELL/CELL.spice."""
+    from .cellspec import select
+    from .flow.pex import extract
+    names = select(cells)
+    res = parallel(lambda n: extract(n, force=force), names, "pex")
+    click.echo(f"{'cell':<20} {'devices':>7} {'R':>4} {'C':>5} {'C total fF':>10} {'time s':>7}  netlist")
+    for n in names:
+        r = res[n]
+        click.echo(f"{n:<20} {r.devices:>7} {r.resistors:>4} {r.capacitors:>5} {r.cap_total_ff:>10.2f} "
+                   f"{r.seconds:>7.1f}  {r.netlist}{'' if r.extracted else ' (up to date)'}")
+
+
+@main.command()
+@click.argument("cells", default="all")
+@click.option("--corner", "corner_names", default="typ,slow", show_default=True,
+              help="Comma list of corners: typ, slow, fast.")
+@click.option("--load", "load_text", default="10f", show_default=True,
+              help="Capacitance on each output, SPICE units (10f, 0.02p).")
+def sim(cells, corner_names, load_text):
+    """ngspice on the extracted netlist at each corner, checked against the Verilog model."""
+    from .cellspec import select
+    from .flow.pex import spice_number
+    from .sim.corners import corners
+    from .sim.run import format_result, simulate
+    names = select(cells)
+    cs = corners(corner_names)
+    load_f = spice_number(load_text)
+    if not 0 <= load_f < 1e-9:
+        raise SkerroError(f"load {load_text}: expected a capacitance such as 10f")
+    t0 = time.time()
+    res = simulate(names, cs, load_f, progress=lambda m: click.echo(m, err=True))
+    bad = []
+    for n in names:
+        for c in cs:
+            r = res[(n, c.name)]
+            click.echo(format_result(r) + "\n")
+            if not r.ok:
+                bad.append((f"{n} at {c.name}", r.problems[0]))
+    click.echo(f"{'cell':<20} " + " ".join(f"{c.name + ' s':>8}" for c in cs) + f" {'pex s':>6}  verdict")
+    for n in names:
+        rs = [res[(n, c.name)] for c in cs]
+        verdict = ("agrees with Verilog" if all(r.ok for r in rs) else
+                   "ERROR" if any(r.error for r in rs) else "MISMATCH")
+        click.echo(f"{n:<20} " + " ".join(f"{r.seconds:>8.1f}" for r in rs) + f" {rs[0].pex_seconds:>6.1f}  "
+                   + verdict)
+    click.echo(f"wall time {time.time() - t0:.1f} s for {len(names)} cells at {len(cs)} corners "
+               f"({jobs()} jobs)")
+    if bad:
+        raise SkerroError(f"sim: {len(bad)} of {len(names) * len(cs)} runs failed or disagree with the "
+                          f"Verilog model ({', '.join(b for b, _ in bad)}); first: {bad[0][1]}")
+
+
 def run():
     try:
         main(standalone_mode=False)

@@ -8,10 +8,13 @@ describes what is drawn there:
   polygons that hold a Metal1.text (8/25) label of the pin's name,
   decomposed into rectangles; DIRECTION and USE come from the CellSpec;
   VDD/VSS get SHAPE ABUTMENT;
-* OBS on Metal1: all Metal1 (8/0) outside the pin shapes.  Nothing else is
-  obstructed (Skerro cells wire on Metal1 only; Metal2 and up stay free);
+* OBS on Metal1: all Metal1 (8/0) outside the pin shapes.  The domino and
+  buffer cells wire on Metal1 only, so Metal2 and up stay free over them; the
+  pixel cells (skerro.layout.static) also wire on Metal2, and all their Metal2
+  (10/0) is OBS on Metal2 (its Via1 lies under that Metal2);
 * ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, from a small connectivity
-  trace in the layout: Metal1 - Cont - GatPoly / source-drain Activ.
+  trace in the layout: Metal1 - Cont - GatPoly / source-drain Activ (and
+  Metal1 - Via1 - Metal2 where a cell has Metal2).
 
 The form follows the kit's `sg13g2_stdcell.lef` (VERSION 5.7, BUSBITCHARS,
 DIVIDERCHAR, CLASS CORE, SYMMETRY X Y, SITE CoreSite).  Coordinates are written
@@ -169,14 +172,18 @@ def antenna_areas(g: GdsView, pin: str) -> tuple[float, float]:
     """
     poly, activ, sd, cont_poly, cont_sd = _regions_of(g)
     m1 = g.metal1.merged()
+    # cells that wire inside on Metal2 (pixel cells): Metal1 - Via1 - Metal2 too
+    m2, via1 = g.layer_region("Metal2"), g.layer_region("Via1")
     net_m1 = m1.interacting(g.pins[pin])
     net_poly = db.Region()
     net_sd = db.Region()
     while True:
         n_poly = poly.interacting(cont_poly.interacting(net_m1))
         n_sd = sd.interacting(cont_sd.interacting(net_m1))
+        n_m2 = m2.interacting(via1.interacting(net_m1))
         n_m1 = (m1.interacting(cont_poly.interacting(n_poly))
-                + m1.interacting(cont_sd.interacting(n_sd)) + net_m1).merged()
+                + m1.interacting(cont_sd.interacting(n_sd))
+                + m1.interacting(via1.interacting(n_m2)) + net_m1).merged()
         if (n_m1.count() == net_m1.count() and n_poly.count() == net_poly.count()
                 and n_sd.count() == net_sd.count()):
             break
@@ -246,10 +253,16 @@ def macro_lines(name: str, gds: Path | str | None = None) -> list[str]:
             L.append(f"        RECT {_f(b.left*d)} {_f(b.bottom*d)} {_f(b.right*d)} {_f(b.top*d)} ;")
         L += ["    END", f"  END {p.name}"]
     obs = g.metal1 - g.pin_shapes
-    if not obs.is_empty():
-        L += ["  OBS", "    LAYER Metal1 ;"]
-        for b in region_rects(obs, f"in Metal1 of {name}"):
-            L.append(f"      RECT {_f(b.left*d)} {_f(b.bottom*d)} {_f(b.right*d)} {_f(b.top*d)} ;")
+    # Metal2 inside a cell (pixel cells wire on it) is obstruction as a whole
+    obs2 = g.layer_region("Metal2")
+    if not obs.is_empty() or not obs2.is_empty():
+        L += ["  OBS"]
+        for lname, reg in (("Metal1", obs), ("Metal2", obs2)):
+            if reg.is_empty():
+                continue
+            L.append(f"    LAYER {lname} ;")
+            for b in region_rects(reg, f"in {lname} of {name}"):
+                L.append(f"      RECT {_f(b.left*d)} {_f(b.bottom*d)} {_f(b.right*d)} {_f(b.top*d)} ;")
         L.append("  END")
     L += [f"END {name}", ""]
     return L
@@ -456,8 +469,12 @@ def check_lef_against_gds(lef_text: str, gds_path: Path | str, name: str) -> lis
     if not diff.is_empty():
         out.append(f"{name}: LEF pins + OBS differ from the GDS Metal1 "
                    f"(xor area {diff.area()*d*d:.4f} um2 at {_box_um(diff.bbox(), d)})")
-    if any(r[0] != "Metal1" for r in m.obs):
-        out.append(f"{name}: OBS on layers other than Metal1")
+    if any(r[0] not in ("Metal1", "Metal2") for r in m.obs):
+        out.append(f"{name}: OBS on layers other than Metal1 and Metal2")
+    diff2 = _rect_region(m.obs, d, "Metal2") ^ g.layer_region("Metal2")
+    if not diff2.is_empty():
+        out.append(f"{name}: LEF Metal2 OBS differs from the GDS Metal2 "
+                   f"(xor area {diff2.area()*d*d:.4f} um2 at {_box_um(diff2.bbox(), d)})")
     return out
 
 

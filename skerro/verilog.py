@@ -20,6 +20,19 @@ block: no UDPs, so Icarus and Verilator both take them.  Supplies follow the
 kit's models (no supply ports) unless USE_POWER_PINS is defined, which adds
 `inout VDD, VSS` for flows that connect them.
 
+A cell may bring its own model (the pixel cells: latches, a counter bit, a
+token pass, a pulse stretcher): `notes['verilog'] = {'body': ..., 'specify':
+..., 'arcs': [(input, output), ...]}` gives the text between the port
+declarations and `endmodule` (body: assignments and always blocks; specify:
+the lines of the specify block, path delays and timing checks such as
+$setup/$hold/$recovery/$removal), and such a cell may have several outputs
+(ports: outputs first, then inputs, in pin order).  Its vectors come from
+`notes['vectors']` (a list of input dicts, or a function returning one) and
+their expected outputs from `notes['reference']` (a function of the input
+sequence), so a SPICE check can apply the same walk;
+`notes['vector_step_ns']` sets how long each vector is held (default 1 ns;
+the pulse stretcher needs longer than its stretch).
+
 `run_vectors(cell, vectors)` simulates a model with Icarus on a list of
 (inputs, expected) pairs applied in order and returns (inputs, expected, got)
 for each; `reference(spec, inputs_seq)` is the Python model of the same rules,
@@ -231,6 +244,56 @@ def inputs(spec: CellSpec) -> list[str]:
     return [p.name for p in spec.signal_pins if p.direction.upper() == "INPUT"]
 
 
+def outputs(spec: CellSpec) -> list[str]:
+    """Every output pin, in pin order (a cell with its own model may have several)."""
+    return [p.name for p in spec.signal_pins if p.direction.upper() == "OUTPUT"]
+
+
+def custom_model(spec: CellSpec) -> dict | None:
+    """The cell's own model text (notes['verilog']), or None for the built-in kinds."""
+    m = (spec.notes or {}).get("verilog")
+    if m is None:
+        return None
+    if not isinstance(m, dict) or not m.get("specify"):
+        raise SkerroError(f"{spec.name}: notes['verilog'] must be a dict with at least 'specify'")
+    return m
+
+
+def arcs(spec: CellSpec) -> list[tuple[str, str]]:
+    """(input, output) pairs the model has a specify path for."""
+    m = custom_model(spec)
+    if m is not None and m.get("arcs") is not None:
+        return [tuple(a) for a in m["arcs"]]
+    out = output(spec)
+    return [(n, out) for n in inputs(spec)]
+
+
+def missing_arcs(spec: CellSpec, text: str) -> list[str]:
+    """What a model text lacks: a specify path for every arc, and for an input
+    with no path (a sequential cell's data or load select) a $setup/$hold check."""
+    out = [f"no path ({n} => {o})" for n, o in arcs(spec) if f"({n} => {o}) =" not in text]
+    for n in inputs(spec):
+        if n in {a for a, _ in arcs(spec)}:
+            continue
+        if not re.search(rf"\$(setup|hold)\([^;]*\b{n}\b", text):
+            out.append(f"{n}: no path and no $setup/$hold check")
+    return out
+
+
+ICARUS_TIMING_NOTICE = "Timing checks are not supported"
+
+
+def icarus_warnings(stderr: str) -> list[str]:
+    """Icarus warnings other than its notice that it parses but does not simulate
+    timing checks (given once per $setup/$hold/$recovery/$removal/$width)."""
+    return [ln for ln in stderr.splitlines() if "warning" in ln.lower() and ICARUS_TIMING_NOTICE not in ln]
+
+
+def vector_step(spec: CellSpec) -> float:
+    """ns each vector is held before the outputs are read."""
+    return float((spec.notes or {}).get("vector_step_ns", 1))
+
+
 def output(spec: CellSpec) -> str:
     outs = [p.name for p in spec.signal_pins if p.direction.upper() == "OUTPUT"]
     if len(outs) != 1:
@@ -238,13 +301,20 @@ def output(spec: CellSpec) -> str:
     return outs[0]
 
 
+# Domino circuit styles (skerro.domino) by precharge behaviour: a footed style
+# (clocked foot or clocked tail) tolerates inputs high in precharge and models
+# as 'ftd'; a footless one ('sfld' class) does not.
+DOMINO_CLASS = {"sfld": "sfld", "ftd": "ftd", "ck": "sfld", "df": "sfld", "lck": "ftd"}
+
+
 def domino_style(spec: CellSpec) -> str | None:
-    """'sfld' / 'ftd' for a domino cell, None for a combinational one."""
+    """'sfld' (footless) / 'ftd' (footed) for a domino cell, None for a
+    combinational one; a circuit style of skerro.domino maps to its class."""
     style = (spec.notes or {}).get("style")
-    if style in ("sfld", "ftd"):
-        return style
+    if style in DOMINO_CLASS:
+        return DOMINO_CLASS[style]
     if style is not None:
-        raise SkerroError(f"{spec.name}: notes['style'] = {style!r}, expected 'sfld' or 'ftd'")
+        raise SkerroError(f"{spec.name}: notes['style'] = {style!r}, expected one of {sorted(DOMINO_CLASS)}")
     if "CLK" not in inputs(spec):
         return None
     for s in ("sfld", "ftd"):
@@ -279,7 +349,52 @@ def function_tree(spec: CellSpec):
 # Model text
 # ---------------------------------------------------------------------------
 
+def _write_custom(spec: CellSpec, m: dict) -> str:
+    outs, ins = outputs(spec), inputs(spec)
+    if not outs:
+        raise SkerroError(f"{spec.name}: no output pin")
+    L = [
+        f"// {spec.name}: {spec.summary}",
+        f"// Behavioural model written by skerro.verilog from cells/{spec.name}/{spec.name}.py;",
+        "// do not edit, regenerate with skerro.verilog.generate().",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {spec.name} ({', '.join(outs + ins)}",
+        "`ifdef USE_POWER_PINS",
+        "    , VDD, VSS",
+        "`endif",
+        ");",
+    ]
+    L += [f"    output {n};" for n in outs]
+    L += [f"    input {n};" for n in ins]
+    L += ["`ifdef USE_POWER_PINS", "    inout VDD;", "    inout VSS;", "`endif", ""]
+    body = m.get("body")
+    if body is None:
+        out = output(spec)
+        body = f"// Function: {out} = {spec.function.strip()}\nassign {out} = {to_verilog(function_tree(spec))};"
+    L += ["    " + ln if ln.strip() else "" for ln in body.strip("\n").splitlines()]
+    L += [
+        "",
+        "    // Path delays (ns, rise/fall) and timing-check limits (ns):",
+        "    // placeholders until characterization; the Liberty timing replaces them.",
+        "    /* verilator lint_off SPECIFYIGN */",
+        "    specify",
+    ]
+    L += ["        " + ln.strip() for ln in m["specify"].strip("\n").splitlines() if ln.strip()]
+    L += [
+        "    endspecify",
+        "    /* verilator lint_on SPECIFYIGN */",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ]
+    return "\n".join(L)
+
+
 def write_verilog(spec: CellSpec) -> str:
+    m = custom_model(spec)
+    if m is not None:
+        return _write_custom(spec, m)
     out = output(spec)
     ins = inputs(spec)
     style = domino_style(spec)
@@ -318,6 +433,10 @@ def write_verilog(spec: CellSpec) -> str:
                 f"footed: the foot device is off in precharge, {out} = 0")
         L += [
             f"    // Domino ({style}): CLK low precharges ({out} = 0), CLK high evaluates.",
+        ] + ([f"    // Circuit style {spec.notes['style']} (skerro.domino), modelled as "
+              + ("footed: inputs may be high while CLK is low" if style == "ftd"
+                 else "footless: inputs must be low while CLK is low") + "."]
+             if (spec.notes or {}).get("style") != style else []) + [
             f"    // {foot}.",
             f"    // In evaluate {out} rises when pd is 1 and holds 1 until CLK falls",
             "    // (the discharged dynamic node does not recover within the phase).",
@@ -394,6 +513,9 @@ def reference(cell, inputs_seq: list[dict[str, str]], state: str = "x") -> list[
     domino's output before the first vector (unknown by default).
     """
     spec = _spec(cell)
+    ref = (spec.notes or {}).get("reference")
+    if ref is not None:
+        return [dict(o) for o in ref(inputs_seq)]
     out = output(spec)
     tree = function_tree(spec)
     style = domino_style(spec)
@@ -425,6 +547,14 @@ def standard_vectors(cell) -> list[tuple[dict[str, str], dict[str, str]]]:
     spec = _spec(cell)
     ins = inputs(spec)
     seq: list[dict[str, str]] = []
+    own = (spec.notes or {}).get("vectors")
+    if own is not None:
+        # a sequential cell's own walk (every state, every control input)
+        seq = [dict(v) for v in (own() if callable(own) else own)]
+        for i, v in enumerate(seq):
+            if set(v) != set(ins):
+                raise SkerroError(f"{spec.name}: vector {i} sets {sorted(v)}, inputs are {sorted(ins)}")
+        return list(zip(seq, reference(spec, seq)))
     if domino_style(spec) is None:
         if len(ins) > 10:
             raise SkerroError(f"{spec.name}: {len(ins)} inputs, too many for a truth table")
@@ -451,20 +581,23 @@ def standard_vectors(cell) -> list[tuple[dict[str, str], dict[str, str]]]:
 # ---------------------------------------------------------------------------
 
 def _testbench(spec: CellSpec, vectors) -> str:
-    out = output(spec)
+    outs = outputs(spec) if custom_model(spec) is not None else [output(spec)]
+    out = ", ".join(outs)
+    fmt = " ".join(["%b"] * len(outs))
+    step = f"{vector_step(spec):g}"
     ins = inputs(spec)
     L = ["`timescale 1ns/1ps", "module skerro_tb;"]
     L += [f"    reg {n};" for n in ins]
-    L += [f"    wire {out};"]
-    conns = ", ".join(f".{n}({n})" for n in [out] + ins)
+    L += [f"    wire {o};" for o in outs]
+    conns = ", ".join(f".{n}({n})" for n in outs + ins)
     L += [f"    {spec.name} dut ({conns});", "    initial begin"]
     for i, (vec, _exp) in enumerate(vectors):
         missing = set(ins) - set(vec)
         if missing:
             raise SkerroError(f"vector {i}: no value for {sorted(missing)}")
         sets = " ".join(f"{n} = 1'b{vec[n]};" for n in ins)
-        L += [f"        {sets}", "        #1;",
-              f'        $display("SKR %0d %b", {i}, {out});']
+        L += [f"        {sets}", f"        #{step};",
+              f'        $display("SKR %0d {fmt}", {i}, {out});']
     L += ["        $finish;", "    end", "endmodule", ""]
     return "\n".join(L)
 
@@ -490,7 +623,7 @@ def run_vectors(cell, vectors, *, source: str | None = None,
     '0'/'1'/'x'/'z'.  See `mismatches` to compare.
     """
     spec = _spec(cell)
-    out = output(spec)
+    outs = outputs(spec) if custom_model(spec) is not None else [output(spec)]
     vectors = [(dict(v), e) for v, e in vectors]
     if source is None:
         p = verilog_path(spec.name)
@@ -510,14 +643,14 @@ def run_vectors(cell, vectors, *, source: str | None = None,
     finally:
         if tmp is not None:
             tmp.cleanup()
-    got: dict[int, str] = {}
+    got: dict[int, dict] = {}
     for line in text.splitlines():
         f = line.split()
-        if len(f) == 3 and f[0] == "SKR":
-            got[int(f[1])] = f[2].lower()
+        if len(f) == 2 + len(outs) and f[0] == "SKR":
+            got[int(f[1])] = {o: val.lower() for o, val in zip(outs, f[2:])}
     if len(got) != len(vectors):
         raise SkerroError(f"{spec.name}: simulation printed {len(got)} of {len(vectors)} vectors")
-    return [(v, e, {out: got[i]}) for i, (v, e) in enumerate(vectors)]
+    return [(v, e, got[i]) for i, (v, e) in enumerate(vectors)]
 
 
 def mismatches(results) -> list[tuple[dict, dict, dict]]:

@@ -37,6 +37,7 @@ ALL = cell_names() + TEST_SPECS
 REAL = cell_names()
 DOMINOES = [c for c in ALL if verilog.domino_style(_spec(c))]
 BUFFERS = [c for c in ALL if not verilog.domino_style(_spec(c))
+           and verilog.custom_model(_spec(c)) is None      # not the pulse stretcher (X = A, late)
            and _spec(c).function.strip() in ("A",)]
 
 
@@ -71,9 +72,8 @@ def test_model_text(cell):
     assert "`timescale 1ns/1ps" in text and "`celldefine" in text
     assert not re.search(r"\b(primitive|table)\b", text)        # no UDPs
     assert "placeholders until characterization" in text
-    out = verilog.output(spec)
-    for n in verilog.inputs(spec):                               # every arc has a path
-        assert f"({n} => {out}) =" in text
+    # every arc has a path; a sequential cell's input without one is timing-checked
+    assert verilog.missing_arcs(spec, text) == []
     assert "`ifdef USE_POWER_PINS" in text
 
 
@@ -132,7 +132,9 @@ def test_iverilog_compiles(cell, power, tmp_path):
         cmd.insert(1, "-DUSE_POWER_PINS")
     r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    assert "warning" not in r.stderr.lower(), r.stderr
+    # Icarus parses $setup/$hold/... and says it does not simulate them, once per
+    # check; that notice is the only warning a sequential cell's model may give
+    assert verilog.icarus_warnings(r.stderr) == [], r.stderr
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator not on PATH")

@@ -108,6 +108,7 @@ MACRO skr_dor8_sfld
     PORT
       LAYER Metal1 ;
         RECT 0.400 0.500 0.560 2.680 ;
+        RECT 0.560 1.590 1.410 1.900 ;
     END
   END X
   PIN VDD
@@ -116,6 +117,8 @@ MACRO skr_dor8_sfld
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.995 2.080 1.155 3.560 ;
+        RECT 2.270 2.080 2.430 3.560 ;
         RECT 0.000 3.560 7.200 4.000 ;
     END
   END VDD
@@ -126,25 +129,22 @@ MACRO skr_dor8_sfld
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 7.200 0.220 ;
+        RECT 0.995 0.220 1.155 0.760 ;
+        RECT 2.270 0.220 2.430 0.760 ;
+        RECT 3.355 0.220 3.515 0.760 ;
+        RECT 4.375 0.220 4.535 0.760 ;
+        RECT 5.395 0.220 5.555 0.760 ;
+        RECT 6.415 0.220 6.575 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.995 0.220 1.155 0.760 ;
-      RECT 2.270 0.220 2.430 0.760 ;
-      RECT 3.355 0.220 3.515 0.760 ;
-      RECT 4.375 0.220 4.535 0.760 ;
-      RECT 5.395 0.220 5.555 0.760 ;
-      RECT 6.415 0.220 6.575 0.760 ;
       RECT 2.845 0.780 3.005 1.150 ;
       RECT 3.865 0.780 4.025 1.150 ;
       RECT 4.885 0.780 5.045 1.150 ;
       RECT 5.905 0.780 6.065 1.410 ;
       RECT 0.740 1.150 5.905 1.410 ;
       RECT 1.590 1.410 1.750 2.340 ;
-      RECT 0.560 1.590 1.410 1.900 ;
-      RECT 0.995 2.080 1.155 3.560 ;
-      RECT 2.270 2.080 2.430 3.560 ;
   END
 END skr_dor8_sfld
 

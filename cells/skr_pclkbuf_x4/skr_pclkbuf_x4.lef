@@ -38,6 +38,9 @@ MACRO skr_pclkbuf_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.995 2.080 1.155 3.560 ;
+        RECT 2.100 2.080 2.260 3.560 ;
+        RECT 3.205 2.080 3.365 3.560 ;
         RECT 0.000 3.560 3.840 4.000 ;
     END
   END VDD
@@ -48,18 +51,15 @@ MACRO skr_pclkbuf_x4
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.995 0.220 1.155 0.760 ;
+        RECT 2.100 0.220 2.260 0.760 ;
+        RECT 3.205 0.220 3.365 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.995 0.220 1.155 0.760 ;
-      RECT 2.100 0.220 2.260 0.760 ;
-      RECT 3.205 0.220 3.365 0.760 ;
       RECT 0.400 0.500 0.560 3.020 ;
       RECT 0.560 1.150 1.410 1.410 ;
-      RECT 0.995 2.080 1.155 3.560 ;
-      RECT 2.100 2.080 2.260 3.560 ;
-      RECT 3.205 2.080 3.365 3.560 ;
   END
 END skr_pclkbuf_x4
 

@@ -275,7 +275,23 @@ class CellLayout:
         self.box("prBoundary", 0, 0, W, T.HEIGHT)
 
     # ---------------------------------------------------------------- output
+    def grow_pins(self):
+        """Put all Metal1 joined to a pin shape on Metal1.pin as well.
+
+        The routed block showed why: a 0.16 um pin strap whose same-net
+        drain straps went to the LEF as OBS left the router no room for a
+        Via1 landing pad (DRT-0073).  With the whole joined Metal1 in the
+        pin, as the kit's LEF does for its outputs, the router may land
+        anywhere on the net's metal.
+        """
+        m1 = db.Region(self.top.shapes(self._layer["Metal1"])).merged()
+        pin_layer = self.top.shapes(self._layer["Metal1.pin"])
+        grown = m1.interacting(db.Region(pin_layer))
+        pin_layer.clear()
+        pin_layer.insert(grown)
+
     def write(self, path: Path):
+        self.grow_pins()
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(".tmp.gds")
         self.ly.write(str(tmp))

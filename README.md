@@ -27,6 +27,9 @@ the package with what it imports from PyPI. Nothing is installed by hand.
 | `klayout` (0.30) | PyPI, into `.venv` | layout generation (klayout.db), DRC/LVS report reading, XOR |
 | `click` | PyPI, into `.venv` | the `skerro` command |
 | `pytest` | PyPI, into `.venv` | the test suite |
+| `numpy`, `matplotlib` | PyPI, into `.venv` | waveform measurement, PNG plots |
+| `klayout-pex` 0.6.12 | PyPI, into `.venv-pex` (Python 3.12.1 from pyenv, image) | parasitic extraction |
+| ngspice 45 | PATH (image) | simulation with the kit's PSP models |
 
 `PDK` is set to `ihp-sg13g2` by the Makefile and by every tool call the
 package makes (the shell's `PDK` is `sky130A`).
@@ -40,6 +43,8 @@ skerro/            the package
   cellspec.py      a cell: pins, function, device table (the one source of sizes)
   layout/          klayout.db primitives (cell.py) and shared generators (buffer.py, domino.py)
   flow/            the kit's DRC and LVS, abutment array, XOR against kit cells
+  flow/pex.py      parasitic extraction (klayout-pex) into build/pex
+  sim/             ngspice benches on extracted netlists: corners, vectors, measurement, PNG
   schematic.py     xschem .sch/.sym writer and CDL export
   lef.py verilog.py  views
   cli.py           the skerro command
@@ -54,9 +59,55 @@ skerro build CELL|all      # GDS + regenerate CDL, LEF, Verilog
 skerro drc CELL|all        # kit DRC, both decks, --no_density; table; exit 1 on any violation
 skerro lvs CELL|all        # kit LVS (deep) vs the xschem CDL; verdict from the LVS database
 skerro abut [CELL|all]     # abutment array among kit cells, flipped rows, kit DRC
+skerro pex CELL|all        # parasitic extraction (klayout-pex) -> build/pex/CELL/CELL.spice
+skerro sim CELL|all [--corner typ,slow[,fast]] [--load 10f]
+                           # ngspice on the extracted netlist, checked against the Verilog model
 ```
 A cell argument may be a glob (`'skr_dor8_*'`) or a comma list. Bad input
 (unknown cell, missing kit, failing tool) gives one line and exit 1.
+
+## Extraction and simulation
+
+**Engine: klayout-pex** (`kpex --pdk ihp-sg13g2 --2.5D --mode RC`), in its own
+Python 3.12 venv `.venv-pex` that `make` creates. Measured on skr_dor8_ftd:
+Magic 8.3.629 from the image takes 0.3 s a cell against kpex's 4-5 s, but kpex
+warns that Magic before 8.3.679 doubles sidewall capacitance, and Magic's
+input-to-input coupling there is 0.36 fF where kpex gives 0.20 fF. kpex also
+runs an LVS first, so the extracted nets keep their schematic names (the
+dynamic node stays `D`, so benches can probe it) and a layout that does not
+match is refused (its verdict is read from the LVS database: kpex exits 0 on a
+mismatch). RC mode costs the same extraction time as C-only and moves the
+domino's A->X delay by about 2 %. The netlist (`build/pex/CELL/CELL.spice`,
+never committed) is a `.subckt` named as the cell, ports in CellSpec pin
+order, `X` instances of `sg13_lv_nmos`/`sg13_lv_pmos`; it is re-extracted only
+when the layout geometry, the CDL or kpex change. From Python:
+`skerro.flow.pex.extracted_netlist(cell)`.
+
+**Bench** (`skerro/sim/`): one ngspice transient per cell and corner holds all
+its vectors (2 ns each), runs in parallel across cells and corners, each in
+`build/sim/CELL/CORNER/` with the kit's `.spiceinit` copied (PDK fixed, `set
+num_threads=1`). Corners are the kit's Liberty corners: typ = `mos_tt` 1.2 V
+25 C, slow = `mos_ss` 1.08 V 125 C, fast = `mos_ff` 1.32 V -40 C
+(`skerro.sim.corners.CORNERS`). Every input is driven by the kit's
+`sg13g2_buf_1` (from an ideal 50 ps ramp; the 20-80 % slew it gives at the
+pins, 20-37 ps, is printed), outputs drive 10 fF unless `--load` says
+otherwise. Outputs are read at 10 % / 90 % of VDD 1.9 ns into each vector.
+The vectors are `skerro.verilog.standard_vectors` (plus a return to the
+first vector for combinational cells, two idle clock cycles for dominoes, and
+a CLK-rise-with-input-high cycle for footed ones) and the same list runs in
+Icarus through the cell's Verilog model: every 0/1 the model gives must be
+read back from SPICE. A domino's output must also hold its level over the
+whole vector whenever the model says it keeps it (evaluate with all inputs
+low: X stays 0 from the clock edge on). A reduced-swing node is stated in
+the spec as `notes['swing'] = {'N1': (lo, hi)}` (fractions of VDD) and
+checked; a cell with no output gets a DC supply-current test. The table per
+corner lists every vector (model, SPICE, volts, hold, energy, delay), the main
+arcs (50 % to 50 % at the cell pins) and the energy per cycle from the cell's
+own supply; waveforms go to `build/sim/CELL/CELL_CORNER.png`.
+
+Wall time (8-core machine, `SKERRO_JOBS=2` as on CI): extraction 4.5-5.5 s a
+cell; one corner 0.5 s for a buffer, 6-7 s for a domino OR8 (73 vectors);
+the whole library at typ and slow, extraction included, about 25 s.
 
 ## The template
 
@@ -86,4 +137,7 @@ Each check has a damaged copy in the tests that it must catch: DRC (Metal1 and
 GatPoly spacing cut), LVS (a gate's only contact removed, two inputs swapped,
 the dynamic node cut), LEF (a pin moved off its shape), pin grid, abutment (a
 shifted cell, an unflipped row), XOR (a renamed kit cell), Verilog (wrong
-function), CDL (wrong device). Stage times print at the end of the run.
+function), CDL (wrong device), simulation (two inputs swapped, the dynamic
+node D and the buffer's Y1 cut off their gates, a CLK-to-X coupling glitch
+only the hold window sees, a stated swing not reached, a supply short in
+the DC test). Stage times print at the end of the run.
