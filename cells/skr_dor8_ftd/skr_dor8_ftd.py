@@ -1,29 +1,28 @@
 """skr_dor8_ftd: domino OR8, footed (clocked foot NMOS): inputs may be high during precharge.
 
-CLK low precharges the dynamic node D high (X = 0); CLK high evaluates:
-X = A0 | ... | A7.  A small feedback keeper (gate X) holds D against leakage.
+CLK low precharges the dynamic node D high (X = 0) with the foot off; CLK
+high evaluates: X = A0 | ... | A7.  A minimum feedback keeper (gate X) holds
+D against leakage.  The foot's gate line continues up as the precharge gate.
 """
-from skerro.cellspec import CellSpec, Device, Pin, SUPPLY_PINS
+from skerro.cellspec import Device
+from skerro.domino import inputs, spec
 from skerro.layout.domino import domino_layout
 
 FANIN = 8
-FOOTED = True
 
-CELL = CellSpec(
-    name="skr_dor8_ftd",
+CELL = spec(
+    "skr_dor8_ftd", "ftd", FANIN,
     summary="Domino OR8, footed (clocked foot NMOS): inputs may be high during precharge",
-    pins=[Pin(f"A{k}", "INPUT") for k in range(FANIN)] + [Pin("CLK", "INPUT"), Pin("X", "OUTPUT")] + SUPPLY_PINS,
-    function="CLK & (" + " | ".join(f"A{k}" for k in range(FANIN)) + ")",
     devices=[
-        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.60),
-        Device("KEEP", "p", d="D", g="X", s="VDD", w=0.30),
-        Device("INVP", "p", d="X", g="D", s="VDD", w=0.90),
-        Device("INVN", "n", d="X", g="D", s="VSS", w=0.42),
-        Device("FOOT", "n", d="F", g="CLK", s="VSS", w=0.58),
-    ] + [Device(f"IN{k}", "n", d="D", g=f"A{k}", s="F", w=0.58) for k in range(FANIN)],
-    notes={"style": "ftd", "fanin": FANIN, "footed": FOOTED},
+        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.50),
+        Device("KEEP", "p", d="D", g="X", s="VDD", w=0.15),
+        Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=3),
+        Device("INVN", "n", d="X", g="D", s="VSS", w=0.58),
+        Device("FOOT", "n", d="F", g="CLK", s="VSS", w=0.96),
+    ] + inputs(FANIN, 0.96, "D", "F"),
+    k_paths={"keeper": [["KEEP"]]}, evaluate=["IN0", "FOOT"],
 )
 
 
 def layout(cl):
-    domino_layout(cl, fanin=FANIN, footed=FOOTED)
+    domino_layout(cl)

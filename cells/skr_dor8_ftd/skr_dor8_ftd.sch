@@ -74,7 +74,7 @@ C {lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 30 0 1 {name=l4 sig_type=std_logic lab=D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRE
 l=0.13u
-w=0.6u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -86,7 +86,7 @@ C {lab_pin.sym} 340 0 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 30 0 1 {name=l8 sig_type=std_logic lab=D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=MKEEP
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -98,8 +98,8 @@ C {lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MINVP
 l=0.13u
-w=0.9u
-ng=1
+w=2.64u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -110,7 +110,7 @@ C {lab_pin.sym} 60 200 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINVN
 l=0.13u
-w=0.42u
+w=0.58u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -122,7 +122,7 @@ C {lab_pin.sym} 340 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 230 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MFOOT
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -134,7 +134,7 @@ C {lab_pin.sym} 620 200 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 230 0 1 {name=l24 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MIN0
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -146,7 +146,7 @@ C {lab_pin.sym} 900 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 230 0 1 {name=l28 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MIN1
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1180 200 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 230 0 1 {name=l32 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=MIN2
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1460 200 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 230 0 1 {name=l36 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MIN3
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -182,7 +182,7 @@ C {lab_pin.sym} 60 400 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 430 0 1 {name=l40 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MIN4
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -194,7 +194,7 @@ C {lab_pin.sym} 340 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 430 0 1 {name=l44 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 400 0 0 {name=MIN5
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -206,7 +206,7 @@ C {lab_pin.sym} 620 400 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l48 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=MIN6
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -218,7 +218,7 @@ C {lab_pin.sym} 900 400 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 430 0 1 {name=l52 sig_type=std_logic lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MIN7
 l=0.13u
-w=0.58u
+w=0.96u
 ng=1
 m=1
 model=sg13_lv_nmos

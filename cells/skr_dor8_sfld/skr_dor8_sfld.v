@@ -1,4 +1,4 @@
-// skr_dor8_sfld: Domino OR8, footless (no clock foot): every A input must be low while CLK is low
+// skr_dor8_sfld: Domino OR8, footless: every A input must be low while CLK is low
 // Behavioural model written by skerro.verilog from cells/skr_dor8_sfld/skr_dor8_sfld.py;
 // do not edit, regenerate with skerro.verilog.generate().
 `timescale 1ns/1ps

@@ -1,121 +1,1169 @@
 """Wide-fan-in domino OR: one generator for every fan-in and style.
 
-Columns, left to right:
+The cell is one row of NMOS below one row of PMOS, like every kit cell, but
+the two rows are not paired column by column: the NMOS row holds the
+pull-down array (one input gate every 0.51 um, the contacted pitch) plus the
+style's few NMOS devices at its ends, and the PMOS row above the array holds
+every PMOS device (precharge, keepers, output inverter, amplifier loads).
+The cell's width is set by the NMOS row alone.
 
-  X | INV | rail | KEEP | D (VSS if footed) | PRE (+FOOT) | VDD/R | A0 | D | A1 | R | ...
+Horizontal wiring runs on Metal1 in fixed bands between and around the rows
+(`levels()`, all derived from the template and the kit's rules):
 
-  - X: output strip, strapped through the channel; X also runs on the pad
-    level to the keeper gate.
-  - INV: output inverter; its gate contact sits on the node level, where the
-    dynamic node D runs from the inverter to every D strip of the pull-down.
-  - KEEP: feedback keeper (PMOS only, gate X).
-  - PRE: precharge PMOS (gate CLK); in the footed style the same poly is the
-    foot NMOS gate.
-  - Pull-down: inputs alternate between D strips (strapped up to the node
-    level) and R strips (VSS in the footless style, strapped down to the rail;
-    the foot node F in the footed style, strapped down to the foot bus).
+  low     NMOS source contacts: straps down to VSS, or the foot bus
+  node    the template's node level, just above the NMOS contacts: the
+          dynamic node D (or the style's top net) along the array
+  pad     the template's pad level: one input pin per input gate, each a
+          short pad that holds a Metal2 track (track y = 1.68)
+  b1      first band above the pads, below the PMOS Activ: poly contacts and
+          one line (D from the inverter column to the PMOS drains)
+  b2      the lowest contact row of the PMOS Activ: a second line (X to the
+          inverter drains and the keeper gates)
+  (PMOS)  "raised" PMOS islands start above b2 so that their gates can be
+          contacted on b2
 
-The input pins are vertical strips from the pad level up, one over each input
-gate, each placed so that it holds a Metal2 track.
+Nets cross from the NMOS side to the PMOS side only beside the input array:
+X on a Metal1 strap at the left edge, D up the poly of the inverter column,
+and the style's own nets at the right end.  Gates are joined across strips
+by poly (bars above the PMOS Activ, or a gate line running up through the
+bands), which is how a line on one band crosses a line on another.  All
+wiring is Metal1: every Metal2 track over the cell stays free for the router.
+
+`Island` describes one Activ island as a list of strips (`S`) and gates
+(`G`); `place` gives every item its x from the kit's spacing rules;
+`draw_island` draws Activ, gate poly and strip contacts.  The style
+functions (`sfld`, `ftd`, `ck`, `df`, `lck`) lay out their islands and wires
+with these pieces; `domino_layout(cl)` picks the style from the cell's spec.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass, field
+from functools import lru_cache
+from types import SimpleNamespace
+
 from .. import template as T
+from ..errors import SkerroError
 from ..tech import rule
-from .cell import CellLayout, Gate, Strip, pin_span
+from .cell import CellLayout, Gate, Strip
 
-WIDE = T.GATE_TO_STRIP_WIDE
+GRID = 0.005
 
 
-def domino_layout(cl: CellLayout, fanin: int, footed: bool):
-    r_net = "F" if footed else "VSS"
-    cols = [
-        Strip(n="X", p="X"),
-        Gate(n="INVN", p="INVP", gap=WIDE),
-        Strip(n="VSS", p="VDD"),
-        Gate(p="KEEP"),
-        Strip(n="VSS" if footed else None, p="D", gap=WIDE),
-        Gate(n="FOOT" if footed else None, p="PRE", gap=WIDE),
-        Strip(n=r_net, p="VDD", gap=WIDE),
-    ]
-    first_in = len(cols)
-    for k in range(fanin):
-        cols.append(Gate(n=f"IN{k}"))
-        cols.append(Strip(n="D" if k % 2 == 0 else r_net))
-    cl.place(cols)
-    _place_inputs(cl, first_in, fanin)
-    cl.finish_width()
-    cl.rows()
-    w = rule("M1_a") / 2
+def snap(v: float) -> float:
+    return round(round(v / GRID) * GRID, 3)
+
+
+def snap_up(v: float) -> float:
+    import math
+    return round(math.ceil(round(v / GRID, 6)) * GRID, 3)
+
+
+# ------------------------------------------------------------------ levels
+@lru_cache(maxsize=1)
+def levels() -> SimpleNamespace:
+    """Every y used by the domino generator (um), from the template and the rules."""
+    cw, enc, e, s = rule("Cnt_a"), rule("Cnt_c"), rule("M1_c1"), rule("M1_b")
+    pe, ce, gc, gd = rule("Cnt_d"), rule("Cnt_e"), rule("Gat_c"), rule("Gat_d")
+    L = SimpleNamespace()
+    L.cw = cw
+    # NMOS row: bottom on the template's NMOS_Y0; top below the NWell, the
+    # pSD edge and the pad-level poly contacts
+    L.na0 = T.NMOS_Y0
+    L.na_max = snap(min(T.NWELL_Y[0] - rule("NW_d"), T.PSD_PMOS_Y[0] - rule("pSD_j"),
+                        T.PAD_CONT_Y - ce))
+    L.low_cont = T.NMOS_CONT_LOW              # source contacts, strapped down
+    L.node = T.NODE_LEVEL                     # D bus
+    L.node_cont = T.NODE_CONT_Y               # poly contacts on the node level
+    L.node_gate_max = snap(T.NODE_CONT_Y - ce)   # Activ top under a node-level poly contact
+    L.low_top_max = snap(T.NODE_LEVEL[0] - s)  # top of a low contact's Metal1
+    L.pad = T.PAD_LEVEL
+    L.pad_cont = T.PAD_CONT_Y
+    L.foot = T.FOOT_BUS
+    # b1: poly contacts clear of the pad-level poly heads, Metal1 clear of the pads
+    pad_poly_top = T.PAD_CONT_Y + cw + pe
+    L.b1_cont = snap_up(max(pad_poly_top + rule("Gat_b") + pe, T.PAD_LEVEL[1] + s))
+    L.b1 = (L.b1_cont, snap(L.b1_cont + cw))
+    # b1 pads that must hold the Metal1 track below them grow down to here
+    L.b1_pad_lo = snap(T.PAD_LEVEL[1] + s)
+    # PMOS Activ (normal islands): clear of the b1 poly contacts, inside NWell
+    L.pa0 = snap_up(max(L.b1_cont + cw + ce, T.NWELL_Y[0] + rule("NW_c")))
+    # b2: first contact row of the PMOS Activ, Metal1 clear of b1
+    L.b2_cont = snap_up(max(L.b1[1] + s, L.pa0 + enc))
+    L.b2 = (L.b2_cont, snap(L.b2_cont + cw))
+    L.b1_pad_hi = snap(L.b2[0] - s)
+    # raised islands: their gates take poly contacts on b2
+    L.pa0r = snap_up(L.b2[1] + ce)
+    # contacts of strips that a b2 line passes under (their strap runs up)
+    L.up_cont = snap_up(L.b2[1] + s + e)
+    # PMOS Activ top: gate end caps clear of the n+ well tie; with a poly bar
+    # above, the bar (Gat_a tall) also fits below the tie
+    # (and the pSD edge at PSD_PMOS_Y[1] must enclose the PMOS gates by pSD.i)
+    L.pa_max = snap(min(T.NTAP_ACTIV[0] - gd - gc, T.PSD_PMOS_Y[1] - rule("pSD_i")))
+    L.bar_h = rule("Gat_a")
+    L.pa_max_bar = snap(min(T.NTAP_ACTIV[0] - gd - L.bar_h - gd, L.pa_max))
+    L.top_m1_max = snap(T.VDD_RAIL[0] - rule("M1_e"))
+    L.bot_m1_min = snap(T.VSS_RAIL[1] + rule("M1_e"))
+    return L
+
+
+# ------------------------------------------------------------------ islands
+@dataclass
+class S:
+    """A contacted diffusion strip of net `net`.
+
+    cont: 'low' (one contact at the low row, NMOS), 'high' (contacts in the
+    top part), 'all', 'up' (PMOS: from up_cont upward), 'b2' (PMOS: from the
+    b2 row upward), None (no contact, shared diffusion between two gates is
+    written as two consecutive G instead).  h: Activ height ('min' of the
+    gates beside it, 'max', or a number).
+    """
+    net: str
+    cont: str | None = "all"
+    h: object = "min"
+    gap: float | None = None
+    x: float = 0.0
+    y0: float = 0.0
+    top: float = 0.0
+    conts: list = field(default_factory=list)
+
+
+@dataclass
+class G:
+    """A gate: device `dev` of the cell's device table (W, L from there)."""
+    dev: str
+    gap: float | None = None
+    x: float = 0.0
+    y0: float = 0.0
+    w: float = 0.0
+    l: float = 0.13
+    poly: list = field(default_factory=list)   # [y0, y1] of the gate line
+
+
+@dataclass
+class Island:
+    row: str              # 'n' or 'p'
+    items: list
+    y0: float             # Activ bottom
+    name: str = ""
+
+    def __getitem__(self, k):
+        return self.items[k]
+
+    def find(self, net_or_dev: str, kind=None, nth: int = 0):
+        hits = [i for i in self.items
+                if (isinstance(i, S) and i.net == net_or_dev and kind in (None, S))
+                or (isinstance(i, G) and i.dev == net_or_dev and kind in (None, G))]
+        return hits[nth]
+
+    @property
+    def x0(self):
+        return self.items[0].x - half_strip()
+
+    @property
+    def x1(self):
+        return self.items[-1].x + half_strip()
+
+
+def half_strip() -> float:
+    return rule("Cnt_a") / 2 + rule("Cnt_c")
+
+
+def gap_strip_gate(l: float, tall: bool = False) -> float:
+    """Centre distance strip -> gate: contact to gate (Cnt.f), or for a strip
+    taller than the gate, Activ to gate poly (Gat.d)."""
+    g = l / 2 + rule("Cnt_f") + rule("Cnt_a") / 2
+    if tall:
+        g = max(g, l / 2 + rule("Gat_d") + half_strip())
+    return snap_up(g)
+
+
+def gap_gate_gate(l1: float, l2: float) -> float:
+    """Two gates on shared, uncontacted diffusion: poly space, and the
+    diffusion between them at least Act.c long."""
+    return snap_up(l1 / 2 + max(rule("Gat_b"), rule("Act_c")) + l2 / 2)
+
+
+def gap_island() -> float:
+    return snap_up(2 * half_strip() + rule("Act_b"))
+
+
+def place(cl: CellLayout, isl: Island, x_first: float):
+    """Give every item of the island its x (first item at x_first) and sizes."""
+    items = isl.items
+    if not isinstance(items[0], S) or not isinstance(items[-1], S):
+        raise SkerroError(f"{cl.spec.name}: island {isl.name} must start and end with a strip")
+    for it in items:
+        it.y0 = isl.y0
+        if isinstance(it, G):
+            d = cl.spec.device(it.dev)
+            it.w, it.l = d.w, d.l
+    for k, it in enumerate(items):
+        if isinstance(it, S):
+            gates = [items[j] for j in (k - 1, k + 1) if 0 <= j < len(items) and isinstance(items[j], G)]
+            ws = [g.w for g in gates] or [0]
+            if it.h == "min":
+                h = min(ws)
+            elif it.h == "max":
+                h = max(ws)
+            else:
+                h = float(it.h)
+            it.top = snap(isl.y0 + h)
+    x = x_first
+    for k, it in enumerate(items):
+        if k:
+            prev = items[k - 1]
+            if isinstance(prev, S) and isinstance(it, G):
+                g = gap_strip_gate(it.l, prev.top - isl.y0 > it.w + 1e-9)
+            elif isinstance(prev, G) and isinstance(it, S):
+                g = gap_strip_gate(prev.l, it.top - isl.y0 > prev.w + 1e-9)
+            elif isinstance(prev, G) and isinstance(it, G):
+                g = gap_gate_gate(prev.l, it.l)
+            else:
+                raise SkerroError(f"{cl.spec.name}: two strips side by side in island {isl.name}")
+            if it.gap is not None:
+                g = max(g, it.gap)
+            x = snap(x + g)
+        it.x = x
+
+
+def draw_island(cl: CellLayout, isl: Island):
+    """Activ, gate lines (with end caps) and the strips' contacts."""
+    L = levels()
+    hs = half_strip()
+    items = isl.items
+    for k, it in enumerate(items):
+        if isinstance(it, S):
+            cl.box("Activ", it.x - hs, isl.y0, it.x + hs, it.top)
+        else:
+            left, right = items[k - 1], items[k + 1]
+            # the gate's Activ reaches the strips beside it and at least Act.c
+            # past its poly (a strip lower than the gate is not enough)
+            ext = it.l / 2 + rule("Act_c")
+            cl.box("Activ", min(left.x, it.x - ext), isl.y0, max(right.x, it.x + ext), isl.y0 + it.w)
+            gc = rule("Gat_c")
+            it.poly = [snap(isl.y0 - gc), snap(isl.y0 + it.w + gc)]
+            gate_line(cl, it)
+    for it in items:
+        if isinstance(it, S) and it.cont:
+            it.conts = sorted(strip_contacts(isl, it))
+            for y in it.conts:
+                cl.cont(it.x, y + L.cw / 2)
+
+
+def gate_line(cl: CellLayout, g: G):
+    cl.box("GatPoly", g.x - g.l / 2, g.poly[0], g.x + g.l / 2, g.poly[1])
+
+
+def extend_gate(cl: CellLayout, g: G, y0: float, y1: float):
+    """Extend gate g's line to cover y0..y1.  Beyond the gate itself a long
+    gate continues as a minimum-width line (its L matters only over Activ)."""
+    w = min(g.l, rule("Gat_a")) / 2
+    if y0 < g.poly[0]:
+        cl.box("GatPoly", g.x - w, y0, g.x + w, g.poly[0])
+    if y1 > g.poly[1]:
+        cl.box("GatPoly", g.x - w, g.poly[1], g.x + w, y1)
+    g.poly = [min(g.poly[0], y0), max(g.poly[1], y1)]
+
+
+def strip_contacts(isl: Island, s: S) -> list[float]:
+    """Bottoms of the contacts of a strip."""
+    L = levels()
+    cw, cs, enc = L.cw, rule("Cnt_b"), rule("Cnt_c")
+    lo, hi = isl.y0 + enc, s.top - enc          # contact must lie in [lo, hi]
+    if isinstance(s.cont, (list, tuple)):
+        for y in s.cont:
+            if y < lo - 1e-9 or y + cw > hi + 1e-9:
+                _none(s)
+        return [snap(y) for y in s.cont]
+    if s.cont == "low":
+        lo = max(lo, L.low_cont)
+        return [snap(lo)] if lo + cw <= hi + 1e-9 else _none(s)
+    if s.cont in ("high", "high2"):
+        # (NMOS) the contact's Metal1 end cap stays within the node level
+        hi = min(hi, L.node[1] - rule("M1_c1"))
+    if s.cont == "high":
+        return [snap(hi - cw)] if hi - cw >= lo - 1e-9 else _none(s)
+    if s.cont == "high2":      # two contacts from the top down
+        ys = [snap(hi - cw), snap(hi - 2 * cw - cs)]
+        return [y for y in ys if y >= lo - 1e-9] or _none(s)
+    if s.cont == "up":
+        lo = max(lo, L.up_cont)
+    elif s.cont == "b2":
+        lo = max(lo, L.b2_cont)
+    elif s.cont == "above_b1":       # a b1 line passes under the strip
+        lo = max(lo, L.b1[1] + rule("M1_b") + rule("M1_c1"))
+    elif s.cont == "above_b2":
+        lo = max(lo, L.b2[1] + rule("M1_b") + rule("M1_c1"))
+    elif s.cont != "all":
+        raise SkerroError(f"unknown contact placement {s.cont!r}")
+    n = int((hi - lo + cs + 1e-9) // (cw + cs))
+    if n < 1:
+        return _none(s)
+    return [snap(lo + k * (cw + cs)) for k in range(n)]
+
+
+def _none(s):
+    raise SkerroError(f"no room for a contact in strip {s.net} at x={s.x}")
+
+
+def strap(cl: CellLayout, s: S, y0: float | None = None, y1: float | None = None,
+          flush_bottom: bool = False):
+    """Vertical Metal1 over a strip's contacts, stretched to y0 / y1.
+
+    flush_bottom: the lowest contact sits on a horizontal line that encloses
+    it sideways, so the strap need not reach below it."""
+    e = rule("M1_c1")
+    lo = s.conts[0] - (0.0 if flush_bottom else e)
+    hi = s.conts[-1] + levels().cw + e
+    if y0 is not None:
+        lo = min(lo, y0)
+    if y1 is not None:
+        hi = max(hi, y1)
+    vline(cl, s.x, lo, hi)
+    return lo, hi
+
+
+def vline(cl, x, y0, y1, w=None):
+    w = (w or rule("M1_a")) / 2
+    cl.m1(x - w, min(y0, y1), x + w, max(y0, y1))
+
+
+def hline(cl, x0, x1, band):
+    """Metal1 on a band between two x (end caps past contacts at the ends)."""
+    e = rule("M1_c1") + rule("Cnt_a") / 2
+    cl.m1(min(x0, x1) - e, band[0], max(x0, x1) + e, band[1])
+
+
+def poly_contact(cl: CellLayout, g: G, y: float, m1: bool = True):
+    """A contact on gate g's line with its bottom at y; the line is extended to it."""
+    cw, pe, e = rule("Cnt_a"), rule("Cnt_d"), rule("M1_c1")
+    cl.box("GatPoly", g.x - cw / 2 - pe, y - pe, g.x + cw / 2 + pe, y + cw + pe)
+    # a long gate next to the pad: no notch between the pad and the gate's end
+    if g.l > cw + 2 * pe:
+        if 0 < (y - pe) - g.poly[1] < rule("Gat_b"):
+            cl.box("GatPoly", g.x - g.l / 2, g.poly[1], g.x + g.l / 2, y - pe)
+        if 0 < g.poly[0] - (y + cw + pe) < rule("Gat_b"):
+            cl.box("GatPoly", g.x - g.l / 2, y + cw + pe, g.x + g.l / 2, g.poly[0])
+    extend_gate(cl, g, y, y + cw)
+    cl.cont(g.x, y + cw / 2)
+    if m1:
+        cl.m1(g.x - cw / 2 - e, y, g.x + cw / 2 + e, y + cw)
+
+
+def poly_bar(cl: CellLayout, gates: list[G], y0: float):
+    """Horizontal poly joining gates (all of one net) at y0 .. y0+Gat_a."""
+    h = rule("Gat_a")
+    xs = [g.x for g in gates]
+    cl.box("GatPoly", min(xs), y0, max(xs), y0 + h)
+    for g in gates:
+        extend_gate(cl, g, y0, y0 + h)
+
+
+# ------------------------------------------------------------------ pins
+def track_pads(xs: list[float], lo: float, hi: float, height: float,
+               cont_half: float | None = None) -> list[tuple[float, float]]:
+    """x-spans of pads, one over each contact centre in xs (left to right), each
+    holding a Metal2 track PIN margin inside, at least Metal1 space apart,
+    with the minimum Metal1 area, all within [lo, hi]."""
+    ch = cont_half if cont_half is not None else rule("Cnt_a") / 2 + 0.0
     space = rule("M1_b")
-    c = cols
-    # supplies
-    cl.strip(2, "n", "low", to="rail")
-    cl.strip(2, "p", "all", to="rail")
-    cl.strip(6, "p", "all", to="rail")
-    if footed:
-        cl.strip(4, "n", "low", to="rail")
-    # output X: both drains through the channel, then on the pad level to KEEP
-    xlo, _ = cl.strip(0, "n", "all", to=T.PMOS_Y0 + 0.1)
-    _, xhi = cl.strip(0, "p", "all", to=T.NMOS_Y0 + 0.1)
-    cl.pin("X", c[0].x - w, xlo, c[0].x + w, xhi)
-    cl.poly_contact(3, T.PAD_CONT_Y)
-    cl.hline(c[0].x, c[3].x, T.PAD_LEVEL)
-    # dynamic node D on the node level: inverter gate, precharge drain, D strips
-    cl.poly_contact(1, T.NODE_CONT_Y, pad=False)
-    cl.strip(4, "p", "all", to=T.NODE_LEVEL)
-    d_strips = [i for i in range(first_in, len(cols)) if isinstance(cols[i], Strip) and cols[i].n == "D"]
-    r_strips = [i for i in range(first_in - 1, len(cols)) if isinstance(cols[i], Strip) and cols[i].n == r_net]
-    for i in d_strips:
-        cl.strip(i, "n", "high", to=T.NODE_LEVEL)
-    cl.hline(c[1].x, c[d_strips[-1]].x, T.NODE_LEVEL)
-    # pull-down returns: to the rail, or to the foot bus and the foot drain
-    for i in r_strips:
-        cl.strip(i, "n", "low", to="rail" if not footed else T.FOOT_BUS)
-    if footed:
-        cl.hline(c[r_strips[0]].x, c[r_strips[-1]].x, T.FOOT_BUS)
-    # CLK: pad on the pad level over PRE, stretched right toward the first input pin
-    cl.poly_contact(5, T.PAD_CONT_Y, pad=False)
-    a0_left = pin_span(c[first_in].x)[0]
-    cl.pin("CLK", c[5].x - w, T.PAD_LEVEL[0], a0_left - space, T.PAD_LEVEL[1])
-    # inputs: pin strips; the first one stops under the VDD strap beside it
-    for k in range(fanin):
-        i = first_in + 2 * k
-        cl.poly_contact(i, T.PAD_CONT_Y, pad=False)
-        x0, x1 = pin_span(c[i].x)
-        top = T.PIN_Y_MAX
-        if x0 - (c[6].x + w) < space:
-            top = T.PAD_LEVEL[1]
-        cl.pin(f"A{k}", x0, T.PAD_LEVEL[0], x1, top)
+    wmin = snap_up(rule("M1_d") / height + 0.001)
+    m = 0.01      # the pin check's PIN_MARGIN (skerro.lef)
+    out = []
+    left = lo
+    for k, xc in enumerate(xs):
+        # greedy, left to right: the pad that ends furthest left leaves the
+        # most room to the next one (optimal for a chain of intervals)
+        best = None
+        kk = int(xc // T.M2_PITCH)
+        for t in [round((kk + d) * T.M2_PITCH, 3) for d in (-1, 0, 1, 2)]:
+            a = snap_up(max(left, 0))
+            if a > snap(min(xc - ch, t - m)) + 1e-9:
+                continue
+            b = snap_up(max(xc + ch, t + m, a + wmin))
+            if b > hi + 1e-9:
+                continue
+            a = max(a, snap(min(xc - ch, t - m, b - wmin)))   # no wider than needed
+            if best is None or b < best[1] - 1e-9 or (abs(b - best[1]) < 1e-9 and a > best[0]):
+                best = (a, b)
+        if best is None:
+            raise SkerroError(f"no pad over x={xc:.3f} can hold a Metal2 track")
+        out.append(best)
+        left = best[1] + space
+    return out
+
+
+# ------------------------------------------------------------------ the array
+@dataclass
+class Array:
+    """The pull-down array: n input gates between alternating strips.
+
+    `outer` is the net of the strips at both ends and every second strip
+    (VSS, the foot F, ...), contacted low; `inner` the net between them
+    (D, ...), contacted high and joined on the node level.
+    """
+    fanin: int
+    inner: str
+    outer: str
+    outer_bus: bool = False     # outer strips joined by the low bus (not VSS straps)
+    items: list = field(default_factory=list)
+
+    def build(self):
+        # with a low bus under them, the inner strips keep their contacts high
+        inner_cont = "high" if self.outer_bus else "high2"
+        its = [S(self.outer, "low", h="max")]
+        for k in range(self.fanin):
+            its.append(G(f"IN{k}"))
+            its.append(S(self.inner if k % 2 == 0 else self.outer,
+                         inner_cont if k % 2 == 0 else "low", h="max"))
+        self.items = its
+        return its
+
+    @property
+    def gates(self):
+        return [i for i in self.items if isinstance(i, G)]
+
+    @property
+    def inner_strips(self):
+        return [i for i in self.items if isinstance(i, S) and i.net == self.inner]
+
+    @property
+    def outer_strips(self):
+        return [i for i in self.items if isinstance(i, S) and i.net == self.outer]
+
+
+def input_pins(cl: CellLayout, gates: list[G], lo: float, hi: float):
+    """One pad per input gate on the pad level, each holding a Metal2 track."""
+    L = levels()
+    pads = track_pads([g.x for g in gates], lo, hi, L.pad[1] - L.pad[0])
+    for k, (g, (a, b)) in enumerate(zip(gates, pads)):
+        poly_contact(cl, g, L.pad_cont, m1=False)
+        cl.pin(f"A{k}", a, L.pad[0], b, L.pad[1])
+    return pads
+
+
+def edge_x() -> float:
+    """x of the first strip's centre: Activ half the Activ space from the cell
+    edge, and PMOS Activ far enough in for the template's pSD overhang."""
+    return snap_up(max(rule("Act_b") / 2, rule("pSD_c") - T.PSD_X_OVERHANG) + half_strip())
+
+
+def m1_edge() -> float:
+    """Closest a Metal1 edge comes to the cell edge (a kit neighbour's Metal1 is
+    at least 0.105 from its edge; M1.e covers a wide one)."""
+    return snap_up(rule("M1_e") - 0.105)
+
+
+def finish(cl: CellLayout, right_x: float):
+    """Set the width from the rightmost drawn x and draw the frame."""
+    cl.width = T.cell_width(right_x)
     cl.frame()
 
 
-def _place_inputs(cl: CellLayout, first: int, fanin: int):
-    """Move input gates right where needed so each pin strip holds a Metal2
-    track, keeps M1 space to the previous strip and leaves the CLK pad its
-    minimum area; the strip after each gate follows it."""
-    cols = cl.cols
-    space = rule("M1_b")
+def compat_cols(cl: CellLayout, nmos_items: list):
+    """cl.cols: the NMOS row as cell.py Strip/Gate columns (x, net/device, l),
+    for checks written against the column model."""
+    cols = []
+    for it in nmos_items:
+        if isinstance(it, S):
+            cols.append(Strip(n=it.net, x=it.x))
+        else:
+            c = Gate(n=it.dev, x=it.x)
+            c.l = it.l
+            cols.append(c)
+    cl.cols = cols
+
+
+# ------------------------------------------------------------------ shared parts
+def hband(cl: CellLayout, x0: float, x1: float, band, ends=(True, True)):
+    """A line on a band from contact centre x0 to contact centre x1.
+
+    A band as tall as a contact needs the Metal1 end cap past the contacts at
+    its ends; a taller band encloses them vertically and may end flush."""
+    cw, e = rule("Cnt_a"), rule("M1_c1")
+    ext = cw / 2 + (e if band[1] - band[0] < cw + 2 * e - 1e-9 else 0.0)
+    a, b = sorted((x0, x1))
+    cl.m1(a - (ext if ends[0] else cw / 2), band[0], b + (ext if ends[1] else cw / 2), band[1])
+
+
+def isl_h(items) -> float:
+    return max(i.w for i in items if isinstance(i, G))
+
+
+def inv_gap() -> float:
+    """X strip to inverter gate: Metal1 space between the X strap and the
+    inverter's node-level contact.  (The b1 line starting on that gate needs
+    an end cap more: the X strap steps toward the cell edge there.)"""
+    return snap_up(rule("M1_a") + rule("M1_b"))
+
+
+def endcap_x() -> float:
+    """Half-width of a contact plus the Metal1 end cap: a thin line's end past a contact centre."""
+    return rule("Cnt_a") / 2 + rule("M1_c1")
+
+
+def inverter_nmos(arr_items: list) -> list:
+    """X strip | INVN | (the array's first strip, shared as the inverter source).
+
+    The shared strip is as low as INVN, so the inverter's node-level poly
+    contact only has to clear the first input gate's Activ (Act.c past its
+    poly) by Cnt.e."""
+    l = 0.13
+    gap = snap_up(rule("Cnt_a") / 2 + rule("Cnt_e") + l / 2 + rule("Act_c") - gap_strip_gate(l))
+    items = [S("X", "low"), G("INVN", gap=inv_gap())] + arr_items
+    items[2].h = "min"
+    items[2].gap = max(gap, gap_strip_gate(l))
+    return items
+
+
+def left_column(cl: CellLayout, xs: S, inv: G, d_bus_to: float):
+    """The inverter column: X strap from the NMOS drain up to b2; the inverter
+    gate contacted on the node level (D bus) and on b1 (D line)."""
+    L = levels()
+    strap(cl, xs)
+    # the strap runs up beside the contacts, stepped toward the edge so that
+    # it clears the end cap of the b1 line starting on the inverter gate
     w = rule("M1_a") / 2
-    pad_h = T.PAD_LEVEL[1] - T.PAD_LEVEL[0]
-    prev_x1 = None
-    for k in range(fanin):
-        i = first + 2 * k
-        x = cols[i - 1].x + T.GATE_TO_STRIP
-        while True:
-            try:
-                x0, x1 = pin_span(x)
-            except Exception:
-                x = round(x + 0.005, 3)
-                continue
-            ok = prev_x1 is None or x0 - prev_x1 >= space - 1e-9
-            if k == 0:
-                clk_w = (x0 - space) - (cols[first - 2].x - w)
-                ok = ok and clk_w * pad_h >= rule("M1_d")
-            if ok:
-                break
-            x = round(x + 0.005, 3)
-        shift = round(x - cols[i].x, 3)
-        for j in range(i, len(cols)):
-            cols[j].x = round(cols[j].x + shift, 3)
-        prev_x1 = x1
+    x = min(xs.x, inv.x - endcap_x() - rule("M1_b") - w)
+    if x - w < m1_edge() - 1e-9:
+        raise SkerroError(f"{cl.spec.name}: no room for the X strap at the cell edge")
+    vline(cl, x, xs.conts[0] - rule("M1_c1"), L.b2[1])
+    poly_contact(cl, inv, L.node_cont, m1=False)
+    hband(cl, inv.x, d_bus_to, L.node, ends=(False, True))
+    poly_contact(cl, inv, L.b1_cont)
+
+
+def inverter_pmos(cl: CellLayout, xs: S, inv: G, n_fingers: int) -> Island:
+    """PMOS island A over the left zone: X | INVP | VDD | INVP | X ... with the
+    first finger on the inverter column's poly and the others joined to it by
+    a poly bar above the Activ.  Returns the island (placed and drawn)."""
+    L = levels()
+    items = [S("X", "b2", h="max")]
+    for k in range(n_fingers):
+        items.append(G("INVP", gap=inv.x - xs.x if k == 0 else None))
+        items.append(S("VDD" if k % 2 == 0 else "X", "up" if k % 2 == 0 else "b2", h="max"))
+    isl = Island("p", items, L.pa0, "inv")
+    place(cl, isl, xs.x)
+    if abs(items[1].x - inv.x) > 1e-6:
+        raise SkerroError(f"{cl.spec.name}: PMOS inverter finger off the inverter column")
+    draw_island(cl, isl)
+    gates = [i for i in items if isinstance(i, G)]
+    top = isl.y0 + gates[0].w
+    if top > L.pa_max_bar + 1e-9:
+        raise SkerroError(f"{cl.spec.name}: INVP W={gates[0].w} leaves no room for its poly bar")
+    if len(gates) > 1:
+        poly_bar(cl, gates, snap_up(top + rule("Gat_d")))
+    # the inverter column's line joins the first finger
+    extend_gate(cl, inv, inv.poly[0], gates[0].poly[0])
+    for s in items:
+        if isinstance(s, S):
+            if s.net == "VDD":
+                strap(cl, s, y1=T.HEIGHT)
+            else:
+                strap(cl, s, flush_bottom=True)
+    return isl
+
+
+def raised_keeper_island(cl: CellLayout, x_first: float, pre_at: float | None = None,
+                         keep="KEEP", pre="PRE", pre_gap=None, d_at: float | None = None) -> Island:
+    """PMOS island B, raised so its gates take contacts on b2:
+    VDD | KEEP | D | PRE | VDD.  The keeper's gate is contacted on b2 (the X
+    line ends there); the D strip takes the riser from b1.  If pre_at is
+    given the island is shifted so that PRE sits at that x."""
+    L = levels()
+    g_k, g_p = G(keep), G(pre, gap=pre_gap)
+    riser_gap = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
+    items = [S("VDD", "up", h="isl"), g_k, S("D", "all", h="isl", gap=riser_gap),
+             g_p, S("VDD", "up", h="isl")]
+    isl = Island("p", items, L.pa0r, "keep")
+    _resolve_isl_h(cl, isl)
+    place(cl, isl, x_first)
+    if pre_at is not None or d_at is not None:
+        dx = snap(pre_at - g_p.x) if pre_at is not None else snap(d_at - items[2].x)
+        if dx < -1e-9:
+            raise SkerroError(f"{cl.spec.name}: keeper island cannot reach x={pre_at}")
+        for it in items:
+            it.x = snap(it.x + dx)
+    draw_island(cl, isl)
+    top = max(s.top for s in items if isinstance(s, S))
+    if top > L.pa_max + 1e-9:
+        raise SkerroError(f"{cl.spec.name}: raised PMOS island too tall ({top:.3f})")
+    for s in items:
+        if isinstance(s, S) and s.net == "VDD":
+            strap(cl, s, y1=T.HEIGHT)
+    poly_contact(cl, g_k, L.b2_cont)
+    return isl
+
+
+def _resolve_isl_h(cl, isl: Island):
+    ws = [cl.spec.device(i.dev).w for i in isl.items if isinstance(i, G)]
+    for i in isl.items:
+        if isinstance(i, S) and i.h == "isl":
+            i.h = max(ws)
+
+
+def d_riser(cl: CellLayout, d: S):
+    """D from the b1 line up to the PMOS D strip's contacts."""
+    L = levels()
+    strap(cl, d, y0=L.b1[0])
+
+
+def b1_pad_pin(cl: CellLayout, name: str, g: G, lo: float, hi: float):
+    """A pin pad on b1 over gate g's contact, grown down to hold the track below
+    and stretched right to hold a Metal2 track."""
+    L = levels()
+    poly_contact(cl, g, L.b1_cont, m1=False)
+    y0, y1 = L.b1_pad_lo, L.b1_pad_hi
+    (a, b), = track_pads([g.x], lo, hi, y1 - y0, cont_half=endcap_x())
+    cl.pin(name, a, y0, b, y1)
+
+
+def right_edge(*islands) -> float:
+    return max(i.x1 for i in islands) + rule("Act_b") / 2
+
+
+def domino_layout(cl: CellLayout, fanin: int | None = None, footed: bool | None = None):
+    """Lay out a domino cell; the style comes from cl.spec.notes['style']."""
+    notes = cl.spec.notes or {}
+    style = notes.get("style")
+    n = fanin or notes.get("fanin")
+    fn = {"sfld": sfld, "ftd": ftd, "ck": ck, "df": df, "lck": lck}.get(style)
+    if fn is None:
+        raise SkerroError(f"{cl.spec.name}: unknown domino style {style!r}")
+    fn(cl, n)
+
+
+def _n_invp(cl) -> int:
+    return cl.spec.device("INVP").nf
+
+
+# =========================================================================
+# styles
+# =========================================================================
+def sfld(cl: CellLayout, n: int):
+    """Footless: X | INVN | VSS | IN0 | D | IN1 | VSS | ... | VSS (NMOS);
+    INVP fingers, then VDD | KEEP | D | PRE | VDD (PMOS)."""
+    L = levels()
+    arr = Array(n, "D", "VSS")
+    nitems = inverter_nmos(arr.build())
+    nisl = Island("n", nitems, L.na0, "nmos")
+    place(cl, nisl, edge_x())
+    draw_island(cl, nisl)
+    xs, inv = nitems[0], nitems[1]
+    for s in arr.outer_strips:
+        strap(cl, s, y0=0.0)
+    for s in arr.inner_strips:
+        strap(cl, s, y1=L.node[1])
+    left_column(cl, xs, inv, arr.inner_strips[-1].x)
+    pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
+    riser_gap = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
+    pb = raised_keeper_island(cl, pa.x1 + rule("Act_b") + half_strip(), pre_gap=riser_gap)
+    keep, dstrip, pre = pb[1], pb[2], pb[3]
+    W = T.cell_width(right_edge(nisl, pa, pb))
+    hi = W - m1_edge()
+    # X: strap (drawn) + the b2 line to the keeper gate; the line is the pin
+    xline(cl, xs, keep)
+    hband(cl, inv.x, dstrip.x, L.b1, ends=(True, False))
+    d_riser(cl, dstrip)
+    b1_pad_pin(cl, "CLK", pre, dstrip.x + rule("M1_a") / 2 + rule("M1_b"), hi)
+    input_pins(cl, arr.gates, xs.x + rule("M1_a") / 2 + rule("M1_b"), hi)
+    compat_cols(cl, nitems)
+    cl.width = W
+    cl.frame()
+
+
+def xline(cl: CellLayout, xs: S, last: G):
+    """X on b2 from the X strap to the last X gate contact; the pin."""
+    L = levels()
+    cw, e = rule("Cnt_a"), rule("M1_c1")
+    cl.pin("X", xs.x - rule("M1_a") / 2, L.b2[0], last.x + cw / 2 + e, L.b2[1])
+
+
+def ftd(cl: CellLayout, n: int):
+    """Footed: X | INVN | VSS  and  F | IN0 | D | ... | F | FOOT | VSS (NMOS);
+    INVP fingers, then VDD | KEEP | D | PRE | VDD with PRE on the foot's gate
+    line (CLK), which takes the CLK pin on the pad level."""
+    L = levels()
+    arr = Array(n, "D", "F", outer_bus=True)
+    n1 = [S("X", "low"), G("INVN", gap=inv_gap()), S("VSS", "low", h="min")]
+    i1 = Island("n", n1, L.na0, "inv")
+    place(cl, i1, edge_x())
+    n2 = arr.build() + [G("FOOT"), S("VSS", "low", h="min")]
+    i2 = Island("n", n2, L.na0, "array")
+    place(cl, i2, i1.x1 + rule("Act_b") + half_strip())
+    draw_island(cl, i1)
+    draw_island(cl, i2)
+    xs, inv = n1[0], n1[1]
+    foot = n2[-2]
+    strap(cl, n1[2], y0=0.0)
+    strap(cl, n2[-1], y0=0.0)
+    for s in arr.outer_strips:
+        strap(cl, s, y0=L.foot[0])
+    hband(cl, arr.outer_strips[0].x, arr.outer_strips[-1].x, L.foot)
+    for s in arr.inner_strips:
+        strap(cl, s, y1=L.node[1])
+    left_column(cl, xs, inv, arr.inner_strips[-1].x)
+    pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
+    pb = raised_keeper_island(cl, pa.x1 + rule("Act_b") + half_strip(), pre_at=foot.x)
+    keep, dstrip, pre = pb[1], pb[2], pb[3]
+    # the foot's line runs up to become PRE's gate
+    extend_gate(cl, foot, foot.poly[0], pre.poly[0])
+    W = T.cell_width(right_edge(i2, pa, pb))
+    hi = W - m1_edge()
+    xline(cl, xs, keep)
+    hband(cl, inv.x, dstrip.x, L.b1, ends=(True, False))
+    d_riser(cl, dstrip)
+    gates = arr.gates + [foot]
+    pads = track_pads([g.x for g in gates], xs.x + rule("M1_a") / 2 + rule("M1_b"), hi, L.pad[1] - L.pad[0])
+    for k, (g, (a, b)) in enumerate(zip(gates, pads)):
+        poly_contact(cl, g, L.pad_cont, m1=False)
+        cl.pin(f"A{k}" if g is not foot else "CLK", a, L.pad[0], b, L.pad[1])
+    compat_cols(cl, n1 + n2)
+    cl.width = W
+    cl.frame()
+
+
+def _sfld_nmos(cl: CellLayout, arr: Array, extra: list):
+    """NMOS island of the footless styles: X | INVN | VSS | array | extra."""
+    L = levels()
+    nitems = inverter_nmos(arr.build()) + extra
+    nisl = Island("n", nitems, L.na0, "nmos")
+    place(cl, nisl, edge_x())
+    draw_island(cl, nisl)
+    for s in arr.outer_strips:
+        strap(cl, s, y0=0.0)
+    for s in arr.inner_strips:
+        strap(cl, s, y1=L.node[1])
+    return nisl
+
+
+def _island(cl, items, y0, x_first, name="", at: tuple | None = None) -> Island:
+    """Place (optionally shifted so that item at[0] sits at x at[1]) and draw."""
+    isl = Island("p", items, y0, name)
+    _resolve_isl_h(cl, isl)
+    place(cl, isl, x_first)
+    if at is not None:
+        dx = snap(at[1] - at[0].x)
+        if dx < -1e-9:
+            raise SkerroError(f"{cl.spec.name}: island {name} cannot reach x={at[1]}")
+        for it in items:
+            it.x = snap(it.x + dx)
+    draw_island(cl, isl)
+    top = max(s.top for s in items if isinstance(s, S))
+    if top > levels().pa_max + 1e-9:
+        raise SkerroError(f"{cl.spec.name}: PMOS island {name} too tall ({top:.3f})")
+    return isl
+
+
+def ck(cl: CellLayout, n: int):
+    """Conditional keeper (footless).
+
+    NMOS: X | INVN | VSS | array | DN | CB.  DN (long channel, gate CLK) and
+    DP form the slow inverter CLK -> CB; CB falls one delay after CLK rises.
+    PMOS: INVP fingers | VDD KS D (raised: KS's gate on the X line) |
+    D KL2 KL1 VDD PRE D | VDD DP CB.  KL1 (gate CB) and KL2 (gate X) in
+    series are the larger keeper, on only once CB has fallen and while X is
+    low; KS is the small keeper, always on while X is low.  KL2 takes X by a
+    poly bar from KS, PRE takes CLK by a poly bar from DP, whose gate is DN's
+    line (the CLK pin, on the pad level)."""
+    L = levels()
+    arr = Array(n, "D", "VSS")
+    dn, cbn = G("DN"), S("CB", "low", h=snap_up(2 * half_strip()))
+    nisl = _sfld_nmos(cl, arr, [dn, cbn])
+    xs, inv = nisl[0], nisl[1]
+    left_column(cl, xs, inv, arr.inner_strips[-1].x)
+    pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
+    rg = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
+    # B: raised, VDD | KS | D (the D riser)
+    ks = G("KS")
+    h_up = snap_up(L.up_cont + rule("Cnt_a") + rule("Cnt_c") - L.pa0r)   # one contact above b2
+    pb = _island(cl, [S("VDD", "up", h=h_up), ks, S("D", "all", h=h_up, gap=rg)],
+                 L.pa0r, pa.x1 + rule("Act_b") + half_strip(), "ks")
+    poly_contact(cl, ks, L.b2_cont)
+    dB = pb[2]
+    # C: normal, D | KL2 | KL1 | VDD | PRE | D
+    kl2, kl1, pre = G("KL2"), G("KL1"), G("PRE")
+    pad_poly = rule("Cnt_a") / 2 + rule("Cnt_d")
+    kl1.gap = snap_up(0.13 / 2 + rule("Gat_b") + pad_poly)
+    pc = _island(cl, [S("D", "b2"), kl2, kl1, S("VDD", "up", h="isl"), pre, S("D", "b2", h="isl")],
+                 L.pa0, pb.x1 + rule("Act_b") + half_strip(), "kl")
+    # E: normal, VDD | DP | CB with DP on DN's line
+    dp = G("DP")
+    h_b1 = snap_up(L.b1[1] + rule("M1_b") + rule("M1_c1") + rule("Cnt_a") + rule("Cnt_c") - L.pa0)
+    pe_ = _island(cl, [S("VDD", "above_b1", h=h_b1), dp, S("CB", "b2", h=h_b1)],
+                  L.pa0, pc.x1 + rule("Act_b") + half_strip(), "dp", at=(dp, dn.x))
+    # supplies
+    for isl in (pb, pc, pe_):
+        for s in isl.items:
+            if isinstance(s, S) and s.net == "VDD":
+                strap(cl, s, y1=T.HEIGHT)
+    # X: strap + b2 line to KS; KS and KL2 joined by a poly bar above the Activ
+    xline(cl, xs, ks)
+    bar_y = snap_up(max(pb.items[0].top, pc.items[3].top, pe_.items[0].top) + rule("Gat_d"))
+    poly_bar(cl, [ks, kl2], bar_y)
+    # D: b1 from the inverter column to the riser on B's D strip, then b2 on to C
+    hband(cl, inv.x, dB.x, L.b1, ends=(True, False))
+    d_riser(cl, dB)
+    dC0, dC1 = pc[0], pc[-1]
+    cl.m1(dB.x - rule("M1_a") / 2, L.b2[0], dC1.x + endcap_x(), L.b2[1])
+    strap(cl, dC0, flush_bottom=True)
+    strap(cl, dC1, flush_bottom=True)
+    # CLK: DN's line up to DP; DP and PRE joined by a poly bar
+    extend_gate(cl, dn, dn.poly[0], dp.poly[0])
+    poly_bar(cl, [pre, dp], bar_y)
+    # CB: NMOS strap up to b1, b1 line left to KL1's contact, riser to DP's drain
+    cbp = pe_[2]
+    strap(cl, cbn, y1=L.b1[1])
+    poly_contact(cl, kl1, L.b1_cont)
+    cl.m1(kl1.x - endcap_x(), L.b1[0], cbn.x + rule("M1_a") / 2, L.b1[1])
+    strap(cl, cbp, y0=L.b1[0])
+    W = T.cell_width(right_edge(nisl, pa, pb, pc, pe_))
+    # inputs and the CLK pin on the pad level (CLK on DN's line)
+    gates = arr.gates + [dn]
+    pads = track_pads([g.x for g in gates], xs.x + rule("M1_a") / 2 + rule("M1_b"),
+                      cbn.x - rule("M1_a") / 2 - rule("M1_b"), L.pad[1] - L.pad[0])
+    for k, (g, (a, b)) in enumerate(zip(gates, pads)):
+        poly_contact(cl, g, L.pad_cont, m1=False)
+        cl.pin(f"A{k}" if g is not dn else "CLK", a, L.pad[0], b, L.pad[1])
+    compat_cols(cl, nisl.items)
+    cl.width = W
+    cl.frame()
+
+
+def df(cl: CellLayout, n: int):
+    """Diode-footed (footless for the clock).
+
+    NMOS: X | INVN | VSS | FB | F IN0 D ... IN7 F | DIO | VSS | MIR | D | MIR | VSS.
+    The inputs' sources join on the low bus F.  DIO (gate = drain = F) is the
+    diode foot; MIR (two fingers, gate F) mirrors DIO's current into D; FB
+    (gate X) shorts F to VSS once X has risen, which turns the mirror off and
+    lets the inputs finish pulling D to 0 without the diode drop.  FB shares
+    the inverter's VSS strip and the array's first F strip; F runs on the
+    node level at the right end (DIO's and MIR's gates), D comes back there on
+    b1 and rises straight from MIR's drain to the keeper island above.
+    PMOS: INVP | VDD KEEP D PRE VDD (raised, over the mirror); KEEP's gate on
+    the X line, PRE's line comes down to the pad level for the CLK pin.
+    """
+    L = levels()
+    cw, s_, w = rule("Cnt_a"), rule("M1_b"), rule("M1_a") / 2
+    ec = endcap_x()
+    hs = half_strip()
+    arr = Array(n, "D", "F", outer_bus=True)
+    fb = G("FB")
+    # FB sits between the inverter's VSS strip and the first F strip
+    nitems = inverter_nmos([S("VSS", "low")] + [fb] + arr.build())
+    ni = arr.items
+    ni[-1].h = "min"
+    l = 0.13
+    nmir = cl.spec.device("MIR").nf
+    if nmir % 2:
+        raise SkerroError(f"{cl.spec.name}: MIR needs an even number of fingers")
+    dio = G("DIO")
+    mirs = [G("MIR") for _ in range(nmir)]
+    mir1 = mirs[0]
+    dio.gap = max(gap_strip_gate(l), snap_up(cw / 2 + rule("Cnt_e") + l / 2 + rule("Act_c") - gap_strip_gate(l)))
+    # DIO VSS MIR D MIR VSS MIR D MIR VSS ...: the first D strip takes the riser
+    dr = S("D", "high", h="min", gap=snap_up(2 * w + s_))
+    nitems += [dio, S("VSS", "low", h="min")]
+    dstrips = []
+    for k, m in enumerate(mirs):
+        nitems.append(m)
+        if k % 2 == 0:
+            st = dr if k == 0 else S("D", "high", h="min")
+            dstrips.append(st)
+            nitems.append(st)
+        else:
+            nitems.append(S("VSS", "low", h="min"))
+    nisl = Island("n", nitems, L.na0, "nmos")
+    place(cl, nisl, edge_x())
+    draw_island(cl, nisl)
+    xs, inv = nitems[0], nitems[1]
+    for st in nitems:
+        if isinstance(st, S) and st.net == "VSS":
+            strap(cl, st, y0=0.0)
+    for st in arr.outer_strips:
+        strap(cl, st, y0=L.foot[0])
+    hband(cl, arr.outer_strips[0].x, arr.outer_strips[-1].x, L.foot)
+    for st in arr.inner_strips:
+        strap(cl, st, y1=L.node[1])
+    left_column(cl, xs, inv, arr.inner_strips[-1].x)
+    # F on the node level: last F strip, DIO's gate, MIR's gate; MIR's fingers
+    # joined by a poly bar just above the Activ
+    fl = arr.outer_strips[-1]
+    strap(cl, fl, y1=L.node[1])
+    poly_contact(cl, dio, L.node_cont, m1=False)
+    poly_contact(cl, mir1, L.node_cont, m1=False)
+    cl.m1(fl.x - w, L.node[0], mir1.x + cw / 2, L.node[1])
+    poly_bar(cl, mirs, snap_up(max(mir1.y0 + mir1.w, dr.top) + rule("Gat_d")))
+    # the mirror's D strips joined on the node level
+    for st in dstrips:
+        strap(cl, st, y1=L.node[1])
+    if len(dstrips) > 1:
+        cl.m1(dstrips[0].x - w, L.node[0], dstrips[-1].x + w, L.node[1])
+    pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
+    # keeper island over the mirror: its D strip right above MIR's drain
+    rg = snap_up(ec + s_ + w)
+    pb = raised_keeper_island(cl, pa.x1 + rule("Act_b") + hs, pre_gap=rg, d_at=dr.x)
+    keep, dstrip, pre = pb[1], pb[2], pb[3]
+    if abs(dstrip.x - dr.x) > 1e-6:
+        dx = snap(dr.x - dstrip.x)
+        raise SkerroError(f"{cl.spec.name}: keeper island D strip at {dstrip.x}, mirror drain at {dr.x} ({dx})")
+    W = T.cell_width(right_edge(nisl, pa, pb))
+    # X: b2 from the X strap to the keeper's gate; FB's gate takes X on the
+    # pad level, from the X strap beside it
+    xline(cl, xs, keep)
+    lw = rule("Gat_a") / 2
+    poly_contact(cl, fb, L.pad_cont, m1=False)
+    cl.m1(xs.x - w - 0.05, L.pad[0], fb.x + cw / 2, L.pad[1])
+    # D: b1 from the inverter column to the riser, which runs from MIR's drain
+    # straight up to the keeper island's D strip
+    hband(cl, inv.x, dr.x, L.b1, ends=(True, False))
+    vline(cl, dr.x, dr.conts[0] - rule("M1_c1"), dstrip.conts[-1] + cw + rule("M1_c1"))
+    # CLK: PRE's line down to the pad level
+    cl.box("GatPoly", pre.x - lw, L.pad_cont, pre.x + lw, pre.poly[0] + 0.01)
+    pre.poly[0] = L.pad_cont
+    poly_contact(cl, pre, L.pad_cont, m1=False)
+    (a, b), = track_pads([pre.x], dr.x + w + s_, W - m1_edge(), L.pad[1] - L.pad[0])
+    cl.pin("CLK", a, L.pad[0], b, L.pad[1])
+    pads = track_pads([g_.x for g_ in arr.gates], fb.x + cw / 2 + s_, fl.x + 10, L.pad[1] - L.pad[0])
+    for k, (g_, (a, b)) in enumerate(zip(arr.gates, pads)):
+        poly_contact(cl, g_, L.pad_cont, m1=False)
+        cl.pin(f"A{k}", a, L.pad[0], b, L.pad[1])
+    compat_cols(cl, nitems)
+    cl.width = W
+    cl.frame()
+
+
+def _hpad(cl, x, y, half=None):
+    """Metal1 over a contact at (x, y) that encloses it sideways (for a contact
+    on a contact-high line): the end caps are horizontal."""
+    h = endcap_x() if half is None else half
+    cl.m1(x - h, y, x + h, y + rule("Cnt_a"))
+
+
+def lck(cl: CellLayout, n: int):
+    """Long-channel keeper + open-loop difference amplifier (first paper, III).
+
+    NMOS, left to right:
+      VSS T2 | N2 IN0 N1 ... N2 (array) | N3 M3 TAIL M4 N4 ML TAIL M5 VSS INVN X
+    The array's N2 strips join on the low bus, its N1 strips on the node
+    level.  At the left end T2 shares the first N2 strip and N1 rises to T1's
+    drain.  The comparator island is raised off the low bus, so M4's gate
+    takes its contact on the low bus (N2) itself, below its Activ; its
+    strips have a contact row just above the bus (N3, N4, VSS, X) and one on
+    the node level (TAIL), where N1 ends at M3's gate and TAIL runs.  N4
+    leaves on the low bus beside TAIL and rises to b1, which carries it to
+    T2, INVN, INVP and M2; X runs on b2 from INVN's drain to ML's gate and on
+    to T1's gate.  CLK is the pin on M5's line, which continues up as M7.
+    PMOS: N1 T1 VDD (left end) | VDD INVP X INVP VDD | VDD M1 N3 (M1's gate
+    comes down to N3) | VDD M6 M7 N4 M2 VDD (M7 on M5's line; M2 a diode
+    whose gate also reaches b1).
+    """
+    L = levels()
+    cw, e, s_, w = rule("Cnt_a"), rule("M1_c1"), rule("M1_b"), rule("M1_a") / 2
+    ec = endcap_x()
+    ce = rule("Cnt_e")
+    hs = half_strip()
+    low = L.foot                                  # low bus (N2, then N4)
+    ra0 = snap_up(low[1] + ce)                    # raised NMOS Activ bottom
+    row1 = snap_up(ra0 + rule("Cnt_c"))           # contact row above the low bus
+    if row1 + cw + s_ > L.node[0] + 1e-9:
+        raise SkerroError(f"{cl.spec.name}: no room for a contact row between the low bus and the node level")
+    row2 = L.node_cont                            # contact row on the node level
+    tall = snap(L.na_max - ra0)                   # raised island height
+    if ra0 + tall < row2 + cw + rule("Cnt_c") - 1e-9:
+        raise SkerroError(f"{cl.spec.name}: raised NMOS too low for a node-level contact")
+    sp_pad = snap_up(w + s_ + ec)                 # strap beside a thin-line contact pad
+    sp_m1 = snap_up(2 * w + s_)                   # strap beside strap
+
+    # ---- NMOS: left end + array ------------------------------------------------
+    arr = Array(n, "N1", "N2", outer_bus=True)
+    t2 = G("T2")
+    vss_l = S("VSS", "low", h=snap_up(2 * hs))
+    items = [vss_l, t2] + arr.build()
+    x_riser = max(edge_x(), m1_edge() + w)
+    ia = Island("n", items, L.na0, "array")
+    place(cl, ia, snap_up(x_riser + sp_m1))
+    n2e = arr.outer_strips[-1]
+
+    # ---- NMOS: the comparator island ----------------------------------------------
+    x_n3c = snap_up(max(n2e.x + hs + ce + cw / 2, n2e.x + w + s_ + ec))
+    n3 = S("N3", [row1], h=snap_up(row1 + cw + rule("Cnt_c") - ra0))
+    m3, tail1 = G("M3"), S("TAIL", [row2], h=tall)
+    n_m4, n_ml = cl.spec.device("M4").nf, cl.spec.device("ML").nf
+    if (n_m4 + n_ml) % 2:
+        raise SkerroError(f"{cl.spec.name}: M4 and ML fingers must add up to an even number")
+    m4s = [G("M4") for _ in range(n_m4)]
+    mls = [G("ML") for _ in range(n_ml)]
+    h_row1 = snap_up(row1 + cw + rule("Cnt_c") - ra0)
+    m5 = G("M5")
+    vss_r, invn, xs = S("VSS", [row1], h="min"), G("INVN"), S("X", [row1], h="min")
+    g3 = snap_up(cw / 2 + ce + hs)                # M3's node-level contact clears the strips
+    m3.gap = g3
+    tail1.gap = g3
+    xs.gap = sp_pad                               # X strap beside INVN's b1 contact
+    # N3 M3 TAIL (M4 N4 M4 TAIL)... (ML N4 ML TAIL) M5 VSS INVN X: TAIL strips
+    # contacted on the node level, N4 strips on the row above the low bus;
+    # M4's fingers joined by a poly bar under their strips, on the low bus level
+    ritems = [n3, m3, tail1]
+    n4s, tails = [], [tail1]
+    for k, g_ in enumerate(m4s + mls):
+        ritems.append(g_)
+        if k % 2 == 0:
+            st = S("N4", [row1], h=max(h_row1, min(cl.spec.device(g_.dev).w,
+                                                  cl.spec.device((m4s + mls)[k + 1].dev).w)))
+            n4s.append(st)
+        else:
+            st = S("TAIL", [row2], h=tall)
+            tails.append(st)
+        ritems.append(st)
+    n4s[0].gap = sp_pad                           # N4's strap beside M4's low-bus contact
+    m4 = m4s[0]
+    tail3 = tails[-1]
+    ritems += [m5, vss_r, invn, xs]
+    ir = Island("n", ritems, ra0, "comparator")
+    # PMOS over M5: VDD M6 M7 N4 M2 VDD, M7 on M5's line
+    m6, m7, m2 = G("M6"), G("M7"), G("M2")
+    h_up = snap_up(L.up_cont + cw + rule("Cnt_c") - L.pa0)
+    aitems = [S("VDD", "up", h=h_up), m6, m7, S("N4", "up", h=h_up), m2, S("VDD", "up", h=h_up)]
+    ip = Island("p", aitems, L.pa0, "amp")
+    place(cl, ip, 0.0)
+    # gaps that depend on the PMOS island: ML's b2 contact clear of its Activ,
+    # the N4 riser and the CLK pad between TAIL and M5, X clear of M2's b1 contact
+    left_reach = snap(m7.x - ip.x0)               # PMOS Activ left of M7 (= M5)
+    right_reach = snap(m2.x - m7.x)
+    m5.gap = snap_up(sp_m1 + sp_pad)              # the N4 riser, then the CLK pad
+    place(cl, ir, snap_up(x_n3c + cw / 2 + ce + hs))
+    # ML's b2 contact clear of the PMOS Activ over M5
+    need_ml = snap_up(left_reach + ce + cw / 2)
+    ml = mls[-1]
+    if m5.x - ml.x < need_ml:
+        d = snap(need_ml - (m5.x - ml.x))
+        for it in ritems[ritems.index(m5):]:
+            it.x = snap(it.x + d)
+    # M2 sits on INVN's line (both gates N4): INVN moves right to it
+    if invn.x - m5.x < right_reach:
+        d = snap(right_reach - (invn.x - m5.x))
+        invn.x = snap(invn.x + d)
+        xs.x = snap(xs.x + d)
+    dx = snap(m5.x - m7.x)
+    for it in aitems:
+        it.x = snap(it.x + dx)
+    draw_island(cl, ia)
+    draw_island(cl, ir)
+    draw_island(cl, ip)
+    poly_bar(cl, m4s, low[0])
+    strap(cl, vss_l, y0=0.0)
+    for st in arr.outer_strips:
+        strap(cl, st, y0=low[0])
+    for st in arr.inner_strips:
+        strap(cl, st, y1=L.node[1])
+
+    # ---- PMOS islands over the left end and the array --------------------------
+    t1 = G("T1", gap=sp_pad)
+    it1 = _island(cl, [S("N1", "all", h="isl"), t1, S("VDD", "up", h="isl")], L.pa0r, x_riser, "t1")
+    invps = [G("INVP") for _ in range(cl.spec.device("INVP").nf)]
+    iitems = [S("VDD", "up", h="max")]
+    for k, g_ in enumerate(invps):
+        iitems += [g_, S("X" if k % 2 == 0 else "VDD", "b2" if k % 2 == 0 else "up", h="max")]
+    # the inverter island clear of T2's b1 contact (its gates reach b1 too)
+    x_inv0 = max(it1.x1 + rule("Act_b") + hs,
+                 t2.x + 2 * (cw / 2 + rule("Cnt_d")) + rule("Gat_b") - gap_strip_gate(0.13))
+    iinv = _island(cl, iitems, L.pa0, snap_up(x_inv0), "inv")
+    m1g = G("M1")
+    i1items = [S("VDD", "up", h=h_up), m1g, S("N3", "up", h=h_up)]
+    ip1 = Island("p", i1items, L.pa0, "m1")
+    place(cl, ip1, 0.0)
+    dxx = snap(x_n3c - m1g.x)
+    for it in i1items:
+        it.x = snap(it.x + dxx)
+    if ip1.x0 < iinv.x1 + rule("Act_b") - 1e-9:
+        raise SkerroError(f"{cl.spec.name}: M1 island overlaps the inverter island")
+    draw_island(cl, ip1)
+    for isl in (ip, ip1, it1, iinv):
+        for st in isl.items:
+            if isinstance(st, S) and st.net == "VDD":
+                strap(cl, st, y1=T.HEIGHT)
+
+    # ---- wiring ----------------------------------------------------------------
+    vline(cl, vss_r.x, 0.0, row1 + cw)
+    _hpad(cl, vss_r.x, row1)
+    # N1: node level from the left riser across the array to M3's gate; riser to T1
+    cl.m1(x_riser - w, L.node[0], m3.x + cw / 2, L.node[1])
+    poly_contact(cl, m3, L.node_cont, m1=False)
+    strap(cl, it1[0], y0=L.node[0])
+    # N2: low bus from the array to M4's gate (contact on the bus, below M4's Activ)
+    poly_contact(cl, m4, low[0], m1=False)
+    cl.m1(arr.outer_strips[0].x - w, low[0], m4.x + ec, low[1])
+    # N3: contact row to M1's gate line, which runs up to M1
+    _hpad(cl, n3.x, row1)
+    cl.m1(x_n3c - ec, row1, n3.x + ec, row1 + cw)
+    gc = G("M1c")
+    gc.x, gc.l, gc.poly = x_n3c, rule("Gat_a"), [row1, row1 + cw]
+    poly_contact(cl, gc, row1, m1=False)
+    cl.box("GatPoly", x_n3c - gc.l / 2, row1, x_n3c + gc.l / 2, m1g.poly[0] + 0.01)
+    # M1 and M2 diodes: drain strip to a contact on the own gate, beside the strip
+    for g_, d_ in ((m1g, i1items[2]), (m2, aitems[3])):
+        strap(cl, d_)
+        yd = d_.conts[0]
+        poly_contact(cl, g_, yd, m1=False)
+        a_, b_ = sorted((g_.x, d_.x))
+        cl.m1(a_ - (ec if g_.x < d_.x else w), yd, b_ + (w if g_.x < d_.x else ec), yd + cw)
+    # TAIL: node level across the three TAIL strips
+    cl.m1(tail1.x - cw / 2, L.node[0], tail3.x + cw / 2, L.node[1])
+    # N4: contact rows down to the low bus, bus right to the riser, riser to b1;
+    # b1 from T2's gate to M2's gate
+    for st in n4s:
+        _hpad(cl, st.x, row1)
+        vline(cl, st.x, low[0], row1 + cw)
+    x_r4 = snap(tail3.x + sp_m1)
+    cl.m1(n4s[0].x - w, low[0], x_r4 + w, low[1])
+    vline(cl, x_r4, low[0], L.b1[1])
+
+    def up_to(gg, y_cont, top=None):
+        """A minimum-width line from gate gg's end to a contact at y_cont (and on to top)."""
+        lw = rule("Gat_a") / 2
+        y_hi = max(y_cont + cw, top or 0)
+        cl.box("GatPoly", gg.x - lw, gg.poly[1] - 0.01, gg.x + lw, y_hi)
+        gg.poly[1] = y_hi
+        poly_contact(cl, gg, y_cont, m1=False)
+
+    def down_to(gg, y_cont):
+        lw = rule("Gat_a") / 2
+        cl.box("GatPoly", gg.x - lw, y_cont, gg.x + lw, gg.poly[0] + 0.01)
+        gg.poly[0] = y_cont
+        poly_contact(cl, gg, y_cont, m1=False)
+
+    up_to(t2, L.b1_cont)
+    up_to(invn, L.b1_cont)
+    for g_ in invps:
+        down_to(g_, L.b1_cont)
+    # INVN's line continues up as M2's gate
+    cl.box("GatPoly", invn.x - 0.065, L.b1_cont, invn.x + 0.065, m2.poly[0] + 0.01)
+    cl.m1(t2.x - ec, L.b1[0], invn.x + ec, L.b1[1])
+    for g_ in mls:
+        up_to(g_, L.b2_cont)
+    # CLK: M5's line up to M7, pin pad on the pad level; M6 joined to M7 by a bar
+    cl.box("GatPoly", m5.x - 0.065, m5.poly[1] - 0.01, m5.x + 0.065, m7.poly[0] + 0.01)
+    poly_bar(cl, [m6, m7], snap_up(max(m6.y0 + m6.w, m7.y0 + m7.w) + rule("Gat_d")))
+    # X: NMOS drain up to b2; b2 from T1's gate to the X strap; INVP's X strips on it
+    _hpad(cl, xs.x, row1)
+    vline(cl, xs.x, row1, L.b2[1])
+    for st in iitems:
+        if isinstance(st, S) and st.net == "X":
+            strap(cl, st, flush_bottom=True)
+    poly_contact(cl, t1, L.b2_cont, m1=False)
+    cl.pin("X", t1.x - ec, L.b2[0], xs.x + w, L.b2[1])
+    # pins on the pad level
+    W = T.cell_width(right_edge(ir, ip, ip1, it1, ia, iinv))
+    pads = track_pads([g_.x for g_ in arr.gates], x_riser + w + s_, x_r4 - w - s_,
+                      L.pad[1] - L.pad[0])
+    for k, (g_, (a, b)) in enumerate(zip(arr.gates, pads)):
+        poly_contact(cl, g_, L.pad_cont, m1=False)
+        cl.pin(f"A{k}", a, L.pad[0], b, L.pad[1])
+    poly_contact(cl, m5, L.pad_cont, m1=False)
+    (a, b), = track_pads([m5.x], x_r4 + w + s_, xs.x - w - s_, L.pad[1] - L.pad[0])
+    cl.pin("CLK", a, L.pad[0], b, L.pad[1])
+    compat_cols(cl, items)
+    cl.width = W
+    cl.frame()

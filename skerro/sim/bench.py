@@ -89,7 +89,11 @@ def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: 
     L.append(f"{DUT} " + " ".join(net(p.name, spec) for p in spec.pins) + f" {spec.name}")
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {load:.6g}")
-    L += [f".tran {TSTEP:.6g} {tstop:.6g}",
+    # reltol 1e-4: with the default 1e-3 the OR16 decks stop with "timestep
+    # too small" at the wide dynamic node's edges; the tighter tolerance is
+    # also the more accurate one.
+    L += [".option reltol=1e-4",
+          f".tran {TSTEP:.6g} {tstop:.6g}",
           ".control",
           "set filetype=binary",
           "run",

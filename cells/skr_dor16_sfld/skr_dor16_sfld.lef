@@ -1,0 +1,244 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO skr_dor16_sfld
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN skr_dor16_sfld 0 0 ;
+  SIZE 9.600 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.900 1.590 1.195 1.900 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.410 1.590 1.705 1.900 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.910 1.590 2.215 1.900 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.565 1.590 2.890 1.900 ;
+    END
+  END A3
+  PIN A4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.075 1.590 3.370 1.900 ;
+    END
+  END A4
+  PIN A5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.555 1.590 3.850 1.900 ;
+    END
+  END A5
+  PIN A6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.035 1.590 4.330 1.900 ;
+    END
+  END A6
+  PIN A7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.515 1.590 4.810 1.900 ;
+    END
+  END A7
+  PIN A8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.995 1.590 5.290 1.900 ;
+    END
+  END A8
+  PIN A9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.490 1.590 5.785 1.900 ;
+    END
+  END A9
+  PIN A10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.000 1.590 6.295 1.900 ;
+    END
+  END A10
+  PIN A11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.510 1.590 6.805 1.900 ;
+    END
+  END A11
+  PIN A12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.020 1.590 7.315 1.900 ;
+    END
+  END A12
+  PIN A13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.530 1.590 7.825 1.900 ;
+    END
+  END A13
+  PIN A14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.040 1.590 8.335 1.900 ;
+    END
+  END A14
+  PIN A15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.550 1.590 8.845 1.900 ;
+    END
+  END A15
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0650 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.320 2.080 3.715 2.310 ;
+    END
+  END CLK
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.130 0.500 0.340 0.760 ;
+        RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 2.490 2.800 2.650 ;
+        RECT 0.180 2.650 0.340 3.040 ;
+        RECT 1.285 2.650 1.445 3.040 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.775 2.830 0.935 3.560 ;
+        RECT 1.795 2.830 1.955 3.560 ;
+        RECT 2.305 2.830 2.465 3.560 ;
+        RECT 3.625 2.830 3.785 3.560 ;
+        RECT 0.000 3.560 9.600 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 9.600 0.220 ;
+        RECT 0.780 0.220 0.940 0.760 ;
+        RECT 1.800 0.220 1.960 0.760 ;
+        RECT 2.820 0.220 2.980 0.760 ;
+        RECT 3.840 0.220 4.000 0.760 ;
+        RECT 4.860 0.220 5.020 0.760 ;
+        RECT 5.880 0.220 6.040 0.760 ;
+        RECT 6.900 0.220 7.060 0.760 ;
+        RECT 7.920 0.220 8.080 0.760 ;
+        RECT 8.940 0.220 9.100 0.760 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.290 0.810 1.450 1.150 ;
+      RECT 2.310 0.810 2.470 1.150 ;
+      RECT 3.330 0.810 3.490 1.150 ;
+      RECT 4.350 0.810 4.510 1.150 ;
+      RECT 5.370 0.810 5.530 1.150 ;
+      RECT 6.390 0.810 6.550 1.150 ;
+      RECT 7.410 0.810 7.570 1.150 ;
+      RECT 8.430 0.810 8.590 1.410 ;
+      RECT 0.520 1.150 8.430 1.410 ;
+      RECT 0.470 2.120 2.980 2.280 ;
+      RECT 2.980 2.120 3.140 3.070 ;
+  END
+END skr_dor16_sfld
+
+END LIBRARY

@@ -1,0 +1,76 @@
+// skr_dor16_sfld: Domino OR16, footless: every A input must be low while CLK is low
+// Behavioural model written by skerro.verilog from cells/skr_dor16_sfld/skr_dor16_sfld.py;
+// do not edit, regenerate with skerro.verilog.generate().
+`timescale 1ns/1ps
+`celldefine
+module skr_dor16_sfld (X, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15, CLK
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    output X;
+    input A0;
+    input A1;
+    input A2;
+    input A3;
+    input A4;
+    input A5;
+    input A6;
+    input A7;
+    input A8;
+    input A9;
+    input A10;
+    input A11;
+    input A12;
+    input A13;
+    input A14;
+    input A15;
+    input CLK;
+`ifdef USE_POWER_PINS
+    inout VDD;
+    inout VSS;
+`endif
+
+    // Domino (sfld): CLK low precharges (X = 0), CLK high evaluates.
+    // footless: a pull-down input high in precharge fights the precharge, X = x.
+    // In evaluate X rises when pd is 1 and holds 1 until CLK falls
+    // (the discharged dynamic node does not recover within the phase).
+    wire pd = (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15);
+    reg  q;
+
+    always @(CLK or pd) begin
+        if (CLK === 1'b0)
+            q = (pd === 1'b0) ? 1'b0 : 1'bx;
+        else if (CLK === 1'b1)
+            q = q | pd;
+        else
+            q = 1'bx;
+    end
+
+    assign X = q;
+
+    // Path delays (ns, rise/fall): placeholders until characterization;
+    // the Liberty timing replaces them.
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        (A0 => X) = (0.05, 0.05);
+        (A1 => X) = (0.05, 0.05);
+        (A2 => X) = (0.05, 0.05);
+        (A3 => X) = (0.05, 0.05);
+        (A4 => X) = (0.05, 0.05);
+        (A5 => X) = (0.05, 0.05);
+        (A6 => X) = (0.05, 0.05);
+        (A7 => X) = (0.05, 0.05);
+        (A8 => X) = (0.05, 0.05);
+        (A9 => X) = (0.05, 0.05);
+        (A10 => X) = (0.05, 0.05);
+        (A11 => X) = (0.05, 0.05);
+        (A12 => X) = (0.05, 0.05);
+        (A13 => X) = (0.05, 0.05);
+        (A14 => X) = (0.05, 0.05);
+        (A15 => X) = (0.05, 0.05);
+        (CLK => X) = (0.05, 0.05);
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
+endmodule
+`endcelldefine

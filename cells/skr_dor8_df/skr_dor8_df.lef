@@ -1,0 +1,158 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO skr_dor8_df
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN skr_dor8_df 0 0 ;
+  SIZE 7.680 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.430 1.590 1.735 1.900 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.085 1.590 2.410 1.900 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.595 1.590 2.890 1.900 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.075 1.590 3.370 1.900 ;
+    END
+  END A3
+  PIN A4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.555 1.590 3.850 1.900 ;
+    END
+  END A4
+  PIN A5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.035 1.590 4.330 1.900 ;
+    END
+  END A5
+  PIN A6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.515 1.590 4.810 1.900 ;
+    END
+  END A6
+  PIN A7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1248 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.010 1.590 5.305 1.900 ;
+    END
+  END A7
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0650 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.900 1.590 7.210 1.900 ;
+    END
+  END CLK
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2254 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.130 0.500 0.340 0.760 ;
+        RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 1.590 1.195 1.900 ;
+        RECT 0.290 2.490 6.000 2.650 ;
+        RECT 0.180 2.650 0.340 3.040 ;
+        RECT 1.285 2.650 1.445 3.040 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.775 2.830 0.935 3.560 ;
+        RECT 1.795 2.830 1.955 3.560 ;
+        RECT 5.070 2.830 5.230 3.560 ;
+        RECT 7.155 2.830 7.315 3.560 ;
+        RECT 0.000 3.560 7.680 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.680 0.220 ;
+        RECT 0.780 0.220 0.940 0.760 ;
+        RECT 5.915 0.220 6.075 0.760 ;
+        RECT 7.020 0.220 7.180 0.760 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.270 0.440 5.610 0.600 ;
+      RECT 1.320 0.600 1.480 0.760 ;
+      RECT 2.340 0.600 2.500 0.760 ;
+      RECT 3.360 0.600 3.520 0.760 ;
+      RECT 4.380 0.600 4.540 0.760 ;
+      RECT 5.400 0.600 5.560 1.150 ;
+      RECT 6.510 0.780 6.670 3.070 ;
+      RECT 0.520 1.150 5.050 1.410 ;
+      RECT 5.400 1.150 6.330 1.410 ;
+      RECT 0.470 2.120 6.510 2.280 ;
+  END
+END skr_dor8_df
+
+END LIBRARY

@@ -1,0 +1,234 @@
+"""The domino hit-OR family: specs, keeper ratios, what the generator promises,
+and damaged copies each check must catch.
+
+DRC, LVS, LEF, pin grid, abutment and Verilog checks of these cells run in the
+library-wide tests (parametrised over every cell); this file covers what is
+particular to the dominoes.
+"""
+from __future__ import annotations
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from skerro import CELLS_DIR, domino, template as T, verilog
+from skerro.build import build_layout, gds_path
+from skerro.cellspec import cell_names, load
+from skerro.errors import SkerroError
+from skerro.flow.lvs import lvs
+from skerro.layout.domino import track_pads
+from skerro.tech import LAYERS
+
+FAMILY = ["skr_dor8_sfld", "skr_dor8_ftd", "skr_dor8_ck", "skr_dor8_df", "skr_dor8_lck",
+          "skr_dor16_sfld", "skr_dor16_df", "skr_dor16_lck"]
+DOMINOES = [n for n in cell_names() if (load(n).CELL.notes or {}).get("style") in domino.FOOTED]
+ASYMMETRIC = ["skr_dor8_ck", "skr_dor8_df", "skr_dor8_lck"]   # CLK reaches more than one kind of device
+
+
+def spec(name):
+    return load(name).CELL
+
+
+def test_family_complete():
+    assert sorted(DOMINOES) == sorted(FAMILY)
+
+
+# ---------------------------------------------------------------- specs ---
+@pytest.mark.parametrize("name", FAMILY)
+def test_spec(name):
+    s = spec(name)
+    n = s.notes["fanin"]
+    assert name.startswith(f"skr_dor{n}_")
+    assert [p.name for p in s.signal_pins] == [f"A{k}" for k in range(n)] + ["CLK", "X"]
+    assert s.notes["footed"] == domino.FOOTED[s.notes["style"]]
+    assert verilog.domino_style(s) == ("ftd" if s.notes["footed"] else "sfld")
+    assert s.notes["K_mu_ratio"] == domino.MU_RATIO
+    # K is what eq. (6) gives for the device table (one source of sizes)
+    assert s.notes["K"]
+    for paths in [[["KEEP"]]] if "KEEP" in {d.name for d in s.devices} else []:
+        assert domino.keeper_ratio(s.devices, paths, s.notes["K_evaluate"]) in s.notes["K"].values()
+
+
+def test_keeper_ratio_follows_the_device_table():
+    """A wider keeper gives a larger K, so notes['K'] can tell a changed table."""
+    s = spec("skr_dor8_sfld")
+    k0 = s.notes["K"]["keeper"]
+    devs = [replace(d, w=d.w * 2) if d.name == "KEEP" else d for d in s.devices]
+    assert domino.keeper_ratio(devs, [["KEEP"]], ["IN0"]) == pytest.approx(2 * k0, rel=1e-3)
+    assert domino.keeper_ratio(s.devices, [["KEEP"]], ["IN0"]) == k0
+    # series devices: the foot halves the evaluation path's W/L
+    f = spec("skr_dor8_ftd")
+    assert f.notes["K"]["keeper"] == pytest.approx(2 * k0, rel=1e-2)
+
+
+def test_mu_ratio_matches_models(tmp_path):
+    assert domino.measure_mu_ratio(tmp_path / "ok") == pytest.approx(domino.MU_RATIO, rel=0.02)
+
+
+def test_mu_ratio_check_can_fail(tmp_path, monkeypatch):
+    """The same deck with the PMOS drawn twice as wide: the check would see it."""
+    monkeypatch.setattr(domino, "MU_DECK", domino.MU_DECK.replace(
+        "sg13_lv_pmos w=1u l=2u", "sg13_lv_pmos w=2u l=2u"))
+    assert domino.measure_mu_ratio(tmp_path / "bad") != pytest.approx(domino.MU_RATIO, rel=0.02)
+
+
+@pytest.mark.parametrize("name", [n for n in FAMILY if spec(n).notes["style"] == "lck"])
+def test_lck_states_its_choices_and_swings(name):
+    s = spec(name)
+    assert s.notes["choices"] is domino.LCK_CHOICES
+    assert set(s.notes["swing"]) == {"N1", "N2"}
+    names = {d.name for d in s.devices}
+    assert {"M1", "M2", "M3", "M4", "M5", "M6", "M7", "T1", "T2"} <= names
+
+
+def test_unknown_style_is_one_line_error():
+    with pytest.raises(SkerroError) as e:
+        domino.spec("skr_x", "nope", 8, [], "x", {}, [])
+    assert "\n" not in str(e.value)
+
+
+# ---------------------------------------------------------------- layout ---
+def _layers(path, name):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(name)
+    return ly, top
+
+
+def metal2_shapes(path, name) -> int:
+    ly, top = _layers(path, name)
+    n = 0
+    for lname in ("Metal2", "Via1"):
+        li = ly.find_layer(*LAYERS[lname])
+        if li is not None:
+            n += top.shapes(li).size()
+    return n
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    d = tmp_path_factory.mktemp("domino_gds")
+    out = {}
+    for n in FAMILY:
+        p = d / f"{n}.gds"
+        build_layout(n).write(p)
+        out[n] = p
+    return out
+
+
+@pytest.mark.parametrize("name", FAMILY)
+def test_metal1_only(name, gds):
+    """Metal2 over the cell stays free for the router (LEF has no Metal2 OBS)."""
+    assert metal2_shapes(gds[name], name) == 0
+
+
+def test_metal2_check_can_fail(gds, tmp_path):
+    ly, top = _layers(gds["skr_dor8_sfld"], "skr_dor8_sfld")
+    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 0, 200, 200))
+    bad = tmp_path / "m2.gds"
+    ly.write(str(bad))
+    assert metal2_shapes(bad, "skr_dor8_sfld") == 1
+
+
+@pytest.mark.parametrize("name", FAMILY)
+def test_row_and_sites(name):
+    cl = build_layout(name)
+    assert round(cl.width / T.SITE_WIDTH, 6).is_integer()
+    ly = cl.ly
+    bb = cl.top.bbox_per_layer(ly.layer(*LAYERS["prBoundary"]))
+    assert bb.height() * ly.dbu == pytest.approx(T.HEIGHT)
+
+
+@pytest.mark.parametrize("name", ["skr_dor8_sfld", "skr_dor16_sfld"])
+def test_pmos_over_the_input_array(name):
+    """Every PMOS gate of the footless cells sits within the input array's span:
+    the PMOS row is not beside the pull-down."""
+    cl = build_layout(name)
+    ly, top = cl.ly, cl.top
+    act = db.Region(top.shapes(ly.layer(*LAYERS["Activ"])))
+    poly = db.Region(top.shapes(ly.layer(*LAYERS["GatPoly"])))
+    nw = db.Region(top.shapes(ly.layer(*LAYERS["NWell"])))
+    pgates = (act & poly & nw)
+    ins = [c for c in cl.cols if type(c).__name__ == "Gate" and c.n.startswith("IN")]
+    x1 = max(c.x for c in ins)
+    assert not pgates.is_empty()
+    assert pgates.bbox().right * ly.dbu <= x1
+
+
+def test_track_pads_impossible_is_one_line_error():
+    with pytest.raises(SkerroError) as e:
+        track_pads([0.3, 0.5], 0.0, 1.0, 0.31)          # two pads 0.2 um apart cannot fit
+    assert "\n" not in str(e.value)
+
+
+# ------------------------------------------------------------------- LVS ---
+def _swap_labels(name, tmp_path, a="CLK", b="A0"):
+    ly, top = _layers(gds_path(name), name)
+    li = ly.layer(*LAYERS["Metal1.text"])
+    texts = [s for s in top.shapes(li).each() if s.is_text()]
+    pos = {s.text_string: s.text_trans for s in texts}
+    for s in texts:
+        if s.text_string == a:
+            s.text_trans = pos[b]
+        elif s.text_string == b:
+            s.text_trans = pos[a]
+    out = tmp_path / f"{name}.gds"
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("name", ASYMMETRIC)
+def test_lvs_catches_clk_a0_swapped(name, tmp_path):
+    from skerro.build import build_gds
+    build_gds(name)
+    ok = lvs(gds_path(name), CELLS_DIR / name / f"{name}.cdl", name, tmp_path / "ok")
+    assert ok.match, ok.problems
+    bad = lvs(_swap_labels(name, tmp_path), CELLS_DIR / name / f"{name}.cdl", name, tmp_path / "bad")
+    assert not bad.match
+
+
+# --------------------------------------------------------------- Verilog ---
+@pytest.mark.parametrize("name,x_in_precharge", [("skr_dor8_ck", "x"), ("skr_dor8_df", "x"),
+                                                 ("skr_dor8_lck", "0"), ("skr_dor16_lck", "0")])
+def test_model_input_high_in_precharge(name, x_in_precharge):
+    s = spec(name)
+    d = verilog.data_inputs(s)
+    low = {n: "0" for n in d}
+    seq = [{**low, "CLK": "0"}, {**low, "A0": "1", "CLK": "0"}]
+    got = verilog.run_vectors(s, [(v, None) for v in seq])
+    assert got[-1][2]["X"] == x_in_precharge
+    text = verilog.write_verilog(s)
+    assert f"Circuit style {s.notes['style']}" in text
+
+
+# ------------------------------------------------------------------ hold ---
+def _netlist_without(netlist, pattern, out):
+    """The extracted netlist with the device lines matching pattern commented out
+    (extracted devices are numbered, so they are found by model and size)."""
+    lines = netlist.read_text().splitlines()
+    hit = [i for i, ln in enumerate(lines) if re.search(pattern, ln)]
+    assert len(hit) == 1, f"{pattern!r} matches {len(hit)} lines of {netlist}"
+    for i in hit:
+        lines[i] = "* removed: " + lines[i]
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def test_hold_and_missing_keeper(tmp_path, monkeypatch):
+    """10 us with every input low at 110 C (ff): the keeper holds X at 0;
+    the same netlist without the keeper lets X rise."""
+    from skerro import domino_table as DT
+    from skerro.flow.pex import extract
+    name = "skr_dor8_sfld"
+    assert DT.hold(name, "mos_ff", tmp_path / "ok") < 0.1
+    pex = extract(name)
+    # the keeper is the only 0.15 um PMOS of the cell
+    broken = _netlist_without(pex.netlist, r"sg13_lv_pmos w=1\.5e-07", tmp_path / "nokeep.spice")
+
+    class P:
+        netlist = broken
+    monkeypatch.setattr("skerro.flow.pex.extract", lambda n, force=False: P)
+    assert DT.hold(name, "mos_ff", tmp_path / "bad") > 0.6

@@ -126,8 +126,16 @@ router. Every signal pin holds at least one Metal1-track/Metal2-track crossing
 |---|---|---|
 | `skr_pclkbuf_x2` | X = A, precharge clock buffer for ~60 fF (8 OR8 CLK pins + wire) | 2.88 × 3.78 = 10.89 |
 | `skr_pclkbuf_x4` | X = A, for ~120 fF (16 OR8 CLK pins + wire) | 3.84 × 3.78 = 14.52 |
-| `skr_dor8_sfld` | footless domino OR8, X = CLK & (A0..A7); inputs low in precharge | 7.20 × 3.78 = 27.22 |
-| `skr_dor8_ftd` | footed domino OR8; inputs may be high in precharge | 7.20 × 3.78 = 27.22 |
+| `skr_dor8_sfld` | footless domino OR8, X = CLK & (A0..A7); inputs low in precharge | 20.0 |
+| `skr_dor8_ftd` | footed domino OR8; inputs may be high in precharge | 23.6 |
+| `skr_dor8_ck` | conditional-keeper domino OR8 (second paper, 2.1) | 25.4 |
+| `skr_dor8_df` | diode-footed domino OR8 (second paper, 2.4) | 29.0 |
+| `skr_dor8_lck` | long-channel keeper + open-loop difference amplifier OR8 (first paper, III) | 47.2 |
+| `skr_dor16_sfld` | footless domino OR16 | 36.3 |
+| `skr_dor16_df` | diode-footed domino OR16 | 47.2 |
+| `skr_dor16_lck` | long-channel keeper OR16 | 67.1 |
+
+Domino circuits, keeper ratios K and the measured table: `docs/domino.md`.
 
 CLK low is precharge (X = 0), CLK high is evaluate.
 

@@ -1,0 +1,114 @@
+# The domino hit-OR family
+
+Eight wide-OR dominoes, all `X = CLK & (A0 | ... | An)`: CLK low precharges
+(X = 0), CLK high evaluates, X holds 1 until CLK falls. Pins `A0`..`A7` /
+`A0`..`A15`, `CLK`, `X`; one 3.78 µm row; Metal1-only wiring (every Metal2
+track over a cell is free). Sizes and circuits: `skerro/domino.py` and the
+cell files; layout: `skerro/layout/domino.py`.
+
+| style | cells | circuit | inputs while CLK is low |
+|---|---|---|---|
+| `sfld` | OR8, OR16 | footless, minimum feedback keeper (gate X) | must be low |
+| `ftd` | OR8 | clocked foot NMOS, minimum feedback keeper | may be high |
+| `ck` | OR8 | footless; conditional keeper (second paper, 2.1): KS (gate X) always, KL2 (gate X) in series with KL1 (gate CB) once CB, CLK inverted and delayed in the cell by a long-channel inverter (DN 0.15/1.0), has fallen | must be low |
+| `df` | OR8, OR16 | diode foot (second paper, 2.4): inputs' sources on F, DIO (gate = drain = F) to VSS; MIR (gate F, 2 fingers) mirrors the evaluation current into D; FB (gate X) shorts F once X is high, which turns the mirror off and lets D reach 0; long-channel keeper | must be low (no clocked foot) |
+| `lck` | OR8, OR16 | long-channel keeper + open-loop difference amplifier (first paper, III); choices below | may be high (clocked tail M5) |
+
+The Verilog model knows two classes, footless (`sfld`: an input high in
+precharge gives X = x) and footed (`ftd`: X = 0); `ck` and `df` are footless,
+`lck` footed (`skerro.verilog.DOMINO_CLASS`).
+
+## Choices the papers leave open
+
+- **df, the feedback transistor.** The text says FB "turns the mirror off".
+  With FB in series with the mirror and gated by D (one reading), D stops at
+  about 0.45 V on SG13G2 at 1.2 V: the inputs only pull D down to the diode
+  voltage (~0.55 V) and FB turns off below its threshold, so X is not full
+  swing. FB here is in parallel with the diode, gate X: once X rises, F goes
+  to 0 (mirror off) and the inputs finish D. With X low (precharge, hold) the
+  diode foot is in place and the off inputs see a negative Vgs.
+- **df, keeper.** A minimum keeper (0.15/0.13) beats the mirrored current
+  (D stays at 0.8 V): the keeper is 0.15/1.0.
+- **lck** (`skerro.domino.LCK_CHOICES`, in each lck spec's notes): NMOS inputs
+  between N1 (drains, held high by T1, gate X) and N2 (sources); comparator
+  M3 (gate N1) / M4 (gate N2, 3 fingers in OR8, 4 in OR16) with diode loads
+  M1 (N3) / M2 (N4), tail M5 (gate CLK); N4 precharged through M6 (long, gate tied to CLK: it is
+  on whenever M7 can conduct, which is what "on all the time" needs; the
+  paper's "M6 off in evaluate" cannot hold for an always-on device) in series
+  with M7 (minimum, gate CLK); T2 discharges N2 with its gate on N4 (high in
+  precharge, and in evaluate while no input is high, so T2 also keeps N2 low
+  for the 10 µs hold: with T2 off in evaluate N2 floats up through the
+  inputs' leakage); ML (added, gate X) holds N4 low through M5 once X is high,
+  so X stays 1 for the whole evaluate phase. N2 and N1 are reduced-swing
+  nodes, stated in `notes['swing']` (N2 0..0.66 VDD; N1 0.76..1 VDD in OR8,
+  0.80..1 VDD in OR16) and checked by `skerro sim` at typ and slow. N1's low
+  end is where N1 and N2 meet once T1 lets go; it moves with the corner (0.64
+  VDD in OR8 at fast), so a fraction of VDD holds for two corners, not three.
+- **On SG13G2 at 1.2 V** the diode foot and the OLDA comparator are slow: a
+  node driven through an NMOS pass or held one threshold up leaves the next
+  NMOS gate a few hundred mV of overdrive (Vtn ≈ 0.45 V plus body effect).
+  To evaluate within the 2 ns vectors of `skerro sim` at the slow corner, lck
+  uses three (OR8) or four (OR16) M4 fingers, and df OR16 four mirror
+  fingers.  Every style uses 0.96 µm inputs, the NMOS row's full height.
+
+## Keeper ratio K
+
+K = μp (W/L)keeper / (μn (W/L)evaluation), the first paper's eq. (6), from
+the drawn sizes: (W/L)evaluation is the path through one input (with the
+foot, or the diode, in series: 1/Σ(L/W)); keeper paths in parallel add.
+μp/μn = `MU_RATIO` = 0.263 from the kit's models: the peak linear-region
+transconductance (|Vds| = 50 mV, Vgs swept 0..1.2 V, mos_tt, 25 °C) of
+W = 1 µm, L = 2 µm sg13_lv_pmos and sg13_lv_nmos, since gm,max = μ Cox (W/L)
+Vds and the two devices share Cox; L = 2 µm keeps velocity saturation out.
+`skerro.domino.measure_mu_ratio()` reruns it (and a test keeps the constant
+within 2 % of it).
+
+| cell | K |
+|---|---|
+| `skr_dor8_sfld`, `skr_dor16_sfld` | 0.041 |
+| `skr_dor8_ftd` | 0.082 (input and foot in series) |
+| `skr_dor8_ck` | 0.041 in the evaluation window (KS), 0.082 after the delay (KS + KL1-KL2) |
+| `skr_dor8_df`, `skr_dor16_df` | 0.022 (input and diode in series) |
+| `skr_dor8_lck`, `skr_dor16_lck` | 0.050 (M6-M7 against one input; they only conduct in precharge) |
+
+## Layout
+
+The NMOS row holds the input array (one gate every 0.51 µm, the contacted
+pitch, sources and drains shared) and the style's few NMOS devices at its
+ends; the PMOS row above holds every PMOS device. Lines run on fixed bands:
+the node level (D), the pad level (one input pad per gate, holding the 1.68 µm
+Metal1 track and a Metal2 track), b1 (D back to the PMOS side) and b2 (X,
+and the X pin); nets cross between bands on gate poly. The width is set by
+the NMOS row: n inputs plus the inverter is n + 1 gates, (n + 1) × 0.51 +
+0.30 µm of Activ plus the abutment margins: 5.10 µm for OR8 (11 sites,
+20.0 µm²) and 9.18 µm for OR16 (20 sites, 36.3 µm²). The client's targets
+(19 and 36 µm²) would need the inverter's NMOS out of the row, which the
+template's NWell edge (no room for a second NMOS row) does not allow; they
+are missed by one site.
+
+## Measured
+
+<!-- TABLE BEGIN (python -m skerro.domino_table) -->
+Measured at typ (extracted netlists, inputs through sg13g2_buf_1, 10 fF on X; `python -m skerro.domino_table`):
+
+| cell | A→X rise ps | CLK↓→X↓ ps | CLK↑→X↑ ps | energy/cycle, 1 input rises fJ | energy/cycle, idle fJ | area µm² | X after 10 µs hold, 110 °C, tt / ff mV |
+|---|---|---|---|---|---|---|---|
+| `skr_dor8_sfld` | 80 | 217 | – | 45.9 | 0.0 | 5.28 × 3.78 = 20.0 | 0 / 0 |
+| `skr_dor8_ftd` | 116 | 271 | 138 | 48.4 | 0.0 | 6.24 × 3.78 = 23.6 | 0 / 0 |
+| `skr_dor8_ck` | 93 | 172 | – | 50.3 | 3.4 | 6.72 × 3.78 = 25.4 | 0 / 0 |
+| `skr_dor8_df` | 572 | 249 | – | 56.2 | 2.6 | 7.68 × 3.78 = 29.0 | 0 / 0 |
+| `skr_dor8_lck` | 782 | 485 | 675 | 146.6 | 39.6 | 12.48 × 3.78 = 47.2 | 1 / 2 |
+| `skr_dor16_sfld` | 97 | 279 | – | 55.8 | 0.0 | 9.60 × 3.78 = 36.3 | 0 / 0 |
+| `skr_dor16_df` | 533 | 332 | – | 68.8 | 10.4 | 12.48 × 3.78 = 47.2 | 0 / 0 |
+| `skr_dor16_lck` | 826 | 552 | 675 | 159.2 | 40.0 | 17.76 × 3.78 = 67.1 | 0 / 2 |
+| `ref_or8_static` | 164 | – | – | 48.6 | – | 10.08 × 3.78 = 38.1 | – |
+| `ref_or16_static` | 180 | – | – | 52.9 | – | 19.20 × 3.78 = 72.6 | – |
+
+Run with `.option reltol=1e-4` (ngspice stopped on 'timestep too small' with the bench's default): `skr_dor16_sfld`, `skr_dor16_df`, `skr_dor16_lck`.
+
+Static references: energy of one input's rise and fall; no clock.  A clock cycle is 8 ns (2 ns precharge, 6 ns evaluate).  Hold: the highest X over 10 µs of evaluate with every input low (a keeper that fails lets X rise to VDD).
+<!-- TABLE END -->
+
+The delay targets after extraction (OR8 ≤ 65 ps, OR16 ≤ 71 ps) are not met
+by any style; the footless cells come closest. The papers' 90 nm figures are
+not pass marks here.
