@@ -68,7 +68,7 @@ def _pwl(values: list[str], vdd: float) -> str:
 
 
 def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: Corner,
-               load: float, run_dir: Path, probes: list[str]) -> Path:
+               load: float, run_dir: Path, probes: list[str], reltol: float | None = None) -> Path:
     """Write run_dir/bench.cir; the raw file it writes is run_dir/bench.raw."""
     ins = [p.name for p in spec.signal_pins if p.direction.upper() == "INPUT"]
     outs = [p.name for p in spec.signal_pins if p.direction.upper() == "OUTPUT"]
@@ -89,10 +89,8 @@ def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: 
     L.append(f"{DUT} " + " ".join(net(p.name, spec) for p in spec.pins) + f" {spec.name}")
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {load:.6g}")
-    # reltol 1e-4: with the default 1e-3 the OR16 decks stop with "timestep
-    # too small" at the wide dynamic node's edges; the tighter tolerance is
-    # also the more accurate one.
-    L += [".option reltol=1e-4",
+    # reltol: see simulate_netlist (a retry with a tighter tolerance).
+    L += ([f".option reltol={reltol:g}"] if reltol else []) + [
           f".tran {TSTEP:.6g} {tstop:.6g}",
           ".control",
           "set filetype=binary",

@@ -132,7 +132,17 @@ def simulate_netlist(spec: CellSpec, netlist: Path, corner: Corner, load: float 
             probes.setdefault(node, B.probe(node, spec))
     run_dir = prepare_run_dir(out_dir)
     deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir, list(dict.fromkeys(probes.values())))
-    run_ngspice(deck)
+    try:
+        run_ngspice(deck)
+    except SkerroError as e:
+        # ngspice's "timestep too small" at the OR16's wide dynamic node with
+        # the default reltol 1e-3 (and at other cells with 1e-4): one retry at
+        # the other tolerance; a second failure is reported.
+        if "Timestep too small" not in str(e):
+            raise
+        deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir,
+                            list(dict.fromkeys(probes.values())), reltol=1e-4)
+        run_ngspice(deck)
     w = read_raw(run_dir / "bench.raw")
     missing = [n for n, p in probes.items() if p not in w]
     if missing:
