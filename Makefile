@@ -37,6 +37,12 @@ setup: $(VENV)/.installed $(PEX_VENV)/.installed-$(KPEX_VERSION)
 # Every cell: GDS under build/gds, and the committed CDL, LEF and Verilog views regenerated.
 library: setup
 	$(SKERRO) build all
+	$(SKERRO) block column16 --verilog-only
+	$(SKERRO) datasheet all
+
+# Liberty files are regenerated on purpose only (about 10 min on two cores; CI checks them):
+liberty: setup
+	$(SKERRO) char --corner all all
 
 test: setup
 	$(PY) -m pytest -q -p tests.stage_timer tests

@@ -108,6 +108,25 @@ def abut(cells):
 
 
 @main.command()
+@click.argument("name", default="column16")
+@click.option("--verilog-only", is_flag=True, help="Only regenerate the block's committed Verilog.")
+def block(name, verilog_only):
+    """Route the check block NAME (every Skerro cell among kit cells) and check it:
+    router violations, pin access, kit DRC and kit LVS of the merged GDS."""
+    from .flow.block import BLOCKS, run_block, write_verilog
+    if name not in BLOCKS:
+        raise SkerroError(f"unknown block '{name}' (known: {', '.join(BLOCKS)})")
+    if verilog_only:
+        net = write_verilog(name)
+        click.echo(f"blocks/{name}/{name}.v: {len(net.instances)} Skerro instances")
+        return
+    r = run_block(name, progress=lambda m: click.echo(m, err=True))
+    click.echo(r.report())
+    if not r.clean:
+        raise SkerroError(f"block {name}: {'; '.join(r.problems())}")
+
+
+@main.command()
 @click.argument("cells", default="all")
 @click.option("--force", is_flag=True, help="Extract even when the netlist is up to date.")
 def pex(cells, force):
@@ -161,6 +180,31 @@ def sim(cells, corner_names, load_text):
     if bad:
         raise SkerroError(f"sim: {len(bad)} of {len(names) * len(cs)} runs failed or disagree with the "
                           f"Verilog model ({', '.join(b for b, _ in bad)}); first: {bad[0][1]}")
+
+
+@main.command()
+@click.argument("cells", default="all")
+@click.option("--corner", "corner_name", default="all", show_default=True,
+              help="typ, slow, fast or all (or a comma list).")
+def char(cells, corner_name):
+    """Characterise cells with ngspice on their extracted netlists and write
+    lib/skerro_<corner>.lib (other cells' groups in those files are kept)."""
+    from .cellspec import select
+    from .char import corner_list, report, run as char_run
+    corners = corner_list(corner_name)
+    names = select(cells)
+    res = char_run(names, corners, log=lambda m: click.echo(m, err=True))
+    click.echo(report(res))
+
+
+@main.command()
+@click.argument("cells", default="all")
+def datasheet(cells):
+    """Write cells/CELL/CELL.md (one page, with schematic and layout pictures) from the Liberty files."""
+    from .cellspec import select
+    from .datasheet import generate
+    names = select(cells)
+    parallel(generate, names, "datasheet")
 
 
 def run():

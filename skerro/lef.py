@@ -194,6 +194,12 @@ def antenna_areas(g: GdsView, pin: str) -> tuple[float, float]:
     return gate, diff
 
 
+def pin_metal2(g: GdsView, pin: str) -> db.Region:
+    """The Metal2 joined to a pin's Metal1 through Via1 (merged)."""
+    m2, via1 = g.layer_region("Metal2").merged(), g.layer_region("Via1")
+    return m2.interacting(via1.interacting(g.pins[pin]))
+
+
 # ------------------------------------------------------------------ writer
 def gds_file(name: str) -> Path:
     from .build import build_gds, gds_path
@@ -251,10 +257,20 @@ def macro_lines(name: str, gds: Path | str | None = None) -> list[str]:
         L += ["    PORT", "      LAYER Metal1 ;"]
         for b in region_rects(g.pins[p.name], f"in pin {p.name} of {name}"):
             L.append(f"        RECT {_f(b.left*d)} {_f(b.bottom*d)} {_f(b.right*d)} {_f(b.top*d)} ;")
+        # Metal2 of the pin's own net (a pixel cell's pin wired on through Via1) is
+        # part of the port: as OBS it would cover the pin and the router could
+        # reach neither (DRT-0073, seen in the check block)
+        m2_pin = pin_metal2(g, p.name) if p.use not in SUPPLY_SHAPE else db.Region()
+        if not m2_pin.is_empty():
+            L.append("      LAYER Metal2 ;")
+            for b in region_rects(m2_pin, f"in Metal2 of pin {p.name} of {name}"):
+                L.append(f"        RECT {_f(b.left*d)} {_f(b.bottom*d)} {_f(b.right*d)} {_f(b.top*d)} ;")
         L += ["    END", f"  END {p.name}"]
     obs = g.metal1 - g.pin_shapes
-    # Metal2 inside a cell (pixel cells wire on it) is obstruction as a whole
+    # the rest of a cell's Metal2 (pixel cells wire on it) is obstruction
     obs2 = g.layer_region("Metal2")
+    for p in spec.signal_pins:
+        obs2 -= pin_metal2(g, p.name)
     if not obs.is_empty() or not obs2.is_empty():
         L += ["  OBS"]
         for lname, reg in (("Metal1", obs), ("Metal2", obs2)):
@@ -444,13 +460,20 @@ def check_lef_against_gds(lef_text: str, gds_path: Path | str, name: str) -> lis
             out.append(f"{name}: pin {p.name} USE {lp.use or '-'} != spec {p.use}")
         if p.use in SUPPLY_SHAPE and lp.shape != "ABUTMENT":
             out.append(f"{name}: supply pin {p.name} lacks SHAPE ABUTMENT")
-        other = [r for r in lp.rects if r[0] != "Metal1"]
+        other = [r for r in lp.rects if r[0] not in ("Metal1", "Metal2")]
         if other:
-            out.append(f"{name}: pin {p.name} has shapes on {sorted({r[0] for r in other})}, expected Metal1 only")
+            out.append(f"{name}: pin {p.name} has shapes on {sorted({r[0] for r in other})}, "
+                       "expected Metal1 (and its own Metal2)")
         gp = g.pins.get(p.name)
         if gp is None:
             out.append(f"{name}: pin {p.name} has no labelled Metal1.pin shape in the GDS")
             continue
+        # a pin's Metal2 is exactly the Metal2 its Metal1 reaches through Via1
+        own2 = pin_metal2(g, p.name) if p.use not in SUPPLY_SHAPE else db.Region()
+        diff_m2 = _rect_region(lp.rects, d, "Metal2") ^ own2
+        if not diff_m2.is_empty():
+            out.append(f"{name}: pin {p.name} LEF Metal2 differs from the pin's own Metal2 in the GDS "
+                       f"(xor area {diff_m2.area()*d*d:.4f} um2 at {_box_um(diff_m2.bbox(), d)})")
         diff = _rect_region(lp.rects, d) ^ gp
         if not diff.is_empty():
             out.append(f"{name}: pin {p.name} LEF RECTs differ from the GDS pin shapes "
@@ -471,9 +494,12 @@ def check_lef_against_gds(lef_text: str, gds_path: Path | str, name: str) -> lis
                    f"(xor area {diff.area()*d*d:.4f} um2 at {_box_um(diff.bbox(), d)})")
     if any(r[0] not in ("Metal1", "Metal2") for r in m.obs):
         out.append(f"{name}: OBS on layers other than Metal1 and Metal2")
-    diff2 = _rect_region(m.obs, d, "Metal2") ^ g.layer_region("Metal2")
+    lef_m2 = _rect_region(m.obs, d, "Metal2")
+    for lp in m.pins.values():
+        lef_m2 += _rect_region(lp.rects, d, "Metal2")
+    diff2 = lef_m2.merged() ^ g.layer_region("Metal2").merged()
     if not diff2.is_empty():
-        out.append(f"{name}: LEF Metal2 OBS differs from the GDS Metal2 "
+        out.append(f"{name}: LEF Metal2 OBS + pin Metal2 differ from the GDS Metal2 "
                    f"(xor area {diff2.area()*d*d:.4f} um2 at {_box_um(diff2.bbox(), d)})")
     return out
 

@@ -97,6 +97,9 @@ def _xschem(args: list[str], cwd: Path, strict: bool = True) -> None:
     if not exe:
         raise SkerroError("xschem not found on PATH (needed for schematic views)")
     env = dict(os.environ, PDK=PDK)  # the shell's PDK is sky130A; the rcfile reads it
+    # xschem creates ~/.xschem at start-up; parallel first runs race on it and one
+    # exits with "failure creating /root/.xschem", so it is made here first.
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     try:
         r = subprocess.run([exe, *args], cwd=cwd, env=env, capture_output=True,
                            text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)

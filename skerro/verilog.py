@@ -30,8 +30,9 @@ $setup/$hold/$recovery/$removal), and such a cell may have several outputs
 `notes['vectors']` (a list of input dicts, or a function returning one) and
 their expected outputs from `notes['reference']` (a function of the input
 sequence), so a SPICE check can apply the same walk;
-`notes['vector_step_ns']` sets how long each vector is held (default 1 ns;
-the pulse stretcher needs longer than its stretch).
+`notes['vector_step_ns']` sets how long each vector is held before the
+outputs are read (default 1 ns; the pulse stretcher, whose output depends on
+the time since its input fell, uses skerro sim's vector period).
 
 `run_vectors(cell, vectors)` simulates a model with Icarus on a list of
 (inputs, expected) pairs applied in order and returns (inputs, expected, got)

@@ -76,7 +76,8 @@ def test_domino_vectors_and_arcs(name, library):
     assert any("switching" in k for k in r.cycles) and any("idle" in k for k in r.cycles)
 
 
-@pytest.mark.parametrize("name", [c for c in CELLS if _spec(c).function.strip() == "A"])
+@pytest.mark.parametrize("name", [c for c in CELLS if _spec(c).function.strip() == "A"
+                                  and "verilog" not in _spec(c).notes])   # not the pulse stretcher
 def test_buffer_arcs(name, library):
     r = library[(name, "typ")]
     assert {"A↑->X↑", "A↓->X↓"} <= set(r.arcs)

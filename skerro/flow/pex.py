@@ -108,6 +108,37 @@ def _write_atomic(path: Path, data: str | bytes) -> None:
     os.replace(tmp, path)
 
 
+def _canonical(src: db.Layout) -> db.Layout:
+    """A copy of the layout with every layer's shapes in sorted order.
+
+    kpex numbers devices and net pieces in the order it meets the shapes, and
+    ngspice's answers move in the last digit with the element order; a freshly
+    routed cell and the same cell loaded from the route cache list their
+    shapes differently, so without this the Liberty would not reproduce.
+    """
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    for sc in sorted(src.each_cell(), key=lambda c: c.name):
+        ly.create_cell(sc.name)
+    layers = sorted(src.layer_indexes(), key=lambda i: (src.get_info(i).layer, src.get_info(i).datatype))
+    for sc in src.each_cell():
+        dc = ly.cell(sc.name)
+        for li in layers:
+            info = src.get_info(li)
+            dl = ly.layer(info)
+            # merged polygons: a fresh route and the cache split the same metal differently
+            region = db.Region(sc.shapes(li)).merged()
+            for poly in sorted(region.each(), key=str):
+                dc.shapes(dl).insert(poly)
+            for text in sorted((sh.text for sh in sc.shapes(li).each() if sh.is_text()), key=str):
+                dc.shapes(dl).insert(text)
+        for inst in sorted(sc.each_inst(), key=lambda i: str(i)):
+            ca = inst.cell_inst.dup()
+            ca.cell_index = ly.cell(src.cell(inst.cell_index).name).cell_index()
+            dc.insert(ca)
+    return ly
+
+
 def _layout(name: str) -> tuple[bytes, bytes]:
     """The cell's generated layout: GDS bytes (no timestamp) and a canonical digest.
 
@@ -115,7 +146,7 @@ def _layout(name: str) -> tuple[bytes, bytes]:
     order can change from run to run (set iteration), the geometry does not.
     """
     from ..build import build_layout
-    ly = build_layout(name).ly
+    ly = _canonical(build_layout(name).ly)
     h = hashlib.sha256()
     for cell in sorted(ly.each_cell(), key=lambda c: c.name):
         h.update(f"cell {cell.name}\n".encode())

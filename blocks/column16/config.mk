@@ -1,0 +1,60 @@
+# column16: the Skerro routed check block, for OpenROAD-flow-scripts on ihp-sg13g2.
+# Run it with `skerro block column16` (skerro/flow/block.py), which sets the
+# SKERRO_* variables below: the cell views, the floorplan on the track grid and
+# the routing tracks, all written into build/block/column16 at run time.
+export DESIGN_NAME = column16
+export DESIGN_NICKNAME = column16
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(SKERRO_VERILOG)
+export SDC_FILE = $(SKERRO_BLOCK_DIR)/column16.sdc
+
+# The kit's own views, not the platform's older copies (kit-notes), so the block
+# meets the same kit cells as the abutment and XOR checks.
+export TECH_LEF = $(SKERRO_KIT_STDCELL)/lef/sg13g2_tech.lef
+export SC_LEF = $(SKERRO_KIT_STDCELL)/lef/sg13g2_stdcell.lef
+export GDS_FILES = $(SKERRO_KIT_STDCELL)/gds/sg13g2_stdcell.gds $(ADDITIONAL_GDS)
+export TYP_LIB_FILES = $(SKERRO_KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
+export SLOW_LIB_FILES = $(SKERRO_KIT_STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(SKERRO_KIT_STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib $(ADDITIONAL_FAST_LIBS)
+
+# The Skerro cells (ADDITIONAL_LIBS is ignored on this platform).
+export ADDITIONAL_LEFS = $(SKERRO_LEFS)
+export ADDITIONAL_GDS = $(SKERRO_GDS)
+export ADDITIONAL_TYP_LIBS = $(SKERRO_TYP_LIBS)
+export ADDITIONAL_SLOW_LIBS = $(SKERRO_SLOW_LIBS)
+export ADDITIONAL_FAST_LIBS = $(SKERRO_FAST_LIBS)
+
+# Die and core on the Metal1 (0.42) / Metal2 (0.48) track grid, sized from the
+# synthesized area; tracks at the kit tech LEF's pitches (the platform's
+# make_tracks.tcl swaps them).
+export DIE_AREA = $(SKERRO_DIE_AREA)
+export CORE_AREA = $(SKERRO_CORE_AREA)
+export MAKE_TRACKS = $(SKERRO_MAKE_TRACKS)
+
+# Power: Metal1 rails and TopMetal1 straps; the platform's ring wants a 100 um core.
+export PDN_TCL = $(SKERRO_BLOCK_DIR)/pdn.tcl
+# Keep every Skerro instance as instantiated (no resizing, no buffer removal).
+export PRE_FLOORPLAN_TCL = $(SKERRO_BLOCK_DIR)/dont_touch.tcl
+
+# Fill cells only: kit decaps break M1.b in the kit DRC.
+export FILL_CELLS = $(SKERRO_FILL_CELLS)
+
+export PLACE_DENSITY = 0.60
+
+# No CTS dummy loads: a dummy load is an inverter with its output open, and the
+# extracted layout drops a floating pin, which skerro's LVS verdict (pin names
+# compared on every circuit, to catch a lost gate contact) reports as missing.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# Every Skerro cell in both row orientations (copy 0 in N rows, copy 1 in FS rows).
+export POST_FLOORPLAN_TCL = $(SKERRO_BLOCK_DIR)/place_skerro.tcl
+
+# A small check block: plain global placement (the routability and timing loops
+# cost minutes on 2 cores and buy nothing at this size).
+export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_TIMING_DRIVEN = 0
+
+# The flow may not pick Skerro cells on its own (the resizer took the clock
+# buffers as data buffers): the block has exactly the Skerro instances of its Verilog.
+export DONT_USE_CELLS += skr_*

@@ -1,0 +1,621 @@
+"""The routed check block: every Skerro cell placed and routed among kit cells.
+
+`skerro block column16` takes `blocks/column16/` (Verilog, SDC, ORFS
+config.mk) through OpenROAD-flow-scripts on platform ihp-sg13g2 (Yosys,
+floorplan, placement, CTS, global and detailed routing, fill, GDS), then checks
+the result with the kit's own decks:
+
+* the detailed router leaves zero violations and reports no pin-access error
+  (a Skerro pin the router cannot reach is a template defect, not a flow
+  setting to tune);
+* every Skerro instance of the Verilog is in the routed netlist;
+* the merged GDS (6_final.gds) is clean in the kit's `run_drc.py --no_density`
+  (main and maximal decks);
+* the kit's LVS (deep) matches it against a CDL written by OpenROAD's
+  `write_cdl -include_fillers` from the kit's stdcell CDL and the Skerro CDLs.
+
+The block "column16" models the read-out of one 16-pixel detector column: the
+hits are registered in kit flops and drive the A inputs of the wide domino ORs,
+whose CLK comes from the precharge clock through the Skerro clock buffers; the
+clock inputs of sequential cells (SCK, CK) take the block clock, HIT inputs the
+registered hits; every other Skerro input comes from a kit-flop configuration
+shift register, and every
+Skerro output that no other Skerro cell uses is captured in a kit flop (an XOR
+of the captures and an OR of the domino captures leave the block, so Yosys
+removes nothing).  The Verilog is generated from `cell_names()`, so a new cell
+is in the block once it exists; the generated file is committed and a test
+checks it is current.
+
+Views: the kit's own tech LEF, stdcell LEF, Liberty, GDS and CDL
+($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell), not the platform's older copies,
+so the block is checked against the same kit cells as the abutment and XOR
+checks.  Routing tracks follow the kit tech LEF (Metal1 0.42 horizontal,
+Metal2 0.48 vertical, as skerro.template has them), not the platform's
+make_tracks.tcl (0.48 / 0.42), and the core is placed on that track grid, so the
+Metal1/Metal2 track crossings that every Skerro pin holds are router tracks.
+Skerro Liberty: lib/skerro_<corner>.lib when present; until then a provisional
+one (pins, function, area, placeholder delays) is written into build/.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import BUILD_DIR, CELLS_DIR, ROOT
+from .. import template as T
+from ..cellspec import CellSpec, cell_names, load
+from ..errors import SkerroError
+from ..sim.corners import CORNERS
+from ..tech import kit_path
+
+BLOCKS_DIR = ROOT / "blocks"
+BLOCKS = ("column16",)
+
+HITS = 16          # pixels in the column
+COPIES = 2         # each Skerro cell is placed this many times (two half-columns)
+STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+UTILIZATION = 0.35     # core utilization the floorplan is sized for
+# pdn.tcl puts a VDD and a VSS TopMetal1 strap (2.2 um) in each 40 um pitch from
+# x = 10 um: the grid needs a core wider than 10 + 20 + 2.2 um (PDN-0185 on a
+# one-cell block); 100 sites are 48 um
+MIN_CORE_SITES = 100
+DIE_MARGIN_SITES = 10  # die edge to core, in sites (room for the IO pins)
+
+# Kit cells the check needs by name: fill cells only (decaps break M1.b, kit-notes).
+FILL_CELLS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8")
+
+
+def kit_stdcell(*parts: str) -> Path:
+    return kit_path("libs.ref", "sg13g2_stdcell", *parts)
+
+
+# --------------------------------------------------------------------- Verilog
+_WIDE_INPUT = re.compile(r"^A(\d+)$")
+# Clock inputs of the sequential cells take the block clock (so CTS reaches them);
+# a domino's CLK is its precharge clock instead.
+CLOCK_INPUTS = ("CLK", "CK", "SCK")
+
+
+def _is_wide_or(spec: CellSpec) -> bool:
+    """A domino wide OR: indexed A inputs and a precharge CLK."""
+    names = {p.name for p in spec.signal_pins}
+    return "CLK" in names and sum(bool(_WIDE_INPUT.match(n)) for n in names) >= 2
+
+
+def _is_clock_buffer(spec: CellSpec) -> bool:
+    names = sorted(p.name for p in spec.signal_pins)
+    return names == ["A", "X"] and spec.function.replace(" ", "") == "A"
+
+
+@dataclass
+class BlockNetlist:
+    text: str
+    instances: dict           # instance name -> cell
+    config_bits: int
+    captures: int
+
+
+def generate_verilog(cells: list[str] | None = None, copies: int = COPIES) -> BlockNetlist:
+    """The column16 Verilog for the given cells (default: every Skerro cell)."""
+    cells = list(cells or cell_names())
+    specs = [load(c).CELL for c in cells]
+    buffers = [s for s in specs if _is_clock_buffer(s)]
+    instances: dict[str, str] = {}
+    wires: list[str] = []
+    body: list[str] = []
+    cfg_uses: list[str] = []      # net names driven by configuration bits
+    captures: list[str] = []      # outputs captured in kit flops
+    hitor_caps: list[int] = []    # capture indices of domino outputs
+    for c in range(copies):
+        # Precharge clock: pclk through every clock buffer of the library in turn.
+        pnet = "PCLK"
+        for s in buffers:
+            inst = f"u{c}_{s.name}"
+            out = f"{inst}_X"
+            wires.append(out)
+            instances[inst] = s.name
+            body.append(f"    {s.name} {inst} (.A({pnet}), .X({out}));")
+            pnet = out
+        wide_k = 0
+        pixel = 0
+        for s in specs:
+            if s in buffers:
+                continue
+            inst = f"u{c}_{s.name}"
+            instances[inst] = s.name
+            conns = []
+            for p in s.signal_pins:
+                if p.direction == "INPUT":
+                    m = _WIDE_INPUT.match(p.name)
+                    if _is_wide_or(s) and m:
+                        net = f"hit_q[{(wide_k + int(m.group(1))) % HITS}]"
+                    elif _is_wide_or(s) and p.name == "CLK":
+                        net = pnet
+                    elif p.name in CLOCK_INPUTS:
+                        net = "CLK"
+                    elif p.name.upper().startswith("HIT"):
+                        net = f"hit_q[{pixel % HITS}]"
+                        pixel += 1
+                    else:
+                        net = f"cfg[{len(cfg_uses)}]"
+                        cfg_uses.append(net)
+                else:
+                    net = f"{inst}_{p.name}"
+                    wires.append(net)
+                    if _is_wide_or(s):
+                        hitor_caps.append(len(captures))
+                    captures.append(net)
+                conns.append(f".{p.name}({net})")
+            if _is_wide_or(s):
+                wide_k += sum(bool(_WIDE_INPUT.match(p.name)) for p in s.signal_pins)
+            body.append(f"    {s.name} {inst} ({', '.join(conns)});")
+    if buffers:
+        # The last buffer of each copy drives the domino CLKs; if a copy has no
+        # domino its buffer output is captured like any other output.
+        for c in range(copies):
+            out = f"u{c}_{buffers[-1].name}_X"
+            if not any(f"({out})" in line for line in body if "CLK(" in line):
+                captures.append(out)
+    ncfg = len(cfg_uses) + 1          # one more bit: the chain's output
+    ncap = max(1, len(captures))
+    lines = [
+        "// column16: the Skerro routed check block, the read-out of a 16-pixel column.",
+        "// Generated by skerro.flow.block.generate_verilog() from every cell in cells/;",
+        "// do not edit: `skerro block column16` regenerates it and a test checks it is current.",
+        "// Hits are registered in kit flops and drive the wide domino ORs, whose CLK comes",
+        "// from PCLK through the Skerro clock buffers; clock inputs of sequential cells take",
+        "// CLK, HIT inputs the registered hits; every other Skerro input is a bit of",
+        "// the configuration shift register; every Skerro output no Skerro cell uses is",
+        "// captured in a kit flop.  Kit flops and gates come from Yosys.  Ports are upper",
+        "// case, as the CDL reader of the LVS spells them.",
+        f"// {len(instances)} Skerro instances ({copies} of each of {len(cells)} cells), "
+        f"{ncfg} configuration bits, {len(captures)} captures.",
+        "module column16 (CLK, RST_N, PCLK, HIT, CFG_IN, CFG_OUT, OBS, HITOR);",
+        "    input CLK;",
+        "    input RST_N;",
+        "    input PCLK;",
+        f"    input [{HITS - 1}:0] HIT;",
+        "    input CFG_IN;",
+        "    output CFG_OUT;",
+        "    output OBS;",
+        "    output HITOR;",
+        "",
+        f"    reg [{HITS - 1}:0] hit_q;",
+        f"    reg [{ncfg - 1}:0] cfg;",
+        f"    reg [{ncap - 1}:0] cap;",
+    ]
+    lines += [f"    wire {w};" for w in wires]
+    cap_expr = "{" + ", ".join(reversed(captures)) + "}" if captures else "1'b0"
+    hitor = " | ".join(f"cap[{k}]" for k in hitor_caps) or "1'b0"
+    lines += [
+        "",
+        "    always @(posedge CLK or negedge RST_N)",
+        "        if (!RST_N) begin",
+        f"            hit_q <= {HITS}'b0;",
+        f"            cfg <= {ncfg}'b0;",
+        f"            cap <= {ncap}'b0;",
+        "        end else begin",
+        "            hit_q <= HIT;",
+        ("            cfg <= {cfg[%d:0], CFG_IN};" % (ncfg - 2)) if ncfg > 1 else "            cfg <= CFG_IN;",
+        f"            cap <= {cap_expr};",
+        "        end",
+        "",
+        f"    assign CFG_OUT = cfg[{ncfg - 1}];",
+        "    assign OBS = ^cap;",
+        f"    assign HITOR = {hitor};",
+        "",
+    ]
+    lines += body
+    lines += ["endmodule", ""]
+    return BlockNetlist("\n".join(lines), instances, ncfg, len(captures))
+
+
+def verilog_path(block: str = "column16") -> Path:
+    return BLOCKS_DIR / block / f"{block}.v"
+
+
+def write_verilog(block: str = "column16") -> BlockNetlist:
+    net = generate_verilog()
+    _write_atomic(verilog_path(block), net.text)
+    return net
+
+
+def _write_atomic(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+
+
+# --------------------------------------------------------------------- Liberty
+def liberty_path(corner: str) -> Path:
+    from ..char.library import liberty_path as char_liberty_path
+    return char_liberty_path(CORNERS[corner])
+
+
+def provisional_liberty(corner: str, cells: list[str], out_dir: Path) -> Path:
+    """A stand-in Liberty for bring-up: pins, function, area, placeholder delays.
+
+    Never committed; replaced by lib/skerro_<corner>.lib from `skerro char`.
+    """
+    from ..verilog import PLACEHOLDER_DELAY
+    rise, fall = (float(v) for v in PLACEHOLDER_DELAY.strip("()").split(","))
+    c = CORNERS[corner]
+    name = f"skerro_provisional_{c.liberty}"
+    volt, temp = c.vdd, c.temp
+    out = [f"library ({name}) {{",
+           "  comment : \"provisional: placeholder delays, for flow bring-up only\";",
+           "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
+           "  current_unit : \"1uA\";", "  leakage_power_unit : \"1pW\";",
+           "  pulling_resistance_unit : \"1kohm\";", "  time_unit : \"1ns\";",
+           "  voltage_unit : \"1V\";", "  default_max_transition : 2.5074;",
+           "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
+           "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+           "  slew_lower_threshold_pct_fall : 20;", "  slew_lower_threshold_pct_rise : 20;",
+           "  slew_upper_threshold_pct_fall : 80;", "  slew_upper_threshold_pct_rise : 80;",
+           f"  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {volt};",
+           f"  operating_conditions ({name}) {{ process : 1; temperature : {temp}; voltage : {volt}; }}",
+           f"  default_operating_conditions : {name};"]
+    for cell in cells:
+        spec = load(cell).CELL
+        w, h = lef_size(CELLS_DIR / cell / f"{cell}.lef", cell)
+        out += [f"  cell ({cell}) {{", f"    area : {w * h:.4f};"]
+        inputs = [p.name for p in spec.signal_pins if p.direction == "INPUT"]
+        for p in spec.signal_pins:
+            out.append(f"    pin ({p.name}) {{")
+            if p.direction == "INPUT":
+                out += ["      direction : input;", "      capacitance : 0.002;"]
+            else:
+                out += ["      direction : output;", "      max_capacitance : 0.3;"]
+                if spec.function:
+                    out.append(f"      function : \"{spec.function}\";")
+                    for i in inputs:
+                        out += ["      timing () {", f"        related_pin : \"{i}\";",
+                                "        timing_sense : positive_unate;",
+                                f"        cell_rise (scalar) {{ values (\"{rise}\"); }}",
+                                f"        cell_fall (scalar) {{ values (\"{fall}\"); }}",
+                                f"        rise_transition (scalar) {{ values (\"{rise}\"); }}",
+                                f"        fall_transition (scalar) {{ values (\"{fall}\"); }}",
+                                "      }"]
+            out.append("    }")
+        out.append("  }")
+    out.append("}")
+    path = out_dir / f"{name}.lib"
+    _write_atomic(path, "\n".join(out) + "\n")
+    return path
+
+
+def liberty_files(cells: list[str], out_dir: Path) -> tuple[dict, bool]:
+    """corner -> Liberty path; True when these are the committed lib/ files."""
+    if all(liberty_path(c).is_file() for c in CORNERS):
+        for corner in CORNERS:
+            path = liberty_path(corner)
+            have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", path.read_text(), re.M))
+            missing = [c for c in cells if c not in have]
+            if missing:
+                raise SkerroError(f"{path.relative_to(ROOT)} lacks {', '.join(missing)}: run 'skerro char'")
+        return {c: liberty_path(c) for c in CORNERS}, True
+    return {c: provisional_liberty(c, cells, out_dir) for c in CORNERS}, False
+
+
+def lef_size(lef: Path, macro: str) -> tuple[float, float]:
+    if not lef.is_file():
+        raise SkerroError(f"no LEF {lef}: run 'skerro build {macro}' first")
+    m = re.search(rf"MACRO {macro}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    if not m:
+        raise SkerroError(f"{lef}: no SIZE for {macro}")
+    return float(m.group(1)), float(m.group(2))
+
+
+def lef_layer_pitch(tech_lef: Path, layer: str) -> float:
+    m = re.search(rf"^LAYER {layer}\s*$.*?^\s*PITCH\s+([\d.]+)", tech_lef.read_text(), re.S | re.M)
+    if not m:
+        raise SkerroError(f"{tech_lef}: no PITCH for {layer}")
+    return float(m.group(1))
+
+
+# ------------------------------------------------------------------ the flow
+@dataclass
+class BlockResult:
+    block: str
+    stage_seconds: dict = field(default_factory=dict)
+    route_violations: int | None = None
+    pin_access_errors: list = field(default_factory=list)
+    missing_instances: list = field(default_factory=list)
+    extra_instances: list = field(default_factory=list)   # Skerro cells the flow added
+    skerro_instances: int = 0
+    orientations: dict = field(default_factory=dict)    # cell -> set of orientations
+    std_cells: int = 0
+    core_area: str = ""
+    drc: object = None
+    lvs: object = None
+    liberty_committed: bool = False
+    work: Path | None = None
+
+    @property
+    def clean(self) -> bool:
+        return (self.route_violations == 0 and not self.pin_access_errors
+                and not self.missing_instances and not self.extra_instances and self.drc is not None and self.drc.clean
+                and self.lvs is not None and self.lvs.match)
+
+    def report(self) -> str:
+        lines = [f"block {self.block}: {self.skerro_instances} Skerro instances, "
+                 f"{self.std_cells} placed cells (fill included), core {self.core_area} um",
+                 f"Liberty: {'lib/ (committed)' if self.liberty_committed else 'provisional (build/)'}",
+                 "stage times: " + ", ".join(f"{k} {v:.0f} s" for k, v in self.stage_seconds.items()),
+                 f"routing violations: {self.route_violations}, pin-access errors: {len(self.pin_access_errors)}",
+                 "orientations: " + ", ".join(f"{c} {'/'.join(sorted(o))}" for c, o in sorted(self.orientations.items()))]
+        if self.drc is not None:
+            lines.append(f"kit DRC --no_density: {self.drc.total} violations {self.drc.violations or ''}")
+        if self.lvs is not None:
+            lines.append(f"kit LVS deep: {'match' if self.lvs.match else 'MISMATCH'} "
+                         f"({self.lvs.devices} devices, {self.lvs.nets} nets)")
+        return "\n".join(lines)
+
+    def problems(self) -> list[str]:
+        out = []
+        if self.route_violations:
+            out.append(f"{self.route_violations} routing violations")
+        out += self.pin_access_errors[:5]
+        if self.missing_instances:
+            out.append(f"instances missing after the flow: {', '.join(self.missing_instances[:5])}")
+        if self.extra_instances:
+            out.append(f"Skerro cells added by the flow: {', '.join(self.extra_instances[:5])}")
+        if self.drc is not None and not self.drc.clean:
+            out.append(f"DRC: {self.drc.violations}")
+        if self.lvs is not None and not self.lvs.match:
+            out.append(f"LVS: {'; '.join(self.lvs.problems[:4])}")
+        return out
+
+
+def flow_home() -> Path:
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "Makefile").is_file():
+        raise SkerroError(f"OpenROAD-flow-scripts not found ($FLOW_HOME={home})")
+    return home
+
+
+def _tracks_tcl(path: Path):
+    """Routing tracks from the kit tech LEF, after checking the template agrees."""
+    tech = kit_stdcell("lef", "sg13g2_tech.lef")
+    for layer, want in (("Metal1", T.TRACK_PITCH), ("Metal2", T.M2_PITCH)):
+        got = lef_layer_pitch(tech, layer)
+        if abs(got - want) > 1e-6:
+            raise SkerroError(f"kit tech LEF {layer} pitch {got} differs from skerro.template {want}")
+    layers = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    _write_atomic(path, "# Tracks at the kit tech LEF's pitches and offsets (written by skerro.flow.block)\n"
+                  + "".join(f"make_tracks {l}\n" for l in layers))
+
+
+def _floorplan(std_area: float) -> tuple[str, str]:
+    """DIE_AREA and CORE_AREA on the Metal1/Metal2 track grid, rows whole."""
+    core = std_area / UTILIZATION
+    rows = max(4, math.ceil(math.sqrt(core) / T.HEIGHT))
+    sites = max(MIN_CORE_SITES, math.ceil(core / (rows * T.HEIGHT) / T.SITE_WIDTH))
+    # a y that is a whole number of rows is also a whole number of Metal1 tracks
+    x0 = DIE_MARGIN_SITES * T.SITE_WIDTH
+    y0 = math.ceil(x0 / T.HEIGHT) * T.HEIGHT
+    x1, y1 = x0 + sites * T.SITE_WIDTH, y0 + rows * T.HEIGHT
+    f = lambda v: f"{v:.3f}"
+    die = " ".join(map(f, (0, 0, x1 + x0, y1 + y0)))
+    return die, " ".join(map(f, (x0, y0, x1, y1)))
+
+
+def _synth_area(work: Path, block: str) -> float:
+    rpt = work / "reports" / "ihp-sg13g2" / block / "base" / "synth_stat.txt"
+    if not rpt.is_file():
+        raise SkerroError(f"synthesis wrote no area report ({rpt})")
+    m = re.search(r"Chip area for (?:top )?module .*?:\s*([\d.]+)", rpt.read_text())
+    if not m:
+        raise SkerroError(f"no chip area in {rpt}")
+    return float(m.group(1))
+
+
+def run_block(block: str = "column16", jobs: int | None = None, progress=print,
+              work: Path | None = None, check: bool = True,
+              lefs: dict | None = None, cells: list[str] | None = None) -> BlockResult:
+    """Route the block and check it.  `lefs` replaces some cells' LEF (cell ->
+    path), for the tests' damaged copies; `check=False` stops after the flow;
+    `cells` routes a subset (its Verilog goes into the work directory, not into
+    blocks/)."""
+    if block not in BLOCKS:
+        raise SkerroError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
+    from ..build import build_gds, gds_path
+    from ..cli import parallel
+    src = BLOCKS_DIR / block
+    subset = cells is not None
+    cells = list(cells) if subset else cell_names()
+    res = BlockResult(block)
+    t0 = time.time()
+    # Views of every cell: GDS into build/, LEF and CDL are committed.
+    for c in cells:
+        for ext in ("lef", "cdl"):
+            if not (CELLS_DIR / c / f"{c}.{ext}").is_file():
+                raise SkerroError(f"{c}: no {ext.upper()} view: run 'skerro build {c}'")
+    parallel(build_gds, cells, "gds")
+    if subset:
+        net = generate_verilog(cells)
+    elif work is None:
+        net = write_verilog(block)
+    else:
+        # a test run reads the committed Verilog as it is; it must be current
+        net = generate_verilog()
+        vpath = verilog_path(block)
+        if not vpath.is_file() or vpath.read_text() != net.text:
+            raise SkerroError(f"{vpath.relative_to(ROOT)} is not current: run 'skerro block {block} --verilog-only'")
+    res.stage_seconds["views"] = time.time() - t0
+
+    work = Path(work or BUILD_DIR / "block" / block).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    (work / "skerro").mkdir(parents=True)
+    libs, res.liberty_committed = liberty_files(cells, work / "skerro")
+    if not res.liberty_committed:
+        progress("block: lib/skerro_*.lib not there yet: using a provisional Liberty (build/ only)")
+    tracks = work / "skerro" / "make_tracks.tcl"
+    _tracks_tcl(tracks)
+    res.work = work
+    vfile = verilog_path(block)
+    if subset:
+        vfile = work / "skerro" / vfile.name
+        _write_atomic(vfile, net.text)
+    jobs = jobs or int(os.environ.get("SKERRO_JOBS", os.cpu_count() or 1))
+    env = dict(os.environ)
+    env.update({
+        "PDK": "ihp-sg13g2",
+        "TMPDIR": "/tmp",          # yosys-abc hangs with a long TMPDIR (chip notes)
+        "TERM": env.get("TERM") if env.get("TERM") not in (None, "", "dumb") else "xterm",
+        "FLOW_HOME": str(flow_home()),
+        "WORK_HOME": str(work),
+        "DESIGN_CONFIG": str(src / "config.mk"),
+        "SKERRO_BLOCK_DIR": str(src),
+        "SKERRO_VERILOG": str(vfile),
+        "SKERRO_KIT_STDCELL": str(kit_stdcell()),
+        "SKERRO_LEFS": " ".join(str((lefs or {}).get(c, CELLS_DIR / c / f"{c}.lef")) for c in cells),
+        "SKERRO_GDS": " ".join(str(gds_path(c).resolve()) for c in cells),
+        "SKERRO_TYP_LIBS": str(libs["typ"]),
+        "SKERRO_SLOW_LIBS": str(libs["slow"]),
+        "SKERRO_FAST_LIBS": str(libs["fast"]),
+        "SKERRO_MAKE_TRACKS": str(tracks),
+        "SKERRO_FILL_CELLS": " ".join(FILL_CELLS),
+        # cells whose function is a plain buffer: the resizer would remove them
+        "SKERRO_HOLD_CELLS": " ".join(c for c in cells if _is_clock_buffer(load(c).CELL)),
+        "NUM_CORES": str(jobs),
+    })
+    for stage in STAGES:
+        if stage == "floorplan":
+            env["SKERRO_DIE_AREA"], env["SKERRO_CORE_AREA"] = _floorplan(_synth_area(work, block))
+            res.core_area = env["SKERRO_CORE_AREA"]
+        t = time.time()
+        progress(f"block {block}: {stage} ...")
+        log = work / f"make_{stage}.log"
+        with open(log, "w") as fh:
+            try:
+                p = subprocess.run(["make", "-f", str(flow_home() / "Makefile"), stage],
+                                   cwd=work, env=env, stdout=fh, stderr=subprocess.STDOUT,
+                                   timeout=3600)
+            except subprocess.TimeoutExpired:
+                raise SkerroError(f"block {block}: {stage} timed out (log {log})")
+        res.stage_seconds[stage] = time.time() - t
+        progress(f"block {block}: {stage} {res.stage_seconds[stage]:.0f} s")
+        if p.returncode:
+            unreachable = unreachable_pins(work / "logs" / "ihp-sg13g2" / block / "base")
+            if unreachable:
+                raise SkerroError(f"block {block}: the router cannot reach {len(unreachable)} Skerro pins "
+                                  f"(DRT-0073, a template defect): {', '.join(unreachable)} (log {log})")
+            tail = _error_line(log)
+            raise SkerroError(f"block {block}: ORFS {stage} failed ({tail}; log {log})")
+    results = work / "results" / "ihp-sg13g2" / block / "base"
+    logs = work / "logs" / "ihp-sg13g2" / block / "base"
+    res.route_violations = route_violations(logs)
+    res.pin_access_errors = pin_access_errors(logs)
+    found = placed_instances(results / "6_final.def")
+    res.skerro_instances = sum(1 for i in net.instances if i in found)
+    res.missing_instances = sorted(i for i in net.instances if i not in found)
+    res.extra_instances = sorted(i for i, (m, _) in found.items()
+                                 if m.startswith("skr_") and i not in net.instances)
+    for inst, cell in net.instances.items():
+        if inst in found:
+            res.orientations.setdefault(cell, set()).add(found[inst][1])
+    res.std_cells = len(found)
+    if not check:
+        return res
+    from .drc import drc
+    from .lvs import lvs
+    t = time.time()
+    progress(f"block {block}: kit DRC ...")
+    res.drc = drc(results / "6_final.gds", block, work / "drc")
+    res.stage_seconds["drc"] = time.time() - t
+    t = time.time()
+    progress(f"block {block}: kit LVS ...")
+    cdl = write_block_cdl(results / "6_final.odb", cells, work / "lvs_ref" / f"{block}.cdl", env)
+    res.lvs = lvs(results / "6_final.gds", cdl, block, work / "lvs")
+    res.stage_seconds["lvs"] = time.time() - t
+    return res
+
+
+def _error_line(log: Path) -> str:
+    lines = log.read_text(errors="replace").splitlines()
+    for line in lines:
+        if re.search(r"\[ERROR|Error:|error:", line):
+            return line.strip()[:200]
+    return (lines[-1].strip()[:200] if lines else "no output")
+
+
+def route_violations(logs: Path) -> int:
+    """Violations the detailed router left, from its log's last count."""
+    log = logs / "5_2_route.log"
+    if not log.is_file():
+        raise SkerroError(f"no detailed-route log {log}")
+    counts = re.findall(r"Number of violations\s*=\s*(\d+)", log.read_text(errors="replace"))
+    if not counts:
+        raise SkerroError(f"no violation count in {log}")
+    return int(counts[-1])
+
+
+# Pin-access failures the router reports: a pin without an access point
+# (DRT-0073), a pin or net it could not connect (DRT-0068/0071/0074).
+PIN_ACCESS = re.compile(r"\[(?:ERROR|WARNING) DRT-00(?:68|71|73|74)\]|No access point", re.I)
+
+
+def pin_access_errors(logs: Path) -> list[str]:
+    out = []
+    for log in sorted(logs.glob("5_*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if PIN_ACCESS.search(line):
+                out.append(line.strip())
+    return out
+
+
+def unreachable_pins(logs: Path) -> list[str]:
+    """cell/pin for every pin the router found no access point for."""
+    out = set()
+    for line in pin_access_errors(logs):
+        m = re.search(r"No access point for \S+/(\S+) \((\S+)\)", line)
+        if m:
+            out.add(f"{m.group(2)}/{m.group(1)}")
+    return sorted(out)
+
+
+def placed_instances(def_file: Path) -> dict:
+    """instance -> (master, orientation) from a DEF's COMPONENTS."""
+    if not def_file.is_file():
+        raise SkerroError(f"no routed DEF {def_file}")
+    text = def_file.read_text(errors="replace")
+    m = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M)
+    out = {}
+    for comp in re.finditer(r"-\s+(\S+)\s+(\S+)(.*?);", m.group(1) if m else "", re.S):
+        o = re.search(r"\(\s*-?\d+\s+-?\d+\s*\)\s+(\w+)", comp.group(3))
+        out[comp.group(1).replace("\\", "")] = (comp.group(2), o.group(1) if o else "")
+    return out
+
+
+def write_block_cdl(odb: Path, cells: list[str], out: Path, env: dict) -> Path:
+    """The block's CDL for LVS: OpenROAD write_cdl, fillers included."""
+    masters = [kit_stdcell("cdl", "sg13g2_stdcell.cdl")] + [CELLS_DIR / c / f"{c}.cdl" for c in cells]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    script = out.parent / "write_cdl.tcl"
+    tmp = out.parent / f".{out.name}.tmp"
+    script.write_text(f"read_db {{{odb}}}\n"
+                      f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} {{{tmp}}}\n"
+                      "exit\n")
+    log = out.parent / "write_cdl.log"
+    with open(log, "w") as fh:
+        p = subprocess.run(["openroad", "-no_init", "-exit", str(script)], stdout=fh,
+                           stderr=subprocess.STDOUT, env=env, timeout=600)
+    if p.returncode or not tmp.is_file():
+        raise SkerroError(f"openroad write_cdl failed (log {log})")
+    # write_cdl refers to the masters without their bodies: the LVS reference is
+    # the masters' subcircuits followed by the block's.
+    text = "".join(Path(m).read_text() + "\n" for m in masters) + tmp.read_text()
+    tmp.unlink()
+    _write_atomic(out, text)
+    return out

@@ -62,9 +62,30 @@ skerro abut [CELL|all]     # abutment array among kit cells, flipped rows, kit D
 skerro pex CELL|all        # parasitic extraction (klayout-pex) -> build/pex/CELL/CELL.spice
 skerro sim CELL|all [--corner typ,slow[,fast]] [--load 10f]
                            # ngspice on the extracted netlist, checked against the Verilog model
+skerro char [CELLS] --corner typ|slow|fast|all
+                           # Liberty lib/skerro_<corner>.lib from ngspice on the extracted netlists
+skerro datasheet [CELLS]   # cells/CELL/CELL.md with schematic and layout pictures (also run by make)
 ```
 A cell argument may be a glob (`'skr_dor8_*'`) or a comma list. Bad input
 (unknown cell, missing kit, failing tool) gives one line and exit 1.
+
+## Liberty (`skerro char`, docs/char.md)
+
+`lib/skerro_typ_1p20V_25C.lib`, `lib/skerro_slow_1p08V_125C.lib`,
+`lib/skerro_fast_1p32V_m40C.lib`: the kit's conventions (ns, pF, 50 % delay,
+20-80 % slew, 7x7 tables on the kit's indices, 4x4 constraints) plus
+`voltage_map` and `pg_pin`. Written by our own ngspice decks (49 table points
+in one process per arc group; constraints by bisection inside ngspice);
+deterministic (fixed rounding, no dates; 2 and 8 workers give the same
+bytes), and CI regenerates every file and fails on any byte of difference.
+Cost: the whole library (15 cells, three corners) takes about 15 minutes on
+two cores (measured with `taskset -c 0,1`, `SKERRO_JOBS=2`; docs/char.md,
+"Speed"); the counter bit alone, with its ten constraint tables, is 45 % of
+it. The time grows with arc groups x netlist size per cell; a constraint
+table costs 16 points x 4-6 transients (each point bracketed around a
+prediction from its neighbours, then bisected to 3 ps). On the kit's own
+`sg13g2_or4_1` (A->X) the flow gives 0.91-1.06 of the kit's delays at every
+table point and corner (docs/char.md).
 
 ## Extraction and simulation
 
@@ -126,16 +147,23 @@ router. Every signal pin holds at least one Metal1-track/Metal2-track crossing
 |---|---|---|
 | `skr_pclkbuf_x2` | X = A, precharge clock buffer for ~60 fF (8 OR8 CLK pins + wire) | 2.88 × 3.78 = 10.89 |
 | `skr_pclkbuf_x4` | X = A, for ~120 fF (16 OR8 CLK pins + wire) | 3.84 × 3.78 = 14.52 |
-| `skr_dor8_sfld` | footless domino OR8, X = CLK & (A0..A7); inputs low in precharge | 20.0 |
-| `skr_dor8_ftd` | footed domino OR8; inputs may be high in precharge | 23.6 |
-| `skr_dor8_ck` | conditional-keeper domino OR8 (second paper, 2.1) | 25.4 |
-| `skr_dor8_df` | diode-footed domino OR8 (second paper, 2.4) | 29.0 |
-| `skr_dor8_lck` | long-channel keeper + open-loop difference amplifier OR8 (first paper, III) | 47.2 |
-| `skr_dor16_sfld` | footless domino OR16 | 36.3 |
-| `skr_dor16_df` | diode-footed domino OR16 | 47.2 |
-| `skr_dor16_lck` | long-channel keeper OR16 | 67.1 |
+| `skr_dor8_sfld` | footless domino OR8, X = CLK & (A0..A7); inputs low in precharge | 5.28 × 3.78 = 19.96 |
+| `skr_dor8_ftd` | footed domino OR8; inputs may be high in precharge | 6.24 × 3.78 = 23.59 |
+| `skr_dor8_ck` | conditional-keeper domino OR8 (second paper, 2.1) | 6.72 × 3.78 = 25.40 |
+| `skr_dor8_df` | diode-footed domino OR8 (second paper, 2.4) | 7.68 × 3.78 = 29.03 |
+| `skr_dor8_lck` | long-channel keeper + open-loop difference amplifier OR8 (first paper, III) | 12.48 × 3.78 = 47.17 |
+| `skr_dor16_sfld` | footless domino OR16 | 9.60 × 3.78 = 36.29 |
+| `skr_dor16_df` | diode-footed domino OR16 | 12.48 × 3.78 = 47.17 |
+| `skr_dor16_lck` | long-channel keeper OR16 | 17.76 × 3.78 = 67.13 |
+| `skr_hitlat_x1` | hit latch: HIT sets, RD clears, HIT wins | 4.32 × 3.78 = 16.33 |
+| `skr_mask_x1` | configuration latch, Q = D while EN high; QN | 4.32 × 3.78 = 16.33 |
+| `skr_cntbit_x1` | toggle counter bit (T), async reset, load + shift (LD, SI, SCK, SO) | 24.00 × 3.78 = 90.72 |
+| `skr_tokpass_x1` | token pass: TO = TI & !REQ, GNT = TI & REQ | 6.24 × 3.78 = 23.59 |
+| `skr_stretch_x1` | pulse stretcher: X = A, falls at least 1.5 ns late | 6.24 × 3.78 = 23.59 |
 
 Domino circuits, keeper ratios K and the measured table: `docs/domino.md`.
+Pixel cells, their timing points and the token-chain figure: `docs/pixel.md`.
+Every cell has a one-page datasheet `cells/<cell>/<cell>.md` (generated).
 
 CLK low is precharge (X = 0), CLK high is evaluate.
 
@@ -148,4 +176,18 @@ shifted cell, an unflipped row), XOR (a renamed kit cell), Verilog (wrong
 function), CDL (wrong device), simulation (two inputs swapped, the dynamic
 node D and the buffer's Y1 cut off their gates, a CLK-to-X coupling glitch
 only the hold window sees, a stated swing not reached, a supply short in
-the DC test). Stage times print at the end of the run.
+the DC test), pixel cells (LD and T of the counter bit swapped, in the
+layout for LVS and in a netlist for `skerro sim`; every asymmetric cell's
+inputs swapped; a stretcher device made short; a weak token driver; a pin's
+Metal2 moved into OBS), Liberty (a pin OpenSTA cannot time, a delay halved
+against a re-simulated arc, an area that disagrees with the LEF; CI
+regenerates all three files and compares them byte for byte), datasheets (a
+changed Liberty value makes the page stale) and the routed block (a cell
+whose pins the router cannot reach, a shifted instance for DRC, swapped
+inputs for LVS, a router log with violations, a block Verilog without a
+cell). Stage times print at the end of the run.
+
+The routed check block `column16` (`skerro block column16`, docs/block.md):
+every cell twice, in N and FS rows, among kit flops, through ORFS on
+ihp-sg13g2 with the Skerro LEF, GDS and Liberty: 0 routing violations, no
+pin-access message, kit DRC 0 and kit LVS match on the merged GDS.

@@ -1,0 +1,301 @@
+# Characterisation: `skerro char` and the Liberty files
+
+```
+skerro char --corner typ|slow|fast|all [CELLS]     # writes lib/skerro_<corner>.lib
+skerro datasheet [CELLS]                            # writes cells/<cell>/<cell>.md (+ two PNGs)
+python -m skerro.char.kitcompare --cell sg13g2_or4_1 --corner typ   # our flow on a kit cell vs the kit's Liberty
+make liberty                                        # skerro char --corner all all
+```
+
+| file | corner | models | VDD | T |
+|---|---|---|---|---|
+| `lib/skerro_typ_1p20V_25C.lib` | typ | `mos_tt` | 1.20 V | 25 C |
+| `lib/skerro_slow_1p08V_125C.lib` | slow | `mos_ss` | 1.08 V | 125 C |
+| `lib/skerro_fast_1p32V_m40C.lib` | fast | `mos_ff` | 1.32 V | -40 C |
+
+The corners are `skerro.sim.corners.CORNERS` (the kit's own Liberty corners).
+Everything is written in-project (`skerro/char/`); charlib from PyPI was not
+used (its reported defects are the ones this flow must not have: sequential
+arcs, function strings, OSDI models).
+
+## What is simulated
+
+* **Netlist**: the extracted netlist of the cell (`skerro.flow.pex`,
+  klayout-pex 2.5D, R and C), ports in the CellSpec's pin order, with the
+  extracted resistors below 50 ohm merged and parallel capacitors summed.
+  Every cell's resistors are 10-60 ohm, the largest 144 ohm (a poly gate
+  line of `skr_dor8_ck`); each is a matrix node at which the PSP devices
+  are re-evaluated. Merging below 5 ohm made an OR8 14 % faster with no
+  table value moved by more than 0.2 %; below 50 ohm it halves the time
+  (`skr_dor8_sfld` A0->X 4.1 -> 2.2 s, a `skr_cntbit_x1` constraint job
+  23 -> 14 s) and makes `skr_dor8_sfld`'s A0->X delays 0.2-2.4 % shorter
+  (the wire resistance that is left out). Summing parallel capacitors is
+  exact (kpex lists coupling per layer pair; about half are duplicates after
+  the merge) and takes another 10 %. The kit's
+  PSP models through its `.spiceinit` (copied into each run directory with
+  `set num_threads=1`).
+* **Tables** on the kit's own indices, read from the kit's Liberty of the same
+  corner: 7 input slews 0.0186-2.5074 ns x 7 loads 0.001-0.3 pF
+  (`TIMING_DELAY_7x7ds1`, `POWER_7x7ds1`), 4 x 4 constraint slews
+  (`CONSTRAINT_4x4`), `passive_POWER_7x1ds1` for input-pin power.
+* **Thresholds** as the kit's: delay 50 % to 50 %, transition 20-80 %, no
+  derating. An input edge is a linear ramp; a 20-80 % slew s is a 0-100 %
+  ramp of s / 0.6. The load is a capacitor on the output.
+
+## Arcs: what a cell declares
+
+A measurement is a *sequence of input vectors* (`skerro/char/arcs.py`): the
+first vector sets every input, the following ones change some, and the last
+one changes only the related pin, with the swept slew. Everything before it
+puts the cell into the state the arc starts from, with fast edges. The
+simulator needs no other knowledge of the cell, so sequential cells bring
+their own reset/load sequences. A cell gets its arcs from, first found:
+
+1. `def arcs(spec) -> CellArcs` in its generator module `cells/<cell>/<cell>.py`;
+2. `spec.notes["arcs"]` (a `CellArcs`);
+3. the default for its kind:
+   * **domino** (`notes['style']`): `An -> X` rise only (X never falls on an
+     input; only the precharge pulls it down), `CLK -> X` fall (precharge)
+     on every domino and `CLK -> X` rise (A0 already high) on footed ones
+     only: a footless cell must not see a high input while CLK is low.
+     Hidden power: `An` falling in evaluation and `CLK` toggling with all
+     inputs low. Function `CLK & (A0 | ...)`, positive unate.
+   * **combinational** (`spec.function`, or `notes['functions']` = {output:
+     function} for several outputs): every input to every output it affects,
+     sensitised by the first side-input vector (in counting order) that makes
+     the output follow it; unateness from the function.
+
+`CellArcs` holds `delays` (`DelayArc(pin, related, {edge: Sequence},
+timing_type, sense)`), `constraints` (`ConstraintArc(pin, related,
+timing_type, {edge: ConstraintStim(prepare, related_edge, output, expect,
+kind)})`), `hidden` (input-pin power), `leakage` (`LeakState(when, prepare,
+expect)`), `functions`, `clocks`, raw Liberty groups (`ff (IQ,IQN) {...}`) and
+an optional logic `model`. Worked examples: `kitcompare.kit_dfrbp_1()` (flip-flop
+with clock-to-Q, setup/hold, recovery/removal) and `arcs.latch_arcs(spec, d,
+en, q, qn)` (a latch transparent while EN is high: D->Q, EN->Q,
+setup/hold against EN falling). A sequential cell declares, e.g.:
+
+```python
+def arcs(spec):
+    from skerro.char.arcs import latch_arcs
+    return latch_arcs(spec, d="D", en="EN", q="Q", qn="QN")
+```
+
+`check_arcs` refuses a sequence that does not start from a full vector, names
+a pin the cell does not have, or does not end on its own edge.
+
+## The decks: many table points in one ngspice process
+
+* **Delay jobs** (`spice.py`): one job is one cell, corner and arc group
+  (related pin, output). Its sequences are laid end to end; each vector is a
+  *step*: ramp, then wait for the cell to come to rest -- the cell's own
+  settle time when an output moves, 0.2 ns when the cell's logic model (the
+  Verilog reference model for combinational and domino cells) says no
+  output moves. A `.control` block walks the 49 points: for each it `alter`s
+  the input PWL vectors and the load and runs `tran` and `meas` -- one
+  process, 49 transients, no `reset` (which costs ~20 ms a point). Every
+  output must sit within 2 % of a rail at the end of every step, and every
+  measured edge must have happened; a point that fails is re-run with 4x
+  the settle time (three times at most, then an error).
+* **Probe**: each kind of arc of a cell (A0..A15 of a domino are one kind)
+  is first run at the fastest slew, at the lightest and the heaviest load,
+  with generous steps. From it: the settle time (end of input ramp to 98 %
+  of the output edge, x 1.3) as a line in the load, and the fastest output
+  transition as a line in the load. Every job of the cell uses the longest
+  settle line (a CLK arc first evaluates through A0, so it needs A0's
+  settling too) -- a long-channel domino needs a nanosecond where a buffer
+  needs 0.4 ns. The probe of a kind always runs on the same job, so the
+  result does not depend on thread order. Without the probe (a one-load job
+  of a cell without delay arcs) the rule is 0.4 ns + 12 ns/pF x load
+  (x 1.7 slow, x 0.8 fast).
+* **Time step**: the largest step of a point is 1/5 of the fastest output
+  transition it can show: the probe's transition line at that load plus
+  0.02 x input slew (1.5-60 ps). Against 1 ps steps: the kit's
+  `sg13g2_or4_1` A->X delays within 0.9 %, transitions within 2.4 %, energy
+  1.1 %; `skr_dor8_sfld` within 1.2 % / 2.7 % / 1.4 %. LTE control alone
+  (a 50 ps ceiling) was 8 % / 130 % off.
+* **Energy**: the charge each supply and each input source delivers is
+  integrated by the simulator itself (a current-controlled source into 1 pF,
+  `.ic` 0). A post-hoc `integ` of `i(VDD)` carried about 0.2 % of the load's
+  C V^2 -- more than a small cell's internal energy. Internal energy of an
+  edge = VDD x supply charge during the step - VDD x C_load x (output swing
+  if rising); a falling output discharges its load to VSS. Hidden power
+  (an input edge that moves no output) is the supply energy of that step.
+* **Pin capacitance**: the related input's charge in its step / VDD, averaged
+  over the 7 slews at the lightest load; rise and fall separately.
+* **Leakage**: one DC operating point with one copy of the cell per state (a
+  long transient is wrong: after an edge the nodes inside a stack settle
+  through leakage in microseconds; a kit OR4 still drew 25 x its leakage 90 ns
+  after its last edge). Expected outputs are nodesets and are checked. A cell
+  without a logic model (it holds state) is first walked into each state by a
+  transient of its vectors; every node's end voltage seeds the DC point.
+  `cell_leakage_power` is the mean over the states.
+* **Constraints** (`constraints.py`): one process per constraint arc and
+  edge, 16 points. The set-up vectors (a reset, a load, a shift: up to seven)
+  are simulated once per job; every node's voltage at their end starts each
+  search transient by `.ic`, so no transient replays them. Search per point,
+  inside ngspice's control language (the edges' times computed there and
+  moved by `alter`; control vectors kept in the `const` plot because each
+  `tran` makes a new current plot): the table is smooth, so each point after
+  the first is predicted from the points found (bilinear, or linear along a
+  row or column), bracketed within +-6 ps of the prediction (the bracket
+  widens fourfold while it misses) and bisected down to 3 ps. Interval
+  +-(0.3 ns + 0.3 x both ramps); a result on its edge is an error. The
+  reference run (the delay the push-out is measured against) runs at the
+  widest offset for the first point and 0.3 ns above the prediction for the
+  others; it is reused where it cannot differ: a delay launched by the clock
+  depends only on the clock's slew, one launched through an open latch only
+  on the data slew, and a kept value needs none. Pass: an output that must
+  change has to be past 50 % at 1.1 x the reference delay from its
+  launching edge (clock for a flip-flop, data through an open latch) and
+  stay; an output that must keep its value may move at most 20 % of VDD.
+  20 ps time steps (against 5 ps: within 3 ps, one point 9 ps). On
+  `skr_cntbit_x1` these cut a job from 180 to 94-100 transients and from
+  63 s to 31 s (with the netlist changes below), values within 3-5 ps of
+  the plain bisection.
+* **Operating points** of sequential cells are seeded with `.nodeset`s from
+  one operating point computed first (without them ngspice needed gmin
+  stepping, ~25 ms, for each of the ~200 transients of a constraint job).
+
+## The Liberty files
+
+Form as the kit's (`library.py`): same units (ns, pF, pJ, pW, uA, V),
+thresholds and template names; `area` (from the LEF), `cell_leakage_power`
+and per-state `leakage_power` with `when`; `pin` with `direction`,
+`capacitance`, `rise_/fall_capacitance`, `max_transition`, `function`,
+`min/max_capacitance`; `timing` groups with `timing_sense` / `timing_type`;
+`internal_power` per arc and per hidden edge. Added, which the kit's files
+lack: `voltage_map (VDD, ...)`, `voltage_map (VSS, 0)`, `pg_pin (VDD)`
+(primary_power), `pg_pin (VSS)` (primary_ground), `related_power_pin` /
+`related_ground_pin` on every pin and `related_pg_pin` on power groups.
+
+**Determinism**: no date, host, user or run time is written; cells are sorted
+by name; groups are written in a fixed order; every number is rounded by the
+writer (`liberty.PRECISION`): times 4 decimals (0.1 ps), capacitance 5
+(0.01 fF), energy 6 (0.001 fJ), leakage 1 (0.1 pW), area 4. ngspice runs
+single-threaded. Two runs with 8 and with 2 workers gave identical files.
+`skerro char CELLS` rewrites only those cells' groups and keeps the others
+(and drops cells that no longer exist).
+
+Negative hidden energies are real: when CLK rises on a domino, the precharge
+PMOS's gate-drain capacitance pushes the dynamic node above VDD and charge
+flows back into the supply; the CLK fall returns it (rise + fall > 0).
+
+## Trust checks (`tests/test_char.py`)
+
+* every committed Liberty file is regenerated (all cells, all corners, all
+  cores) and must equal the committed one byte for byte;
+* the files' form: units, thresholds, the kit's indices, voltage_map, pg_pins,
+  functions (a domino's `CLK & (A0 | ...)`), every output has arcs, every
+  input a capacitance, no table value <= 0;
+* OpenSTA (`sta`) reads the kit's Liberty and ours, links a netlist that uses
+  every cell (inputs through `sg13g2_buf_1`, outputs into `sg13g2_buf_1`) and
+  must time a path through every cell output, with no warning; pins,
+  directions and areas agree with the LEFs. Damaged: a renamed pin, a wrong
+  area;
+* one arc per cell (its first, at the middle table point) is simulated again
+  by a deck written in `verify.py` from scratch (explicit PWL times, 3 ns
+  holds, 1 ps steps) and must be within 10 % of the table (delay and
+  transition). Damaged: the same comparison on a copy with that delay
+  halved must fail;
+* the constraint search on the kit's `sg13g2_dfrbp_1` (setup, fastest slews)
+  must land within 15 ps of the kit's value.
+
+## Against the kit
+
+`python -m skerro.char.kitcompare --cell sg13g2_or4_1 --corner typ` runs this
+flow on the kit's own netlist of `sg13g2_or4_1` (`libs.ref/sg13g2_stdcell/spice`)
+and divides by the kit's Liberty, point by point. A->X at typ
+(rows: input slew 0.0186 ... 2.5074 ns; columns: load 0.001 ... 0.3 pF):
+
+```
+cell_rise ours/kit                                  rise_transition ours/kit
+0.961 0.981 0.989 0.995 0.995 0.994 0.994           1.016 0.999 0.999 0.996 0.997 0.995 0.994
+0.913 0.944 0.954 0.956 0.967 0.975 0.982           0.901 0.995 0.996 1.000 0.996 0.995 0.994
+0.956 0.964 0.971 0.978 0.972 0.978 0.984           0.878 0.992 0.996 0.998 0.996 0.995 0.994
+0.996 0.994 0.995 0.996 0.999 0.998 0.997           0.932 0.990 0.994 0.996 0.996 0.995 0.994
+1.021 1.015 1.015 1.015 1.012 1.008 1.003           0.951 0.993 0.999 0.995 0.996 0.995 0.994
+1.043 1.030 1.030 1.028 1.024 1.018 1.012           0.963 0.983 0.995 0.994 0.996 0.995 0.994
+1.063 1.048 1.044 1.041 1.035 1.028 1.020           0.980 0.991 0.995 0.999 0.996 0.994 0.994
+
+cell_fall ours/kit                                  fall_transition ours/kit
+0.941 0.966 0.977 0.982 0.987 0.987 0.988           1.002 0.998 1.000 1.002 0.996 0.988 0.987
+0.933 0.961 0.968 0.976 0.982 0.984 0.986           0.999 1.002 1.001 0.999 0.997 0.988 0.987
+0.937 0.960 0.968 0.974 0.982 0.984 0.986           0.985 1.003 0.999 0.999 0.994 0.985 0.987
+0.948 0.965 0.970 0.975 0.980 0.983 0.985           1.001 0.991 0.993 0.993 0.990 0.986 0.987
+0.956 0.972 0.976 0.980 0.986 0.987 0.988           1.013 1.002 1.001 0.997 0.995 0.988 0.986
+0.975 0.985 0.987 0.990 0.993 0.993 0.992           1.024 1.004 1.002 1.003 0.999 0.991 0.987
+1.016 1.015 1.013 1.012 1.009 1.007 1.002           1.008 1.000 1.000 0.995 0.993 0.989 0.987
+```
+
+| corner | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|
+| typ | 0.913-1.063 | 0.878-1.016 | 0.933-1.016 | 0.985-1.024 |
+| slow | 0.911-1.059 | 0.888-1.024 | 0.941-1.015 | 0.981-1.044 |
+| fast | 0.940-1.061 | 0.890-1.033 | 0.941-1.049 | 0.980-1.032 |
+
+The largest departures are at the corners of the table: slow inputs into
+light loads (our linear ramp against the kit's characterisation waveform)
+and the second slew row. Leakage per state: ours 0.6-0.95 of the kit's (we
+count the VDD current only). Internal energy: ours about 0.8 of the kit's
+(the kit's definition of the subtracted load energy is not documented).
+
+Sequential, `--cell sg13g2_dfrbp_1` at typ: CLK->Q delays 0.92-1.01 of the
+kit's, transitions 0.97-1.2; setup (D rise/fall) and recovery within -1..+53
+ps of the kit's, removal within -18..+1 ps; hold within -6..+10 ps except the
+slowest-D row (up to +100 ps: ours is more pessimistic there).
+`--cell sg13g2_dlhq_1` (built with `latch_arcs`): D->Q and GATE->Q delays
+0.92-1.02 of the kit's; setup (D fall) within -3..+8 ps, setup (D rise)
+within -6..+115 ps (ours more pessimistic for slow GATE edges), hold within
+-8..+3 ps. A flip-flop constraint arc edge took 20-31 s of ngspice, a latch's
+10-12 s.
+
+## Speed
+
+Measured on this machine with two workers (`SKERRO_JOBS=2`, the machine
+otherwise quiet): eleven cells at three corners in **553 s wall (9.2 min),
+1080 s of CPU**; the same run on 8 workers took 117 s and wrote identical
+files. Seconds of ngspice per cell and corner (sum of its jobs, 2 workers):
+
+| cell | arc groups | typ | slow | fast |
+|---|---|---|---|---|
+| skr_pclkbuf_x2 | 1 | 1.5 | 1.5 | 1.7 |
+| skr_pclkbuf_x4 | 1 | 2.4 | 2.2 | 2.7 |
+| skr_stretch_x1 | 1 | 10.3 | 15.4 | 4.4 |
+| skr_dor8_sfld | 9 + hidden | 18.5 | 19.3 | 21.2 |
+| skr_dor8_ftd | 9 + hidden | 21.9 | 23.4 | 24.6 |
+| skr_dor8_ck | 9 + hidden | 20.8 | 21.8 | 21.4 |
+| skr_dor8_df | 9 + hidden | 21.9 | 26.9 | 17.2 |
+| skr_dor8_lck | 9 + hidden | 35.8 | 45.6 | 34.8 |
+| skr_dor16_sfld | 17 + hidden | 49.2 | 50.7 | 50.4 |
+| skr_dor16_df | 17 + hidden | 68.4 | 92.0 | 62.8 |
+| skr_dor16_lck | 17 + hidden | 86.7 | 116.7 | 106.0 |
+| **sum** | | 337 | 415 | 347 |
+
+How it grows: a delay group costs 49 transients plus, once per kind of arc,
+a two-point probe; about 0.4 ms of ngspice per time point for an 8-input
+domino's extracted netlist and 50-350 points per table point. So the time
+is ~ (arc groups) x (devices + extracted nodes) x (points per transient): an
+OR16 costs 2.5 x an OR8 (twice the groups, larger netlist), a slow
+long-channel output (lck) 1.7 x. The slow corner costs ~1.2 x typ, fast ~1 x.
+A constraint arc edge costs 16 points x 9-13 transients: 10-12 s for a
+latch (the kit's `sg13g2_dlhq_1`, 16 transistors), 20-30 s for a
+flip-flop (`sg13g2_dfrbp_1`, 30 transistors); `skr_mask_x1` with
+`latch_arcs` (4 constraint arc edges, 4 delay groups) took ~100 s of
+ngspice at typ. Leakage is one DC point (0.2-2 s). Jobs run longest first,
+so the wall time on n cores is about CPU / n once there are more jobs than
+cores.
+
+Estimate for the whole library (the six pixel/sequential cells still to
+declare their arcs: the mask latch ~100 s a corner, the counter bit with two
+flip-flops and ~10 constraint arc edges ~250 s a corner, the small ones a few
+seconds): ~1080 + 1000 s of CPU, i.e. **~15 min on two cores -- at the
+limit**. What was done to get here: 49 points per process with `alter`
+instead of `reset` (-20 ms a point), simulator-integrated charges, quiet
+steps from the logic model, per-cell settle times and time steps from a
+probe (a long-channel domino went from 104 s to 30 s at typ), extracted
+resistors below 5 ohm merged (-14 %), seeded operating points for
+sequential cells. What is left if the budget is missed, with its price:
+time step 1/4 of the transition instead of 1/5 (-15 %, transitions up to
+4.7 % off instead of 2.7 %); merging all extracted resistors (-35 %, tables
+move by up to 2 %); fewer or narrower constraint searches.
