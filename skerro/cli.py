@@ -11,8 +11,7 @@ import click
 from .errors import SkerroError
 
 
-def jobs() -> int:
-    return max(1, int(os.environ.get("SKERRO_JOBS", os.cpu_count() or 1)))
+from . import jobs  # noqa: E402  (workers for every parallel command)
 
 
 def parallel(fn, names, label):

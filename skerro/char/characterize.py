@@ -197,7 +197,8 @@ def collect(result: CellResult, job_results) -> None:
 # ---------------------------------------------------------------------------
 
 def jobs_count() -> int:
-    return max(1, int(os.environ.get("SKERRO_JOBS", os.cpu_count() or 1)))
+    from .. import jobs
+    return jobs()
 
 
 def characterize(subjects: list[Subject], corners: list[Corner], log=None,

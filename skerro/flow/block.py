@@ -467,7 +467,8 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
     if subset:
         vfile = work / "skerro" / vfile.name
         _write_atomic(vfile, net.text)
-    jobs = jobs or int(os.environ.get("SKERRO_JOBS", os.cpu_count() or 1))
+    from .. import jobs as default_jobs
+    jobs = jobs or default_jobs()
     env = dict(os.environ)
     env.update({
         "PDK": "ihp-sg13g2",

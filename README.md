@@ -65,6 +65,8 @@ skerro sim CELL|all [--corner typ,slow[,fast]] [--load 10f]
 skerro char [CELLS] --corner typ|slow|fast|all
                            # Liberty lib/skerro_<corner>.lib from ngspice on the extracted netlists
 skerro datasheet [CELLS]   # cells/CELL/CELL.md with schematic and layout pictures (also run by make)
+skerro block column16 [--verilog-only]
+                           # the routed check block (ORFS): violations, pin access, kit DRC and LVS
 ```
 A cell argument may be a glob (`'skr_dor8_*'`) or a comma list. Bad input
 (unknown cell, missing kit, failing tool) gives one line and exit 1.

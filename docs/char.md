@@ -252,50 +252,51 @@ within -6..+115 ps (ours more pessimistic for slow GATE edges), hold within
 
 ## Speed
 
-Measured on this machine with two workers (`SKERRO_JOBS=2`, the machine
-otherwise quiet): eleven cells at three corners in **553 s wall (9.2 min),
-1080 s of CPU**; the same run on 8 workers took 117 s and wrote identical
-files. Seconds of ngspice per cell and corner (sum of its jobs, 2 workers):
+Measured on this machine with two workers pinned to two cores
+(`SKERRO_JOBS=2 taskset -c 0,1 skerro char --corner all all`): the whole
+library, fifteen cells at three corners, in **896 s of characterisation
+(15.0 min wall with extraction and start-up), 1761 s of CPU**. Seconds of
+ngspice per cell and corner (sum of its jobs):
 
 | cell | arc groups | typ | slow | fast |
 |---|---|---|---|---|
-| skr_pclkbuf_x2 | 1 | 1.5 | 1.5 | 1.7 |
-| skr_pclkbuf_x4 | 1 | 2.4 | 2.2 | 2.7 |
-| skr_stretch_x1 | 1 | 10.3 | 15.4 | 4.4 |
-| skr_dor8_sfld | 9 + hidden | 18.5 | 19.3 | 21.2 |
-| skr_dor8_ftd | 9 + hidden | 21.9 | 23.4 | 24.6 |
-| skr_dor8_ck | 9 + hidden | 20.8 | 21.8 | 21.4 |
-| skr_dor8_df | 9 + hidden | 21.9 | 26.9 | 17.2 |
-| skr_dor8_lck | 9 + hidden | 35.8 | 45.6 | 34.8 |
-| skr_dor16_sfld | 17 + hidden | 49.2 | 50.7 | 50.4 |
-| skr_dor16_df | 17 + hidden | 68.4 | 92.0 | 62.8 |
-| skr_dor16_lck | 17 + hidden | 86.7 | 116.7 | 106.0 |
-| **sum** | | 337 | 415 | 347 |
+| skr_pclkbuf_x2 | 1 | 1.5 | 1.3 | 1.5 |
+| skr_pclkbuf_x4 | 1 | 1.9 | 1.9 | 2.3 |
+| skr_stretch_x1 | 1 | 6.8 | 10.7 | 3.0 |
+| skr_hitlat_x1 | 2 + 1 constraint | 6.7 | 7.9 | 6.5 |
+| skr_tokpass_x1 | 4 | 13.2 | 15.4 | 11.7 |
+| skr_mask_x1 | 4 + 4 constraint | 29.0 | 32.1 | 26.2 |
+| skr_dor8_sfld | 9 + hidden | 15.7 | 16.1 | 16.2 |
+| skr_dor8_ftd | 9 + hidden | 18.3 | 19.8 | 20.7 |
+| skr_dor8_ck | 9 + hidden | 16.9 | 17.8 | 17.5 |
+| skr_dor8_df | 9 + hidden | 17.4 | 21.8 | 14.6 |
+| skr_dor8_lck | 9 + hidden | 28.0 | 34.6 | 27.6 |
+| skr_dor16_sfld | 17 + hidden | 37.2 | 38.2 | 40.0 |
+| skr_dor16_df | 17 + hidden | 45.6 | 62.2 | 41.7 |
+| skr_dor16_lck | 17 + hidden | 61.6 | 74.3 | 67.2 |
+| skr_cntbit_x1 | 3 + hidden + 10 constraint | 264.0 | 308.8 | 237.7 |
+| **sum** | | 564 | 663 | 534 |
 
 How it grows: a delay group costs 49 transients plus, once per kind of arc,
-a two-point probe; about 0.4 ms of ngspice per time point for an 8-input
-domino's extracted netlist and 50-350 points per table point. So the time
-is ~ (arc groups) x (devices + extracted nodes) x (points per transient): an
-OR16 costs 2.5 x an OR8 (twice the groups, larger netlist), a slow
-long-channel output (lck) 1.7 x. The slow corner costs ~1.2 x typ, fast ~1 x.
-A constraint arc edge costs 16 points x 9-13 transients: 10-12 s for a
-latch (the kit's `sg13g2_dlhq_1`, 16 transistors), 20-30 s for a
-flip-flop (`sg13g2_dfrbp_1`, 30 transistors); `skr_mask_x1` with
-`latch_arcs` (4 constraint arc edges, 4 delay groups) took ~100 s of
-ngspice at typ. Leakage is one DC point (0.2-2 s). Jobs run longest first,
-so the wall time on n cores is about CPU / n once there are more jobs than
-cores.
+a two-point probe; the time per transient grows with devices x netlist
+nodes x time points. An OR16 costs 2.5 x an OR8 (twice the groups, larger
+netlist), a slow long-channel output (lck) 1.7 x. The slow corner costs
+~1.2 x typ, fast ~1 x. A constraint table costs 16 points x 4-6 transients
+(about 100 a table): 7 s for the mask latch, 20-25 s for the counter bit's
+flip-flops. The counter bit, two flip-flops with ten constraint tables and
+74 devices, is 46 % of the library; every further flip-flop cell will add
+about 4 minutes of CPU for three corners. Jobs run longest first, so the
+wall time on n cores is about CPU / n once there are more jobs than cores.
 
-Estimate for the whole library (the six pixel/sequential cells still to
-declare their arcs: the mask latch ~100 s a corner, the counter bit with two
-flip-flops and ~10 constraint arc edges ~250 s a corner, the small ones a few
-seconds): ~1080 + 1000 s of CPU, i.e. **~15 min on two cores -- at the
-limit**. What was done to get here: 49 points per process with `alter`
-instead of `reset` (-20 ms a point), simulator-integrated charges, quiet
-steps from the logic model, per-cell settle times and time steps from a
-probe (a long-channel domino went from 104 s to 30 s at typ), extracted
-resistors below 5 ohm merged (-14 %), seeded operating points for
-sequential cells. What is left if the budget is missed, with its price:
-time step 1/4 of the transition instead of 1/5 (-15 %, transitions up to
-4.7 % off instead of 2.7 %); merging all extracted resistors (-35 %, tables
-move by up to 2 %); fewer or narrower constraint searches.
+What brought the library inside 15 minutes (it was 30 min on two cores
+with the pixel cells added): the constraint search from a prepared state,
+predicted brackets and reused reference delays (a constraint job 63 s ->
+31 s, "The decks" above); extracted resistors below 50 ohm merged and
+parallel capacitors summed (about 2 x on every cell, delays 0.2-2.4 %
+shorter, "What is simulated"); the logic model marking quiet set-up steps
+of the sequential cells. Earlier: 49 points per process with `alter`
+instead of `reset`, simulator-integrated charges, per-cell settle times and
+time steps from a probe, seeded operating points. What is left, with its
+price: time step 1/4 of the transition instead of 1/5 (-15 %, transitions
+up to 4.7 % off instead of 2.7 %); a 40 ps constraint time step (-35 % on
+constraints, values up to 10 ps off); 5 ps constraint resolution.
