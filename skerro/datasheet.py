@@ -66,7 +66,7 @@ def _small_png(data: bytes) -> bytes:
 
 def schematic_png(name: str) -> bytes:
     """The cell's xschem schematic, exported to SVG by xschem, rendered by CairoSVG."""
-    from .schematic import rcfile
+    from .schematic import rcfile, xschem_env
     sch = CELLS_DIR / name / f"{name}.sch"
     if not sch.is_file():
         raise SkerroError(f"{name}: no schematic {sch}")
@@ -79,8 +79,7 @@ def schematic_png(name: str) -> bytes:
             if src.is_file():
                 shutil.copy(src, t / src.name)
         svg = t / f"{name}.svg"
-        env = dict(os.environ, PDK="ihp-sg13g2")
-        (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)  # parallel first runs race on it
+        env = xschem_env()
         try:
             subprocess.run(["xschem", "-q", "-x", "-r", "--rcfile", str(rcfile()),
                             "--tcl", "set dark_colorscheme 0",

@@ -38,7 +38,7 @@ import klayout.db as db
 from . import CELLS_DIR
 from . import template as T
 from .errors import SkerroError
-from .tech import LAYERS
+from .tech import LAYERS, rule
 
 SUPPLY_SHAPE = {"POWER", "GROUND"}
 PIN_MARGIN = 0.01          # um: a track crossing must lie this far inside a pin
@@ -511,7 +511,9 @@ def _box_um(b: db.Box, d: float) -> str:
 # ------------------------------------------------------------------ pin access
 def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
     """Signal pins that hold no Metal1-track x Metal2-track crossing at least
-    PIN_MARGIN inside the pin shape (tracks: y = k*TRACK_PITCH, x = k*M2_PITCH)."""
+    PIN_MARGIN inside the pin shape (tracks: y = k*TRACK_PITCH, x = k*M2_PITCH)
+    with the template's Metal2 room around it (`template.pin_metal2_clear`: no
+    Metal2 of another net within Mn.b of it)."""
     spec = _spec(name)
     try:
         g = read_gds(gds if gds is not None else gds_file(name), name)
@@ -520,12 +522,20 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
     d = g.dbu
     margin = round(PIN_MARGIN / d)
     px, py = round(T.M2_PITCH / d), round(T.TRACK_PITCH / d)
+    hw, hl = (round(v / d) for v in T.pin_metal2_clear())
+    space = round(rule("Mn_b") / d)
+    m2 = g.layer_region("Metal2").merged()
     out = []
     for p in spec.signal_pins:
         reg = g.pins.get(p.name)
         if reg is None:
             out.append(f"{name}: pin {p.name} has no labelled Metal1.pin shape")
             continue
+        foreign = m2 - pin_metal2(g, p.name)
+
+        def room(pt):
+            clear = db.Region(db.Box(pt.x - hw, pt.y - hl, pt.x + hw, pt.y + hl)).sized(space - 1)
+            return (foreign & clear).is_empty()
         inner = reg.sized(-margin)
         hit = None
         for poly in inner.each():
@@ -533,7 +543,7 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
             for kx in range(math.ceil(b.left / px), math.floor(b.right / px) + 1):
                 for ky in range(math.ceil(b.bottom / py), math.floor(b.top / py) + 1):
                     pt = db.Point(kx * px, ky * py)
-                    if poly.inside(pt):
+                    if poly.inside(pt) and room(pt):
                         hit = pt
                         break
                 if hit:
@@ -542,7 +552,8 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
                 break
         if hit is None:
             out.append(f"{name}: pin {p.name} holds no Metal1/Metal2 track crossing "
-                       f"{PIN_MARGIN} um inside (pin bbox {_box_um(reg.bbox(), d)})")
+                       f"{PIN_MARGIN} um inside with Metal2 room around it "
+                       f"(pin bbox {_box_um(reg.bbox(), d)})")
     return out
 
 

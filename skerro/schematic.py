@@ -89,6 +89,14 @@ def write_sch(spec: CellSpec, path: Path) -> None:
 
 
 # ---------------------------------------------------------------- xschem runs
+def xschem_env() -> dict:
+    """The environment for an xschem run: PDK set (the shell's is sky130A; the
+    rcfile reads it), and ~/.xschem made first -- xschem creates it at start-up
+    and parallel first runs race on it ("failure creating /root/.xschem")."""
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, PDK=PDK)
+
+
 def _xschem(args: list[str], cwd: Path, strict: bool = True) -> None:
     """Run xschem.  It exits 10 when netlisting finds an electrical error
     (e.g. "Error: undriven node: X") but still writes the netlist: strict=False
@@ -96,10 +104,7 @@ def _xschem(args: list[str], cwd: Path, strict: bool = True) -> None:
     exe = shutil.which("xschem")
     if not exe:
         raise SkerroError("xschem not found on PATH (needed for schematic views)")
-    env = dict(os.environ, PDK=PDK)  # the shell's PDK is sky130A; the rcfile reads it
-    # xschem creates ~/.xschem at start-up; parallel first runs race on it and one
-    # exits with "failure creating /root/.xschem", so it is made here first.
-    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+    env = xschem_env()
     try:
         r = subprocess.run([exe, *args], cwd=cwd, env=env, capture_output=True,
                            text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)

@@ -77,3 +77,16 @@ def cell_width(min_width: float) -> float:
     import math
     n = math.ceil(round(min_width / SITE_WIDTH, 6))
     return round(n * SITE_WIDTH, 3)
+
+
+# --- pin access -----------------------------------------------------------------
+def pin_metal2_clear() -> tuple[float, float]:
+    """(half width, half length) in um of the Metal2 kept free on the Metal2
+    track at a pin's track crossing, so the block router can drop a Via1 there
+    and grow its Metal2 pad to the minimum area: one Metal2 width (Mn.a) wide,
+    and long enough for the via with its Metal1 end cap (V1.a/2 + M1.c1) and
+    for the Metal2 minimum area (Mn.d / Mn.a).  With only the via's room, the
+    check block found no access point on pins boxed in by cell Metal2."""
+    from .tech import rule
+    half_len = max(rule("V1_a") / 2 + rule("M1_c1"), rule("Mn_d") / rule("Mn_a") / 2)
+    return rule("Mn_a") / 2, half_len

@@ -124,6 +124,29 @@ def test_shrunk_pin_is_caught(name, fresh_gds, tmp_path):
     assert any(f"pin {pin} holds no" in p for p in problems), problems
 
 
+def test_boxed_in_pin_is_caught(fresh_gds, tmp_path):
+    """Foreign Metal2 next to every track crossing of a pin (the DRT-0073 fault
+    the check block found): the pin-grid check reports the pin."""
+    name = "skr_pclkbuf_x2" if "skr_pclkbuf_x2" in CELLS else CELLS[0]
+    pin = load(name).CELL.signal_pins[0].name
+    ly = db.Layout()
+    ly.read(str(fresh_gds[name]))
+    top = ly.top_cell()
+    bb = read_gds(fresh_gds[name], name).pins[pin].bbox()
+    d = ly.dbu
+    hw, hl = (round(v / d) for v in T.pin_metal2_clear())
+    gap = round(0.1 / d)                   # under Mn.b from the kept room
+    m2 = ly.layer(*LAYERS["Metal2"])
+    px = round(T.M2_PITCH / d)
+    for kx in range(bb.left // px, bb.right // px + 2):
+        x = kx * px + hw + gap             # a 0.2 um strip beside each Metal2 track
+        top.shapes(m2).insert(db.Box(x, bb.bottom - hl, x + round(0.2 / d), bb.top + hl))
+    bad = tmp_path / f"{name}.gds"
+    ly.write(str(bad))
+    assert pin_grid_problems(name, fresh_gds[name]) == []
+    assert any(f"pin {pin} holds no" in p for p in pin_grid_problems(name, bad))
+
+
 def test_merged_lef(fresh_gds):
     text = merged_lef(CELLS)
     macros = parse_lef(text)

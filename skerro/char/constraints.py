@@ -2,8 +2,11 @@
 
 One job is one constraint arc and one edge of the constrained pin: its 4 x 4
 table (constrained slew x related slew) is searched in ONE ngspice process.
-The `.control` block runs, per table point, a reference transient with the
-widest offset and then transients that halve the offset interval until it is
+The set-up vectors are simulated once (`prepared_state`); every transient
+starts from their end state by `.ic`.  The `.control` block runs, per table
+point, a reference transient (the delay the push-out is judged against; reused
+from a neighbouring point where it cannot differ), brackets the point around a
+prediction from the points already found, and halves the bracket until it is
 narrower than RESOLUTION, moving the two edges by `alter` with times computed
 in ngspice's own control language.
 
@@ -12,7 +15,7 @@ safer:  kind 'before' (setup, recovery): offset = t(clock) - t(constrained);
 kind 'after' (hold, removal): offset = t(constrained) - t(clock).  The table
 value is the smallest passing offset (negative values are allowed).
 
-Pass criterion, decided from the reference run (widest offset): if the output
+Pass criterion, decided from the first reference run: if the output
 already holds the expected value before either edge (removal, or a hold whose
 set-up stores the same value), it may not move by more than GLITCH x VDD;
 otherwise the output changes to the expected value, launched either by the
@@ -22,7 +25,6 @@ push-out) and still there one delay after the clock edge.
 """
 from __future__ import annotations
 
-import math
 import re
 import time
 from dataclasses import dataclass, field
@@ -97,10 +99,6 @@ def plan_constraint_jobs(s, c: Corner, idx) -> list[ConstraintJob]:
 def search_interval(rd: float, rc: float) -> tuple[float, float]:
     w = OFFSET_MARGIN + OFFSET_PER_RAMP * (rd + rc)
     return -w, w
-
-
-def bisect_steps(lo: float, hi: float) -> int:
-    return max(1, math.ceil(math.log2((hi - lo) / RESOLUTION)))
 
 
 def _prep_timeline(job: ConstraintJob) -> tuple[Timeline, dict, float]:

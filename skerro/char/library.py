@@ -75,28 +75,21 @@ def _header(w: Writer, c: Corner, idx: Indices, netlist_source: str):
     w.attr("voltage", fmt(c.vdd, "volt"))
     w.close()
     w.attr("default_operating_conditions", name)
-    w.open("lu_table_template (TIMING_DELAY_7x7ds1)")
-    w.attr("variable_1", "input_net_transition")
-    w.attr("variable_2", "total_output_net_capacitance")
-    w.cattr("index_1", '"' + ", ".join(fmt(x, "index") for x in idx.slews) + '"')
-    w.cattr("index_2", '"' + ", ".join(fmt(x, "index") for x in idx.loads) + '"')
-    w.close()
-    w.open("power_lut_template (POWER_7x7ds1)")
-    w.attr("variable_1", "input_transition_time")
-    w.attr("variable_2", "total_output_net_capacitance")
-    w.cattr("index_1", '"' + ", ".join(fmt(x, "index") for x in idx.slews) + '"')
-    w.cattr("index_2", '"' + ", ".join(fmt(x, "index") for x in idx.loads) + '"')
-    w.close()
-    w.open("power_lut_template (passive_POWER_7x1ds1)")
-    w.attr("variable_1", "input_transition_time")
-    w.cattr("index_1", '"' + ", ".join(fmt(x, "index") for x in idx.slews) + '"')
-    w.close()
-    w.open("lu_table_template (CONSTRAINT_4x4)")
-    w.attr("variable_1", "constrained_pin_transition")
-    w.attr("variable_2", "related_pin_transition")
-    w.cattr("index_1", '"' + ", ".join(fmt(x, "index") for x in idx.cslews) + '"')
-    w.cattr("index_2", '"' + ", ".join(fmt(x, "index") for x in idx.cslews) + '"')
-    w.close()
+    slews, loads = list(idx.slews), list(idx.loads)
+    for head, variables, indices in (
+            ("lu_table_template (TIMING_DELAY_7x7ds1)",
+             ("input_net_transition", "total_output_net_capacitance"), (slews, loads)),
+            ("power_lut_template (POWER_7x7ds1)",
+             ("input_transition_time", "total_output_net_capacitance"), (slews, loads)),
+            ("power_lut_template (passive_POWER_7x1ds1)", ("input_transition_time",), (slews,)),
+            ("lu_table_template (CONSTRAINT_4x4)",
+             ("constrained_pin_transition", "related_pin_transition"), (list(idx.cslews),) * 2)):
+        w.open(head)
+        for k, v in enumerate(variables, 1):
+            w.attr(f"variable_{k}", v)
+        for k, ix in enumerate(indices, 1):
+            w.cattr(f"index_{k}", '"' + ", ".join(fmt(x, "index") for x in ix) + '"')
+        w.close()
 
 
 _CONSTRAINT_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}

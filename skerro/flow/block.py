@@ -62,10 +62,14 @@ HITS = 16          # pixels in the column
 COPIES = 2         # each Skerro cell is placed this many times (two half-columns)
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 UTILIZATION = 0.35     # core utilization the floorplan is sized for
-# pdn.tcl puts a VDD and a VSS TopMetal1 strap (2.2 um) in each 40 um pitch from
-# x = 10 um: the grid needs a core wider than 10 + 20 + 2.2 um (PDN-0185 on a
-# one-cell block); 100 sites are 48 um
-MIN_CORE_SITES = 100
+# TopMetal1 power straps (pdn.tcl reads them): few, because every strap drops
+# a via stack to each row whose Metal2-Metal5 pads block routing.  A VDD and a
+# VSS strap in each pitch, the VSS one half a pitch on; the grid needs a core
+# wider than offset + pitch/2 + width (PDN-0185 on a one-cell block).
+STRAP_WIDTH = 2.2
+STRAP_PITCH = 40.0
+STRAP_OFFSET = 10.0
+MIN_CORE_SITES = math.ceil((STRAP_OFFSET + STRAP_PITCH / 2 + STRAP_WIDTH) / T.SITE_WIDTH)
 DIE_MARGIN_SITES = 10  # die edge to core, in sites (room for the IO pins)
 
 # Kit cells the check needs by name: fill cells only (decaps break M1.b, kit-notes).
@@ -487,6 +491,9 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
         "SKERRO_FAST_LIBS": str(libs["fast"]),
         "SKERRO_MAKE_TRACKS": str(tracks),
         "SKERRO_FILL_CELLS": " ".join(FILL_CELLS),
+        "SKERRO_STRAP": f"{STRAP_WIDTH} {STRAP_PITCH} {STRAP_OFFSET}",
+        # followpins: the template's rail width, every two rows (rows alternate)
+        "SKERRO_RAIL": f"{T.RAIL_WIDTH:.3f} {2 * T.HEIGHT:.3f}",
         # cells whose function is a plain buffer: the resizer would remove them
         "SKERRO_HOLD_CELLS": " ".join(c for c in cells if _is_clock_buffer(load(c).CELL)),
         "NUM_CORES": str(jobs),

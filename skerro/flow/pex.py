@@ -109,33 +109,26 @@ def _write_atomic(path: Path, data: str | bytes) -> None:
 
 
 def _canonical(src: db.Layout) -> db.Layout:
-    """A copy of the layout with every layer's shapes in sorted order.
+    """A copy of the (flat, one-cell) generated layout with every layer's shapes
+    merged and in sorted order.
 
     kpex numbers devices and net pieces in the order it meets the shapes, and
     ngspice's answers move in the last digit with the element order; a freshly
-    routed cell and the same cell loaded from the route cache list their
-    shapes differently, so without this the Liberty would not reproduce.
+    routed cell and the same cell loaded from the route cache list (and split)
+    their shapes differently, so without this the Liberty would not reproduce.
     """
+    top = src.top_cell()
+    if len(list(src.each_cell())) != 1:
+        raise SkerroError(f"{top.name}: the generated layout is expected flat (one cell)")
     ly = db.Layout()
     ly.dbu = src.dbu
-    for sc in sorted(src.each_cell(), key=lambda c: c.name):
-        ly.create_cell(sc.name)
-    layers = sorted(src.layer_indexes(), key=lambda i: (src.get_info(i).layer, src.get_info(i).datatype))
-    for sc in src.each_cell():
-        dc = ly.cell(sc.name)
-        for li in layers:
-            info = src.get_info(li)
-            dl = ly.layer(info)
-            # merged polygons: a fresh route and the cache split the same metal differently
-            region = db.Region(sc.shapes(li)).merged()
-            for poly in sorted(region.each(), key=str):
-                dc.shapes(dl).insert(poly)
-            for text in sorted((sh.text for sh in sc.shapes(li).each() if sh.is_text()), key=str):
-                dc.shapes(dl).insert(text)
-        for inst in sorted(sc.each_inst(), key=lambda i: str(i)):
-            ca = inst.cell_inst.dup()
-            ca.cell_index = ly.cell(src.cell(inst.cell_index).name).cell_index()
-            dc.insert(ca)
+    dc = ly.create_cell(top.name)
+    for li in sorted(src.layer_indexes(), key=lambda i: (src.get_info(i).layer, src.get_info(i).datatype)):
+        dl = ly.layer(src.get_info(li))
+        for poly in sorted(db.Region(top.shapes(li)).merged().each(), key=str):
+            dc.shapes(dl).insert(poly)
+        for text in sorted((sh.text for sh in top.shapes(li).each() if sh.is_text()), key=str):
+            dc.shapes(dl).insert(text)
     return ly
 
 

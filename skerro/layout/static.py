@@ -630,13 +630,8 @@ class StaticCell:
                                          net=net, info={"strip": ci, "row": row}))
         # pins
         pitch, track = nm(T.M2_PITCH), nm(T.TRACK_PITCH)
-        w2 = R("Mn_a") // 2
-        # Metal2 kept free along the Metal2 track at each pin crossing: long enough
-        # for the router's via pad to grow to the Metal2 minimum area (Mn.d) on
-        # the track.  With only the via pad kept free (V1.a/2 + M1.c1 each way)
-        # the check block found no access point on pins boxed in by cell Metal2
-        # (DRT-0073 on skr_mask_x1/Q and skr_cntbit_x1/LD).
-        keep = max(R("V1_a") // 2 + R("M1_c1"), -(-nm(rule("Mn_d") / rule("Mn_a")) // 2))
+        # Metal2 kept free at each pin crossing (the template's pin-access rule)
+        w2, keep = (nm(v) for v in T.pin_metal2_clear())
         for p in self.spec.signal_pins:
             if p.name not in self.terms:
                 self.err(f"pin {p.name} reaches no device")
