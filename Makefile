@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup library liberty test clean
+.PHONY: all setup library liberty test targets clean
 
 all: library
 
@@ -45,7 +45,11 @@ liberty: setup
 	$(SKERRO) char --corner all all
 
 test: setup
-	$(PY) -m pytest -q -p tests.stage_timer tests
+	$(PY) -m pytest -q -p tests.stage_timer $(PYTEST_ARGS) tests
+
+# The promised figures with what the last runs measured (unmet rows block a release).
+targets: setup
+	$(SKERRO) targets
 
 clean:
 	rm -rf build

@@ -4,26 +4,18 @@ from __future__ import annotations
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import click
 
 from .errors import SkerroError
 
 
-from . import jobs  # noqa: E402  (workers for every parallel command)
+from .pool import jobs, parallel_map
 
 
 def parallel(fn, names, label):
-    """Run fn over names on all cores, printing one progress line per cell."""
-    out = {}
-    t0 = time.time()
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futs = {n: pool.submit(fn, n) for n in names}
-        for k, n in enumerate(names, 1):
-            out[n] = futs[n].result()
-            click.echo(f"[{k}/{len(names)}] {label} {n} ({time.time() - t0:.0f} s)", err=True)
-    return out
+    """Run fn over names on all workers, printing one progress line per cell."""
+    return parallel_map(fn, names, label, progress=lambda m: click.echo(m, err=True))
 
 
 @click.group()
@@ -204,6 +196,71 @@ def datasheet(cells):
     from .datasheet import generate
     names = select(cells)
     parallel(generate, names, "datasheet")
+
+
+@main.command()
+@click.option("--unmet", is_flag=True, help="Only the rows not met yet (what blocks a release).")
+def targets(unmet):
+    """Every promised figure (targets.toml) with its measured value (build/figures.json) and met/unmet."""
+    from .targets import evaluate, table
+    rows = evaluate()
+    shown = [r for r in rows if not r.met] if unmet else rows
+    if shown:
+        click.echo(table(shown))
+    n_bad = sum(not r.met for r in rows)
+    click.echo(f"{len(rows) - n_bad} of {len(rows)} targets met; {n_bad} not met"
+               + (" (no release while any row is not met)" if n_bad else ""))
+
+
+@main.command()
+@click.argument("cells", default="all")
+@click.option("--corner", "corner_names", default="typ", show_default=True,
+              help="Comma list of model corners: typ, slow, fast (the temperature is --temp).")
+@click.option("--temp", "temp_text", default="110", show_default=True, help="Temperature, deg C.")
+@click.option("--vdd", "vdd_text", default="0.8,0.9,1.0,1.1,1.2", show_default=True,
+              help="Supplies for VIL and the hold test, V (0.6..1.4).")
+def noise(cells, corner_names, temp_text, vdd_text):
+    """Domino noise figures on the extracted netlists: K, ANI, VIL, the hold test, power (docs/noise.md)."""
+    from .noise.report import cell_table
+    from .noise.run import run as noise_run, settings
+    s = settings(cells, corner_names, temp_text, vdd_text)
+    res = noise_run(s, progress=lambda m: click.echo(m, err=True))
+    for n in s.cells:
+        click.echo(cell_table(res[n]) + "\n")
+
+
+@main.command()
+@click.argument("operands", nargs=-1)
+@click.option("--corner", "corner_names", default="typ", show_default=True,
+              help="Comma list of corners: typ, slow, fast.")
+@click.option("--load", "load_text", default="10f", show_default=True,
+              help="Capacitance on each output, SPICE units (10f, 0.02p).")
+@click.option("--library", is_flag=True,
+              help="Every Skerro cell against its nearest kit equivalent (typ, 10 fF): docs/compare.md.")
+def compare(operands, corner_names, load_text, library):
+    """Skerro cells, kit cells (sg13g2_*) and references beside each other, all extracted:
+    area, delays, energy per event and idle cycle, leakage, input capacitance."""
+    from .compare.compare import parse_load, run as compare_run
+    from .compare.report import outputs, terminal
+    from .sim.corners import corners
+    say = lambda m: click.echo(m, err=True)
+    if library:
+        if operands:
+            raise SkerroError("compare --library takes no operands")
+        from .compare.library import write_library
+        for path in write_library(progress=say):
+            click.echo(f"wrote {path}")
+        return
+    load_f = parse_load(load_text)
+    cs = [c.name for c in corners(corner_names)]
+    func, ops, figs = compare_run(list(operands), ",".join(cs), load_f, progress=say)
+    from .compare.library import ripple_extra
+    extra = ripple_extra(ops, figs, cs)
+    click.echo(terminal(func, ops, figs, cs, load_f))
+    if extra:
+        click.echo("\n".join(extra))
+    md, png = outputs(func, ops, figs, cs, load_f, extra)
+    click.echo(f"\nwrote {md} and {png}")
 
 
 def run():

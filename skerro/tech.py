@@ -60,6 +60,8 @@ RULES_USED = {
     "NW_c": "min NWell enclosure of P+Activ",
     "NW_d": "min NWell space to N+Activ",
     "NW_e": "min NWell enclosure of NWell tie",
+    "LU_a": "max space from P+Activ in NWell to an NWell tie (latch-up; the longest reach of a cell rule)",
+    "LU_b": "max space from N+Activ in PWell to a substrate tie (latch-up)",
 }
 
 

@@ -9,29 +9,40 @@ import klayout.db as db
 import pytest
 
 from skerro.cellspec import cell_names
-from skerro.flow.abut import KIT_GDS, abutment_drc
+from skerro.flow.abut import KIT_GDS, abutment_gds
+from skerro.flow.drc import drc_cells
 from skerro.flow.xor import kit_matches, matches_gds
 from skerro.tech import kit_path
 
 CELLS = cell_names()
 
 
+# The damaged arrays hold two cells: the damage is the same at any size, and
+# the kit's maximal deck takes a minute on the whole library's array.
+DAMAGE_CELLS = ["skr_pclkbuf_x2", "skr_dor8_sfld"]
+
+
 @pytest.fixture(scope="module")
-def abut_dir(tmp_path_factory):
-    return tmp_path_factory.mktemp("abut")
+def abut_results(tmp_path_factory):
+    """The library's abutment array and two damaged ones, in one run of the kit's
+    decks (one GDS, arrays 25 um apart; skerro.flow.drc.drc_cells)."""
+    d = tmp_path_factory.mktemp("abut")
+    arrays = {"skr_abut": abutment_gds(CELLS, d / "skr_abut.gds")[0]}
+    for damage in ("shift", "unflipped"):
+        # build=False: the clean array above already built the cells into build/gds
+        arrays[f"skr_abut_{damage}"] = abutment_gds(DAMAGE_CELLS, d / f"skr_abut_{damage}.gds",
+                                                    damage=damage, build=False)[0]
+    return drc_cells(arrays, d / "drc")
 
 
-def test_abutment_array_clean(abut_dir):
-    res = abutment_drc(CELLS, abut_dir / "skr_abut.gds", abut_dir / "drc_ok")
+def test_abutment_array_clean(abut_results):
+    res = abut_results["skr_abut"]
     assert res.clean, f"abutment array DRC: {res.violations} (log {res.log})"
 
 
 @pytest.mark.parametrize("damage", ["shift", "unflipped"])
-def test_damaged_abutment_array_fails(abut_dir, damage):
-    # build=False: the clean test above already built the cells into build/gds
-    res = abutment_drc(CELLS, abut_dir / f"skr_abut_{damage}.gds", abut_dir / f"drc_{damage}",
-                       damage=damage, build=False)
-    assert not res.clean, f"damage '{damage}' was not caught by DRC"
+def test_damaged_abutment_array_fails(abut_results, damage):
+    assert not abut_results[f"skr_abut_{damage}"].clean, f"damage '{damage}' was not caught by DRC"
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -146,9 +146,15 @@ def test_every_cell_characterised():
 @pytest.fixture(scope="module")
 def regenerated(tmp_path_factory):
     from skerro.char import report, run
+    import time
+    from skerro.pool import jobs
+    from skerro.targets import record
     out = tmp_path_factory.mktemp("lib")
     cells = sorted(set().union(*(set(_cells(c)) for c in CORNERS)))
+    t0 = time.time()
     res = run(cells, list(CORNERS), out_dir=out)
+    record("liberty_minutes", round((time.time() - t0) / 60, 2), by="tests/test_char.py (regeneration)",
+           cores=jobs(), note=f"{len(cells)} cells, extraction cached")
     print("\n" + report(res))
     return out
 
@@ -218,7 +224,7 @@ def test_resimulated_arc_matches_table(name, tmp_path):
 def test_halved_delay_is_caught(tmp_path):
     """The same comparison on a Liberty copy whose delay at that point is halved."""
     from skerro.char.verify import resimulate
-    name = _cells("typ")[0]
+    name = "skr_pclkbuf_x2"          # the cheapest cell to re-simulate; the check is the same
     s = subject(name)
     text = _committed("typ")
     a = s.arcs.delays[0]
@@ -282,3 +288,18 @@ def test_char_bad_input_one_line(args, words):
     lines = [l for l in p.stderr.splitlines() if not l.startswith(("[", "char:"))]
     assert len(lines) == 1 and words in lines[0], p.stderr
     assert "Traceback" not in p.stderr
+
+
+def test_net_level_netlist_ignores_how_kpex_splits_a_net():
+    """The characterisation netlist depends on the capacitance between nets only:
+    the same totals split among resistor pieces differently, in another line
+    order, give the same text (klayout-pex does that from run to run); a changed
+    total does not."""
+    from skerro.char.netlist import net_level_netlist
+    a = (".subckt c A X VDD VSS\nX1 X A_p1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+         "R1 A A_p1 20\nR2 X X_p1 30\nC1 A X 1f\nC2 A_p1 X_p1 0.5f\nC3 A_p1 VSS 2f\n.ends c\n")
+    b = (".subckt c A X VDD VSS\nX1 X A_p1 VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+         "C3 A_p1 VSS 2f\nR2 X_p1 X 30\nC1 X_p1 A_p1 0.25f\nR1 A_p1 A 20\nC2 X A 1.25f\n.ends c\n")
+    assert net_level_netlist(a) == net_level_netlist(b)
+    assert "C2 A X 1.5e-15" in net_level_netlist(a) and "\nR" not in net_level_netlist(a)
+    assert net_level_netlist(a) != net_level_netlist(b.replace("1.25f", "1.3f"))

@@ -140,6 +140,8 @@ def test_row_and_sites(name):
     ly = cl.ly
     bb = cl.top.bbox_per_layer(ly.layer(*LAYERS["prBoundary"]))
     assert bb.height() * ly.dbu == pytest.approx(T.HEIGHT)
+    from skerro.targets import record
+    record(f"{name}_area_um2", round(cl.width * T.HEIGHT, 4), by="tests/test_domino.py::test_row_and_sites")
 
 
 @pytest.mark.parametrize("name", ["skr_dor8_sfld", "skr_dor16_sfld"])
@@ -217,18 +219,15 @@ def _netlist_without(netlist, pattern, out):
     return out
 
 
-def test_hold_and_missing_keeper(tmp_path, monkeypatch):
+def test_hold_and_missing_keeper(tmp_path):
     """10 us with every input low at 110 C (ff): the keeper holds X at 0;
-    the same netlist without the keeper lets X rise."""
-    from skerro import domino_table as DT
+    the same netlist without the keeper lets X rise.  The hold test is
+    skerro.noise's (tests/test_noise.py covers every style)."""
+    from skerro.noise.measure import hold
     from skerro.flow.pex import extract
     name = "skr_dor8_sfld"
-    assert DT.hold(name, "mos_ff", tmp_path / "ok") < 0.1
+    assert hold(name, "mos_ff", tmp_path / "ok").xmax < 0.1
     pex = extract(name)
     # the keeper is the only 0.15 um PMOS of the cell
     broken = _netlist_without(pex.netlist, r"sg13_lv_pmos w=1\.5e-07", tmp_path / "nokeep.spice")
-
-    class P:
-        netlist = broken
-    monkeypatch.setattr("skerro.flow.pex.extract", lambda n, force=False: P)
-    assert DT.hold(name, "mos_ff", tmp_path / "bad") > 0.6
+    assert hold(name, "mos_ff", tmp_path / "bad", netlist=broken).xmax > 0.6

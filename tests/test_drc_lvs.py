@@ -9,7 +9,7 @@ import pytest
 from skerro import CELLS_DIR, template as T
 from skerro.build import build_gds, build_layout, gds_path
 from skerro.cellspec import cell_names
-from skerro.flow.drc import drc
+from skerro.flow.drc import drc, drc_cells
 from skerro.flow.lvs import lvs
 from skerro.tech import LAYERS, rule
 from skerro.layout.cell import um
@@ -26,10 +26,14 @@ def built():
 
 @pytest.fixture(scope="module")
 def drc_results(built, tmp_path_factory):
+    """Every cell and the damaged copies below in one run of the kit's decks
+    (one GDS, cells 25 um apart; skerro.flow.drc.drc_cells): the damaged
+    copies must be caught and their markers given to them alone."""
     root = tmp_path_factory.mktemp("drc")
-    with ThreadPoolExecutor() as pool:
-        res = pool.map(lambda n: drc(gds_path(n), n, root / n), CELLS)
-    return dict(zip(CELLS, res))
+    gds = {n: gds_path(n) for n in CELLS}
+    for key, edit in DRC_DAMAGE.items():
+        gds[key] = damaged("skr_dor8_sfld", root / key, edit)
+    return drc_cells(gds, root / "run")
 
 
 @pytest.fixture(scope="module")
@@ -67,6 +71,7 @@ def damaged(name, tmp_path, edit) -> "db.Layout":
     top = ly.cell(name)
     edit(ly, top, cl)
     out = tmp_path / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out
 
@@ -82,25 +87,54 @@ def cut(ly, top, lname, x0, y0, x1, y1):
     top.shapes(li).insert(reg)
 
 
-def test_drc_catches_metal1_space(tmp_path):
-    """A Metal1 island placed below M1.b from the X strap is a DRC error."""
-    def edit(ly, top, cl):
-        x = cl.cols[0].x + rule("M1_a") / 2 + rule("M1_b") - 0.05
-        top.shapes(layer(ly, "Metal1")).insert(db.Box(um(x), um(0.5), um(x + 0.2), um(1.0)))
-    g = damaged("skr_dor8_sfld", tmp_path, edit)
-    r = drc(g, "skr_dor8_sfld", tmp_path / "run")
+def _metal1_island(ly, top, cl):
+    """A Metal1 island placed below M1.b from the X strap."""
+    x = cl.cols[0].x + rule("M1_a") / 2 + rule("M1_b") - 0.05
+    top.shapes(layer(ly, "Metal1")).insert(db.Box(um(x), um(0.5), um(x + 0.2), um(1.0)))
+
+
+def _gatpoly_near_gate(ly, top, cl):
+    """A poly piece below Gat.b from an input gate."""
+    c = [c for c in cl.cols if type(c).__name__ == "Gate" and c.n == "IN3"][0]
+    x = c.x + c.l / 2 + rule("Gat_b") - 0.05
+    top.shapes(layer(ly, "GatPoly")).insert(db.Box(um(x), um(0.2), um(x + 0.13), um(0.28)))
+
+
+DRC_DAMAGE = {"dmg_metal1_space": _metal1_island, "dmg_gatpoly_space": _gatpoly_near_gate}
+
+
+def test_drc_catches_metal1_space(drc_results):
+    r = drc_results["dmg_metal1_space"]
     assert r.violations.get("M1.b"), r.violations
 
 
-def test_drc_catches_gatpoly_space(tmp_path):
-    """Two input gates pulled together below Gat.b."""
-    def edit(ly, top, cl):
-        c = [c for c in cl.cols if type(c).__name__ == "Gate" and c.n == "IN3"][0]
-        x = c.x + c.l / 2 + rule("Gat_b") - 0.05
-        top.shapes(layer(ly, "GatPoly")).insert(db.Box(um(x), um(0.2), um(x + 0.13), um(0.28)))
-    g = damaged("skr_dor8_sfld", tmp_path, edit)
-    r = drc(g, "skr_dor8_sfld", tmp_path / "run")
+def test_drc_catches_gatpoly_space(drc_results):
+    r = drc_results["dmg_gatpoly_space"]
     assert r.violations.get("Gat.b") or r.violations.get("Gat.d"), r.violations
+
+
+def test_collection_refuses_a_marker_between_cells(tmp_path):
+    """A marker in the gap between two cells is nobody's: an error, never dropped.
+    (A report written here with one marker there, read by the same attribution.)"""
+    import klayout.rdb as rdb
+    from skerro.flow import drc as D
+    from skerro.errors import SkerroError
+    boxes = D.collection_gds({n: gds_path(n) for n in CELLS[:2]}, tmp_path / "c.gds")
+    x = boxes[CELLS[0]].right + D.cell_gap_um() / 2
+
+    def report(x_um):
+        run = tmp_path / f"run{x_um:.2f}"
+        run.mkdir()
+        rep = rdb.ReportDatabase("t")
+        top = rep.create_cell(D.COLLECTION_TOP)
+        cat = rep.create_category("M1.a")
+        rep.create_item(top.rdb_id(), cat.rdb_id()).add_value(db.DBox(x_um, 1.0, x_um + 0.05, 1.05))
+        rep.save(str(run / "c_full.lyrdb"))
+        return D.DrcResult(D.COLLECTION_TOP, {"M1.a": 1}, run / "drc.log")
+    with pytest.raises(SkerroError, match="lies in no single cell"):
+        D.attribute(report(x), boxes)
+    inside = boxes[CELLS[1]].center().x
+    assert D.attribute(report(inside), boxes)[CELLS[1]].violations == {"M1.a": 1}
 
 
 def test_lvs_catches_missing_contact(tmp_path):

@@ -350,6 +350,8 @@ def test_cntbit_area_target():
     a = _area("skr_cntbit_x1")
     kit = 2 * kit_area("sg13g2_dfrbp_1") + kit_area("sg13g2_mux2_1")
     assert kit == pytest.approx(123.4, abs=0.1)
+    from skerro.targets import record
+    record("skr_cntbit_x1_area_um2", round(a, 4), by="tests/test_pixel.py::test_cntbit_area_target")
     assert a <= CNTBIT_TARGET, f"{a:.1f} um2"
     assert a < kit
 

@@ -137,7 +137,6 @@ def test_iverilog_compiles(cell, power, tmp_path):
     assert verilog.icarus_warnings(r.stderr) == [], r.stderr
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator not on PATH")
 @pytest.mark.parametrize("power", [False, True], ids=["nopower", "power"])
 @pytest.mark.parametrize("cell", ALL, ids=_id)
 def test_verilator_lint(cell, power, tmp_path):

@@ -197,7 +197,7 @@ def collect(result: CellResult, job_results) -> None:
 # ---------------------------------------------------------------------------
 
 def jobs_count() -> int:
-    from .. import jobs
+    from ..pool import jobs
     return jobs()
 
 

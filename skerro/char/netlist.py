@@ -1,7 +1,8 @@
 """Which netlist a cell is characterised from.
 
-Skerro cells: the extracted netlist (skerro.flow.pex, klayout-pex 2.5D RC) --
-the layout's devices with their wiring R and C, resistors below R_MERGE merged.  The schematic CDL (M devices
+Skerro cells: the extracted netlist (skerro.flow.pex, klayout-pex 2.5D) at
+net level -- the layout's devices and their extracted capacitances, the wiring
+resistors shorted (see net_level_netlist for why).  The schematic CDL (M devices
 turned into the X instances the kit's models need) is kept as a second source
 for comparisons (`SKERRO_CHAR_NETLIST=cdl`), never for the committed Liberty.
 Kit cells (for the comparison with the kit's own Liberty): the kit's
@@ -63,20 +64,37 @@ def cdl_to_spice(cdl: str) -> str:
     return "\n".join(out) + "\n"
 
 
-# Extracted resistors below this are merged (their two nodes made one): contacts,
-# vias, straps and short poly lines.  The largest extracted resistor of any cell
-# is 144 ohm (a poly gate line in skr_dor8_ck); almost all are 10-60 ohm.  Every
-# resistor is a matrix node, and the PSP devices are evaluated at every node's
-# Newton step: merging those below 50 ohm halved the characterisation time
-# (skr_dor8_sfld A0->X 4.1 -> 2.2 s, skr_cntbit_x1 setup 23 -> 14 s) and
-# made skr_dor8_sfld's A0->X delays 0.2-2.4 % shorter (docs/char.md).
-R_MERGE = 50.0
+# The netlist a cell is characterised from is the extracted one at net level:
+# every extracted resistor shorted, capacitances summed per pair of nets.
+#
+# Why not keep the wiring resistance (kpex's RC): klayout-pex 0.6.12 is not
+# repeatable below the net.  Two runs on the same GDS split a net's
+# capacitance among its resistor-separated pieces differently (seen on
+# skr_dor16_lck: six runs, four different netlists), while the totals between
+# nets agree to 1e-6 fF.  A committed Liberty must come out the same on a
+# clean clone, so only the net-level view is used.  Its price, measured on
+# skr_dor8_sfld A0->X: delays 0.9-2.4 % shorter than with the wiring
+# resistance (the resistors are 10-144 ohm, the largest a poly gate line of
+# skr_dor8_ck).  It also halves the time: each resistor was a matrix node at
+# which the PSP devices are evaluated (skr_dor8_sfld A0->X 4.1 -> 2.2 s).
 
 
-def merge_small_resistors(text: str, threshold: float = R_MERGE) -> str:
-    """The subckt with every resistor below `threshold` ohm shorted (nodes merged, ports kept)."""
+def net_level_netlist(text: str) -> str:
+    """The subckt with every resistor shorted and the capacitors summed per node pair.
+
+    Deterministic whatever order kpex wrote: a merged net is named by its
+    port, else by its smallest piece name; capacitances are summed exactly
+    (math.fsum) and written sorted by node pair after the devices, which keep
+    kpex's order (that order does repeat).
+    """
+    import math
     from ..flow.pex import spice_number
     lines = text.splitlines()
+    ports: set = set()
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            ports = set(t[2:])
     parent: dict = {}
 
     def find(x):
@@ -85,68 +103,38 @@ def merge_small_resistors(text: str, threshold: float = R_MERGE) -> str:
             parent[x] = parent[parent[x]]
             x = parent[x]
         return x
-    ports = set()
+
+    def rank(x):                      # the name a merged net keeps: a port, else the smallest
+        return (x not in ports, x)
     for ln in lines:
         t = ln.split()
-        if t and t[0].lower() == ".subckt":
-            ports = set(t[2:])
-    small = lambda t: t[0][0].upper() == "R" and spice_number(t[3]) < threshold
-    for ln in lines:
-        t = ln.split()
-        if t and small(t):
+        if t and t[0][0].upper() == "R":
             a, b = find(t[1]), find(t[2])
             if a != b:
-                if b in ports:
-                    a, b = b, a
+                a, b = sorted((a, b), key=rank)
                 parent[b] = a
-    out = []
+    caps: dict = {}
+    out, tail = [], []
     for ln in lines:
         t = ln.split()
         if not t or t[0][0] in "*." or t[0][0] not in "RCXrcx":
-            out.append(ln)
+            (tail if t and t[0].lower().startswith(".ends") else out).append(ln)
             continue
-        if small(t):
+        kind = t[0][0].upper()
+        if kind == "R":
             continue
-        if t[0][0].upper() in "RC":
-            t[1], t[2] = find(t[1]), find(t[2])
-            if t[1] == t[2]:
-                continue            # a capacitor or resistor now inside one node
-        else:
-            k = next((i for i, x in enumerate(t) if "=" in x), len(t))
-            for i in range(1, k - 1):
-                t[i] = find(t[i])
+        if kind == "C":
+            a, b = sorted((find(t[1]), find(t[2])))
+            if a != b:
+                caps.setdefault((a, b), []).append(spice_number(t[3]))
+            continue
+        k = next((i for i, x in enumerate(t) if "=" in x), len(t))
+        for i in range(1, k - 1):
+            t[i] = find(t[i])
         out.append(" ".join(t))
-    return "\n".join(out) + "\n"
-
-
-def merge_parallel_capacitors(text: str) -> str:
-    """The subckt with capacitors between the same two nodes summed into one.
-
-    Exact (parallel capacitances add); kpex lists coupling per layer pair, so
-    after the resistor merge about half of a cell's capacitors are parallel
-    duplicates, and each is an element the simulator loads at every step.
-    The merged capacitors keep the place and name of the first of their group.
-    """
-    from ..flow.pex import spice_number
-    lines = text.splitlines()
-    total: dict = {}
-    first: dict = {}
-    for k, ln in enumerate(lines):
-        t = ln.split()
-        if t and t[0][0].upper() == "C" and len(t) >= 4:
-            key = tuple(sorted(t[1:3]))
-            total[key] = total.get(key, 0.0) + spice_number(t[3])
-            first.setdefault(key, k)
-    out = []
-    for k, ln in enumerate(lines):
-        t = ln.split()
-        if t and t[0][0].upper() == "C" and len(t) >= 4:
-            key = tuple(sorted(t[1:3]))
-            if first[key] != k:
-                continue
-            ln = " ".join([t[0], t[1], t[2], f"{total[key]:.6g}"] + t[4:])
-        out.append(ln)
-    return "\n".join(out) + "\n"
+    for n, ((a, b), vals) in enumerate(sorted(caps.items()), 1):
+        out.append(f"C{n} {a} {b} {math.fsum(vals):.6g}")
+    return "\n".join(out + tail) + "\n"
 
 
 def _write_if_changed(path: Path, text: str) -> None:
@@ -164,7 +152,7 @@ def cell_netlist(cell: str, src: str | None = None) -> CellNetlist:
         from ..flow.pex import extracted_netlist
         pex = Path(extracted_netlist(cell))
         path = (BUILD_DIR / "char" / "netlist" / f"{cell}_pex.spice").resolve()
-        _write_if_changed(path, merge_parallel_capacitors(merge_small_resistors(pex.read_text())))
+        _write_if_changed(path, net_level_netlist(pex.read_text()))
     else:
         cdl = CELLS_DIR / cell / f"{cell}.cdl"
         if not cdl.is_file():

@@ -75,6 +75,8 @@ class Step:
     changes: dict              # pin -> '0'|'1'
     measured: Measured | None
     quiet: bool = False        # known to move no output: settles for tq, not tw
+    unknown: tuple = ()        # outputs the logic model leaves unknown after this step
+                               # (a stage no vector has set yet): not held to a rail
 
 
 @dataclass
@@ -154,6 +156,8 @@ def timeline(seqs: list[tuple[Sequence, Measured | None]], inputs: list[str], mo
     if model is not None:
         outs = model(fulls)
         if outs is not None:
+            for k, o in enumerate(outs):
+                steps[k].unknown = tuple(sorted(p for p, v in o.items() if v not in ("0", "1")))
             for k in range(1, len(steps)):
                 a, b = outs[k - 1], outs[k]
                 known = all(x in ("0", "1") for x in list(a.values()) + list(b.values()))
@@ -462,6 +466,8 @@ def run_delay_job(job: DelayJob, run_dir: Path) -> JobResult:
             unsettled = []
             for k, st in enumerate(tl.steps):
                 for o in job.outputs:
+                    if o in st.unknown:
+                        continue
                     v = vals.get(f"{_meas_name('end', i, j, k)}_{o.lower()}")
                     if v is None:
                         raise SkerroError(f"{job.cell} {job.corner.name} {job.group}: no value for {o} "

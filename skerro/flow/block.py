@@ -433,7 +433,7 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
     if block not in BLOCKS:
         raise SkerroError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
     from ..build import build_gds, gds_path
-    from ..cli import parallel
+    from ..pool import parallel_map
     src = BLOCKS_DIR / block
     subset = cells is not None
     cells = list(cells) if subset else cell_names()
@@ -444,7 +444,7 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
         for ext in ("lef", "cdl"):
             if not (CELLS_DIR / c / f"{c}.{ext}").is_file():
                 raise SkerroError(f"{c}: no {ext.upper()} view: run 'skerro build {c}'")
-    parallel(build_gds, cells, "gds")
+    parallel_map(build_gds, cells, "gds", progress=progress)
     if subset:
         net = generate_verilog(cells)
     elif work is None:
@@ -471,7 +471,7 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
     if subset:
         vfile = work / "skerro" / vfile.name
         _write_atomic(vfile, net.text)
-    from .. import jobs as default_jobs
+    from ..pool import jobs as default_jobs
     jobs = jobs or default_jobs()
     env = dict(os.environ)
     env.update({

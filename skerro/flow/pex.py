@@ -28,9 +28,16 @@ The netlist kpex writes is post-processed into the form the benches need:
 Outputs under build/pex/<cell>/: `<cell>.spice` (the netlist), `<cell>.gds`
 (the generator's layout, the input kpex read), `fingerprint` (what the netlist was made from) and
 `kpex/` (kpex's own run directory).
+
+Kit cells (`extract_kit`) and rows of kit cells (skerro.compare.rows) go
+through the same `extract_layout` with the same KPEX_ARGS: a kit cell's layout
+is copied out of the kit's sg13g2_stdcell.gds and checked against its
+subcircuit in the kit's sg13g2_stdcell.cdl.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import hashlib
 import os
 import re
@@ -59,6 +66,20 @@ KPEX_TIMEOUT_S = 600
 
 _locks: dict[str, threading.Lock] = {}
 _locks_guard = threading.Lock()
+
+
+@contextlib.contextmanager
+def file_lock(path: Path):
+    """An exclusive lock on `path` held across processes (two `skerro` runs, or
+    a test run beside a command, extracting the same cell wait for each other
+    instead of sharing one kpex run directory)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def _lock(name: str) -> threading.Lock:
@@ -133,13 +154,18 @@ def _canonical(src: db.Layout) -> db.Layout:
 
 
 def _layout(name: str) -> tuple[bytes, bytes]:
-    """The cell's generated layout: GDS bytes (no timestamp) and a canonical digest.
+    """The cell's generated layout: GDS bytes (no timestamp) and a canonical digest."""
+    from ..build import build_layout
+    return layout_bytes(build_layout(name).ly, name)
+
+
+def layout_bytes(src: db.Layout, name: str) -> tuple[bytes, bytes]:
+    """GDS bytes (no timestamp) and a canonical digest of a flat one-cell layout.
 
     The digest lists every shape sorted per layer: the generator's shape
     order can change from run to run (set iteration), the geometry does not.
     """
-    from ..build import build_layout
-    ly = _canonical(build_layout(name).ly)
+    ly = _canonical(src)
     h = hashlib.sha256()
     for cell in sorted(ly.each_cell(), key=lambda c: c.name):
         h.update(f"cell {cell.name}\n".encode())
@@ -315,15 +341,28 @@ def _fingerprint(name: str, gds: bytes, cdl: bytes, version: str) -> str:
 
 def extract(name: str, force: bool = False) -> PexResult:
     """Extract one cell if its layout, CDL or kpex changed; return what was done."""
-    t0 = time.time()
     spec = load(name).CELL
-    with _lock(name):
-        cdl = CELLS_DIR / name / f"{name}.cdl"
-        if not cdl.is_file():
-            raise SkerroError(f"{name}: no schematic netlist {cdl}: run 'skerro build {name}'")
-        gds_bytes, digest = _layout(name)
+    cdl = CELLS_DIR / name / f"{name}.cdl"
+    if not cdl.is_file():
+        raise SkerroError(f"{name}: no schematic netlist {cdl}: run 'skerro build {name}'")
+    return extract_layout(spec, lambda: _layout(name), cdl.read_text(), force=force)
+
+
+def extract_layout(spec: CellSpec, layout, cdl_text: str, force: bool = False) -> PexResult:
+    """Extract any flat one-cell layout against its CDL into build/pex/<spec.name>/.
+
+    `layout` is a function giving (GDS bytes, canonical digest) (see
+    layout_bytes); the netlist is reused while digest, CDL, kpex and this
+    module are unchanged.  Skerro cells, kit cells and rows of kit cells
+    (skerro.compare) all go through here, so both sides of a comparison are
+    extracted with the same KPEX_ARGS.
+    """
+    t0 = time.time()
+    name = spec.name
+    with _lock(name), file_lock(PEX_DIR / name / ".lock"):
+        gds_bytes, digest = layout()
         version = kpex_version()
-        fp = _fingerprint(name, digest, cdl.read_bytes(), version)
+        fp = _fingerprint(name, digest, cdl_text.encode(), version)
         cell_dir = PEX_DIR / name
         out = netlist_path(name)
         fp_file = cell_dir / "fingerprint"
@@ -332,10 +371,77 @@ def extract(name: str, force: bool = False) -> PexResult:
             return PexResult(name, out, time.time() - t0, False, *netlist_stats(text))
         gds = cell_dir / f"{name}.gds"
         _write_atomic(gds, gds_bytes)
-        text = run_kpex(spec, gds, cdl.read_text(), cell_dir)
+        text = run_kpex(spec, gds, cdl_text, cell_dir)
         _write_atomic(out, text)
         _write_atomic(fp_file, fp + "\n")
         return PexResult(name, out, time.time() - t0, True, *netlist_stats(text))
+
+
+# ---------------------------------------------------------------------------
+# Kit cells: layout from the kit's GDS, circuit from the kit's CDL
+# ---------------------------------------------------------------------------
+
+KIT_GDS = ("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+KIT_CDL = ("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+_PIN_DIR = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+_kit_cache: dict = {}
+
+
+def kit_cdl(cell: str) -> str:
+    """The `.SUBCKT cell ... .ENDS` block of the kit's CDL (M devices, *.PININFO)."""
+    from ..tech import kit_path
+    key = ("cdl",)
+    if key not in _kit_cache:
+        _kit_cache[key] = kit_path(*KIT_CDL).read_text()
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s.*?^\.ENDS", _kit_cache[key], re.M | re.S | re.I)
+    if not m:
+        raise SkerroError(f"unknown kit cell '{cell}' (not in the kit's sg13g2_stdcell.cdl)")
+    return m.group(0) + "\n"
+
+
+def kit_spec(cell: str) -> CellSpec:
+    """A CellSpec of a kit cell: pins in the kit CDL's port order, directions from *.PININFO."""
+    from ..cellspec import Pin
+    text = kit_cdl(cell)
+    ports = logical_lines(text)[0].split()[2:]
+    m = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M)
+    info = dict(t.split(":", 1) for t in (m.group(1).split() if m else []))
+    pins = []
+    for p in ports:
+        use = "POWER" if p == "VDD" else "GROUND" if p == "VSS" else "SIGNAL"
+        pins.append(Pin(p, _PIN_DIR.get(info.get(p, "B"), "INOUT"), use))
+    return CellSpec(cell, f"kit cell {cell}", pins, [])
+
+
+def kit_layout() -> db.Layout:
+    """The kit's whole stdcell GDS (read once)."""
+    from ..tech import kit_path
+    key = ("gds",)
+    with _locks_guard:
+        if key not in _kit_cache:
+            ly = db.Layout()
+            ly.read(str(kit_path(*KIT_GDS)))
+            _kit_cache[key] = ly
+    return _kit_cache[key]
+
+
+def kit_cell_layout(cell: str) -> db.Layout:
+    """One kit cell copied out of the kit's GDS into a layout of its own (kit cells are flat)."""
+    src = kit_layout()
+    if not src.has_cell(cell):
+        raise SkerroError(f"unknown kit cell '{cell}' (not in the kit's sg13g2_stdcell.gds)")
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    with _locks_guard:          # one reader of the shared kit layout at a time
+        ly.create_cell(cell).copy_tree(src.cell(cell))
+    return ly
+
+
+def extract_kit(cell: str, force: bool = False) -> PexResult:
+    """A kit cell's layout from the kit's GDS, extracted against its kit CDL
+    with the same kpex settings as a Skerro cell (-> build/pex/<cell>/)."""
+    spec = kit_spec(cell)
+    return extract_layout(spec, lambda: layout_bytes(kit_cell_layout(cell), cell), kit_cdl(cell), force=force)
 
 
 def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
@@ -363,8 +469,11 @@ def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
                                timeout=KPEX_TIMEOUT_S, cwd=run_dir)
     except subprocess.TimeoutExpired:
         raise SkerroError(f"{name}: klayout-pex timed out after {KPEX_TIMEOUT_S} s (log {log})")
+    off = []
     if p.returncode != 0:
-        raise SkerroError(f"{name}: klayout-pex failed (exit {p.returncode}, log {log})")
+        off = off_network_terminals(log.read_text(errors="replace"))
+        if not off:
+            raise SkerroError(f"{name}: klayout-pex failed (exit {p.returncode}, log {log})")
     lvsdbs = sorted(run_dir.glob(f"*__{name}/{name}.lvsdb*"))
     nets = sorted(run_dir.glob(f"*__{name}/{name}_k25d_pex_netlist.spice"))
     if not lvsdbs or not nets:
@@ -374,7 +483,66 @@ def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
     if not verdict.match:
         raise SkerroError(f"{name}: layout does not match its schematic, not extracted: "
                           f"{'; '.join(verdict.problems[:3])}")
-    return convert(nets[0].read_text(), spec, _schematic_names(lvsdbs[0]))
+    text = nets[0].read_text()
+    if off:
+        text = join_off_network(text, off)
+    return convert(text, spec, _schematic_names(lvsdbs[0]))
+
+
+_OFF = re.compile(r"^\s*- terminal (\w+) of device \$(\d+) is not on the resistor network of its net (\S+)\s*$")
+
+
+def off_network_terminals(log_text: str) -> list[tuple[str, str, str]]:
+    """(terminal, device, net) of every "terminal ... is not on the resistor network"
+    kpex's RC check reports, when that is all its check reports; else [].
+
+    Seen on kit cells (sg13g2_dfrbp_1): a source diffusion joined to the rail
+    through the well tap's Activ, to which the kit's tech info gives kpex no
+    sheet resistance, so kpex leaves that node off its net's resistor network
+    (floating in the netlist), says so and exits 1 after writing the netlist.
+    """
+    lines = log_text.splitlines()
+    start = next((i for i, ln in enumerate(lines) if "extracted netlist is inconsistent" in ln), None)
+    if start is None:
+        return []
+    out = []
+    for ln in lines[start + 1:]:
+        if re.match(r"^\[\d\d:\d\d:\d\d\]", ln) or not ln.strip():
+            break
+        m = _OFF.match(ln)
+        if not m:
+            return []               # some other inconsistency: not repaired
+        out.append(m.groups())
+    return out
+
+
+def join_off_network(text: str, off: list[tuple[str, str, str]]) -> str:
+    """kpex netlist text with each off-network terminal's node joined to its net's
+    port node (no resistance): the LVS has put the terminal on that net."""
+    terms = {"D": 0, "G": 1, "S": 2, "B": 3}
+    lines = logical_lines(text)
+    dev = {}
+    for ln in lines:
+        toks = ln.split()
+        if toks[0].startswith("X$"):
+            dev[toks[0][2:]] = toks[1:5]
+    ports = set(next(ln.split()[2:] for ln in lines if ln.lower().startswith(".subckt")))
+    rename = {}
+    for term, d, net in off:
+        if d not in dev or term not in terms:
+            raise SkerroError(f"kpex names device ${d} terminal {term}, not in its netlist")
+        if net not in ports:
+            raise SkerroError(f"kpex leaves a terminal of inner net {net} off its resistor network")
+        node = dev[d][terms[term]]
+        if node != net:
+            rename[node] = net
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("*") or not raw.strip():
+            out.append(raw)
+            continue
+        out.append(" ".join(rename.get(t, t) for t in raw.split()))
+    return "\n".join(out) + "\n"
 
 
 def _schematic_names(lvsdb: Path) -> dict[str, str]:

@@ -68,8 +68,12 @@ def _pwl(values: list[str], vdd: float) -> str:
 
 
 def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: Corner,
-               load: float, run_dir: Path, probes: list[str], reltol: float | None = None) -> Path:
-    """Write run_dir/bench.cir; the raw file it writes is run_dir/bench.raw."""
+               load: float, run_dir: Path, probes: list[str], reltol: float | None = None,
+               pin_currents: bool = False) -> Path:
+    """Write run_dir/bench.cir; the raw file it writes is run_dir/bench.raw.
+
+    pin_currents: a 0 V source between each driver and its pin, saved as
+    i(vpin_<pin>) (the charge into the pin: input capacitance, clock energy)."""
     ins = [p.name for p in spec.signal_pins if p.direction.upper() == "INPUT"]
     outs = [p.name for p in spec.signal_pins if p.direction.upper() == "OUTPUT"]
     for v in vectors:
@@ -85,7 +89,11 @@ def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: 
          f"Vdrv {DRIVER_SUPPLY_NET} 0 {corner.vdd:g}"]
     for n in ins:
         L.append(f"Vsrc_{n} src_{n} 0 PWL({_pwl([v.inputs[n] for v in vectors], corner.vdd)})")
-        L.append(f"Xdrv_{n} {n} src_{n} {DRIVER_SUPPLY_NET} 0 {DRIVER}")
+        if pin_currents:
+            L.append(f"Xdrv_{n} drv_{n} src_{n} {DRIVER_SUPPLY_NET} 0 {DRIVER}")
+            L.append(f"Vpin_{n} drv_{n} {n} 0")
+        else:
+            L.append(f"Xdrv_{n} {n} src_{n} {DRIVER_SUPPLY_NET} 0 {DRIVER}")
     L.append(f"{DUT} " + " ".join(net(p.name, spec) for p in spec.pins) + f" {spec.name}")
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {load:.6g}")
@@ -95,7 +103,8 @@ def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: 
           ".control",
           "set filetype=binary",
           "run",
-          "write bench.raw " + " ".join(probes + ["i(vcell)"]),
+          "write bench.raw " + " ".join(probes + ["i(vcell)"]
+                                        + ([f"i(vpin_{n})".lower() for n in ins] if pin_currents else [])),
           ".endc",
           ".end", ""]
     path = Path(run_dir) / "bench.cir"

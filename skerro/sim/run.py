@@ -107,8 +107,12 @@ def cell_vectors(spec: CellSpec, source: str | None = None) -> list[SimVector]:
 
 def simulate_netlist(spec: CellSpec, netlist: Path, corner: Corner, load: float = B.DEFAULT_LOAD,
                      out_dir: Path | None = None, vectors: list[SimVector] | None = None,
-                     plot: bool = True) -> CornerResult:
-    """One transient of a cell netlist at one corner, measured and checked."""
+                     plot: bool = True, pin_currents: bool = False,
+                     reltol: float | None = None) -> CornerResult:
+    """One transient of a cell netlist at one corner, measured and checked.
+    pin_currents: also save each input pin's current (bench.write_deck); the
+    raw file stays in out_dir for further measurement (skerro.compare); reltol:
+    the tolerance of the first run (skerro.compare starts at the retry's 1e-4)."""
     t_start = time.time()
     out_dir = Path(out_dir or SIM_DIR / spec.name / corner.name)
     res = CornerResult(spec.name, corner, load)
@@ -131,17 +135,20 @@ def simulate_netlist(spec: CellSpec, netlist: Path, corner: Corner, load: float 
         if node.upper() in present:
             probes.setdefault(node, B.probe(node, spec))
     run_dir = prepare_run_dir(out_dir)
-    deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir, list(dict.fromkeys(probes.values())))
+    deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir, list(dict.fromkeys(probes.values())),
+                        pin_currents=pin_currents, reltol=reltol)
     try:
         run_ngspice(deck)
     except SkerroError as e:
+        if reltol:
+            raise
         # ngspice's "timestep too small" at the OR16's wide dynamic node with
         # the default reltol 1e-3 (and at other cells with 1e-4): one retry at
         # the other tolerance; a second failure is reported.
         if "Timestep too small" not in str(e):
             raise
         deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir,
-                            list(dict.fromkeys(probes.values())), reltol=1e-4)
+                            list(dict.fromkeys(probes.values())), reltol=1e-4, pin_currents=pin_currents)
         run_ngspice(deck)
     w = read_raw(run_dir / "bench.raw")
     missing = [n for n, p in probes.items() if p not in w]
@@ -293,7 +300,7 @@ def _dc_test(spec, netlist, corner, out_dir, res, t_start) -> CornerResult:
 def simulate(names: list[str], corners: list[Corner], load: float = B.DEFAULT_LOAD,
              progress=None, jobs: int | None = None) -> dict[tuple[str, str], CornerResult]:
     """Extract, then simulate every (cell, corner) in parallel; keyed by (cell, corner name)."""
-    from ..cli import jobs as default_jobs
+    from ..pool import jobs as default_jobs
     from ..flow.pex import extract, kpex_exe
     from .corners import ngspice_exe
     ngspice_exe()               # missing tools: one line now, not one per cell later

@@ -16,6 +16,22 @@ Both set up everything on a fresh machine of this image: `make` creates a
 project-local virtual environment `.venv` (from `python3`, 3.11) and installs
 the package with what it imports from PyPI. Nothing is installed by hand.
 
+## Targets: what is promised and not met yet
+
+`targets.toml` lists every figure the library promises (value, unit, corner,
+bench, the command that measures it, the issue or document that set it). The
+tests and commands that measure a figure write it into `build/figures.json`;
+`skerro targets` (or `make targets`) prints every row with its measured value
+and met / UNMET (a row nothing measured, or a time measured on more cores than
+the target is for, counts as not met). `.ci/run` prints the unmet rows at the
+end of every run under the heading `=== UNMET TARGETS`. An unmet row never fails
+CI by itself and is never hidden: a row leaves the file only once it is met.
+**No release is cut while the list holds an unmet row.**
+
+Nothing else in the suite is skipped: no `skip`, `skipif`, `xfail` or
+deselection (`tests/test_targets.py` checks the suite for them); every tool a
+test needs is in the image or installed by `make`.
+
 ## What it relies on, and where it comes from
 
 | what | where | used for |
@@ -67,6 +83,9 @@ skerro char [CELLS] --corner typ|slow|fast|all
 skerro datasheet [CELLS]   # cells/CELL/CELL.md with schematic and layout pictures (also run by make)
 skerro block column16 [--verilog-only]
                            # the routed check block (ORFS): violations, pin access, kit DRC and LVS
+skerro targets [--unmet]   # the promised figures (targets.toml) beside what was measured
+skerro noise CELLS|all [--corner typ] [--temp 110] [--vdd 0.8,...,1.2]
+                           # domino noise figures (K, ANI, VIL, 110 C hold, power, bias): docs/noise.md
 ```
 A cell argument may be a glob (`'skr_dor8_*'`) or a comma list. Bad input
 (unknown cell, missing kit, failing tool) gives one line and exit 1.
@@ -76,8 +95,11 @@ A cell argument may be a glob (`'skr_dor8_*'`) or a comma list. Bad input
 `lib/skerro_typ_1p20V_25C.lib`, `lib/skerro_slow_1p08V_125C.lib`,
 `lib/skerro_fast_1p32V_m40C.lib`: the kit's conventions (ns, pF, 50 % delay,
 20-80 % slew, 7x7 tables on the kit's indices, 4x4 constraints) plus
-`voltage_map` and `pg_pin`. Written by our own ngspice decks (49 table points
-in one process per arc group; constraints by bisection inside ngspice);
+`voltage_map` and `pg_pin`. Characterised from the extracted netlist at net
+level (wiring resistors shorted: klayout-pex does not repeat below the net,
+and the committed files must; delays 0.9-2.4 % shorter than with them, see
+docs/char.md). Written by our own ngspice decks (49 table points
+in one process per arc group; constraints searched inside ngspice);
 deterministic (fixed rounding, no dates; 2 and 8 workers give the same
 bytes), and CI regenerates every file and fails on any byte of difference.
 Cost: the whole library (15 cells, three corners) takes about 15 minutes on

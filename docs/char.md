@@ -21,17 +21,17 @@ arcs, function strings, OSDI models).
 ## What is simulated
 
 * **Netlist**: the extracted netlist of the cell (`skerro.flow.pex`,
-  klayout-pex 2.5D, R and C), ports in the CellSpec's pin order, with the
-  extracted resistors below 50 ohm merged and parallel capacitors summed.
-  Every cell's resistors are 10-60 ohm, the largest 144 ohm (a poly gate
-  line of `skr_dor8_ck`); each is a matrix node at which the PSP devices
-  are re-evaluated. Merging below 5 ohm made an OR8 14 % faster with no
-  table value moved by more than 0.2 %; below 50 ohm it halves the time
-  (`skr_dor8_sfld` A0->X 4.1 -> 2.2 s, a `skr_cntbit_x1` constraint job
-  23 -> 14 s) and makes `skr_dor8_sfld`'s A0->X delays 0.2-2.4 % shorter
-  (the wire resistance that is left out). Summing parallel capacitors is
-  exact (kpex lists coupling per layer pair; about half are duplicates after
-  the merge) and takes another 10 %. The kit's
+  klayout-pex 2.5D) at net level, ports in the CellSpec's pin order: every
+  extracted resistor shorted and the capacitances summed per pair of nets
+  (`skerro.char.netlist.net_level_netlist`). The wiring resistance is left
+  out because klayout-pex 0.6.12 does not repeat below the net: two runs on
+  the same GDS split a net's capacitance among its resistor-separated pieces
+  differently (six runs on `skr_dor16_lck` gave four different netlists; a
+  clean-clone CI run regenerated a different Liberty), while the totals
+  between nets agree to 1e-6 fF. Measured price on `skr_dor8_sfld` A0->X:
+  delays 0.9-2.4 % shorter than with the resistors (they are 10-144 ohm).
+  It also halves the time: each resistor was a matrix node at which the PSP
+  devices are evaluated (`skr_dor8_sfld` A0->X 4.1 -> 2.2 s). The kit's
   PSP models through its `.spiceinit` (copied into each run directory with
   `set num_threads=1`).
 * **Tables** on the kit's own indices, read from the kit's Liberty of the same
@@ -151,7 +151,7 @@ a pin the cell does not have, or does not end on its own edge.
   stay; an output that must keep its value may move at most 20 % of VDD.
   20 ps time steps (against 5 ps: within 3 ps, one point 9 ps). On
   `skr_cntbit_x1` these cut a job from 180 to 94-100 transients and from
-  63 s to 31 s (with the netlist changes below), values within 3-5 ps of
+  63 s to 31 s (with the net-level netlist), values within 3-5 ps of
   the plain bisection.
 * **Operating points** of sequential cells are seeded with `.nodeset`s from
   one operating point computed first (without them ngspice needed gmin
@@ -291,9 +291,8 @@ wall time on n cores is about CPU / n once there are more jobs than cores.
 What brought the library inside 15 minutes (it was 30 min on two cores
 with the pixel cells added): the constraint search from a prepared state,
 predicted brackets and reused reference delays (a constraint job 63 s ->
-31 s, "The decks" above); extracted resistors below 50 ohm merged and
-parallel capacitors summed (about 2 x on every cell, delays 0.2-2.4 %
-shorter, "What is simulated"); the logic model marking quiet set-up steps
+31 s, "The decks" above); the net-level netlist (about 2 x on every cell, delays 0.9-2.4 % shorter,
+"What is simulated"); the logic model marking quiet set-up steps
 of the sequential cells. Earlier: 49 points per process with `alter`
 instead of `reset`, simulator-integrated charges, per-cell settle times and
 time steps from a probe, seeded operating points. What is left, with its
