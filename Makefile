@@ -39,13 +39,25 @@ library: setup
 	$(SKERRO) build all
 	$(SKERRO) block column16 --verilog-only
 	$(SKERRO) datasheet all
+	$(SKERRO) export build/release
 
 # Liberty files are regenerated on purpose only (about 10 min on two cores; CI checks them):
 liberty: setup
 	$(SKERRO) char --corner all all
 
+# The suite runs on as many pytest-xdist workers as the cores this process may
+# use (SKERRO_JOBS overrides), a whole test file per worker (its module fixtures
+# run once).  Files are handed out in the order below: the two longest first,
+# then two short ones (each worker holds a second file while it runs its
+# first), then the rest longest first; tests/ adds every file not named here.
+TEST_ORDER := tests/test_char.py tests/test_block.py tests/test_tech.py tests/test_targets.py \
+	tests/test_sim.py tests/test_noise.py tests/test_pixel.py tests/test_compare.py \
+	tests/test_abut_xor.py tests/test_drc_lvs.py tests/test_datasheet.py tests/test_domino.py
+TEST_JOBS = $(shell $(PY) -c 'from skerro.pool import jobs; print(jobs())' 2>/dev/null || echo 1)
+
 test: setup
-	$(PY) -m pytest -q -p tests.stage_timer $(PYTEST_ARGS) tests
+	$(PY) -m pytest -q -p tests.stage_timer -n $(TEST_JOBS) --dist loadfile --no-loadscope-reorder \
+		$(PYTEST_ARGS) $(TEST_ORDER) tests
 
 # The promised figures with what the last runs measured (unmet rows block a release).
 targets: setup

@@ -18,9 +18,11 @@ def parallel(fn, names, label):
     return parallel_map(fn, names, label, progress=lambda m: click.echo(m, err=True))
 
 
-@click.group()
+@click.group(context_settings={"help_option_names": ["-h", "--help"]})
+@click.version_option(package_name="skerro", prog_name="skerro", message="%(prog)s %(version)s")
 def main():
     """Skerro cell library for IHP SG13G2: build, check and characterise cells."""
+    jobs()      # a bad SKERRO_JOBS is one line before any work, in every command
 
 
 @main.command()
@@ -99,12 +101,19 @@ def abut(cells):
 
 
 @main.command()
-@click.argument("name", default="column16")
+@click.argument("name", required=False)
 @click.option("--verilog-only", is_flag=True, help="Only regenerate the block's committed Verilog.")
 def block(name, verilog_only):
     """Route the check block NAME (every Skerro cell among kit cells) and check it:
-    router violations, pin access, kit DRC and kit LVS of the merged GDS."""
-    from .flow.block import BLOCKS, run_block, write_verilog
+    router violations, pin access, kit DRC and kit LVS of the merged GDS.
+    Without NAME: list the blocks."""
+    from .flow.block import BLOCKS, BLOCKS_DIR, run_block, write_verilog
+    if name is None:
+        if verilog_only:
+            raise SkerroError("block --verilog-only: name the block (skerro block lists them)")
+        for b in BLOCKS:
+            click.echo(f"{b:<12} {BLOCKS_DIR / b}")
+        return
     if name not in BLOCKS:
         raise SkerroError(f"unknown block '{name}' (known: {', '.join(BLOCKS)})")
     if verilog_only:
@@ -136,7 +145,7 @@ def pex(cells, force):
 @main.command()
 @click.argument("cells", default="all")
 @click.option("--corner", "corner_names", default="typ,slow", show_default=True,
-              help="Comma list of corners: typ, slow, fast.")
+              help="Comma list of corners: typ, slow, fast; or all.")
 @click.option("--load", "load_text", default="10f", show_default=True,
               help="Capacitance on each output, SPICE units (10f, 0.02p).")
 def sim(cells, corner_names, load_text):
@@ -145,8 +154,9 @@ def sim(cells, corner_names, load_text):
     from .flow.pex import spice_number
     from .sim.corners import corners
     from .sim.run import format_result, simulate
+    from .char import corner_list
     names = select(cells)
-    cs = corners(corner_names)
+    cs = corners(",".join(corner_list(corner_names)))     # 'all' as in char
     load_f = spice_number(load_text)
     if not 0 <= load_f < 1e-9:
         raise SkerroError(f"load {load_text}: expected a capacitance such as 10f")
@@ -196,6 +206,14 @@ def datasheet(cells):
     from .datasheet import generate
     names = select(cells)
     parallel(generate, names, "datasheet")
+
+
+@main.command()
+@click.argument("folder", metavar="DIR")
+def export(folder):
+    """Write the release set into DIR: merged skerro.lef/.gds/.v/.cdl and the three Liberty files."""
+    from .export import export as run_export
+    run_export(folder, log=lambda m: click.echo(m, err=True))
 
 
 @main.command()
@@ -263,12 +281,35 @@ def compare(operands, corner_names, load_text, library):
     click.echo(f"\nwrote {md} and {png}")
 
 
+def _interrupted():
+    """After a Ctrl-C (or SIGTERM): the child tools are ended (pool.on_interrupt),
+    the pools have cancelled their jobs; remove the run directories and temp
+    files of the jobs that did not finish, and leave without waiting on a
+    worker thread that is still busy in Python."""
+    import threading
+    from .fsutil import remove_scratch
+    from .pool import stop_children
+    stop_children()
+    deadline = time.time() + 0.5
+    for t in threading.enumerate():
+        if t is not threading.main_thread() and not t.daemon:
+            t.join(max(0.0, deadline - time.time()))
+    remove_scratch()
+    click.echo("skerro: interrupted", err=True)
+    sys.stdout.flush()
+    sys.stderr.flush()
+    os._exit(130)
+
+
 def run():
+    import signal
+    from .pool import on_interrupt
+    signal.signal(signal.SIGINT, on_interrupt)
+    signal.signal(signal.SIGTERM, on_interrupt)
     try:
         main(standalone_mode=False)
     except click.exceptions.Abort:
-        click.echo("skerro: aborted", err=True)
-        sys.exit(130)
+        _interrupted()
     except click.ClickException as e:
         click.echo(f"skerro: {e.format_message()}", err=True)
         sys.exit(e.exit_code)
@@ -276,4 +317,7 @@ def run():
         click.echo(f"skerro: {e}", err=True)
         sys.exit(1)
     except KeyboardInterrupt:
-        sys.exit(130)
+        _interrupted()
+    except OSError as e:        # an unwritable build/ or cells/ reached outside skerro.fsutil
+        click.echo(f"skerro: {e.filename + ': ' if e.filename else ''}{e.strerror or e}", err=True)
+        sys.exit(1)

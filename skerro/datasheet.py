@@ -11,7 +11,6 @@ checks that the committed pages are current.
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
@@ -21,6 +20,8 @@ from pathlib import Path
 from . import CELLS_DIR
 from .cellspec import load
 from .errors import SkerroError
+from .fsutil import write_atomic as _write_atomic
+from .pool import run_tool
 
 # The table point the datasheet quotes: second input slew and second load of the
 # kit's 7x7 index (0.0966 ns, 0.0234 pF), second slews of the 4x4 constraint index.
@@ -40,14 +41,6 @@ def sch_png_path(name: str) -> Path:
 
 def layout_png_path(name: str) -> Path:
     return CELLS_DIR / name / f"{name}_layout.png"
-
-
-def _write_atomic(path: Path, data: bytes | str) -> None:
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    with os.fdopen(fd, "wb") as fh:
-        fh.write(data.encode() if isinstance(data, str) else data)
-    os.chmod(tmp, 0o644)      # mkstemp makes 0600; committed files are world-readable
-    os.replace(tmp, path)
 
 
 # ---------------------------------------------------------------------------
@@ -81,10 +74,10 @@ def schematic_png(name: str) -> bytes:
         svg = t / f"{name}.svg"
         env = xschem_env()
         try:
-            subprocess.run(["xschem", "-q", "-x", "-r", "--rcfile", str(rcfile()),
-                            "--tcl", "set dark_colorscheme 0",
-                            "--command", f"xschem zoom_full; xschem print svg {svg}; exit", sch.name],
-                           cwd=t, env=env, capture_output=True, timeout=120)
+            run_tool(["xschem", "-q", "-x", "-r", "--rcfile", str(rcfile()),
+                      "--tcl", "set dark_colorscheme 0",
+                      "--command", f"xschem zoom_full; xschem print svg {svg}; exit", sch.name],
+                     cwd=t, env=env, capture_output=True, timeout=120)
         except subprocess.TimeoutExpired:
             raise SkerroError(f"{name}: xschem timed out exporting the schematic")
         if not svg.is_file():
@@ -94,7 +87,7 @@ def schematic_png(name: str) -> bytes:
         # cell's), which would make the currency check flaky.
         code = ("import sys, cairosvg; sys.stdout.buffer.write(cairosvg.svg2png(url=sys.argv[1], "
                 "output_width=int(sys.argv[2]), background_color='white'))")
-        p = subprocess.run([sys.executable, "-c", code, str(svg), str(SCH_WIDTH)], capture_output=True, timeout=120)
+        p = run_tool([sys.executable, "-c", code, str(svg), str(SCH_WIDTH)], capture_output=True, timeout=120)
         if p.returncode != 0 or not p.stdout.startswith(b"\x89PNG"):
             raise SkerroError(f"{name}: rendering the schematic failed: {p.stderr.decode(errors='replace')[-200:]}")
         return _small_png(p.stdout)

@@ -27,6 +27,7 @@ from pathlib import Path
 
 from . import BUILD_DIR, template as T
 from .errors import SkerroError
+from .fsutil import write_atomic
 
 DOMINOES = ["skr_dor8_sfld", "skr_dor8_ftd", "skr_dor8_ck", "skr_dor8_df", "skr_dor8_lck",
             "skr_dor16_sfld", "skr_dor16_df", "skr_dor16_lck"]
@@ -108,9 +109,7 @@ def write_doc(text: str, path: Path = DOC):
     a, rest = doc.split(BEGIN, 1)
     _, b = rest.split(END, 1)
     new = a + BEGIN + "\n" + text + "\n" + END + b
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(new)
-    tmp.replace(path)
+    write_atomic(path, new)
 
 
 def main(argv=None):

@@ -28,8 +28,6 @@ crossing so the router can reach it.
 from __future__ import annotations
 
 import math
-import os
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,6 +36,7 @@ import klayout.db as db
 from . import CELLS_DIR
 from . import template as T
 from .errors import SkerroError
+from .fsutil import write_atomic as _atomic_write
 from .tech import LAYERS, rule
 
 SUPPLY_SHAPE = {"POWER", "GROUND"}
@@ -297,20 +296,6 @@ def merged_lef(names: list[str], with_site: bool = False) -> str:
     for n in names:
         L += macro_lines(n)
     return "\n".join(L + ["END LIBRARY", ""])
-
-
-def _atomic_write(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
 
 
 def generate(name: str, out: Path | str | None = None) -> Path:

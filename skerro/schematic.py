@@ -18,6 +18,8 @@ from pathlib import Path
 from . import CELLS_DIR
 from .cellspec import CellSpec, load
 from .errors import SkerroError
+from .fsutil import write_atomic as _atomic_write
+from .pool import run_tool
 
 PDK = "ihp-sg13g2"
 MODEL = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
@@ -106,8 +108,8 @@ def _xschem(args: list[str], cwd: Path, strict: bool = True) -> None:
         raise SkerroError("xschem not found on PATH (needed for schematic views)")
     env = xschem_env()
     try:
-        r = subprocess.run([exe, *args], cwd=cwd, env=env, capture_output=True,
-                           text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+        r = run_tool([exe, *args], cwd=cwd, env=env, capture_output=True,
+                     text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SkerroError(f"xschem timed out after {TIMEOUT} s: {' '.join(args)}")
     if r.returncode != 0 and (strict or r.returncode != 10):
@@ -120,10 +122,16 @@ def make_symbol(cell: str, celldir: Path | None = None) -> Path:
     """<cell>.sym from <cell>.sch with xschem's own make_symbol (pin order = .sch pin order)."""
     celldir = Path(celldir or CELLS_DIR / cell)
     sym = celldir / f"{cell}.sym"
-    _xschem(["-q", "-x", "-r", "--rcfile", str(rcfile()),
-             "--command", "xschem make_symbol", f"{cell}.sch"], cwd=celldir)
-    if not sym.is_file():
-        raise SkerroError(f"xschem make_symbol wrote no {sym}")
+    # xschem writes the symbol beside the schematic: it works on a copy, so a
+    # Ctrl-C or a second build at once never leaves half a .sym.
+    with tempfile.TemporaryDirectory(dir=celldir) as tmp:
+        shutil.copy(celldir / f"{cell}.sch", tmp)
+        _xschem(["-q", "-x", "-r", "--rcfile", str(rcfile()),
+                 "--command", "xschem make_symbol", f"{cell}.sch"], cwd=Path(tmp))
+        out = Path(tmp, f"{cell}.sym")
+        if not out.is_file():
+            raise SkerroError(f"xschem make_symbol wrote no {sym}")
+        _atomic_write(sym, out.read_bytes())
     return sym
 
 
@@ -238,18 +246,6 @@ def generate(cell: str, force: bool = False) -> Path:
     if problems:
         raise SkerroError(f"{cell}: CDL differs from spec: {'; '.join(problems)}")
     return cdl
-
-
-def _atomic_write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
 
 
 if __name__ == "__main__":  # python -m skerro.schematic [cell ...] [--force]

@@ -13,9 +13,7 @@ from __future__ import annotations
 
 import fcntl
 import json
-import os
 import re
-import tempfile
 import time
 import tomllib
 from dataclasses import dataclass
@@ -23,6 +21,7 @@ from pathlib import Path
 
 from . import BUILD_DIR, ROOT
 from .errors import SkerroError
+from .fsutil import write_atomic
 
 TARGETS_FILE = ROOT / "targets.toml"
 FIGURES_FILE = BUILD_DIR / "figures.json"
@@ -98,28 +97,26 @@ def record(figure_id: str, value: float, by: str, note: str = "", cores: int | N
 
     `by` names what measured it (a test or a command); `cores` the cores the
     measurement ran on (for time figures), default the process's own."""
+    record_many({figure_id: value}, by, note, cores, path)
+
+
+def record_many(values: dict[str, float], by: str, note: str = "", cores: int | None = None,
+                path: Path | None = None) -> None:
+    """record() for several figures at once (one lock, one write)."""
     from .pool import jobs
     path = path or FIGURES_FILE
-    if value != value:                  # NaN is not a measurement
-        raise SkerroError(f"figure {figure_id}: not a number")
+    for k, v in values.items():
+        if v != v:                      # NaN is not a measurement
+            raise SkerroError(f"figure {k}: not a number")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         figs = load_figures(path)
-        figs[figure_id] = {"value": float(value), "by": by, "note": note,
-                           "cores": int(cores if cores is not None else jobs()),
-                           "when": time.strftime("%Y-%m-%d %H:%M:%S")}
-        fd, tmp = tempfile.mkstemp(prefix=".figures.", dir=path.parent)
-        with os.fdopen(fd, "w") as fh:
-            json.dump(figs, fh, indent=1, sort_keys=True)
-        os.chmod(tmp, 0o666 & ~_umask())
-        os.replace(tmp, path)
-
-
-def _umask() -> int:
-    m = os.umask(0)
-    os.umask(m)
-    return m
+        when = time.strftime("%Y-%m-%d %H:%M:%S")
+        n_cores = int(cores if cores is not None else jobs())
+        for k, v in values.items():
+            figs[k] = {"value": float(v), "by": by, "note": note, "cores": n_cores, "when": when}
+        write_atomic(path, json.dumps(figs, indent=1, sort_keys=True))
 
 
 @dataclass

@@ -41,16 +41,16 @@ so a later SPICE check can produce and compare the same vectors.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from . import CELLS_DIR
 from .cellspec import CellSpec, load
 from .errors import SkerroError
+from .fsutil import write_atomic as _write_atomic
+from .pool import run_tool
 
 PLACEHOLDER_DELAY = "(0.05, 0.05)"   # ns rise, fall; replaced by characterization
 
@@ -482,19 +482,6 @@ def verilog_path(name: str) -> Path:
     return CELLS_DIR / name / f"{name}.v"
 
 
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w", newline="\n") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
-
-
 def generate(cell) -> Path:
     """Write cells/<cell>/<cell>.v; returns the path."""
     spec = _spec(cell)
@@ -606,7 +593,7 @@ def _testbench(spec: CellSpec, vectors) -> str:
 def _run(cmd: list[str], cwd: Path) -> str:
     if shutil.which(cmd[0]) is None:
         raise SkerroError(f"{cmd[0]} not found on PATH")
-    r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    r = run_tool(cmd, cwd=cwd, capture_output=True, text=True)
     if r.returncode != 0:
         raise SkerroError(f"{' '.join(cmd)} failed: {(r.stderr or r.stdout).strip()}")
     return r.stdout

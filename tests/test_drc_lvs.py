@@ -9,7 +9,7 @@ import pytest
 from skerro import CELLS_DIR, template as T
 from skerro.build import build_gds, build_layout, gds_path
 from skerro.cellspec import cell_names
-from skerro.flow.drc import drc, drc_cells
+from skerro.flow.drc import drc_cells
 from skerro.flow.lvs import lvs
 from skerro.tech import LAYERS, rule
 from skerro.layout.cell import um

@@ -92,39 +92,6 @@ def test_lvs_catches_swapped_inputs(name, built, tmp_path):
     assert not r.match, f"{a}/{b} swapped in {name} was not caught"
 
 
-# ---------------------------------------------------------------- sim damage
-def _swap_ports(text, a, b):
-    out = []
-    for ln in text.splitlines():
-        if ln.lower().startswith(".subckt"):
-            toks = ln.split()
-            i, j = toks.index(a), toks.index(b)
-            toks[i], toks[j] = toks[j], toks[i]
-            ln = " ".join(toks)
-        out.append(ln)
-    return "\n".join(out) + "\n"
-
-
-def test_sim_catches_ld_t_swap(tmp_path):
-    """The counter bit's extracted netlist with LD and T exchanged disagrees with
-    the Verilog model in ngspice (typ); the intact one agrees."""
-    from skerro.flow import pex
-    from skerro.sim import corners as C
-    from skerro.sim import run as R
-    name = "skr_cntbit_x1"
-    spec = _spec(name)
-    text = pex.extracted_netlist(name).read_text()
-    vectors = R.cell_vectors(spec)
-    bad = tmp_path / "swapped.spice"
-    bad.write_text(_swap_ports(text, "LD", "T"))
-    r = R.simulate_netlist(spec, bad, C.corner("typ"), out_dir=tmp_path / "bad", vectors=vectors, plot=False)
-    assert not r.ok, "LD and T swapped in the netlist was not caught by the sim"
-    good = tmp_path / "intact.spice"
-    good.write_text(text)
-    r = R.simulate_netlist(spec, good, C.corner("typ"), out_dir=tmp_path / "good", vectors=vectors, plot=False)
-    assert r.ok, r.problems
-
-
 # ---------------------------------------------------------------- Verilog
 def _walk(cell, rows):
     """(inputs, expected) from literal rows 'in1 in2 ... -> out1 out2 ...'."""

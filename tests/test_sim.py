@@ -132,6 +132,7 @@ def damaged(tmp_path_factory):
     root = tmp_path_factory.mktemp("damage")
     ftd = pex.extracted_netlist("skr_dor8_ftd").read_text()
     buf = pex.extracted_netlist("skr_pclkbuf_x2").read_text()
+    cnt = pex.extracted_netlist("skr_cntbit_x1").read_text()
     cut_d, n_d = cut_gate_contacts(ftd, "D")
     cut_y1, n_y1 = cut_gate_contacts(buf, "Y1")
     assert n_d and n_y1, "no gate contact resistor found to cut"
@@ -139,6 +140,8 @@ def damaged(tmp_path_factory):
         "swap_A0_CLK": ("skr_dor8_ftd", swap_ports(ftd, "A0", "CLK")),
         "cut_D": ("skr_dor8_ftd", cut_d),
         "cut_Y1": ("skr_pclkbuf_x2", cut_y1),
+        # the counter bit's LD and T exchanged (the intact netlist is the library's run)
+        "swap_LD_T": ("skr_cntbit_x1", swap_ports(cnt, "LD", "T")),
         # a CLK-to-X coupling glitches X at the clock edge, back to 0 by the strobe:
         # only the whole-window hold check sees it
         "clk_x_coupling": ("skr_dor8_ftd", add_coupling(ftd, "CLK", "X", "25f")),
@@ -154,7 +157,7 @@ def damaged(tmp_path_factory):
         return dict(pool.map(one, cases.items()))
 
 
-@pytest.mark.parametrize("case", ["swap_A0_CLK", "cut_D", "cut_Y1"])
+@pytest.mark.parametrize("case", ["swap_A0_CLK", "cut_D", "cut_Y1", "swap_LD_T"])
 def test_damage_caught_by_sim(case, damaged):
     r = damaged[case]
     assert not r.ok, f"{case} was not caught"

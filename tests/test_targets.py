@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import ast
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -91,16 +90,24 @@ def skip_uses(source: str) -> list[str]:
 def test_nothing_in_the_suite_is_skipped():
     bad = {}
     for f in sorted(TESTS.rglob("*.py")):
-        if f.name == Path(__file__).name:
-            continue
+        rel = f.relative_to(TESTS).parts
+        if f.name == Path(__file__).name or rel[0] in ("cases", "fixtures"):
+            continue                   # this scanner; inputs pytest does not collect (norecursedirs)
         uses = skip_uses(f.read_text())
         if uses:
             bad[f.name] = uses
+    assert set(_config_norecurse()) <= {"cases", "fixtures"}
     for cfg in (ROOT / "pyproject.toml", ROOT / "Makefile", ROOT / ".ci" / "run"):
         text = cfg.read_text()
         for word in ("--deselect", " -k ", "-m not", "--ignore"):
             assert word not in text, f"{cfg.name} deselects tests ({word.strip()})"
     assert not bad, bad
+
+
+def _config_norecurse() -> list[str]:
+    import tomllib
+    return tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["pytest"]["ini_options"].get(
+        "norecursedirs", [])
 
 
 def test_skip_scan_catches_damaged_copies():

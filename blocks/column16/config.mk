@@ -55,6 +55,12 @@ export POST_FLOORPLAN_TCL = $(SKERRO_BLOCK_DIR)/place_skerro.tcl
 export GPL_ROUTABILITY_DRIVEN = 0
 export GPL_TIMING_DRIVEN = 0
 
+# Pin access runs once, in global routing (ORFS's global_route.tcl), and its
+# access points are stored in the database; the detailed router reuses them
+# instead of computing them again (half of its time on this block).  The rest
+# are ORFS's defaults for detailed_route.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
 # The flow may not pick Skerro cells on its own (the resizer took the clock
 # buffers as data buffers): the block has exactly the Skerro instances of its Verilog.
 export DONT_USE_CELLS += skr_*

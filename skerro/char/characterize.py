@@ -23,6 +23,7 @@ from pathlib import Path
 from .. import BUILD_DIR
 from ..cellspec import CellSpec, load
 from ..errors import SkerroError
+from ..fsutil import register_scratch
 from ..sim.corners import Corner
 from ..tech import kit_path
 from . import liberty as lib
@@ -211,6 +212,7 @@ def characterize(subjects: list[Subject], corners: list[Corner], log=None,
     # it is removed after a successful run and kept, with its logs, after a failure
     RUN_DIR.mkdir(parents=True, exist_ok=True)
     root = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=RUN_DIR))
+    register_scratch(root)          # removed if the run is interrupted (skerro.pool ends ngspice)
     work = []          # (cost estimate, label, fn, key, kind)
     for c in corners:
         idx = kit_indices(c)

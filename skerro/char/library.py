@@ -8,14 +8,13 @@ Numbers are rounded by liberty.fmt (precision stated in liberty.PRECISION).
 """
 from __future__ import annotations
 
-import os
 import re
 import statistics
-import tempfile
 from pathlib import Path
 
 from .. import ROOT
 from ..errors import SkerroError
+from ..fsutil import write_atomic  # noqa: F401  (callers use library.write_atomic)
 from ..sim.corners import Corner
 from .arcs import inputs, outputs
 from .characterize import CellResult, Indices
@@ -95,11 +94,36 @@ def _header(w: Writer, c: Corner, idx: Indices, netlist_source: str):
 _CONSTRAINT_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 
+def bias_comment(cell: str) -> str:
+    """A comment for a cell that draws a static bias current in evaluate (the
+    lck comparator), from the one run that measures it (`skerro noise`,
+    docs/noise.json): Liberty has no attribute for it, and the leakage_power of
+    the states with CLK high includes it, so it is stated beside them."""
+    import json
+    from .. import ROOT
+    path = ROOT / "docs" / "noise.json"
+    if not path.is_file():
+        return ""
+    cur = json.loads(path.read_text()).get("cells", {}).get(cell, {}).get("current_ua", {})
+    typ = cur.get("typ 1.2 V 25 C", {}).get("bias")
+    if typ is None or typ < BIAS_REPORT_UA:
+        return ""
+    return (f"/* bias current in evaluate: {typ:.2f} uA at typ 1.2 V 25 C (skerro noise, docs/noise.json); "
+            f"not leakage, but included in the leakage_power of the states with CLK high */")
+
+
+# A static evaluate current above this is a bias current worth stating (leakage is nA).
+BIAS_REPORT_UA = 0.1
+
+
 def _cell(w: Writer, r: CellResult):
     s = r.subject
     spec, arcs = s.spec, s.arcs
     idx = r.idx
     w.open(f"cell ({s.name})")
+    bias = bias_comment(s.name)
+    if bias:
+        w.lines.append("  " * w.depth + bias)
     w.attr("area", fmt(s.area, "area"))
     if r.leakage:
         w.attr("cell_leakage_power", fmt(statistics.fmean(r.leakage.values()), "leakage"))
@@ -246,12 +270,3 @@ def merged_text(c: Corner, results: list[CellResult], keep: list[str], existing:
     for r in results:
         cells[r.subject.name] = cell_text(r)
     return liberty_text(c, results[0].idx, sources.pop(), cells)
-
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.chmod(tmp, 0o644)      # mkstemp makes 0600; committed files are world-readable
-    os.replace(tmp, path)

@@ -17,6 +17,7 @@ from pathlib import Path
 
 from .. import BUILD_DIR, CELLS_DIR
 from ..errors import SkerroError
+from ..fsutil import write_atomic
 
 SOURCES = ("pex", "cdl")
 
@@ -141,9 +142,7 @@ def _write_if_changed(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     if path.is_file() and path.read_text() == text:
         return
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    write_atomic(path, text)
 
 
 def cell_netlist(cell: str, src: str | None = None) -> CellNetlist:

@@ -152,8 +152,9 @@ def abutment_gds(names, out: Path | str | None = None, *, damage: str | None = N
     keep = set(top.called_cells()) | {top.cell_index()}
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() not in keep]:
         ly.delete_cell(ci)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    from ..fsutil import atomic_path
+    with atomic_path(out) as tmp:
+        ly.write(str(tmp))
     return out, top_name
 
 

@@ -43,7 +43,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -52,6 +51,8 @@ from .. import BUILD_DIR, CELLS_DIR, ROOT
 from .. import template as T
 from ..cellspec import CellSpec, cell_names, load
 from ..errors import SkerroError
+from ..fsutil import write_atomic as _write_atomic
+from ..pool import run_tool
 from ..sim.corners import CORNERS
 from ..tech import kit_path
 
@@ -229,14 +230,6 @@ def write_verilog(block: str = "column16") -> BlockNetlist:
     net = generate_verilog()
     _write_atomic(verilog_path(block), net.text)
     return net
-
-
-def _write_atomic(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, path)
 
 
 # --------------------------------------------------------------------- Liberty
@@ -507,9 +500,9 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
         log = work / f"make_{stage}.log"
         with open(log, "w") as fh:
             try:
-                p = subprocess.run(["make", "-f", str(flow_home() / "Makefile"), stage],
-                                   cwd=work, env=env, stdout=fh, stderr=subprocess.STDOUT,
-                                   timeout=3600)
+                p = run_tool(["make", "-f", str(flow_home() / "Makefile"), stage],
+                             cwd=work, env=env, stdout=fh, stderr=subprocess.STDOUT,
+                             timeout=3600)
             except subprocess.TimeoutExpired:
                 raise SkerroError(f"block {block}: {stage} timed out (log {log})")
         res.stage_seconds[stage] = time.time() - t
@@ -617,8 +610,8 @@ def write_block_cdl(odb: Path, cells: list[str], out: Path, env: dict) -> Path:
                       "exit\n")
     log = out.parent / "write_cdl.log"
     with open(log, "w") as fh:
-        p = subprocess.run(["openroad", "-no_init", "-exit", str(script)], stdout=fh,
-                           stderr=subprocess.STDOUT, env=env, timeout=600)
+        p = run_tool(["openroad", "-no_init", "-exit", str(script)], stdout=fh,
+                     stderr=subprocess.STDOUT, env=env, timeout=600)
     if p.returncode or not tmp.is_file():
         raise SkerroError(f"openroad write_cdl failed (log {log})")
     # write_cdl refers to the masters without their bodies: the LVS reference is

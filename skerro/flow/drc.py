@@ -1,7 +1,6 @@
 """skerro drc: the kit's KLayout DRC (main and maximal decks, --no_density)."""
 from __future__ import annotations
 
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import klayout.rdb as rdb
 
 from .. import BUILD_DIR
 from ..errors import SkerroError
+from ..fsutil import atomic_path, run_dir_lock, scratch_dir
 from .kit import drc_script, eda_python, run
 
 
@@ -47,9 +47,11 @@ def drc(gds: Path, top: str, run_dir: Path | None = None) -> DrcResult:
     if not gds.is_file():
         raise SkerroError(f"no layout {gds}: run 'skerro build {top}' first")
     run_dir = Path(run_dir or BUILD_DIR / "drc" / top).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    with run_dir_lock(run_dir):             # a second run of the same cell waits
+        return _drc(gds, top, scratch_dir(run_dir))
+
+
+def _drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     log = run_dir / "drc.log"
     rc = run([eda_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
               f"--run_dir={run_dir}", "--no_density"], log)
@@ -92,8 +94,8 @@ def collection_gds(gds: dict[str, Path], out: Path) -> dict[str, db.DBox]:
         top.insert(db.DCellInstArray(cell.cell_index(), t))
         boxes[name] = bb.transformed(t)
         x += bb.width() + gap
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    with atomic_path(out) as tmp:
+        ly.write(str(tmp))
     return boxes
 
 

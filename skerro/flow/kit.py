@@ -13,6 +13,7 @@ import subprocess
 from pathlib import Path
 
 from ..errors import SkerroError
+from ..pool import run_tool
 from ..tech import kit_path
 
 
@@ -33,8 +34,8 @@ def run(cmd: list[str], log: Path, timeout: int = 1800, cwd: Path | None = None)
     log.parent.mkdir(parents=True, exist_ok=True)
     try:
         with open(log, "w") as fh:
-            p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit_env(),
-                               timeout=timeout, cwd=cwd)
+            p = run_tool(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit_env(),
+                         timeout=timeout, cwd=cwd)
     except FileNotFoundError:
         raise SkerroError(f"tool not found: {cmd[0]}")
     except subprocess.TimeoutExpired:

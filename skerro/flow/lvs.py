@@ -7,7 +7,6 @@ why pins are checked as well as circuits.
 """
 from __future__ import annotations
 
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import klayout.db as db
 
 from .. import BUILD_DIR
 from ..errors import SkerroError
+from ..fsutil import run_dir_lock, scratch_dir
 from .kit import eda_python, lvs_script, run
 
 
@@ -83,9 +83,11 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path | None = None) -> LvsResul
     if not cdl.is_file():
         raise SkerroError(f"no netlist {cdl}")
     run_dir = Path(run_dir or BUILD_DIR / "lvs" / top).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    with run_dir_lock(run_dir):             # a second run of the same cell waits
+        return _lvs(gds, cdl, top, scratch_dir(run_dir))
+
+
+def _lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
     log = run_dir / "lvs.log"
     rc = run([eda_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
               f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"], log)

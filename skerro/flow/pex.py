@@ -36,12 +36,9 @@ subcircuit in the kit's sg13g2_stdcell.cdl.
 """
 from __future__ import annotations
 
-import contextlib
-import fcntl
 import hashlib
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 import threading
@@ -54,6 +51,10 @@ import klayout.db as db
 from .. import BUILD_DIR, CELLS_DIR, ROOT
 from ..cellspec import CellSpec, load
 from ..errors import SkerroError
+# file_lock: two `skerro` runs (or a test beside a command) extracting the same
+# cell wait for each other instead of sharing one kpex run directory.
+from ..fsutil import file_lock, scratch_dir, write_atomic as _write_atomic
+from ..pool import run_tool
 from .kit import kit_env
 from .lvs import read_verdict
 
@@ -66,20 +67,6 @@ KPEX_TIMEOUT_S = 600
 
 _locks: dict[str, threading.Lock] = {}
 _locks_guard = threading.Lock()
-
-
-@contextlib.contextmanager
-def file_lock(path: Path):
-    """An exclusive lock on `path` held across processes (two `skerro` runs, or
-    a test run beside a command, extracting the same cell wait for each other
-    instead of sharing one kpex run directory)."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "a") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def _lock(name: str) -> threading.Lock:
@@ -109,7 +96,7 @@ def kpex_exe() -> Path:
 
 def kpex_version() -> str:
     try:
-        r = subprocess.run([str(kpex_exe()), "--version"], capture_output=True, text=True, timeout=120)
+        r = run_tool([str(kpex_exe()), "--version"], capture_output=True, text=True, timeout=120)
     except OSError as e:
         raise SkerroError(f"klayout-pex does not run ({kpex_exe()}): {e}")
     if r.returncode != 0:
@@ -119,14 +106,6 @@ def kpex_version() -> str:
 
 def netlist_path(name: str) -> Path:
     return PEX_DIR / name / f"{name}.spice"
-
-
-def _write_atomic(path: Path, data: str | bytes) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    with os.fdopen(fd, "wb") as fh:
-        fh.write(data.encode() if isinstance(data, str) else data)
-    os.replace(tmp, path)
 
 
 def _canonical(src: db.Layout) -> db.Layout:
@@ -453,9 +432,7 @@ def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
     name = spec.name
     work_dir = Path(work_dir).resolve()
     run_dir = work_dir / "kpex"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    scratch_dir(run_dir)
     log = work_dir / "kpex.log"     # kpex empties its own out-dir
     ref = work_dir / f"{name}_fingers.cdl"
     _write_atomic(ref, finger_netlist(cdl_text))
@@ -465,8 +442,8 @@ def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
     env["COLUMNS"] = "200"          # kpex formats its log to the terminal width
     try:
         with open(log, "w") as fh:
-            p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env,
-                               timeout=KPEX_TIMEOUT_S, cwd=run_dir)
+            p = run_tool(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env,
+                         timeout=KPEX_TIMEOUT_S, cwd=run_dir)
     except subprocess.TimeoutExpired:
         raise SkerroError(f"{name}: klayout-pex timed out after {KPEX_TIMEOUT_S} s (log {log})")
     off = []

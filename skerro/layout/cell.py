@@ -292,10 +292,9 @@ class CellLayout:
 
     def write(self, path: Path):
         self.grow_pins()
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(".tmp.gds")
-        self.ly.write(str(tmp))
-        tmp.replace(path)
+        from ..fsutil import atomic_path
+        with atomic_path(path) as tmp:      # unique temp: two builds of a cell at once
+            self.ly.write(str(tmp))
 
 
 def input_gate_pins(cl: CellLayout, gate_idx: list[int], names: list[str]):

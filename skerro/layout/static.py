@@ -1083,7 +1083,7 @@ def _cache_load(cl: CellLayout, path) -> bool:
 
 def _cache_store(cl: CellLayout, path) -> None:
     import json
-    import tempfile
+    from ..fsutil import write_atomic
     shapes = {}
     for lname in CACHE_LAYERS:
         reg = db.Region(cl.top.shapes(cl._layer[lname]))
@@ -1091,11 +1091,7 @@ def _cache_store(cl: CellLayout, path) -> None:
     texts = [[sh.text_string, sh.text.x, sh.text.y] for sh in cl.top.shapes(cl._layer["Metal1.text"]).each()
              if sh.is_text()]
     data = {"width": cl.width, "shapes": shapes, "texts": texts, "pins": cl.pins}
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(fd, "w") as f:
-        json.dump(data, f)
-    os.replace(tmp, path)
+    write_atomic(path, json.dumps(data))
 
 
 def static_layout(cl: CellLayout, cols: list, *, edge: float | None = None, max_iter: int = 200):

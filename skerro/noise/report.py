@@ -7,8 +7,6 @@ against, cited by table and row; they are reported, never pass marks.
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
 from .. import ROOT
@@ -94,11 +92,9 @@ def cell_table(c: dict) -> str:
 
 # ----------------------------------------------------------------- plots ---
 def _save(fig, path: Path) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".png", dir=path.parent)
-    os.close(fd)
-    fig.savefig(tmp, dpi=80)
-    os.replace(tmp, path)
+    from ..fsutil import atomic_path
+    with atomic_path(path) as tmp:
+        fig.savefig(tmp, dpi=80)
     return path
 
 
@@ -388,11 +384,8 @@ def write_doc(text: str, path: Path = DOC) -> None:
         raise SkerroError(f"{path}: no {BEGIN} ... {END} markers")
     a, rest = doc.split(BEGIN, 1)
     _, b = rest.split(END, 1)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    with os.fdopen(fd, "w") as fh:
-        fh.write(a + BEGIN + "\n" + text + "\n" + END + b)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, path)
+    from ..fsutil import write_atomic
+    write_atomic(path, a + BEGIN + "\n" + text + "\n" + END + b)
 
 
 # ------------------------------------------------------------- datasheet ---

@@ -18,8 +18,6 @@ normalisation reference even when not asked for):
 from __future__ import annotations
 
 import json
-import os
-import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -183,13 +181,7 @@ def assemble(s: Settings, res: dict[str, object]) -> dict[str, dict]:
     return cells
 
 
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, path)
+from ..fsutil import write_atomic as _write_atomic
 
 
 def run(s: Settings, progress=None) -> dict[str, dict]:

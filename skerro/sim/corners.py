@@ -25,6 +25,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import SkerroError
+from ..pool import run_tool
 from ..tech import kit_path, pdk_root
 
 
@@ -87,10 +88,8 @@ def spiceinit_text() -> str:
 
 def prepare_run_dir(path: Path) -> Path:
     """Create (empty) a run directory holding the corrected kit .spiceinit."""
-    path = Path(path)
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
+    from ..fsutil import scratch_dir
+    path = scratch_dir(path)
     (path / ".spiceinit").write_text(spiceinit_text())
     return path
 
@@ -114,8 +113,8 @@ def run_ngspice(deck: Path, timeout: int = 1800) -> Path:
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root().parent))
     try:
         with open(log, "w") as fh:
-            p = subprocess.run([ngspice_exe(), "-b", deck.name], cwd=deck.parent, stdout=fh,
-                               stderr=subprocess.STDOUT, env=env, timeout=timeout)
+            p = run_tool([ngspice_exe(), "-b", deck.name], cwd=deck.parent, stdout=fh,
+                         stderr=subprocess.STDOUT, env=env, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SkerroError(f"ngspice timed out after {timeout} s on {deck}")
     text = log.read_text(errors="replace")

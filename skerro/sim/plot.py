@@ -3,12 +3,11 @@ below, vector boundaries dotted, strobes marked (green agrees, red does not, gre
 not compared where the model gives x)."""
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
 from matplotlib.figure import Figure
 
+from ..fsutil import atomic_path
 from . import bench as B
 
 
@@ -45,9 +44,6 @@ def plot_waveforms(res, w, probes: dict[str, str], path: Path) -> Path:
     fig.suptitle(f"{res.cell} at {c.name} ({c.lib}, {c.vdd:g} V, {c.temp:g} C), load "
                  f"{res.load * 1e15:g} fF: {'PASS' if res.ok else 'FAIL'}", fontsize=10)
     fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".png", dir=path.parent)
-    os.close(fd)
-    fig.savefig(tmp, dpi=90)
-    os.replace(tmp, path)
+    with atomic_path(path) as tmp:
+        fig.savefig(tmp, dpi=90)
     return path

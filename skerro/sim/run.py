@@ -17,13 +17,13 @@ from __future__ import annotations
 
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD_DIR
 from ..cellspec import CellSpec, load as load_cell
 from ..errors import SkerroError
+from ..fsutil import Unwritable, run_dir_lock
 from . import bench as B
 from . import measure as M
 from .corners import Corner, prepare_run_dir, run_ngspice
@@ -115,6 +115,13 @@ def simulate_netlist(spec: CellSpec, netlist: Path, corner: Corner, load: float 
     the tolerance of the first run (skerro.compare starts at the retry's 1e-4)."""
     t_start = time.time()
     out_dir = Path(out_dir or SIM_DIR / spec.name / corner.name)
+    with run_dir_lock(out_dir):         # a second run of the same cell and corner waits
+        return _simulate_netlist(spec, netlist, corner, load, out_dir, vectors, plot, pin_currents,
+                                 reltol, t_start)
+
+
+def _simulate_netlist(spec, netlist, corner, load, out_dir, vectors, plot, pin_currents, reltol,
+                      t_start) -> CornerResult:
     res = CornerResult(spec.name, corner, load)
     outs = outputs(spec)
     if not outs:
@@ -300,7 +307,7 @@ def _dc_test(spec, netlist, corner, out_dir, res, t_start) -> CornerResult:
 def simulate(names: list[str], corners: list[Corner], load: float = B.DEFAULT_LOAD,
              progress=None, jobs: int | None = None) -> dict[tuple[str, str], CornerResult]:
     """Extract, then simulate every (cell, corner) in parallel; keyed by (cell, corner name)."""
-    from ..pool import jobs as default_jobs
+    from ..pool import jobs as default_jobs, pool, task
     from ..flow.pex import extract, kpex_exe
     from .corners import ngspice_exe
     ngspice_exe()               # missing tools: one line now, not one per cell later
@@ -326,6 +333,8 @@ def simulate(names: list[str], corners: list[Corner], load: float = B.DEFAULT_LO
         else:
             try:
                 r = simulate_netlist(specs[n], pex.netlist, c, load, None, vecs)
+            except Unwritable:
+                raise
             except SkerroError as e:
                 r = CornerResult(n, c, load, error=str(e))
             r.pex_seconds = pex.seconds
@@ -335,18 +344,25 @@ def simulate(names: list[str], corners: list[Corner], load: float = B.DEFAULT_LO
     def prep_or_error(n):
         try:
             return prep(n)
+        except Unwritable:
+            raise
         except SkerroError as e:
             say(f"{n}: {e}")
             return e, None
 
-    with ThreadPoolExecutor(max_workers=n_jobs) as pool:
-        prepared = dict(zip(names, pool.map(prep_or_error, names)))
-        futs = {(n, c.name): pool.submit(sim_one, n, c) for n in names for c in corners}
-        out = {}
-        for k, key in enumerate(futs, 1):
-            out[key] = futs[key].result()
-            say(f"[{k}/{len(futs)}] simulated {key[0]} at {key[1]}"
-                + (" (FAILED)" if not out[key].ok else ""))
+    with pool(n_jobs) as ex:
+        futs = {}
+        try:
+            prepared = dict(zip(names, ex.map(task, [prep_or_error] * len(names), names)))
+            futs = {(n, c.name): ex.submit(task, sim_one, n, c) for n in names for c in corners}
+            out = {}
+            for k, key in enumerate(futs, 1):
+                out[key] = futs[key].result()
+                say(f"[{k}/{len(futs)}] simulated {key[0]} at {key[1]}"
+                    + (" (FAILED)" if not out[key].ok else ""))
+        except BaseException:
+            ex.shutdown(wait=False, cancel_futures=True)    # a Ctrl-C: skerro.pool ends the running tools
+            raise
     return out
 
 

@@ -1,0 +1,1 @@
+"""skerro compare (see skerro/compare/compare.py)."""

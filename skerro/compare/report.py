@@ -1,0 +1,192 @@
+"""The comparison as a terminal table, build/compare/<name>.md and a PNG bar chart."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import BUILD_DIR
+from ..flow.pex import KPEX_ARGS
+from ..sim import bench as B
+from .functions import function
+
+OUT_DIR = BUILD_DIR / "compare"
+
+EXTRACTION = ("Both sides extracted, layout against layout: klayout-pex `" + " ".join(KPEX_ARGS) + "` on the "
+              "Skerro cell's generated layout, on the kit cell's layout from the kit's sg13g2_stdcell.gds, and on "
+              "a reference's row of kit cells (abutted, wired on Metal2/Metal3, the wiring extracted with it); "
+              "each checked by kpex's LVS against its CDL.")
+
+
+def bench_text(load: float) -> str:
+    return (f"Bench: every input through the kit's {B.DRIVER} (own supply), {load * 1e15:g} fF on every output, "
+            f"{B.PERIOD * 1e9:g} ns vectors, delays 50 % to 50 % at the pins, energy from the cell's own VDD; "
+            "clock energy = VDD × the charge into the clock pins at their rising edges; input capacitance = "
+            "charge into or out of the pin over its worst edge / VDD (Miller charge included); leakage + bias = VDD × the "
+            "settled supply current, mean over the stated static states.")
+
+
+def _v(x, scale, fmt):
+    """A figure in its unit; a value that rounds to zero prints unsigned (no '-0.00')."""
+    if x is None:
+        return "–"
+    s = format(x * scale, fmt)
+    return s[1:] if s.startswith("-") and float(s) == 0 else s
+
+
+# key, label, getter, scale, format
+FIGURES = [
+    ("area", "area µm²", lambda f: f.area, 1, ".1f"),
+    ("rise", "delay rise ps", lambda f: f.rise, 1e12, ".0f"),
+    ("fall", "delay fall ps", lambda f: f.fall, 1e12, ".0f"),
+    ("clk_rise", "CLK↑→X↑, input high ps", lambda f: f.extra.get("clk_rise"), 1e12, ".0f"),
+    ("e_event", "energy / event fJ", lambda f: f.e_event, 1e15, ".1f"),
+    ("e_event_clock", "  clock energy / event fJ", lambda f: f.e_event_clock, 1e15, ".2f"),
+    ("e_idle", "energy / idle cycle fJ", lambda f: f.e_idle, 1e15, ".3f"),
+    ("e_idle_clock", "  clock energy / idle cycle fJ", lambda f: f.e_idle_clock, 1e15, ".2f"),
+    ("leak", "leakage + bias nW", lambda f: f.leak, 1e9, ".3g"),
+    ("cin", "C in, worst data input fF", lambda f: f.cin, 1e15, ".2f"),
+    ("cclk", "C clock pin fF", lambda f: f.cclk, 1e15, ".2f"),
+]
+
+
+def _rows(ops, figs, corner):
+    fs = [figs[(o.impl, corner)] for o in ops]
+    out = []
+    for key, label, get, scale, fmt in FIGURES:
+        vals = [get(f) for f in fs]
+        if all(v is None for v in vals) or (key in ("e_event_clock", "e_idle_clock") and not any(vals)):
+            continue
+        base = vals[0]
+        cells = []
+        for v in vals:
+            s = _v(v, scale, fmt)
+            if v is not None and base not in (None, 0) and v is not base:
+                s += f" (×{v / base:.2f})"
+            cells.append(s)
+        if key == "cin":
+            cells = [c + (f" {f.cin_pin}" if f.cin_pin else "") for c, f in zip(cells, fs)]
+        out.append((label, cells))
+    return out
+
+
+def terminal(func: str, ops, figs, corners: list[str], load: float) -> str:
+    L = [f"{function(func).title}: " + " vs ".join(o.label for o in ops),
+         EXTRACTION, bench_text(load)]
+    for o in ops:
+        if o.note:
+            L.append(f"{o.typed}: {o.note}")
+    for c in corners:
+        rows = _rows(ops, figs, c)
+        head = ["figure"] + [o.label for o in ops]
+        w = [max(len(head[0]), *(len(r[0]) for r in rows))]
+        w += [max(len(head[i + 1]), *(len(r[1][i]) for r in rows)) for i in range(len(ops))]
+        line = lambda cells: "  ".join(c.ljust(w[i]) for i, c in enumerate(cells)).rstrip()
+        L += ["", f"corner {c}, load {load * 1e15:g} fF (ratios to {ops[0].label})", line(head),
+              line(["-" * x for x in w])]
+        L += [line([r[0]] + r[1]) for r in rows]
+    return "\n".join(L)
+
+
+def definitions(func: str, ops) -> list[str]:
+    seen, L = set(), []
+    f = function(func)
+    for o in ops:
+        p = f.plan(clocked=o.clocked, footed=o.footed)
+        key = tuple(sorted(p.text.items()))
+        if key in seen:
+            continue
+        seen.add(key)
+        who = ", ".join(x.label for x in ops if tuple(sorted(f.plan(clocked=x.clocked, footed=x.footed).text.items())) == key)
+        L.append(f"- {who}: rise = {p.text['rise']}; fall = {p.text['fall']}; event = {p.text['event']}; "
+                 f"idle = {p.text['idle']}" + (f"; clock pins {p.text['clock']}" if p.text.get("clock") else "")
+                 + "; static states: " + ", ".join(lab for lab, m in zip(p.static_labels, p.static_measure) if m))
+    return L
+
+
+def markdown(name: str, func: str, ops, figs, corners: list[str], load: float, png: Path | None,
+             extra: list[str] = ()) -> str:
+    L = [f"# {function(func).title}: " + " vs ".join(f"`{o.label}`" for o in ops), "",
+         f"Generated by `skerro compare {' '.join(o.typed for o in ops)} --corner {','.join(corners)} "
+         f"--load {load * 1e15:g}f`.", "", EXTRACTION, "", bench_text(load), "", "Definitions:", ""]
+    L += definitions(func, ops)
+    for o in ops:
+        if o.note:
+            L += ["", f"`{o.typed}`: {o.note}."]
+    for c in corners:
+        rows = _rows(ops, figs, c)
+        L += ["", f"## {c}", "", "| figure | " + " | ".join(f"`{o.label}`" for o in ops) + " |",
+              "|---|" + "---|" * len(ops)]
+        L += [f"| {r[0].strip()} | " + " | ".join(r[1]) + " |" for r in rows]
+        L += ["", "Static current per state (nA): " + "; ".join(
+            f"`{o.label}` " + ", ".join(f"{k} {v * 1e9:.3g}" for k, v in figs[(o.impl, c)].static.items())
+            for o in ops) + ".",
+              "", "Rise / fall arcs: " + "; ".join(
+            f"`{o.label}` {figs[(o.impl, c)].rise_arc or '–'} / {figs[(o.impl, c)].fall_arc or '–'}" for o in ops) + "."]
+    if png:
+        L += ["", f"![normalised to {ops[0].label}]({png.name})"]
+    L += list(extra)
+    L.append("")
+    return "\n".join(L)
+
+
+def bar_chart(path: Path, ops, figs, corners: list[str], title: str) -> Path:
+    """Bars per figure and operand, each normalised to the first operand (log scale)."""
+    from matplotlib.figure import Figure
+    keys = [("area", "area"), ("rise", "delay rise"), ("fall", "delay fall"),
+            ("e_tot", "energy/event\n(+clock)"), ("i_tot", "energy/idle\n(+clock)"), ("leak", "leakage"),
+            ("cin", "C in")]
+
+    def val(f, k):
+        if k == "e_tot":
+            return None if f.e_event is None else f.e_event + f.e_event_clock
+        if k == "i_tot":
+            return None if f.e_idle is None else f.e_idle + f.e_idle_clock
+        return getattr(f, k)
+    fig = Figure(figsize=(2.0 + 1.3 * len(keys), 2.6 * len(corners) + 0.6))
+    axes = fig.subplots(len(corners), 1, squeeze=False)[:, 0]
+    n = len(ops)
+    width = 0.8 / n
+    for ax, c in zip(axes, corners):
+        base = figs[(ops[0].impl, c)]
+        for j, o in enumerate(ops):
+            f = figs[(o.impl, c)]
+            xs, ys = [], []
+            for i, (k, _) in enumerate(keys):
+                b, v = val(base, k), val(f, k)
+                if b and v is not None and b > 0 and v > 0:
+                    xs.append(i - 0.4 + width * (j + 0.5))
+                    ys.append(v / b)
+            bars = ax.bar(xs, ys, width, label=o.label)
+            for bar, y in zip(bars, ys):
+                ax.annotate(f"{y:.2g}", (bar.get_x() + bar.get_width() / 2, y), ha="center", va="bottom",
+                            fontsize=6)
+        ax.axhline(1.0, color="k", lw=0.6)
+        ax.set_yscale("log")
+        ax.set_xticks(range(len(keys)))
+        ax.set_xticklabels([lab for _, lab in keys], fontsize=8)
+        ax.set_ylabel(f"{c}: / {ops[0].label}", fontsize=8)
+    axes[0].legend(fontsize=7, loc="best")
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    return _save(fig, path)
+
+
+def _save(fig, path: Path) -> Path:
+    from ..fsutil import atomic_path
+    with atomic_path(path) as tmp:
+        fig.savefig(tmp, dpi=90)
+    return path
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    from ..fsutil import write_atomic as _write
+    _write(path, text)
+    return path
+
+
+def outputs(func: str, ops, figs, corners: list[str], load: float, extra: list[str] = ()) -> tuple[Path, Path]:
+    """Write build/compare/<name>.md and .png; (md, png)."""
+    name = "_vs_".join(o.typed for o in ops)
+    png = bar_chart(OUT_DIR / f"{name}.png", ops, figs, corners,
+                    f"{function(func).title}, normalised to {ops[0].label}")
+    md = write_atomic(OUT_DIR / f"{name}.md", markdown(name, func, ops, figs, corners, load, png, extra))
+    return md, png

@@ -9,6 +9,7 @@ pixel/counter cells, all in the kit's 3.78 µm rows beside `sg13g2_stdcell`.
 ```
 make            # builds the library: every cell's GDS under build/gds, and the
                 # committed CDL, LEF and Verilog views regenerated from source
+                # (and the merged release set in build/release)
 make test       # the whole check (CI runs this via .ci/run)
 ```
 
@@ -63,6 +64,7 @@ skerro/            the package
   sim/             ngspice benches on extracted netlists: corners, vectors, measurement, PNG
   schematic.py     xschem .sch/.sym writer and CDL export
   lef.py verilog.py  views
+  export.py        the release set: merged views (skerro export)
   cli.py           the skerro command
 cells/<cell>/      <cell>.py (generator + spec), .sch .sym .cdl .lef .v
 tests/             pytest suite; tests/cases (our inputs), tests/fixtures (taken from elsewhere)
@@ -76,19 +78,68 @@ skerro drc CELL|all        # kit DRC, both decks, --no_density; table; exit 1 on
 skerro lvs CELL|all        # kit LVS (deep) vs the xschem CDL; verdict from the LVS database
 skerro abut [CELL|all]     # abutment array among kit cells, flipped rows, kit DRC
 skerro pex CELL|all        # parasitic extraction (klayout-pex) -> build/pex/CELL/CELL.spice
-skerro sim CELL|all [--corner typ,slow[,fast]] [--load 10f]
+skerro sim CELL|all [--corner typ,slow[,fast]|all] [--load 10f]
                            # ngspice on the extracted netlist, checked against the Verilog model
 skerro char [CELLS] --corner typ|slow|fast|all
                            # Liberty lib/skerro_<corner>.lib from ngspice on the extracted netlists
 skerro datasheet [CELLS]   # cells/CELL/CELL.md with schematic and layout pictures (also run by make)
 skerro block column16 [--verilog-only]
                            # the routed check block (ORFS): violations, pin access, kit DRC and LVS
+skerro block               # lists the check blocks
+skerro --version, -h       # the package version (pyproject), help (also `skerro CMD -h`)
 skerro targets [--unmet]   # the promised figures (targets.toml) beside what was measured
 skerro noise CELLS|all [--corner typ] [--temp 110] [--vdd 0.8,...,1.2]
                            # domino noise figures (K, ANI, VIL, 110 C hold, power, bias): docs/noise.md
+skerro compare A B [C ...] [--corner typ,slow,fast] [--load 10f]
+                           # Skerro cells, kit cells (sg13g2_*) and kit references (ref_or8, ripple16...)
+                           # side by side, both extracted: build/compare/*.md + PNG; docs/compare.md
+skerro compare --library   # every cell against its nearest kit equivalent -> docs/compare.md/.json
+skerro export DIR          # the release set (merged LEF, GDS, Verilog, CDL, three Liberty files) into DIR
 ```
 A cell argument may be a glob (`'skr_dor8_*'`) or a comma list. Bad input
-(unknown cell, missing kit, failing tool) gives one line and exit 1.
+(unknown cell, missing kit, failing tool, an unwritable `build/` or `cells/`,
+`SKERRO_JOBS` not a whole number of 1 or more) gives one line and exit 1.
+Ctrl-C ends a command within 2 s with its tools (each runs in its own process
+group, ended by `skerro.pool`) and removes the run directories of unfinished
+jobs; every file is written to a unique temp name and renamed (never half a
+view; the umask's mode), and two runs of one cell at once wait for each other
+(`skerro/fsutil.py`). `tests/test_cli.py` checks each of these.
+
+## Release set (`skerro export DIR`; `make` leaves it in `build/release/`)
+
+`skerro.lef`, `skerro.gds`, `skerro.v`, `skerro.cdl` and the three Liberty
+files, each holding every cell once and one version string, `skerro
+<version>` (the package version, as `skerro --version` prints it; no date, so
+two exports give the same bytes): a comment in the first line of the text
+views, `revision` in the Liberty files, the GDS library name. The LEF defines
+`SITE CoreSite` (the kit's values) so that it loads beside the tech LEF alone;
+beside the kit's `sg13g2_stdcell.lef` OpenROAD notes the second definition as
+INFO ODB-0394. Merged from the committed per-cell views and `build/gds`;
+`skerro/export.py` checks the set before renaming it into DIR (a missing view
+is one line: run make). In an ORFS `config.mk` for platform ihp-sg13g2, with
+`SKERRO` set to the release directory
+(`ADDITIONAL_LIBS` is ignored there; see `blocks/column16/config.mk`):
+
+```
+export ADDITIONAL_LEFS = $(SKERRO)/skerro.lef
+export ADDITIONAL_GDS = $(SKERRO)/skerro.gds
+export ADDITIONAL_TYP_LIBS = $(SKERRO)/skerro_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(SKERRO)/skerro_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(SKERRO)/skerro_fast_1p32V_m40C.lib
+export DONT_USE_CELLS += skr_*
+```
+
+`DONT_USE_CELLS += skr_*`: a flow must never pick or swap a Skerro cell on
+its own. Every one is instantiated by hand for a timing discipline the
+synthesis and resizer do not know (a domino evaluates only while CLK is high,
+footless ones need their inputs low in precharge); the resizer took the
+precharge clock buffers as data buffers, and `report_equiv_cells` groups
+`skr_stretch_x1` (a pulse stretcher) with the clock buffers. The three cells
+whose function is a plain buffer, `skr_pclkbuf_x2`, `skr_pclkbuf_x4` and
+`skr_stretch_x1`, must also be held with `set_dont_touch` on their instances
+before floorplan (as `blocks/column16/dont_touch.tcl` does), or
+`remove_buffers` deletes them; the other Skerro instances stay free so the
+resizer can buffer their inputs and CTS can reconnect the counter bit's SCK.
 
 ## Liberty (`skerro char`, docs/char.md)
 

@@ -93,20 +93,18 @@ Measured at typ (extracted netlists, inputs through sg13g2_buf_1, 10 fF on X; `p
 
 | cell | A→X rise ps | CLK↓→X↓ ps | CLK↑→X↑ ps | energy/cycle, 1 input rises fJ | energy/cycle, idle fJ | area µm² | X after 10 µs hold, 110 °C, tt / ff mV |
 |---|---|---|---|---|---|---|---|
-| `skr_dor8_sfld` | 80 | 217 | – | 45.9 | 0.0 | 5.28 × 3.78 = 20.0 | 0 / 0 |
-| `skr_dor8_ftd` | 116 | 271 | 138 | 48.4 | 0.0 | 6.24 × 3.78 = 23.6 | 0 / 0 |
-| `skr_dor8_ck` | 93 | 172 | – | 50.3 | 3.4 | 6.72 × 3.78 = 25.4 | 0 / 0 |
-| `skr_dor8_df` | 572 | 249 | – | 56.2 | 2.6 | 7.68 × 3.78 = 29.0 | 0 / 0 |
-| `skr_dor8_lck` | 782 | 485 | 675 | 146.6 | 39.6 | 12.48 × 3.78 = 47.2 | 1 / 2 |
-| `skr_dor16_sfld` | 97 | 279 | – | 55.8 | 0.0 | 9.60 × 3.78 = 36.3 | 0 / 0 |
-| `skr_dor16_df` | 533 | 332 | – | 68.8 | 10.4 | 12.48 × 3.78 = 47.2 | 0 / 0 |
-| `skr_dor16_lck` | 826 | 552 | 675 | 159.2 | 40.0 | 17.76 × 3.78 = 67.1 | 0 / 2 |
-| `ref_or8_static` | 164 | – | – | 48.6 | – | 10.08 × 3.78 = 38.1 | – |
-| `ref_or16_static` | 180 | – | – | 52.9 | – | 19.20 × 3.78 = 72.6 | – |
+| `skr_dor8_sfld` | 79 | 216 | – | 45.9 | 0.0 | 5.28 × 3.78 = 20.0 | 3 / 3 |
+| `skr_dor8_ftd` | 116 | 272 | 137 | 48.4 | 0.0 | 6.24 × 3.78 = 23.6 | 2 / 3 |
+| `skr_dor8_ck` | 92 | 174 | – | 50.4 | 3.4 | 6.72 × 3.78 = 25.4 | 3 / 3 |
+| `skr_dor8_df` | 572 | 247 | – | 56.2 | 0.0 | 7.68 × 3.78 = 29.0 | 4 / 4 |
+| `skr_dor8_lck` | 782 | 486 | 683 | 146.6 | 39.7 | 12.48 × 3.78 = 47.2 | 8 / 12 |
+| `ref_or8` | 184 | – | – | 53.6 | – | 10.08 × 3.78 = 38.1 | – |
+| `skr_dor16_sfld` | 97 | 279 | – | 55.8 | 0.0 | 9.60 × 3.78 = 36.3 | 2 / 2 |
+| `skr_dor16_df` | 532 | 332 | – | 68.8 | 0.0 | 12.48 × 3.78 = 47.2 | 3 / 4 |
+| `skr_dor16_lck` | 817 | 552 | 687 | 159.2 | 40.2 | 17.76 × 3.78 = 67.1 | 8 / 12 |
+| `ref_or16` | 206 | – | – | 58.7 | – | 19.20 × 3.78 = 72.6 | – |
 
-Run with `.option reltol=1e-4` (ngspice stopped on 'timestep too small' with the bench's default): `skr_dor16_sfld`, `skr_dor16_df`, `skr_dor16_lck`.
-
-Static references: energy of one input's rise and fall; no clock.  A clock cycle is 8 ns (2 ns precharge, 6 ns evaluate).  Hold: the highest X over 10 µs of evaluate with every input low (a keeper that fails lets X rise to VDD).
+Static references: rows of kit cells, wired and extracted like the cells (skerro.compare); energy of one input's rise and fall; no clock.  A clock cycle is 8 ns (2 ns precharge, 6 ns evaluate).  Hold: the highest X over 10 µs of evaluate with every input low (a keeper that fails lets X rise to VDD).
 <!-- TABLE END -->
 
 The delay targets after extraction (OR8 ≤ 65 ps, OR16 ≤ 71 ps) are not met

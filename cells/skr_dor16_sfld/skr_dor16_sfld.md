@@ -47,21 +47,21 @@ At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A1 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A2 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A3 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A4 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A5 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A6 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A7 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A8 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A9 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A10 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A11 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A12 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A13 -> X rise | 146 (54) | 210 (84) | 109 (37) |
-| A14 -> X rise | 146 (54) | 210 (84) | 109 (37) |
+| A0 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A1 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A2 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A3 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A4 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A5 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A6 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A7 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A8 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A9 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A10 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A11 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A12 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A13 -> X rise | 146 (54) | 210 (84) | 108 (37) |
+| A14 -> X rise | 146 (54) | 210 (84) | 108 (37) |
 | A15 -> X rise | 146 (54) | 210 (84) | 108 (37) |
 | CLK -> X fall | 364 (139) | 563 (229) | 243 (93) |
 
@@ -71,29 +71,29 @@ Internal energy per output edge at the same table point (fJ; the load's own C V^
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 14.54 | 10.96 | 18.72 |
-| A1 -> X rise | 14.56 | 10.97 | 18.74 |
-| A2 -> X rise | 14.55 | 10.96 | 18.74 |
-| A3 -> X rise | 14.55 | 10.96 | 18.74 |
-| A4 -> X rise | 14.55 | 10.96 | 18.74 |
-| A5 -> X rise | 14.56 | 10.96 | 18.75 |
-| A6 -> X rise | 14.55 | 10.96 | 18.73 |
-| A7 -> X rise | 14.55 | 10.96 | 18.73 |
-| A8 -> X rise | 14.55 | 10.96 | 18.73 |
-| A9 -> X rise | 14.55 | 10.95 | 18.73 |
-| A10 -> X rise | 14.55 | 10.95 | 18.73 |
-| A11 -> X rise | 14.55 | 10.95 | 18.73 |
-| A12 -> X rise | 14.55 | 10.95 | 18.73 |
-| A13 -> X rise | 14.55 | 10.95 | 18.73 |
-| A14 -> X rise | 14.55 | 10.95 | 18.73 |
-| A15 -> X rise | 14.55 | 10.96 | 18.74 |
-| CLK -> X fall | 29.10 | 23.73 | 35.22 |
-| A0 fall, no output change | 0.22 | 0.21 | 0.28 |
-| A1 fall, no output change | 0.32 | 0.19 | 0.32 |
+| A0 -> X rise | 14.53 | 10.95 | 18.71 |
+| A1 -> X rise | 14.55 | 10.96 | 18.73 |
+| A2 -> X rise | 14.54 | 10.96 | 18.72 |
+| A3 -> X rise | 14.54 | 10.96 | 18.72 |
+| A4 -> X rise | 14.54 | 10.96 | 18.73 |
+| A5 -> X rise | 14.55 | 10.96 | 18.73 |
+| A6 -> X rise | 14.54 | 10.95 | 18.72 |
+| A7 -> X rise | 14.54 | 10.95 | 18.72 |
+| A8 -> X rise | 14.54 | 10.95 | 18.72 |
+| A9 -> X rise | 14.54 | 10.95 | 18.72 |
+| A10 -> X rise | 14.54 | 10.95 | 18.72 |
+| A11 -> X rise | 14.54 | 10.95 | 18.72 |
+| A12 -> X rise | 14.54 | 10.95 | 18.72 |
+| A13 -> X rise | 14.54 | 10.95 | 18.72 |
+| A14 -> X rise | 14.54 | 10.95 | 18.72 |
+| A15 -> X rise | 14.54 | 10.95 | 18.73 |
+| CLK -> X fall | 29.10 | 23.73 | 35.21 |
+| A0 fall, no output change | 0.22 | 0.21 | 0.27 |
+| A1 fall, no output change | 0.32 | 0.19 | 0.33 |
 | A2 fall, no output change | 0.32 | 0.20 | 0.33 |
 | A3 fall, no output change | 0.32 | 0.20 | 0.33 |
 | A4 fall, no output change | 0.32 | 0.20 | 0.33 |
-| A5 fall, no output change | 0.32 | 0.19 | 0.32 |
+| A5 fall, no output change | 0.32 | 0.19 | 0.33 |
 | A6 fall, no output change | 0.33 | 0.20 | 0.34 |
 | A7 fall, no output change | 0.33 | 0.20 | 0.34 |
 | A8 fall, no output change | 0.33 | 0.20 | 0.34 |
@@ -103,7 +103,7 @@ Internal energy per output edge at the same table point (fJ; the load's own C V^
 | A12 fall, no output change | 0.33 | 0.20 | 0.34 |
 | A13 fall, no output change | 0.33 | 0.20 | 0.34 |
 | A14 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A15 fall, no output change | 0.32 | 0.20 | 0.33 |
+| A15 fall, no output change | 0.32 | 0.20 | 0.34 |
 | CLK rise, no output change | -1.14 | -0.86 | -1.60 |
 | CLK fall, no output change | 1.22 | 0.93 | 1.58 |
 | leakage (nW) | 0.427 | 2.781 | 0.297 |
@@ -111,6 +111,33 @@ Internal energy per output edge at the same table point (fJ; the load's own C V^
 ## Domino figures
 
 - keeper ratio K (keeper): 0.0411
+
+## Noise
+
+From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
+
+- keeper ratio K (first paper, eq. 6): keeper 0.0411
+- ANI at 1 V, clock period 1 ns: 0.66 (A0 alone), 0.39 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.57 (A0 alone), 0.33 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.56 (A0 alone), 0.35 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.51 (A0 alone), 0.31 (all inputs); 1.00 / 1.00 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 493 / 318 at 0.8 V, 524 / 332 at 0.9 V, 551 / 343 at 1 V, 574 / 352 at 1.1 V, 594 / 358 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 2 mV at tt / ff, margin 118 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0005 µA
+
+## Against the kit
+
+Beside `ref_or16`, both extracted, at typ with 10 fF (docs/compare.md: rise = A↑→X↑ in evaluate, worst A, fall = precharge CLK↓→X↓).
+
+| | `skr_dor16_sfld` | `ref_or16` | ratio |
+|---|---|---|---|
+| area µm² | 36.3 | 72.6 | 0.5 |
+| delay rise ps | 97 | 206 | 0.469 |
+| delay fall ps | 280 | 479 | 0.584 |
+| energy / event fJ (+ clock) | 57.1 | 58.7 | 0.974 |
+| energy / idle cycle fJ (+ clock) | 1.32 | 0.01 | 180 |
+| leakage + bias nW | 0.595 | 0.92 | 0.647 |
+| C in, worst fF | 2.51 | 3.52 | 0.713 |
 
 ---
 Generated by `skerro datasheet` from the cell's spec, LEF and lib/skerro_*.lib; characterisation method in docs/char.md.
