@@ -1,19 +1,19 @@
-"""One-page datasheets: cells/<cell>/<cell>.md with a schematic and a layout picture.
+"""One-page datasheets: cells/<cell>/<cell>.md with its pictures.
 
 Everything on the page is read from the library's own sources: the CellSpec
-(summary, pins, notes such as the domino keeper ratio K), the LEF (size), the
-committed Liberty files lib/skerro_<corner>.lib (capacitances, delays,
-energies, leakage, constraints) and the drawings: the xschem schematic
-exported to SVG by xschem and rendered to PNG by CairoSVG, and the generated
-layout drawn by KLayout's LayoutView with the kit's layer properties
-(sg13g2.lyp).  `skerro datasheet` (and `make`) regenerates them; a test
+(summary, pins, notes such as the domino keeper ratio K), the model's truth or
+state table (skerro.datasheet_tables), the LEF (size, pin labels), the
+committed Liberty files lib/skerro_<corner>.lib (capacitances, delays at three
+slew/load points, energies, leakage, every constraint group) and the drawings:
+the pinout from the xschem symbol, a gate-level schematic with wires from the
+CDL (skerro.datasheet_schematic), the generated layout drawn by KLayout's
+LayoutView with the kit's layer properties (sg13g2.lyp) plus pin names and a
+scale bar, and a small copy of the `skerro sim` waveforms.  `skerro datasheet` (and `make`) regenerates them; a test
 checks that the committed pages are current.
 """
 from __future__ import annotations
 
-import shutil
-import subprocess
-import sys
+import re
 import tempfile
 from pathlib import Path
 
@@ -21,13 +21,9 @@ from . import CELLS_DIR
 from .cellspec import load
 from .errors import SkerroError
 from .fsutil import write_atomic as _write_atomic
-from .pool import run_tool
 
-# The table point the datasheet quotes: second input slew and second load of the
-# kit's 7x7 index (0.0966 ns, 0.0234 pF), second slews of the 4x4 constraint index.
-SLEW_I, LOAD_J, CSLEW_I = 1, 1, 1
 CORNER_ORDER = ("typ", "slow", "fast")
-SCH_WIDTH, LAYOUT_WIDTH, LAYOUT_HEIGHT = 800, 640, 360
+LAYOUT_WIDTH, LAYOUT_HEIGHT = 640, 360
 PNG_LIMIT = 60_000          # bytes: pictures stay small in git
 
 
@@ -58,39 +54,9 @@ def _small_png(data: bytes) -> bytes:
 
 
 def schematic_png(name: str) -> bytes:
-    """The cell's xschem schematic, exported to SVG by xschem, rendered by CairoSVG."""
-    from .schematic import rcfile, xschem_env
-    sch = CELLS_DIR / name / f"{name}.sch"
-    if not sch.is_file():
-        raise SkerroError(f"{name}: no schematic {sch}")
-    if not shutil.which("xschem"):
-        raise SkerroError("xschem not found: it comes with the machine image")
-    with tempfile.TemporaryDirectory(prefix="skerro_ds_") as tmp:
-        t = Path(tmp)
-        for ext in ("sch", "sym"):
-            src = CELLS_DIR / name / f"{name}.{ext}"
-            if src.is_file():
-                shutil.copy(src, t / src.name)
-        svg = t / f"{name}.svg"
-        env = xschem_env()
-        try:
-            run_tool(["xschem", "-q", "-x", "-r", "--rcfile", str(rcfile()),
-                      "--tcl", "set dark_colorscheme 0",
-                      "--command", f"xschem zoom_full; xschem print svg {svg}; exit", sch.name],
-                     cwd=t, env=env, capture_output=True, timeout=120)
-        except subprocess.TimeoutExpired:
-            raise SkerroError(f"{name}: xschem timed out exporting the schematic")
-        if not svg.is_file():
-            raise SkerroError(f"{name}: xschem wrote no SVG")
-        # CairoSVG in a fresh interpreter: in a long-lived process its output depends on
-        # what was rendered before (seen: a schematic's bytes changed after another
-        # cell's), which would make the currency check flaky.
-        code = ("import sys, cairosvg; sys.stdout.buffer.write(cairosvg.svg2png(url=sys.argv[1], "
-                "output_width=int(sys.argv[2]), background_color='white'))")
-        p = run_tool([sys.executable, "-c", code, str(svg), str(SCH_WIDTH)], capture_output=True, timeout=120)
-        if p.returncode != 0 or not p.stdout.startswith(b"\x89PNG"):
-            raise SkerroError(f"{name}: rendering the schematic failed: {p.stderr.decode(errors='replace')[-200:]}")
-        return _small_png(p.stdout)
+    """The cell's gates wired net by net, drawn from its CDL (skerro.datasheet_schematic)."""
+    from .datasheet_schematic import schematic_png as draw
+    return draw(name)
 
 
 def layout_png(name: str) -> bytes:
@@ -108,10 +74,17 @@ def layout_png(name: str) -> bytes:
         lv.load_layout(str(gds), True)
         lv.load_layer_props(str(lyp))
         lv.max_hier()
-        lv.zoom_fit()
+        from .datasheet_figures import label_layout
+        from .lef import lef_path, parse_lef
+        import klayout.db as kdb
+        w, h = parse_lef(lef_path(name).read_text())[name].size
+        m = 0.08 * max(w, h)        # room for the scale bar under the cell
+        lv.resize(LAYOUT_WIDTH, LAYOUT_HEIGHT)
+        lv.zoom_box(kdb.DBox(-m, -2.5 * m, w + m, h + m))
+        vb = lv.box()               # what is drawn (the aspect ratio widens one side)
         out = Path(tmp) / "layout.png"
         lv.save_image(str(out), LAYOUT_WIDTH, LAYOUT_HEIGHT)
-        return _small_png(out.read_bytes())
+        return label_layout(out.read_bytes(), name, (vb.left, vb.bottom, vb.right, vb.top))
 
 
 # ---------------------------------------------------------------------------
@@ -143,6 +116,76 @@ def _ps(v: float) -> str:
     return f"{v * 1000:.0f}"
 
 
+def _points(vals: list[list[float]]) -> list[float]:
+    """Small, middle and large corner of a table (diagonal: slew and load grow together)."""
+    n1, n2 = len(vals), len(vals[0])
+    return [vals[round(k * (n1 - 1) / 2)][round(k * (n2 - 1) / 2)] for k in range(3)]
+
+
+def _delay_lines(cells: dict, corners: list[str]) -> list[str]:
+    from .char import liberty as lib
+    rows: dict = {}
+    idx = None
+    for c in corners:
+        for p in cells[c].sub("pin"):
+            for t in p.sub("timing"):
+                for e in ("rise", "fall"):
+                    d = t.sub(f"cell_{e}")
+                    tr = t.sub(f"{e}_transition")
+                    if not d or not tr:
+                        continue
+                    i1, i2 = lib.indices(d[0])
+                    if len(i1) < 3 or len(i2) < 3:
+                        continue
+                    idx = idx or (i1, i2)
+                    key = f"{t.attr('related_pin')} -> {p.args[0]} {e}"
+                    rows.setdefault(key, {})[c] = " / ".join(
+                        f"{_ps(a)} ({_ps(b)})" for a, b in zip(_points(lib.table(d[0])), _points(lib.table(tr[0]))))
+    if not rows:
+        return []
+    pts = [(idx[0][round(k * (len(idx[0]) - 1) / 2)], idx[1][round(k * (len(idx[1]) - 1) / 2)]) for k in range(3)]
+    L = ["## Delays", "",
+         "Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: "
+         + ", ".join(f"{s:g} ns slew with {ld * 1000:g} fF" for s, ld in pts) + ".", "",
+         "| arc | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    L += [f"| {k} | " + " | ".join(v.get(c, "-") for c in corners) + " |" for k, v in rows.items()]
+    return L + [""]
+
+
+def _constraint_lines(cells: dict, corners: list[str]) -> list[str]:
+    """Every timing group carrying *_constraint tables (setup, hold, recovery, removal,
+    min_pulse_width, non_seq_*...) and every min_pulse_width/min_period pin attribute."""
+    from .char import liberty as lib
+    cons: dict = {}
+    for c in corners:
+        for p in cells[c].sub("pin"):
+            for k, v in p.attrs:
+                if k.startswith(("min_pulse_width", "min_period")):
+                    cons.setdefault(f"{k} {p.args[0]}", {})[c] = _ps(float(v))
+            for t in p.sub("timing"):
+                tt = t.attr("timing_type", "combinational")
+                for g in t.groups:
+                    if not g.kind.endswith("_constraint"):
+                        continue
+                    vals = lib.table(g) if g.cattr("values") is not None else None
+                    if not vals:
+                        continue
+                    mid = vals[len(vals) // 2][len(vals[0]) // 2]
+                    rel = t.attr("related_pin")
+                    key = f"{tt} {p.args[0]} {g.kind.split('_')[0]}" + (f" vs {rel}" if rel and rel != p.args[0] else "")
+                    cons.setdefault(key, {})[c] = _ps(mid)
+            for g in p.sub("min_pulse_width"):
+                for k, v in g.attrs:
+                    cons.setdefault(f"min_pulse_width {p.args[0]} {k}", {})[c] = _ps(float(v))
+    if not cons:
+        return []
+    L = ["## Constraints", "", "From the Liberty, in ps, at the middle of each constraint table "
+         "(both slews mid-range).", "",
+         "| constraint | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    L += [f"| {k} | " + " | ".join(v.get(c, "-") for c in corners) + " |" for k, v in cons.items()]
+    return L + [""]
+
+
 def datasheet_text(name: str, libs: dict | None = None) -> str:
     from .char import liberty as lib
     from .char.characterize import cell_area
@@ -168,8 +211,13 @@ def datasheet_text(name: str, libs: dict | None = None) -> str:
                 funcs[p.args[0]] = f
     elif spec.function:
         funcs = {p.name: spec.function for p in spec.signal_pins if p.direction == "OUTPUT"}
+    pin_names = {p.name for p in spec.pins}
+    funcs = {o: f for o, f in funcs.items()      # a latch's IQ is the Liberty's, not a pin: the state table says it
+             if set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", f)) <= pin_names}
     if funcs:
         L += ["## Function", ""] + [f"- `{o} = {f}`" for o, f in funcs.items()] + [""]
+    from .datasheet_tables import truth_lines
+    L += truth_lines(name)
     # pins
     L += ["## Pins", "", "| pin | direction | capacitance fF" + (f" ({', '.join(corners)})" if corners else "")
           + " |", "|---|---|---|"]
@@ -183,65 +231,22 @@ def datasheet_text(name: str, libs: dict | None = None) -> str:
         L.append(f"| {p.name} | {p.direction.lower() if p.use == 'SIGNAL' else p.use.lower()} | "
                  f"{' / '.join(caps) if caps else '-'} |")
     L.append("")
-    L += ["## Schematic and layout", "", f"![schematic]({name}_sch.png)", "",
-          f"![layout]({name}_layout.png)", ""]
+    L += ["## Pinout, schematic and layout", "", f"![pinout]({name}_pinout.png)", "",
+          f"![schematic]({name}_sch.png)", "",
+          "Schematic: the transistors grouped into gates (channel-connected, from the CDL), "
+          "named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per "
+          "net, a dot where a wire joins it. Transistor sizes: the CDL.", "",
+          f"![layout]({name}_layout.png)", "", "Layout to scale (bar 1 um), pin names from the LEF.", ""]
     if not cells:
         L += ["## Timing and power", "", "Not characterised yet: the cell is not in lib/skerro_*.lib "
               "(run `skerro char " + name + "`).", ""]
     else:
-        idx = cells[corners[0]]
-        arc0 = None
-        for p in idx.sub("pin"):
-            for t in p.sub("timing"):
-                for tb in t.groups:
-                    i1, i2 = lib.indices(tb)
-                    if len(i2) > LOAD_J and arc0 is None:
-                        arc0 = (i1[SLEW_I], i2[LOAD_J])
-        if arc0:
-            L += ["## Delays", "",
-                  f"At input slew {arc0[0]:g} ns and load {arc0[1] * 1000:g} fF (a point of the Liberty "
-                  "table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.", "",
-                  "| arc | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-            rows = {}
-            for c in corners:
-                for p in cells[c].sub("pin"):
-                    for t in p.sub("timing"):
-                        tt = t.attr("timing_type", "combinational")
-                        if tt.startswith(("setup", "hold", "recovery", "removal")):
-                            continue
-                        for e in ("rise", "fall"):
-                            d = t.sub(f"cell_{e}")
-                            if not d:
-                                continue
-                            tr = t.one(f"{e}_transition")
-                            key = f"{t.attr('related_pin')} -> {p.args[0]} {e}"
-                            rows.setdefault(key, {})[c] = (f"{_ps(lib.table(d[0])[SLEW_I][LOAD_J])} "
-                                                           f"({_ps(lib.table(tr)[SLEW_I][LOAD_J])})")
-            for k, v in rows.items():
-                L.append(f"| {k} | " + " | ".join(v.get(c, "-") for c in corners) + " |")
-            L.append("")
-        cons = {}
-        for c in corners:
-            for p in cells[c].sub("pin"):
-                for t in p.sub("timing"):
-                    tt = t.attr("timing_type", "")
-                    if not tt.startswith(("setup", "hold", "recovery", "removal")):
-                        continue
-                    for e in ("rise", "fall"):
-                        g = t.sub(f"{e}_constraint")
-                        if g:
-                            i1, _ = lib.indices(g[0])
-                            cons.setdefault(f"{tt} {p.args[0]} {e} vs {t.attr('related_pin')}", {})[c] = \
-                                _ps(lib.table(g[0])[CSLEW_I][CSLEW_I])
-        if cons:
-            L += ["## Constraints", "", f"Both slews {i1[CSLEW_I]:g} ns, in ps.", "",
-                  "| constraint | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-            for k, v in cons.items():
-                L.append(f"| {k} | " + " | ".join(v.get(c, "-") for c in corners) + " |")
-            L.append("")
+        L += _delay_lines(cells, corners)
+        L += _constraint_lines(cells, corners)
         L += ["## Energy and leakage", "",
-              "Internal energy per output edge at the same table point (fJ; the load's own C V^2 "
-              "is not included), and the cell's leakage averaged over the states in the Liberty file.", "",
+              "Internal energy per output edge at the same three points, small / middle / large (fJ; "
+              "the load's own C V^2 is not included), and the cell's leakage averaged over the states "
+              "in the Liberty file.", "",
               "| | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
         erows = {}
         for c in corners:
@@ -255,12 +260,10 @@ def datasheet_text(name: str, libs: dict | None = None) -> str:
                         vals = lib.table(g[0])
                         if rel:
                             key = f"{rel} -> {p.args[0]} {e}"
-                            v = vals[SLEW_I][LOAD_J]
                         else:
                             key = f"{p.args[0]} {e}, no output change" + (
                                 f" ({ip.attr('when')})" if ip.attr("when") and len(ip.attr("when")) < 30 else "")
-                            v = vals[0][SLEW_I]
-                        erows.setdefault(key, {})[c] = f"{v * 1000:.2f}"
+                        erows.setdefault(key, {})[c] = " / ".join(f"{v * 1000:.2f}" for v in _points(vals))
             erows.setdefault("leakage (nW)", {})[c] = f"{float(cells[c].attr('cell_leakage_power', 0)) / 1000:.3f}"
         for k, v in erows.items():
             L.append(f"| {k} | " + " | ".join(v.get(c, "-") for c in corners) + " |")
@@ -281,6 +284,9 @@ def datasheet_text(name: str, libs: dict | None = None) -> str:
             else:
                 L.append(f"- noise: {n}")
         L.append("")
+    L += ["## Waveforms", "", f"The cell's `skerro sim {name}` run at typ on the extracted netlist "
+          "(inputs blue, outputs red with the model's value marked at each strobe, supply current below).", "",
+          f"![waveforms]({name}_wave.png)", ""]
     from .noise.report import datasheet_lines     # domino cells: docs/noise.json, the last `skerro noise all`
     L += datasheet_lines(name)
     from .compare.library import datasheet_section  # its row of docs/compare.md (docs/compare.json)
@@ -290,15 +296,32 @@ def datasheet_text(name: str, libs: dict | None = None) -> str:
     return "\n".join(L)
 
 
+def pictures(name: str) -> list[tuple[Path, object]]:
+    """(committed path, maker) of every picture on the page."""
+    from . import datasheet_figures as F
+    return [(F.pinout_png_path(name), F.pinout_png), (sch_png_path(name), schematic_png),
+            (layout_png_path(name), layout_png), (F.wave_png_path(name), F.wave_png)]
+
+
 def generate(name: str) -> Path:
-    """Write the page and its two pictures."""
-    sch = schematic_png(name)
-    lay = layout_png(name)
-    for what, data in (("schematic", sch), ("layout", lay)):
+    """Write the page and its pictures.
+
+    The waveform picture is a copy of the plot a `skerro sim` run drew; where
+    no run has drawn one yet (a fresh clone), the committed picture stays as it
+    is, and tests/test_sim.py compares it with the plot of CI's own run."""
+    from . import datasheet_figures as F
+    made = []
+    for path, make in pictures(name):
+        if make is F.wave_png and not F.sim_png_source(name).is_file():
+            if not path.is_file():
+                raise SkerroError(f"{name}: no waveform picture: run 'skerro sim {name}' first")
+            continue
+        made.append((path, make(name)))
+    for path, data in made:
         if len(data) > PNG_LIMIT:
-            raise SkerroError(f"{name}: {what} picture is {len(data)} bytes, over {PNG_LIMIT}")
+            raise SkerroError(f"{name}: picture {path.name} is {len(data)} bytes, over {PNG_LIMIT}")
     text = datasheet_text(name)
-    _write_atomic(sch_png_path(name), sch)
-    _write_atomic(layout_png_path(name), lay)
+    for path, data in made:
+        _write_atomic(path, data)
     _write_atomic(md_path(name), text)
     return md_path(name)

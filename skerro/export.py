@@ -193,9 +193,14 @@ _LIBRARY = re.compile(r"^[ \t]*library[ \t]*\([^)]*\)[ \t]*\{[ \t]*\n", re.M)
 
 
 def liberty_copy(path: Path, ver: str, tag: str) -> str:
+    """The lib copied as it is when `skerro char` wrote its revision (the package
+    version); an older file without one gets it inserted; another version is refused."""
     text = _read(path)
-    if _REVISION.search(text):
-        text = _REVISION.sub(lambda m: f'{m.group(1)}"{ver}"{m.group(3)}', text, count=1)
+    m = _REVISION.search(text)
+    if m:
+        if m.group(2).strip('"') != ver:
+            raise SkerroError(f"{path.name}: revision {m.group(2)} is not the package version {ver}: "
+                              f"regenerate it (skerro char --corner all all)")
     else:
         m = _LIBRARY.search(text)
         if not m:

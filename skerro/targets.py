@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import fcntl
 import json
+import os
 import re
 import time
 import tomllib
@@ -24,7 +25,9 @@ from .errors import SkerroError
 from .fsutil import write_atomic
 
 TARGETS_FILE = ROOT / "targets.toml"
-FIGURES_FILE = BUILD_DIR / "figures.json"
+# SKERRO_FIGURES: another figures file (a test's own, so that runs beside it
+# recording their figures do not move what it reads).
+FIGURES_FILE = Path(os.environ.get("SKERRO_FIGURES") or BUILD_DIR / "figures.json")
 _LIMIT = re.compile(r"^\s*(<=|>=)\s*([-+0-9.eE]+)\s*$")
 _FIELDS = ("id", "figure", "limit", "unit", "corner", "bench", "command", "source")
 

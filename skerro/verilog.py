@@ -34,6 +34,15 @@ sequence), so a SPICE check can apply the same walk;
 outputs are read (default 1 ns; the pulse stretcher, whose output depends on
 the time since its input fell, uses skerro sim's vector period).
 
+Specify blocks come from the typ Liberty (skerro.verilog_timing): delays at a
+stated point of each lookup, edge-qualified paths for clocked arcs, and
+$setuphold / $recrem / $width with a notifier for the constraints the Liberty
+has; a cell not in the Liberty yet keeps PLACEHOLDER_DELAY.  A custom model may
+name delays its body times itself (notes['verilog']['liberty'], tokens @NAME@
+in the body) and the arcs whose path gives one edge only ('edge_only').
+Models whose state can be forced (reset, set, a transparent enable) evaluate
+once at time 0 after a zero delay, so a level held from time 0 takes effect.
+
 `run_vectors(cell, vectors)` simulates a model with Icarus on a list of
 (inputs, expected) pairs applied in order and returns (inputs, expected, got)
 for each; `reference(spec, inputs_seq)` is the Python model of the same rules,
@@ -272,13 +281,18 @@ def arcs(spec: CellSpec) -> list[tuple[str, str]]:
 def missing_arcs(spec: CellSpec, text: str) -> list[str]:
     """What a model text lacks: a specify path for every arc, and for an input
     with no path (a sequential cell's data or load select) a $setup/$hold check."""
-    out = [f"no path ({n} => {o})" for n, o in arcs(spec) if f"({n} => {o}) =" not in text]
+    out = [f"no path ({n} => {o})" for n, o in arcs(spec) if not has_path(text, n, o)]
     for n in inputs(spec):
         if n in {a for a, _ in arcs(spec)}:
             continue
-        if not re.search(rf"\$(setup|hold)\([^;]*\b{n}\b", text):
+        if not re.search(rf"\$(setup|hold|setuphold)\([^;]*\b{n}\b", text):
             out.append(f"{n}: no path and no $setup/$hold check")
     return out
+
+
+def has_path(text: str, n: str, o: str) -> bool:
+    """A specify path from n to o: (n => o), (n +=> o), (posedge n => (o : ...))."""
+    return re.search(rf"\((?:(?:pos|neg)edge )?{n} [+-]?=> \(?{o}\b[^;]*\) =", text) is not None
 
 
 ICARUS_TIMING_NOTICE = "Timing checks are not supported"
@@ -290,9 +304,18 @@ def icarus_warnings(stderr: str) -> list[str]:
     return [ln for ln in stderr.splitlines() if "warning" in ln.lower() and ICARUS_TIMING_NOTICE not in ln]
 
 
-def vector_step(spec: CellSpec) -> float:
-    """ns each vector is held before the outputs are read."""
-    return float((spec.notes or {}).get("vector_step_ns", 1))
+_DELAY = re.compile(r"\) = \(([0-9.]+), ([0-9.]+)\);")
+
+
+def vector_step(spec: CellSpec, source: str | None = None) -> float:
+    """ns each vector is held before the outputs are read: notes['vector_step_ns'],
+    else the smallest whole ns (at least 1) longer than every path delay of the
+    model text (the characterized delays can exceed 1 ns)."""
+    own = (spec.notes or {}).get("vector_step_ns")
+    if own is not None:
+        return float(own)
+    longest = max((float(v) for m in _DELAY.finditer(source or "") for v in m.groups()), default=0.0)
+    return float(max(1, int(longest) + 1))
 
 
 def output(spec: CellSpec) -> str:
@@ -370,18 +393,56 @@ def _write_custom(spec: CellSpec, m: dict) -> str:
     L += [f"    input {n};" for n in ins]
     L += ["`ifdef USE_POWER_PINS", "    inout VDD;", "    inout VSS;", "`endif", ""]
     body = m.get("body")
+    for token, (out, rel, kind, corner) in (m.get("liberty") or {}).items():
+        # a delay the body times itself (the stretcher's hold), from the Liberty
+        from .verilog_timing import arc_delay
+        body = body.replace(f"@{token}@", f"{arc_delay(spec.name, out, rel, kind, corner):.4f}")
+    if body is not None and re.search(r"@[A-Z_]+@", body):
+        raise SkerroError(f"{spec.name}: model body has an unfilled {re.search(r'@[A-Z_]+@', body).group()}")
     if body is None:
         out = output(spec)
         body = f"// Function: {out} = {spec.function.strip()}\nassign {out} = {to_verilog(function_tree(spec))};"
     L += ["    " + ln if ln.strip() else "" for ln in body.strip("\n").splitlines()]
-    L += [
-        "",
-        "    // Path delays (ns, rise/fall) and timing-check limits (ns):",
-        "    // placeholders until characterization; the Liberty timing replaces them.",
-        "    /* verilator lint_off SPECIFYIGN */",
-        "    specify",
-    ]
-    L += ["        " + ln.strip() for ln in m["specify"].strip("\n").splitlines() if ln.strip()]
+    placeholder = [ln.strip() for ln in m["specify"].strip("\n").splitlines() if ln.strip()]
+    L += _specify(spec, outs, placeholder, m.get("edge_only"))
+    return "\n".join(L)
+
+
+def _specify(spec: CellSpec, outs: list[str], placeholder: list[str], edge_only=None) -> list[str]:
+    """The specify block: the typ Liberty's delays and checks (skerro.verilog_timing),
+    or the placeholder lines for a cell not characterized yet."""
+    from . import verilog_timing as VT
+    got = VT.specify_from_liberty(spec.name, outs, edge_only)
+    L = [""]
+    if got is None:
+        L += [
+            "    // Path delays (ns, rise/fall) and timing-check limits (ns):",
+            f"    // {VT.PLACEHOLDER_NOTE}; the Liberty timing replaces them.",
+        ]
+        lines = placeholder
+    else:
+        paths, checks, notes = got
+        L += [
+            "    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values",
+            f"    // from lib/{VT.liberty_path('typ').name}, lookup values at the",
+        ]
+        words, *points = VT.stated_point()
+        L += [f"    // {words}:"] + [f"    //   {p}" for p in points]
+        L += [
+            "    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays",
+            "    // for the real slew and load.",
+        ]
+        lines = paths + notes + checks
+        if checks:
+            L += [
+                "    /* verilator lint_off UNUSEDSIGNAL */",
+                "    /* verilator lint_off UNDRIVEN */",
+                f"    reg {VT.NOTIFIER};   // toggled by a timing-check violation",
+                "    /* verilator lint_on UNDRIVEN */",
+                "    /* verilator lint_on UNUSEDSIGNAL */",
+            ]
+    L += ["    /* verilator lint_off SPECIFYIGN */", "    specify"]
+    L += ["        " + ln for ln in lines]
     L += [
         "    endspecify",
         "    /* verilator lint_on SPECIFYIGN */",
@@ -389,7 +450,7 @@ def _write_custom(spec: CellSpec, m: dict) -> str:
         "`endcelldefine",
         "",
     ]
-    return "\n".join(L)
+    return L
 
 
 def write_verilog(spec: CellSpec) -> str:
@@ -460,21 +521,7 @@ def write_verilog(spec: CellSpec) -> str:
             "",
             f"    assign {out} = q;",
         ]
-    L += [
-        "",
-        "    // Path delays (ns, rise/fall): placeholders until characterization;",
-        "    // the Liberty timing replaces them.",
-        "    /* verilator lint_off SPECIFYIGN */",
-        "    specify",
-    ]
-    L += [f"        ({n} => {out}) = {PLACEHOLDER_DELAY};" for n in ins]
-    L += [
-        "    endspecify",
-        "    /* verilator lint_on SPECIFYIGN */",
-        "endmodule",
-        "`endcelldefine",
-        "",
-    ]
+    L += _specify(spec, [out], [f"({n} => {out}) = {PLACEHOLDER_DELAY};" for n in ins])
     return "\n".join(L)
 
 
@@ -568,11 +615,11 @@ def standard_vectors(cell) -> list[tuple[dict[str, str], dict[str, str]]]:
 # Simulation
 # ---------------------------------------------------------------------------
 
-def _testbench(spec: CellSpec, vectors) -> str:
+def _testbench(spec: CellSpec, vectors, source: str | None = None) -> str:
     outs = outputs(spec) if custom_model(spec) is not None else [output(spec)]
     out = ", ".join(outs)
     fmt = " ".join(["%b"] * len(outs))
-    step = f"{vector_step(spec):g}"
+    step = f"{vector_step(spec, source):g}"
     ins = inputs(spec)
     L = ["`timescale 1ns/1ps", "module skerro_tb;"]
     L += [f"    reg {n};" for n in ins]
@@ -624,7 +671,7 @@ def run_vectors(cell, vectors, *, source: str | None = None,
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / "model.v").write_text(source)
-        (workdir / "tb.v").write_text(_testbench(spec, vectors))
+        (workdir / "tb.v").write_text(_testbench(spec, vectors, source))
         _run(["iverilog", "-g2012", "-gspecify", "-s", "skerro_tb", "-o", "sim.vvp",
               "tb.v", "model.v"], workdir)
         text = _run(["vvp", "-n", "sim.vvp"], workdir)

@@ -108,7 +108,8 @@ def test_liberty_form(c):
     idx = kit_indices(cor)
     t = L.one("lu_table_template", "TIMING_DELAY_7x7ds1")
     assert lib.indices(t) == (list(idx.slews), list(idx.loads))
-    assert "date" not in L.attrs and "revision" not in [n for n, _ in L.attrs]
+    from skerro.char.library import package_version
+    assert "date" not in L.attrs and L.attr("revision") == package_version()
     for cell in L.sub("cell"):
         name = cell.args[0]
         assert float(cell.attr("area")) > 0
@@ -303,3 +304,101 @@ def test_net_level_netlist_ignores_how_kpex_splits_a_net():
     assert net_level_netlist(a) == net_level_netlist(b)
     assert "C2 A X 1.5e-15" in net_level_netlist(a) and "\nR" not in net_level_netlist(a)
     assert net_level_netlist(a) != net_level_netlist(b.replace("1.25f", "1.3f"))
+    # kpex numbers devices in another order in a fresh clone: same text
+    two = ".subckt c A X VDD VSS\nX1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n" \
+          "X2 X A VDD VDD sg13_lv_pmos w=2u l=0.13u\n.ends c\n"
+    swapped = ".subckt c A X VDD VSS\nX7 X A VDD VDD sg13_lv_pmos w=2u l=0.13u\n" \
+              "X3 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends c\n"
+    assert net_level_netlist(two) == net_level_netlist(swapped)
+    assert net_level_netlist(two) != net_level_netlist(swapped.replace("w=2u", "w=3u"))
+
+
+# ---------------------------------------------------------------------------
+# Constraints the tools enforce (issue 15.1; skerro/char/protect.py)
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("c", list(CORNERS))
+def test_liberty_protects_and_constrains(c):
+    from skerro.char.protect import problems
+    assert problems(_committed(c)) == []
+
+
+def _damage(text, cell, old, new):
+    block = cell_blocks(text)[cell]
+    bad = block.replace(old, new, 1)
+    assert bad != block, (cell, old)
+    return text.replace(block, bad)
+
+
+@pytest.mark.parametrize("cell, old, new, words", [
+    ("skr_stretch_x1", "dont_use : true;", "", "dont_use"),
+    ("skr_pclkbuf_x4", 'cell_footprint : "pclkbuf_x4"', 'cell_footprint : "pclkbuf_x2"', "cell_footprint"),
+    ("skr_hitlat_x1", "fall_capacitance", "fall_cap_x", "fall_capacitance"),
+    ("skr_cntbit_x1", "min_pulse_width_low", "min_pw_low_x", "min_pulse_width_low"),
+    ("skr_dor8_sfld", "min_pulse_width_high", "min_pw_high_x", "min_pulse_width_high"),
+    ("skr_dor8_sfld", "timing_type : hold_rising", "timing_type : hold_falling", "window"),
+    ("skr_dor8_ck", 'clock : true', 'clock : false', "clock"),
+    ("skr_mask_x1", "max_capacitance", "max_cap_x", "max_capacitance"),
+    ("skr_hitlat_x1", "clear_preset_var1 : H", "clear_preset_var1 : L", "set/reset"),
+])
+def test_protection_catches_damage(cell, old, new, words):
+    from skerro.char.protect import problems
+    bad = problems(_damage(_committed("typ"), cell, old, new))
+    assert any(words in b for b in bad), bad
+
+
+def test_protection_catches_wrong_revision():
+    from skerro.char.protect import problems
+    text = re.sub(r'revision : "[^"]*"', 'revision : "0.0.0"', _committed("typ"), count=1)
+    assert any("revision" in b for b in problems(text))
+
+
+def test_max_capacitance_grows_with_drive():
+    # the slow corner's transition limit: the x4 clock buffer drives more than the x2
+    for c in CORNERS:
+        L = lib.parse(_committed(c))
+        mc = {n: float(L.one("cell", n).one("pin", "X").attr("max_capacitance"))
+              for n in ("skr_pclkbuf_x2", "skr_pclkbuf_x4")}
+        assert mc["skr_pclkbuf_x4"] > 1.5 * mc["skr_pclkbuf_x2"] > 0, mc
+
+
+def test_sta_reports_input_rising_in_precharge(tmp_path):
+    """A footless domino's A0 arriving at 7 ns while CLK is low (high 0-5 ns)
+    is a violation; arriving at 1 ns (in evaluate) is not; a copy without the
+    window constraint reports nothing to check."""
+    from skerro.char.protect import window_slack
+    kit = kit_liberty_path(CORNERS["typ"])
+    assert window_slack(LIBS["typ"], kit, tmp_path / "late", 7.0) < 0
+    assert window_slack(LIBS["typ"], kit, tmp_path / "ok", 1.0) >= 0
+    bad = _damage(_committed("typ"), "skr_dor8_sfld", "timing_type : setup_falling", "timing_type : setup_rising")
+    p = tmp_path / "bad.lib"
+    p.write_text(bad)
+    assert window_slack(p, kit, tmp_path / "bad", 7.0) >= 0
+
+
+def test_hit_latch_reads_in_yosys(tmp_path):
+    """The set/reset latch form loads in Yosys (read_liberty -lib, then a
+    netlist using it through hierarchy and abc onto the kit) without a warning."""
+    import shutil
+    v = tmp_path / "t.v"
+    v.write_text("module t (input h, r, output q);\n  skr_hitlat_x1 u (.HIT(h), .RD(r), .Q(q));\nendmodule\n")
+    kit = kit_liberty_path(CORNERS["typ"])
+    cmd = (f"read_liberty -lib {LIBS['typ']}; read_liberty -lib {kit}; read_verilog {v}; "
+           f"hierarchy -top t; synth -top t; abc -liberty {kit}; stat")
+    p = subprocess.run([shutil.which("yosys") or "yosys", "-q", "-p", cmd], capture_output=True, text=True,
+                       timeout=120)
+    assert p.returncode == 0, p.stderr[-2000:]
+    assert "warning" not in (p.stdout + p.stderr).lower(), (p.stdout + p.stderr)[-2000:]
+
+
+def test_export_keeps_the_libs_revision(tmp_path):
+    """skerro export copies the Liberty with the revision char wrote; a file
+    from another version is refused, not silently relabelled."""
+    from skerro.export import liberty_copy, version
+    text = _committed("typ")
+    out = liberty_copy(LIBS["typ"], version(), "t")
+    assert out.endswith(text) and out.count("revision :") == 1
+    old = tmp_path / LIBS["typ"].name
+    old.write_text(re.sub(r'revision : "[^"]*"', 'revision : "0.0.0"', text, count=1))
+    with pytest.raises(SkerroError, match="revision"):
+        liberty_copy(old, version(), "t")

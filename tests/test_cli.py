@@ -148,8 +148,11 @@ def temp_leftovers(root):
 
 def test_survivors_sees_a_tool_left_running():
     """The damaged copy: a parent that leaves its child tool behind on Ctrl-C."""
-    p = subprocess.Popen([sys.executable, "-c", "import subprocess, time; subprocess.Popen(['sleep', '30']); "
-                          "time.sleep(30)"])
+    # the handler set explicitly: a CI runner may start us with SIGINT ignored, which
+    # a Python child inherits (it then never raises KeyboardInterrupt)
+    p = subprocess.Popen([sys.executable, "-c", "import signal, subprocess, time; "
+                          "signal.signal(signal.SIGINT, signal.default_int_handler); "
+                          "subprocess.Popen(['sleep', '30']); time.sleep(30)"])
     try:
         kids = {}
         for _ in range(100):

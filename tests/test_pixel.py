@@ -146,8 +146,9 @@ HAND = {
         "1 1 1 1 0 -> 0 0",       # reset leaves SO alone
         "1 1 1 1 1 -> 0 0",
     ],
-    # A -> X, read 2 ns after each vector: X stays 1 for 1.5 ns after A falls,
-    # is unknown (the corner decides) until 5 ns, then 0; power-up unknown too
+    # A -> X, read 2 ns after each vector: X stays 1 for the fast corner's
+    # characterized stretch (1.99 ns) after A falls, is unknown (the corner
+    # decides) until the slow corner's (5.53 ns), then 0; power-up unknown too
     "skr_stretch_x1": ["0 -> x", "0 -> x", "0 -> 0", "1 -> 1", "0 -> x", "0 -> x", "0 -> 0",
                        "0 -> 0", "1 -> 1", "1 -> 1", "0 -> x"],
 }
@@ -169,7 +170,8 @@ MODEL_DAMAGE = {
     "skr_mask_x1": ("(EN === 1'b1) ? D : ", "(EN === 1'b0) ? D : "),               # transparent low
     "skr_tokpass_x1": ("assign TO = TI & ~REQ;", "assign TO = TI & REQ;"),
     "skr_cntbit_x1": ("(LD === 1'b1) ? q : (LD === 1'b0) ? SI", "(T === 1'b1) ? q : (T === 1'b0) ? SI"),
-    "skr_stretch_x1": ("tmax <= #(5.0) gen;", "tmax <= #(1.0) gen;"),          # stretch ends early
+    "skr_stretch_x1": (f"tmax <= #({load('skr_stretch_x1').hold_window()[1]:.4f}) gen;",
+                       "tmax <= #(1.0) gen;"),                                  # stretch ends early
 }
 
 
@@ -202,9 +204,9 @@ def test_timing_checks_required(tmp_path):
     spec = _spec("skr_cntbit_x1")
     text = verilog.write_verilog(spec)
     assert verilog.missing_arcs(spec, text) == []
-    bad = "\n".join(ln for ln in text.splitlines() if "(SI," not in ln and ", SI," not in ln)
+    bad = "\n".join(ln for ln in text.splitlines() if not (ln.strip().startswith("$") and re.search(r"\bSI\b", ln)))
     assert any(p.startswith("SI:") for p in verilog.missing_arcs(spec, bad))
-    assert "$recovery(negedge RST, posedge T" in text and "$removal(negedge RST, posedge T" in text
+    assert "$recrem(negedge RST, posedge T" in text
     f = tmp_path / "m.v"
     f.write_text(text)
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "m.vvp", "m.v"], cwd=tmp_path,

@@ -58,6 +58,27 @@ def test_sim_agrees_with_verilog(name, corner, library):
         assert compared, "no vector was compared"
 
 
+@pytest.mark.parametrize("name", CELLS)
+def test_datasheet_waveforms_are_current(name, library):
+    """Each datasheet's waveform picture is a copy of this run's typ plot."""
+    from skerro import datasheet_figures as F
+    assert library[(name, "typ")].ok
+    committed = F.wave_png_path(name).read_bytes()
+    assert committed == F.wave_png(name), f"{F.wave_png_path(name)} is stale: run 'skerro datasheet {name}'"
+
+
+def test_redrawn_sim_plot_makes_the_waveforms_stale(library, tmp_path, monkeypatch):
+    from PIL import Image
+    from skerro import datasheet_figures as F
+    name = "skr_hitlat_x1"
+    other = tmp_path / "sim.png"
+    im = Image.open(F.sim_png_source(name)).convert("RGB")
+    im.paste((255, 0, 0), (0, 0, im.size[0] // 3, im.size[1] // 3))
+    im.save(other)
+    monkeypatch.setattr(F, "sim_png_source", lambda n: other)
+    assert F.wave_png(name) != F.wave_png_path(name).read_bytes()
+
+
 @pytest.mark.parametrize("name", [c for c in CELLS if _is_domino(c)])
 def test_domino_vectors_and_arcs(name, library):
     r = library[(name, "typ")]

@@ -58,13 +58,24 @@ def test_met_unmet_unmeasured_not_comparable(tmp_path):
 
 
 def test_cli_prints_unmet_rows(tmp_path):
-    """`skerro targets --unmet` lists every unmet row with its measured value."""
-    p = subprocess.run(SKERRO + ["targets", "--unmet"], capture_output=True, text=True, timeout=60)
+    """`skerro targets --unmet` lists every unmet row with its measured value
+    (read from a figures file of the test's own: one target met, one not)."""
+    import os
+    rows = load_targets()
+    met, unmet = rows[0], rows[1]
+    good = met.bound - 1 if met.op == "<=" else met.bound + 1
+    bad = unmet.bound + 1 if unmet.op == "<=" else unmet.bound - 1
+    figs = tmp_path / "figures.json"
+    record(met.id, good, by="test", cores=1, path=figs)
+    record(unmet.id, bad, by="test", cores=1, path=figs)
+    env = dict(os.environ, SKERRO_FIGURES=str(figs))
+    p = subprocess.run(SKERRO + ["targets", "--unmet"], capture_output=True, text=True, timeout=60, env=env)
     assert p.returncode == 0, p.stderr
-    assert "targets met" in p.stdout
-    rows = evaluate()
-    for r in rows:
-        assert (r.target.id in p.stdout) == (not r.met)
+    assert f"{len(rows) - 1} not met" in p.stdout
+    assert met.id not in p.stdout.split()
+    assert unmet.id in p.stdout.split() and f"{bad:.4g}" in p.stdout
+    for r in rows[2:]:
+        assert r.id in p.stdout.split()              # unmeasured: listed too
 
 
 # ------------------------------------------------------- nothing is skipped

@@ -70,7 +70,12 @@ def test_model_text(cell):
     assert text.endswith("endmodule\n`endcelldefine\n")
     assert "`timescale 1ns/1ps" in text and "`celldefine" in text
     assert not re.search(r"\b(primitive|table)\b", text)        # no UDPs
-    assert "placeholders until characterization" in text
+    # characterized typ delays for a cell in the Liberty, placeholders for one not yet in it
+    from skerro import verilog_timing
+    if verilog_timing.liberty_cell(spec.name) is None:
+        assert verilog_timing.PLACEHOLDER_NOTE in text
+    else:
+        assert "characterized typ values" in text and verilog.PLACEHOLDER_DELAY not in text
     # every arc has a path; a sequential cell's input without one is timing-checked
     assert verilog.missing_arcs(spec, text) == []
     assert "`ifdef USE_POWER_PINS" in text

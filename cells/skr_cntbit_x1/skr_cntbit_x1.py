@@ -123,6 +123,15 @@ always @(SCK) begin
         so = 1'bx;
     k_last = SCK;
 end
+// A reset held from time 0 gives no event the always blocks are sure to see
+// (their start races the testbench's initial values): once every time-0
+// assignment is done (zero delay), take the levels as they are, without an edge.
+initial begin
+    #0;
+    if (RST === 1'b1) q = 1'b0;
+    t_last = T;
+    k_last = SCK;
+end
 assign Q = q;
 assign SO = so;
 """,
@@ -247,7 +256,7 @@ def arcs(spec):
     setup) is stated in the datasheet instead.
     """
     from skerro.char.arcs import (CellArcs, ConstraintArc, ConstraintStim, DelayArc, HiddenPower,
-                                  LeakState, Sequence)
+                                  LeakState, PulseStim, Sequence)
     rst = "T=0 RST=1 LD=0 SI=0 SCK=0"
     counted = (rst, "RST=0", "T=1", "T=0")                 # Q = 1, T low
     so0 = (rst, "SCK=1", "SCK=0")                          # SO = 0 (shifted SI = 0)
@@ -286,6 +295,7 @@ def arcs(spec):
     ]
     # input edges that move no output: their energy, and the pin capacitance of LD and SI
     hidden = [HiddenPower("T", {"fall": Sequence((rst, "RST=0", "T=1", "T=0"))}),
+              HiddenPower("RST", {"fall": Sequence((rst, "RST=0"))}),
               HiddenPower("SCK", {"fall": Sequence((*so0, "SCK=1", "SCK=0"))}),
               HiddenPower("LD", {"rise": Sequence((*so0, "LD=1")), "fall": Sequence((*so0, "LD=1", "LD=0"))}),
               HiddenPower("SI", {"rise": Sequence((*so0, "SI=1")), "fall": Sequence((*so0, "SI=1", "SI=0"))})]
@@ -297,6 +307,13 @@ def arcs(spec):
     ]
     groups = ('ff (IQ,IQN) {\n  clocked_on : "T";\n  next_state : "IQN";\n  clear : "RST";\n}',
               'ff (IS,ISN) {\n  clocked_on : "SCK";\n  next_state : "(LD & IQ) | (!LD & SI)";\n}')
+    # minimum pulses: the shortest clock high / low phase that still toggles Q
+    # (shifts SO), the shortest RST pulse that clears a counted Q
+    pulses = [PulseStim("T", "high", (rst, "RST=0"), "Q", "1"),
+              PulseStim("T", "low", (rst, "RST=0", "T=1"), "Q", "0"),
+              PulseStim("SCK", "high", (*so0, "SI=1"), "SO", "1"),
+              PulseStim("SCK", "low", (*so0, "SI=1", "SCK=1", "SI=0"), "SO", "0"),
+              PulseStim("RST", "high", counted, "Q", "0")]
     return CellArcs(delays=delays, constraints=constraints, hidden=hidden, leakage=leakage,
                     functions={"Q": "IQ", "SO": "IS"}, clocks=("T", "SCK"), liberty_groups=groups,
-                    model=reference)
+                    model=reference, pulses=pulses)

@@ -37,29 +37,45 @@ module skr_cntbit_x1 (Q, SO, T, RST, LD, SI, SCK
             so = 1'bx;
         k_last = SCK;
     end
+    // A reset held from time 0 gives no event the always blocks are sure to see
+    // (their start races the testbench's initial values): once every time-0
+    // assignment is done (zero delay), take the levels as they are, without an edge.
+    initial begin
+        #0;
+        if (RST === 1'b1) q = 1'b0;
+        t_last = T;
+        k_last = SCK;
+    end
     assign Q = q;
     assign SO = so;
 
-    // Path delays (ns, rise/fall) and timing-check limits (ns):
-    // placeholders until characterization; the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
+    /* verilator lint_off UNUSEDSIGNAL */
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;   // toggled by a timing-check violation
+    /* verilator lint_on UNDRIVEN */
+    /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (T => Q) = (0.05, 0.05);
-        (RST => Q) = (0.05, 0.05);
-        (SCK => SO) = (0.05, 0.05);
-        // reset release against the count clock
-        $recovery(negedge RST, posedge T, 0.0);
-        $removal(negedge RST, posedge T, 0.0);
-        // load select and shift data against the shift clock
-        $setup(LD, posedge SCK, 0.0);
-        $hold(posedge SCK, LD, 0.0);
-        $setup(SI, posedge SCK, 0.0);
-        $hold(posedge SCK, SI, 0.0);
-        $width(posedge T, 0.0);
-        $width(negedge T, 0.0);
-        $width(posedge SCK, 0.0);
-        $width(negedge SCK, 0.0);
-        $width(posedge RST, 0.0);
+        (posedge T => (Q : T)) = (0.6213, 0.8879);
+        (posedge RST => (Q : 1'b0)) = (0.8372, 0.8372);
+        (posedge SCK => (SO : SCK)) = (0.5873, 0.8050);
+        $width(posedge T, 0.2021, 0, notifier);
+        $width(negedge T, 0.1006, 0, notifier);
+        $recrem(negedge RST, posedge T, 0.4176, -0.2382, notifier);
+        $width(posedge RST, 0.1209, 0, notifier);
+        $setuphold(posedge SCK, posedge LD, 0.3937, -0.2125, notifier);
+        $setuphold(posedge SCK, negedge LD, 0.2640, -0.1047, notifier);
+        $setuphold(posedge SCK, posedge SI, 0.3733, -0.1897, notifier);
+        $setuphold(posedge SCK, negedge SI, 0.2430, -0.0933, notifier);
+        $width(posedge SCK, 0.1470, 0, notifier);
+        $width(negedge SCK, 0.0861, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

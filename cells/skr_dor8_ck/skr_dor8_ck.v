@@ -42,19 +42,63 @@ module skr_dor8_ck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
 
     assign X = q;
 
-    // Path delays (ns, rise/fall): placeholders until characterization;
-    // the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
+    /* verilator lint_off UNUSEDSIGNAL */
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;   // toggled by a timing-check violation
+    /* verilator lint_on UNDRIVEN */
+    /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.05, 0.05);
-        (A1 => X) = (0.05, 0.05);
-        (A2 => X) = (0.05, 0.05);
-        (A3 => X) = (0.05, 0.05);
-        (A4 => X) = (0.05, 0.05);
-        (A5 => X) = (0.05, 0.05);
-        (A6 => X) = (0.05, 0.05);
-        (A7 => X) = (0.05, 0.05);
-        (CLK => X) = (0.05, 0.05);
+        (A0 => X) = (0.3315, 0.3315);
+        (A1 => X) = (0.3315, 0.3315);
+        (A2 => X) = (0.3315, 0.3315);
+        (A3 => X) = (0.3315, 0.3315);
+        (A4 => X) = (0.3315, 0.3315);
+        (A5 => X) = (0.3314, 0.3314);
+        (A6 => X) = (0.3314, 0.3314);
+        (A7 => X) = (0.3313, 0.3313);
+        (CLK => X) = (0.4616, 0.4616);
+        $hold(posedge CLK, posedge A0, 0.0000, notifier);
+        $hold(posedge CLK, negedge A0, 0.0000, notifier);
+        $setup(posedge A0, negedge CLK, 0.0000, notifier);
+        $setup(negedge A0, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A1, 0.0000, notifier);
+        $hold(posedge CLK, negedge A1, 0.0000, notifier);
+        $setup(posedge A1, negedge CLK, 0.0000, notifier);
+        $setup(negedge A1, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A2, 0.0000, notifier);
+        $hold(posedge CLK, negedge A2, 0.0000, notifier);
+        $setup(posedge A2, negedge CLK, 0.0000, notifier);
+        $setup(negedge A2, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A3, 0.0000, notifier);
+        $hold(posedge CLK, negedge A3, 0.0000, notifier);
+        $setup(posedge A3, negedge CLK, 0.0000, notifier);
+        $setup(negedge A3, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A4, 0.0000, notifier);
+        $hold(posedge CLK, negedge A4, 0.0000, notifier);
+        $setup(posedge A4, negedge CLK, 0.0000, notifier);
+        $setup(negedge A4, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A5, 0.0000, notifier);
+        $hold(posedge CLK, negedge A5, 0.0000, notifier);
+        $setup(posedge A5, negedge CLK, 0.0000, notifier);
+        $setup(negedge A5, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A6, 0.0000, notifier);
+        $hold(posedge CLK, negedge A6, 0.0000, notifier);
+        $setup(posedge A6, negedge CLK, 0.0000, notifier);
+        $setup(negedge A6, negedge CLK, 0.0000, notifier);
+        $hold(posedge CLK, posedge A7, 0.0000, notifier);
+        $hold(posedge CLK, negedge A7, 0.0000, notifier);
+        $setup(posedge A7, negedge CLK, 0.0000, notifier);
+        $setup(negedge A7, negedge CLK, 0.0000, notifier);
+        $width(posedge CLK, 0.0571, 0, notifier);
+        $width(negedge CLK, 0.0832, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

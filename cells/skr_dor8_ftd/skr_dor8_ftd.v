@@ -41,19 +41,31 @@ module skr_dor8_ftd (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
 
     assign X = q;
 
-    // Path delays (ns, rise/fall): placeholders until characterization;
-    // the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
+    /* verilator lint_off UNUSEDSIGNAL */
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;   // toggled by a timing-check violation
+    /* verilator lint_on UNDRIVEN */
+    /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.05, 0.05);
-        (A1 => X) = (0.05, 0.05);
-        (A2 => X) = (0.05, 0.05);
-        (A3 => X) = (0.05, 0.05);
-        (A4 => X) = (0.05, 0.05);
-        (A5 => X) = (0.05, 0.05);
-        (A6 => X) = (0.05, 0.05);
-        (A7 => X) = (0.05, 0.05);
-        (CLK => X) = (0.05, 0.05);
+        (A0 => X) = (0.3232, 0.3232);
+        (A1 => X) = (0.3231, 0.3231);
+        (A2 => X) = (0.3231, 0.3231);
+        (A3 => X) = (0.3231, 0.3231);
+        (A4 => X) = (0.3231, 0.3231);
+        (A5 => X) = (0.3231, 0.3231);
+        (A6 => X) = (0.3231, 0.3231);
+        (A7 => X) = (0.3230, 0.3230);
+        (CLK => X) = (0.3340, 0.5787);
+        $width(posedge CLK, 0.0919, 0, notifier);
+        $width(negedge CLK, 0.1267, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -43,6 +43,9 @@ VERILOG = {
 reg q;
 always @(HIT or RD)
     q = HIT | (q & ~RD);
+// HIT or RD held from time 0: apply it once every time-0 assignment is done
+// (the always block may start after the testbench's initial values are set).
+initial #0 q = HIT | (q & ~RD);
 assign Q = q;
 """,
     "specify": """
@@ -105,15 +108,15 @@ def arcs(spec):
     must stay for the hit to be kept.  Timing point of every arc: the 50 %
     crossing at the HIT and RD pins.
     """
-    from skerro.char.arcs import (CellArcs, ConstraintArc, ConstraintStim, DelayArc, LeakState,
-                                  Sequence)
+    from skerro.char.arcs import (CellArcs, ConstraintArc, ConstraintStim, DelayArc, HiddenPower,
+                                  LeakState, PulseStim, Sequence)
     cleared = ("HIT=0 RD=1", "RD=0")
     is_set = ("HIT=0 RD=1", "RD=0", "HIT=1", "HIT=0")
     delays = [
         DelayArc("Q", "HIT", {"rise": Sequence((*cleared, "HIT=1"))},
-                 timing_type="combinational", sense="positive_unate"),
+                 timing_type="preset", sense="positive_unate"),
         DelayArc("Q", "RD", {"fall": Sequence((*is_set, "RD=1"))},
-                 timing_type="rising_edge", sense="non_unate"),
+                 timing_type="clear", sense="negative_unate"),
     ]
     both = ("HIT=0 RD=1", "RD=0", "HIT=1", "RD=1")       # Q = 1, both high
     # Only the side of the race that can lose a hit is a Liberty constraint: HIT
@@ -122,7 +125,7 @@ def arcs(spec):
     # its pass/fail boundary is not monotonic in the two slews (the clear is a
     # pulse-width race inside the NOR pair), so a table of it would mislead.
     constraints = [
-        ConstraintArc("HIT", "RD", "hold_falling",
+        ConstraintArc("HIT", "RD", "non_seq_hold_falling",
                       {"fall": ConstraintStim(both, "fall", "Q", "1", "after")}),
     ]
     leakage = [
@@ -132,10 +135,18 @@ def arcs(spec):
         LeakState("!HIT & RD", ("HIT=0 RD=1",), "Q=0"),
         LeakState("HIT & RD", both, "Q=1"),
     ]
-    # Q = HIT | (Q & !RD) is a latch open while HIT or RD is high that stores
-    # HIT: the form Yosys accepts (it refuses a latch with only clear and
-    # preset).  RD is the clock a timer sees (the read strobe): RD -> Q is its
-    # opening edge, HIT -> Q the path through the open latch.
-    group = ('latch (IQ,IQN) {\n  enable : "HIT | RD";\n  data_in : "HIT";\n}',)
-    return CellArcs(delays=delays, constraints=constraints, leakage=leakage,
-                    functions={"Q": "IQ"}, clocks=("RD",), liberty_groups=group, model=reference)
+    # A set/reset latch, as the kit writes its set/reset flip-flops: HIT presets,
+    # RD clears, and with both high Q = 1 (set-dominant: clear_preset_var1 H).
+    # No clock: HIT -> Q is a preset arc, RD -> Q a clear arc, and the race of
+    # the two falling edges a non_seq_hold_falling constraint (the kit's
+    # non_seq_* between SET_B and RESET_B).
+    group = ('latch (IQ,IQN) {\n  clear : "RD";\n  preset : "HIT";\n  clear_preset_var1 : H;\n'
+             '  clear_preset_var2 : L;\n}',)
+    # the shortest HIT pulse that sets Q, the shortest RD pulse that clears it
+    pulses = [PulseStim("HIT", "high", cleared, "Q", "1"), PulseStim("RD", "high", is_set, "Q", "0")]
+    # the edges that move no output: their energy and the other half of the pin capacitances
+    hidden = [HiddenPower("HIT", {"fall": Sequence((*cleared, "HIT=1", "HIT=0"))}),
+              HiddenPower("RD", {"fall": Sequence(("HIT=0 RD=1", "RD=0"))})]
+    return CellArcs(delays=delays, constraints=constraints, leakage=leakage, hidden=hidden,
+                    functions={"Q": "IQ"}, liberty_groups=group, model=reference,
+                    pulses=pulses)

@@ -20,19 +20,30 @@ module skr_hitlat_x1 (Q, HIT, RD
     reg q;
     always @(HIT or RD)
         q = HIT | (q & ~RD);
+    // HIT or RD held from time 0: apply it once every time-0 assignment is done
+    // (the always block may start after the testbench's initial values are set).
+    initial #0 q = HIT | (q & ~RD);
     assign Q = q;
 
-    // Path delays (ns, rise/fall) and timing-check limits (ns):
-    // placeholders until characterization; the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
+    /* verilator lint_off UNUSEDSIGNAL */
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;   // toggled by a timing-check violation
+    /* verilator lint_on UNDRIVEN */
+    /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (HIT => Q) = (0.05, 0.05);
-        (RD => Q) = (0.05, 0.05);
-        // HIT falling near RD's fall is a race (cleared before the window, kept after)
-        $setup(HIT, negedge RD, 0.0);
-        $hold(negedge RD, HIT, 0.0);
-        $width(posedge HIT, 0.0);
-        $width(posedge RD, 0.0);
+        (negedge HIT => (Q : 1'b1)) = (0.5174, 0.5174);
+        (posedge RD => (Q : 1'b0)) = (0.6671, 0.6671);
+        // HIT non_seq_hold_falling against RD: in the Liberty (a timer checks it), no Verilog check
+        $width(posedge HIT, 0.0716, 0, notifier);
+        $width(posedge RD, 0.0658, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

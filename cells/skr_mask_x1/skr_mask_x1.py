@@ -35,6 +35,8 @@ VERILOG = {
 reg q;
 always @(D or EN)
     q = (EN === 1'b1) ? D : (EN === 1'b0 || q === D) ? q : 1'bx;
+// EN held high from time 0: take D once every time-0 assignment is done.
+initial #0 if (EN === 1'b1) q = D;
 assign Q = q;
 assign QN = ~q;
 """,
@@ -95,4 +97,9 @@ def arcs(spec):
     from skerro.char.arcs import latch_arcs
     arcs = latch_arcs(spec, d="D", en="EN", q="Q", qn="QN")
     arcs.model = reference          # marks the set-up steps that move no output (shorter settle)
+    # the shortest EN pulse that loads a new D (Q 0 -> 1)
+    from skerro.char.arcs import HiddenPower, PulseStim, Sequence
+    # EN falling (the latch closing) moves no output: its energy and EN's fall capacitance
+    arcs.hidden = [HiddenPower("EN", {"fall": Sequence(("EN=1 D=0", "EN=0"))})]
+    arcs.pulses = [PulseStim("EN", "high", ("EN=1 D=0", "EN=0", "D=1"), "Q", "1")]
     return arcs

@@ -21,20 +21,32 @@ module skr_mask_x1 (Q, QN, D, EN
     reg q;
     always @(D or EN)
         q = (EN === 1'b1) ? D : (EN === 1'b0 || q === D) ? q : 1'bx;
+    // EN held high from time 0: take D once every time-0 assignment is done.
+    initial #0 if (EN === 1'b1) q = D;
     assign Q = q;
     assign QN = ~q;
 
-    // Path delays (ns, rise/fall) and timing-check limits (ns):
-    // placeholders until characterization; the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
+    /* verilator lint_off UNUSEDSIGNAL */
+    /* verilator lint_off UNDRIVEN */
+    reg notifier;   // toggled by a timing-check violation
+    /* verilator lint_on UNDRIVEN */
+    /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (D => Q) = (0.05, 0.05);
-        (EN => Q) = (0.05, 0.05);
-        (D => QN) = (0.05, 0.05);
-        (EN => QN) = (0.05, 0.05);
-        $setup(D, negedge EN, 0.0);
-        $hold(negedge EN, D, 0.0);
-        $width(posedge EN, 0.0);
+        (D => Q) = (0.5626, 0.6301);
+        (posedge EN => (Q : EN)) = (0.5454, 0.6520);
+        (D => QN) = (0.6308, 0.6227);
+        (posedge EN => (QN : EN)) = (0.6549, 0.6047);
+        $setuphold(negedge EN, posedge D, 0.8253, -0.5360, notifier);
+        $setuphold(negedge EN, negedge D, 0.2454, -0.2021, notifier);
+        $width(posedge EN, 0.0861, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

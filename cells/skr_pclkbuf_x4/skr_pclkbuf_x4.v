@@ -18,11 +18,16 @@ module skr_pclkbuf_x4 (X, A
     // Function: X = A
     assign X = A;
 
-    // Path delays (ns, rise/fall): placeholders until characterization;
-    // the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A => X) = (0.05, 0.05);
+        (A => X) = (0.2648, 0.2597);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

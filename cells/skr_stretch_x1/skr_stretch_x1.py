@@ -24,10 +24,24 @@ from skerro.sim.bench import PERIOD as _SIM_PERIOD  # noqa: E402
 STEP_NS = round(_SIM_PERIOD * 1e9, 6)
 
 
+# The model's window is the characterized stretch, not a stated figure: the
+# A -> X cell_fall of the fast and the slow Liberty (lib/skerro_<corner>.lib)
+# at skerro.verilog_timing's stated table point; `skerro build` writes them
+# into the model (tokens @HOLD_MIN@ / @HOLD_MAX@).
+HOLD_ARCS = {"HOLD_MIN": ("X", "A", "cell_fall", "fast"), "HOLD_MAX": ("X", "A", "cell_fall", "slow")}
+
+
+def hold_window() -> tuple[float, float]:
+    """(X surely high until, X surely low from) ns after A falls, rounded as the model writes them."""
+    from skerro.verilog_timing import arc_delay
+    return tuple(round(arc_delay("skr_stretch_x1", *HOLD_ARCS[k]), 4) for k in ("HOLD_MIN", "HOLD_MAX"))
+
+
 def reference(seq, step=STEP_NS):
-    """X = 1 while A is high and until STRETCH_MIN_NS after it falls, unknown
-    until STRETCH_MAX_NS (the corner decides where), then 0; each vector is
-    read `step` ns after it is applied, as the model is."""
+    """X = 1 while A is high and until the fast corner's characterized stretch
+    after it falls, unknown until the slow corner's (the corner decides where),
+    then 0; each vector is read `step` ns after it is applied, as the model is."""
+    hold_min, hold_max = hold_window()
     out, prev, t0, before = [], None, 0.0, "x"
     for k, v in enumerate(seq):
         a = v["A"]
@@ -35,7 +49,7 @@ def reference(seq, step=STEP_NS):
             if prev != "0":                      # A fell (or starts low): the window opens
                 t0, before = k * step, ("1" if prev == "1" else "x")
             t = (k + 1) * step - t0
-            x = "0" if t >= STRETCH_MAX_NS else ("x" if t >= STRETCH_MIN_NS else before)
+            x = "0" if t >= hold_max else ("x" if t >= hold_min else before)
         else:
             x = "1" if a == "1" else "x"
         out.append({"X": x})
@@ -44,17 +58,18 @@ def reference(seq, step=STEP_NS):
 
 
 def vectors():
-    """A low, then two pulses, each fall held low until past STRETCH_MAX_NS."""
-    hold = int(STRETCH_MAX_NS // STEP_NS) + 1
+    """A low, then two pulses, each fall held low until past the slow stretch."""
+    hold = int(hold_window()[1] // STEP_NS) + 1
     walk = "0" * hold + ("1" + "0" * hold) * 2 + "11" + "0" * hold
     return [{"A": a} for a in walk]
 
 
 VERILOG = {
     "body": f"""
-// X rises with A; after A falls X stays 1 for {STRETCH_MIN_NS} ns (fast corner), is
-// unknown until {STRETCH_MAX_NS} ns (slow corner) and is 0 from then on.  gen counts A's
-// changes: a window event of an earlier fall is dropped.
+// X rises with A; after A falls X stays 1 for @HOLD_MIN@ ns (fast corner), is
+// unknown until @HOLD_MAX@ ns (slow corner) and is 0 from then on: the A -> X
+// cell_fall of the fast and slow Liberty at the stated lookup point.  gen counts
+// A's changes: a window event of an earlier fall is dropped.
 reg x_;
 /* verilator lint_off PROCASSINIT */
 reg [31:0] gen = 32'd0;
@@ -66,11 +81,13 @@ always @(A) begin
     gen = gen + 32'd1;
     if (A === 1'b1) x_ = 1'b1;
     else if (A === 1'b0) begin
-        tmin <= #({STRETCH_MIN_NS}) gen;
-        tmax <= #({STRETCH_MAX_NS}) gen;
+        tmin <= #(@HOLD_MIN@) gen;
+        tmax <= #(@HOLD_MAX@) gen;
     end else x_ = 1'bx;
 end
 /* verilator lint_on ASSIGNDLY */
+// A held high from time 0: X follows once every time-0 assignment is done.
+initial #0 if (A === 1'b1) x_ = 1'b1;
 always @(tmin) if (tmin == gen && x_ !== 1'b0) x_ = 1'bx;
 always @(tmax) if (tmax == gen) x_ = 1'b0;
 assign X = x_;
@@ -80,6 +97,9 @@ assign X = x_;
 $width(posedge A, {MIN_PULSE_NS});
 """,
     "arcs": [("A", "X")],
+    # the body times X's fall itself: the path (if (A) (A => X)) gives A's rise only
+    "edge_only": {("A", "X"): "posedge"},
+    "liberty": HOLD_ARCS,
 }
 
 CELL = CellSpec(
@@ -115,3 +135,12 @@ COLUMNS = [
 
 def layout(cl):
     static_layout(cl, COLUMNS)
+
+
+def arcs(spec):
+    """The default A -> X arcs, and A's minimum high pulse: the shortest one
+    whose rise still brings X to 90 % of VDD (then the stretch holds it)."""
+    from skerro.char.arcs import PulseStim, combinational_arcs
+    a = combinational_arcs(spec)
+    a.pulses = [PulseStim("A", "high", ("A=0",), "X", "1", "reach")]
+    return a

@@ -21,14 +21,19 @@ module skr_tokpass_x1 (TO, GNT, TI, REQ
     assign TO = TI & ~REQ;
     assign GNT = TI & REQ;
 
-    // Path delays (ns, rise/fall) and timing-check limits (ns):
-    // placeholders until characterization; the Liberty timing replaces them.
+    // Path delays (ns, rise/fall) and timing-check limits (ns): characterized typ values
+    // from lib/skerro_typ_1p20V_25C.lib, lookup values at the
+    // middle point of every lookup (index len//2 of each axis):
+    //   TIMING_DELAY_7x7ds1 input_net_transition 0.3294, total_output_net_capacitance 0.0648
+    //   CONSTRAINT_4x4 constrained_pin_transition 1.263, related_pin_transition 1.263
+    // An SDF written from the same Liberty (OpenSTA write_sdf) sets the delays
+    // for the real slew and load.
     /* verilator lint_off SPECIFYIGN */
     specify
-        (TI => TO) = (0.05, 0.05);
-        (REQ => TO) = (0.05, 0.05);
-        (TI => GNT) = (0.05, 0.05);
-        (REQ => GNT) = (0.05, 0.05);
+        (TI => TO) = (0.3418, 0.3865);
+        (REQ => TO) = (0.4219, 0.4429);
+        (TI => GNT) = (0.5122, 0.5614);
+        (REQ => GNT) = (0.5144, 0.5749);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -79,6 +79,7 @@ def run(names: list[str], corner_names: list[str], out_dir: Path | None = None, 
     log(f"char: netlists ready ({time.time() - t0:.0f} s)")
     results = characterize(subs, cs, log=log, workers=workers)
     out_dir = Path(out_dir) if out_dir else LIB_DIR
+    slow_caps(subs, results, out_dir)
     files = []
     keep = cell_names()
     for c in cs:
@@ -89,3 +90,32 @@ def run(names: list[str], corner_names: list[str], out_dir: Path | None = None, 
         files.append(path)
     return {"files": files, "results": results, "seconds": time.time() - t0,
             "workers": workers or jobs_count()}
+
+
+def slow_caps(subs, results: dict, out_dir: Path) -> None:
+    """Every corner's max_capacitance is the slow corner's (the load at which the
+    output transition reaches default_max_transition there): from this run's
+    slow results, else from the slow Liberty file already in out_dir."""
+    from ..sim.corners import CORNERS
+    from . import liberty as lib
+    from .arcs import outputs
+    from .library import library_name, max_capacitance
+    existing = None
+    for s in subs:
+        slow = results.get((s.name, "slow"))
+        if slow is not None:
+            caps = {o: max_capacitance(slow, o) for o in outputs(s.spec)}
+        else:
+            if existing is None:
+                p = out_dir / f"{library_name(CORNERS['slow'])}.lib"
+                existing = lib.parse(p.read_text()) if p.is_file() else False
+            cells = [g for g in existing.sub("cell") if g.args[0] == s.name] if existing else []
+            caps = {}
+            if cells:
+                for o in outputs(s.spec):
+                    v = cells[0].one("pin", o).attr("max_capacitance")
+                    if v is not None:
+                        caps[o] = float(v)
+        for (name, _), r in results.items():
+            if name == s.name:
+                r.max_caps = caps

@@ -101,6 +101,21 @@ class ConstraintArc:
 
 
 @dataclass(frozen=True)
+class PulseStim:
+    """A minimum pulse width (skerro/char/pulse.py): after `prepare`, `pin` makes a
+    `level` ('high'|'low') pulse whose width is bisected; the `also` pins make
+    the same pulse (from their set-up level and back).  Pass: `output` ends at `expect` (check 'end') or
+    reaches it during the window (check 'reach')."""
+    pin: str
+    level: str
+    prepare: tuple
+    output: str
+    expect: str
+    check: str = "end"
+    also: tuple = ()
+
+
+@dataclass(frozen=True)
 class LeakState:
     when: str                    # Liberty condition text
     prepare: tuple[str, ...]     # vectors that put the cell in the state (their sum is the DC input)
@@ -116,6 +131,11 @@ class CellArcs:
     functions: dict = field(default_factory=dict)   # output pin -> Liberty function
     clocks: tuple = ()                              # input pins with `clock : true`
     liberty_groups: tuple = ()                      # raw groups, e.g. 'ff (IQ,IQN) { ... }'
+    pulses: list = field(default_factory=list)      # PulseStim: min_pulse_width_high/_low
+    # (data pin, clock): every edge of the data pin must lie inside the clock's
+    # high phase (a footless domino's inputs): written as setup_falling and
+    # hold_rising of 0 ns against the clock (docs/char.md)
+    windows: tuple = ()
     # model(list of full input vectors) -> list of {output: '0'|'1'|'x'}: lets the
     # simulator shorten steps that move no output.  None: every step waits the full time.
     model: object = None
@@ -192,8 +212,20 @@ def domino_arcs(spec: CellSpec) -> CellArcs:
         LeakState(f"CLK & {first} & " + " & ".join(f"!{n}" for n in data[1:]),
                   (pre, "CLK=1", f"{first}=1"), f"{out}=1"),
     ]
+    # CLK's minimum pulses: the shortest low pulse after which X (high from an
+    # evaluation) is back low and stays low with every input low; the shortest
+    # high pulse in which the last input, pulsed high with CLK (footless cells
+    # allow it high only while CLK is), still brings X to 90 % of VDD.
+    last = data[-1]
+    fired = (pre, "CLK=1", f"{first}=1", f"{first}=0")
+    pulses = [PulseStim("CLK", "low", fired, out, "0", "end"),
+              PulseStim("CLK", "high", (pre,), out, "1", "reach", also=(last,))]
+    from ..domino import FOOTED
+    windows = () if FOOTED[style] else tuple((n, "CLK") for n in data)
     return CellArcs(delays=delays, hidden=hidden, leakage=leakage,
-                    functions={out: spec.function}, model=logic_model(spec))
+                    functions={out: spec.function}, model=logic_model(spec), clocks=("CLK",),
+                    pulses=pulses, windows=windows)
+
 
 
 def output_functions(spec: CellSpec) -> dict:
@@ -316,6 +348,14 @@ def check_arcs(spec: CellSpec, arcs: CellArcs) -> None:
                 raise SkerroError(f"{spec.name}: constraint {c.timing_type} {c.pin}: bad kind/output")
     for s in arcs.leakage:
         seq_ok(f"leakage '{s.when}'", s.prepare)
+    for p in arcs.pulses:
+        seq_ok(f"min_pulse_width {p.pin} {p.level}", p.prepare)
+        if p.pin not in ins or p.level not in ("high", "low") or p.output not in outs \
+                or p.check not in ("end", "reach") or set(p.also) - ins:
+            raise SkerroError(f"{spec.name}: min_pulse_width {p.pin} {p.level}: bad pin/level/output/check")
+    for d, clk in arcs.windows:
+        if d not in ins or clk not in ins:
+            raise SkerroError(f"{spec.name}: window {d}/{clk} names unknown pins")
 
 
 def edge_of(seq: Sequence, pin: str) -> str:

@@ -114,6 +114,8 @@ class CellResult:
     caps: dict = field(default_factory=dict)         # pin -> {'rise': pF, 'fall': pF}
     leakage: dict = field(default_factory=dict)      # when -> pW
     constraints: dict = field(default_factory=dict)  # (constraint index, edge) -> 4x4 ns
+    pulses: dict = field(default_factory=dict)       # (pin, 'high'|'low') -> min pulse width, ns
+    max_caps: dict = field(default_factory=dict)     # output -> pF from the slow corner (set by char.run)
     seconds: dict = field(default_factory=dict)      # job label -> s
     transients: int = 0
 
@@ -206,6 +208,7 @@ def characterize(subjects: list[Subject], corners: list[Corner], log=None,
                  workers: int | None = None) -> dict:
     """(cell, corner name) -> CellResult for every subject at every corner."""
     from .constraints import plan_constraint_jobs, run_constraint_job
+    from .pulse import plan_pulse_jobs, run_pulse_job
     log = log or (lambda msg: print(msg, file=sys.stderr, flush=True))
     results: dict = {}
     # each run has its own directory (two `skerro char` at once must not share decks);
@@ -228,6 +231,10 @@ def characterize(subjects: list[Subject], corners: list[Corner], log=None,
                 work.append((cj.cost(), f"{s.name} {c.name} {cj.label}",
                              (lambda cj=cj, s=s, c=c: run_constraint_job(cj, _run_dir(root, s, c, cj.label))),
                              (s.name, c.name), "constraint"))
+            for pj in plan_pulse_jobs(s, c, idx):
+                work.append((pj.cost(), f"{s.name} {c.name} {pj.label}",
+                             (lambda pj=pj, s=s, c=c: run_pulse_job(pj, _run_dir(root, s, c, pj.label))),
+                             (s.name, c.name), "pulse"))
             if s.arcs.leakage:
                 lj = LeakJob(s.name, c, s.netlist.path, s.netlist.subckt, list(s.netlist.ports),
                              inputs(s.spec), outputs(s.spec), s.arcs.leakage, idx.loads[0],
@@ -262,6 +269,10 @@ def characterize(subjects: list[Subject], corners: list[Corner], log=None,
                 sec, leak = o
                 r.leakage = leak
                 r.seconds["leakage"] = sec
+            elif k == "pulse":
+                r.pulses.update(o.width)
+                r.seconds[o.label] = o.seconds
+                r.transients += o.transients
             elif k == "constraint":
                 r.constraints.update(o.tables)
                 r.seconds[o.label] = o.seconds

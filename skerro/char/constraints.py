@@ -107,7 +107,7 @@ def _prep_timeline(job: ConstraintJob) -> tuple[Timeline, dict, float]:
     state: dict = {}
     for v in job.stim.prepare:
         state.update(parse_vector(v))
-    settle = PREP_SETTLE * CORNER_SETTLE.get(job.corner.name, 1.0)
+    settle = getattr(job, "prep_settle", PREP_SETTLE) * CORNER_SETTLE.get(job.corner.name, 1.0)
     end = tl.stop(0.0, settle, settle)
     return tl, state, end
 
@@ -148,7 +148,8 @@ def prepared_state(job: ConstraintJob, run_dir: Path) -> dict[str, float]:
     ones that replay the set-up each time.
     """
     c = job.corner
-    settle = PREP_SETTLE * CORNER_SETTLE.get(c.name, 1.0)
+    # (a pulse job sets its own, longer prep_settle: a slow domino must finish evaluating)
+    settle = getattr(job, "prep_settle", PREP_SETTLE) * CORNER_SETTLE.get(c.name, 1.0)
     tl, _, t_prep = _prep_timeline(job)
     t_end = t_prep + settle
     head = _head(job, {p: _fixed_points(tl, p, c.vdd, settle)[0] for p in job.inputs})

@@ -39,6 +39,7 @@ def _header(w: Writer, c: Corner, idx: Indices, netlist_source: str):
                       f"{netlist_source} netlists, kit models {c.lib}; method in docs/char.md. "
                       f"Rounding: time {PRECISION['time']} decimals (ns), capacitance {PRECISION['cap']} (pF), "
                       f"energy {PRECISION['energy']} (pJ), leakage {PRECISION['leakage']} (pW)", quote=True)
+    w.attr("revision", package_version(), quote=True)
     w.attr("delay_model", "table_lookup")
     w.cattr("capacitive_load_unit", "1", "pf")
     w.attr("current_unit", "1uA", quote=True)
@@ -93,6 +94,45 @@ def _header(w: Writer, c: Corner, idx: Indices, netlist_source: str):
 
 _CONSTRAINT_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
+# Cells a flow must never pick on its own even with DONT_USE_CELLS forgotten:
+# skr_stretch_x1's function is a buffer, so OpenROAD groups it with the clock
+# buffers (report_equiv_cells) and the resizer lists it as a buffer.
+DONT_USE = ("skr_stretch_x1",)
+
+
+def package_version() -> str:
+    """The library's `revision`: the package version (no date: the file stays reproducible)."""
+    from importlib.metadata import PackageNotFoundError, version
+    try:
+        return version("skerro")
+    except PackageNotFoundError:
+        raise SkerroError("the skerro package is not installed (run make)") from None
+
+
+def footprint(cell: str) -> str:
+    """One footprint per cell: no two Skerro cells are interchangeable (not even x2/x4)."""
+    return cell.removeprefix("skr_")
+
+
+def max_capacitance(r: CellResult, out: str) -> float:
+    """The load at which the output's slowest transition (any arc, edge and
+    input slew) reaches default_max_transition (the largest slew index): linear
+    between table columns, extrapolated from the last two beyond the table."""
+    idx, limit = r.idx, r.idx.slews[-1]
+    cols = [max(t.transition[i][j] for (ai, _), t in r.tables.items() if r.subject.arcs.delays[ai].pin == out
+                for i in range(len(idx.slews))) for j in range(len(idx.loads))]
+    loads = list(idx.loads)
+    if cols[0] >= limit:
+        raise SkerroError(f"{r.subject.name}: {out} exceeds the max transition {limit} ns already at the "
+                          f"lightest load")
+    for j in range(1, len(loads)):
+        if cols[j] >= limit or j == len(loads) - 1:
+            slope = (cols[j] - cols[j - 1]) / (loads[j] - loads[j - 1])
+            if slope <= 0:
+                raise SkerroError(f"{r.subject.name}: {out} transition does not grow with load")
+            return loads[j - 1] + (limit - cols[j - 1]) / slope
+    raise AssertionError("unreachable")
+
 
 def bias_comment(cell: str) -> str:
     """A comment for a cell that draws a static bias current in evaluate (the
@@ -125,6 +165,9 @@ def _cell(w: Writer, r: CellResult):
     if bias:
         w.lines.append("  " * w.depth + bias)
     w.attr("area", fmt(s.area, "area"))
+    w.attr("cell_footprint", footprint(s.name), quote=True)
+    if s.name in DONT_USE:
+        w.attr("dont_use", "true")
     if r.leakage:
         w.attr("cell_leakage_power", fmt(statistics.fmean(r.leakage.values()), "leakage"))
         for st in arcs.leakage:
@@ -150,7 +193,8 @@ def _cell(w: Writer, r: CellResult):
         w.attr("related_power_pin", "VDD", quote=True)
         w.attr("related_ground_pin", "VSS", quote=True)
         w.attr("min_capacitance", fmt(idx.loads[0], "index"))
-        w.attr("max_capacitance", fmt(idx.loads[-1], "index"))
+        mc = r.max_caps.get(o)
+        w.attr("max_capacitance", fmt(mc if mc is not None else max_capacitance(r, o), "cap"))
         for ai, a in enumerate(arcs.delays):
             if a.pin != o:
                 continue
@@ -194,8 +238,26 @@ def _cell(w: Writer, r: CellResult):
             raise SkerroError(f"{s.name}: input {p} is never switched by an arc, so its capacitance is unknown")
         w.attr("capacitance", fmt(statistics.fmean(caps.values()), "cap"))
         for e in ("rise", "fall"):
-            if e in caps:
-                w.attr(f"{e}_capacitance", fmt(caps[e], "cap"))
+            if e not in caps:
+                raise SkerroError(f"{s.name}: input {p} never makes a {e} edge in an arc, so its "
+                                  f"{e}_capacitance is unknown (add a hidden-power sequence)")
+            w.attr(f"{e}_capacitance", fmt(caps[e], "cap"))
+        for lv in ("high", "low"):
+            if (p, lv) in r.pulses:
+                w.attr(f"min_pulse_width_{lv}", fmt(r.pulses[(p, lv)], "time"))
+        for d, clk in arcs.windows:
+            if d != p:
+                continue
+            # every edge of the input inside CLK's high phase: after CLK rises, before it falls
+            for tt in ("hold_rising", "setup_falling"):
+                w.open("timing ()")
+                w.attr("related_pin", clk, quote=True)
+                w.attr("sdf_edges", "both_edges")
+                w.attr("timing_type", tt)
+                for e in ("rise", "fall"):
+                    w.table(f"{_CONSTRAINT_TABLE[e]} (CONSTRAINT_4x4)", idx.cslews, idx.cslews,
+                            [[0.0] * len(idx.cslews) for _ in idx.cslews], "time")
+                w.close()
         for ci, ca in enumerate(arcs.constraints):
             if ca.pin != p:
                 continue

@@ -84,9 +84,10 @@ def net_level_netlist(text: str) -> str:
     """The subckt with every resistor shorted and the capacitors summed per node pair.
 
     Deterministic whatever order kpex wrote: a merged net is named by its
-    port, else by its smallest piece name; capacitances are summed exactly
-    (math.fsum) and written sorted by node pair after the devices, which keep
-    kpex's order (that order does repeat).
+    port, else by its smallest piece name; devices are sorted by their nets,
+    model and sizes and renumbered (kpex numbers them in another order in a
+    fresh clone than in a warm tree); capacitances are summed exactly
+    (math.fsum) and written sorted by node pair after the devices.
     """
     import math
     from ..flow.pex import spice_number
@@ -115,7 +116,7 @@ def net_level_netlist(text: str) -> str:
                 a, b = sorted((a, b), key=rank)
                 parent[b] = a
     caps: dict = {}
-    out, tail = [], []
+    out, tail, devices = [], [], []
     for ln in lines:
         t = ln.split()
         if not t or t[0][0] in "*." or t[0][0] not in "RCXrcx":
@@ -132,7 +133,12 @@ def net_level_netlist(text: str) -> str:
         k = next((i for i, x in enumerate(t) if "=" in x), len(t))
         for i in range(1, k - 1):
             t[i] = find(t[i])
-        out.append(" ".join(t))
+        devices.append(t[1:])
+    # devices sorted by what they are (nets, model, sizes) and renumbered: kpex's
+    # device order differs between a fresh clone and a warm tree, and ngspice's
+    # last digits follow the element order
+    for n, t in enumerate(sorted(devices), 1):
+        out.append(" ".join([f"X{n}"] + t))
     for n, ((a, b), vals) in enumerate(sorted(caps.items()), 1):
         out.append(f"C{n} {a} {b} {math.fsum(vals):.6g}")
     return "\n".join(out + tail) + "\n"

@@ -96,7 +96,10 @@ def sta_check(liberty: Path, kit_liberty: Path, work: Path) -> StaResult:
     v, clocks, outs = sta_netlist(cells)
     (work / "check.v").write_text(v)
     tcl = [f"read_liberty {kit_liberty}", f"read_liberty {Path(liberty).resolve()}",
-           "read_verilog check.v", "link_design skerro_sta_check"]
+           "read_verilog check.v", "link_design skerro_sta_check",
+           # the hit latch is set and cleared only (preset/clear arcs): OpenSTA times
+           # through such arcs only with this variable set (docs/char.md)
+           "set sta_preset_clear_arcs_enabled 1"]
     if clocks:
         for k, c in enumerate(clocks):
             tcl.append(f"create_clock -name ck{k} -period 10 [get_ports {c}]")

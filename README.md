@@ -140,6 +140,14 @@ whose function is a plain buffer, `skr_pclkbuf_x2`, `skr_pclkbuf_x4` and
 before floorplan (as `blocks/column16/dont_touch.tcl` does), or
 `remove_buffers` deletes them; the other Skerro instances stay free so the
 resizer can buffer their inputs and CTS can reconnect the counter bit's SCK.
+The Liberty files protect the same cells without the flow's help:
+`skr_stretch_x1` is `dont_use : true`, and every cell has its own
+`cell_footprint`, so no resizer swaps one Skerro cell for another (not even
+`skr_pclkbuf_x2` for `_x4`); the footless dominoes' inputs carry their
+evaluate window as setup/hold against CLK (docs/char.md). The hit latch
+`skr_hitlat_x1` is a set/reset latch (HIT presets, RD clears): OpenSTA times
+its HIT -> Q and RD -> Q arcs only with `set sta_preset_clear_arcs_enabled 1`
+in the SDC.
 
 ## Liberty (`skerro char`, docs/char.md)
 
@@ -260,7 +268,16 @@ regenerates all three files and compares them byte for byte), datasheets (a
 changed Liberty value makes the page stale) and the routed block (a cell
 whose pins the router cannot reach, a shifted instance for DRC, swapped
 inputs for LVS, a router log with violations, a block Verilog without a
-cell). Stage times print at the end of the run.
+cell), noise (a keeper removed fails the 110 °C hold, a shorted diode foot
+moves VIL), compare (a stale table, an inverted tree input), targets (a
+malformed row, a test file that skips), CLI faults (Ctrl-C, read-only
+directories, bad SKERRO_JOBS) and the release set (a cell or version string
+missing from a file).
+
+How CI runs and what it may cost: `docs/ci.md`. The suite runs on one
+pytest-xdist worker per usable core, a whole test file per worker, the two
+longest files first; stage times (wall and CPU) print at the end of the run
+and each stage's CPU is compared with its budget in `targets.toml`.
 
 The routed check block `column16` (`skerro block column16`, docs/block.md):
 every cell twice, in N and FS rows, among kit flops, through ORFS on

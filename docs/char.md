@@ -181,6 +181,61 @@ Negative hidden energies are real: when CLK rises on a domino, the precharge
 PMOS's gate-drain capacitance pushes the dynamic node above VDD and charge
 flows back into the supply; the CLK fall returns it (rise + fall > 0).
 
+## Constraints the tools enforce (issue 15.1)
+
+* **Minimum pulse widths** (`pulse.py`, `PulseStim` in a cell's arcs):
+  `min_pulse_width_high` / `_low` as scalar pin attributes (the kit writes a
+  4-point `mpw_CONSTRAINT_4x4` table; ours is its first point, the fastest
+  slew, at the lightest load: a quarter of the cost). One ngspice process per
+  pulse: the set-up vectors once (`constraints.prepared_state`), then the
+  width between the pulse's 50 % points bisected from one ramp (31 ps) to
+  3 ns x corner factor, to 5 ps, ~12 transients, about 1 s. Pass: the output
+  ends within 10 % of its rail 1.5 ns x corner factor after the pulse
+  (`end`), or reaches 90 % during it (`reach`). What each pulse must do:
+  domino CLK low -- X, high after an evaluation, is back low and stays low
+  with every input low (the keeper completes D); domino CLK high -- the last
+  input, pulsed with CLK, still brings X to 90 %; cntbit T and SCK high and
+  low -- the flip-flop still toggles (shifts); RST high -- a counted Q is
+  cleared; hitlat HIT / RD high -- Q set / cleared; mask EN high -- a new D
+  loaded; stretch A high -- X reaches 90 %. The set-up steps settle 2 ns x
+  corner factor (`pulse.PREP_SETTLE`; the constraint jobs' 0.4 ns is too
+  short for an lck evaluation at slow, 1.4 ns, and the low pulse then starts
+  from X = 0 and passes at any width). Added cost: 29 pulses a corner, about
+  70 s of CPU at slow (cntbit 5 s a pulse, a domino 1.5-3 s), about 3 min
+  for the three corners. Slow corner, high/low in ns: sfld 0.08/0.18, ftd
+  0.14/0.19, df 1.14/0.22, lck 1.33/0.78 (OR8); cntbit T 0.33/0.15, SCK
+  0.24/0.13, RST 0.19; hitlat HIT 0.12, RD 0.11; mask EN 0.14; stretch A 0.07.
+* **Footless input window**: every A input of sfld, ck and df (not ftd, lck:
+  `skerro.domino.FOOTED`) carries `hold_rising` and `setup_falling` against
+  CLK with 0 ns tables: each of its edges must come after CLK rises and
+  before CLK falls, i.e. inside evaluate. Chosen over `non_seq_*` because
+  every timer checks setup/hold against a clock pin; the 0 is the rule itself
+  (the order at the pins), not a measurement. `protect.window_slack` shows
+  OpenSTA reporting it: an input arriving at 7 ns with CLK high 0-5 ns
+  violates.
+* **Hit latch**: `latch (IQ,IQN) { clear : "RD"; preset : "HIT";
+  clear_preset_var1 : H; clear_preset_var2 : L; }` (set-dominant), HIT -> Q a
+  `preset` arc, RD -> Q a `clear` arc, the race of their falls
+  `non_seq_hold_falling`. No clock pin. Workarounds: OpenSTA times through
+  preset/clear arcs only with `set sta_preset_clear_arcs_enabled 1` (without
+  it the hit latch's Q has no path; `verify.sta_check` sets it, and so must a
+  flow's SDC); Yosys accepts the group with `read_liberty -lib` (what ORFS
+  uses; tested with `synth` + `abc` onto the kit), but `read_liberty` without
+  `-lib` refuses a latch without `enable`/`data_in`.
+* **Protection**: `dont_use : true` on `library.DONT_USE` (skr_stretch_x1);
+  `cell_footprint` is the cell name without `skr_` (no two cells
+  interchangeable); `revision` is the package version (importlib.metadata;
+  `skerro export` keeps it and refuses a file whose revision differs).
+* **Capacitances**: every input has both `rise_` and `fall_capacitance`
+  (edges no arc makes are hidden-power sequences: cntbit RST fall, hitlat
+  HIT and RD fall, mask EN fall). `max_capacitance` of an output is the load
+  at which its slowest transition (any arc, edge, input slew) reaches
+  `default_max_transition` in the slow corner's tables, linear between
+  columns and extrapolated from the last two beyond 0.3 pF; the same value
+  in all three files (`char.slow_caps`; without slow in the run, from the
+  slow file present).
+* Checked by `protect.problems` in tests/test_char.py, each with damaged copies.
+
 ## Trust checks (`tests/test_char.py`)
 
 * every committed Liberty file is regenerated (all cells, all corners, all

@@ -10,6 +10,18 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15)`
 
+## Function table
+
+| CLK | A0..A15 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | x |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A15 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -35,82 +47,167 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor16_df_pinout.png)
 
 ![schematic](skr_dor16_df_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor16_df_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 672 (310) | 1290 (592) | 342 (151) |
-| A1 -> X rise | 673 (310) | 1290 (592) | 342 (151) |
-| A2 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A3 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A4 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A5 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A6 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A7 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A8 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A9 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A10 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A11 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A12 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A13 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A14 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| A15 -> X rise | 672 (310) | 1290 (592) | 341 (151) |
-| CLK -> X fall | 416 (164) | 647 (269) | 277 (111) |
+| A0 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 913 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A1 -> X rise | 456 (154) / 1089 (552) / 3796 (1603) | 913 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A2 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A3 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A4 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A5 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A6 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A7 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A8 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A9 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A10 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A11 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A12 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 913 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A13 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 913 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A14 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 913 (299) / 1947 (1039) / 5778 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| A15 -> X rise | 455 (154) / 1089 (552) / 3796 (1603) | 912 (299) / 1947 (1039) / 5777 (2920) | 214 (74) / 614 (272) / 2412 (812) |
+| CLK -> X fall | 282 (82) / 654 (314) / 1974 (1214) | 450 (129) / 978 (513) / 2977 (2012) | 179 (54) / 460 (214) / 1267 (834) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| hold_rising A0 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A0 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A0 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A0 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A1 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A1 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A1 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A1 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A2 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A2 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A2 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A2 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A3 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A3 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A3 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A3 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A4 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A4 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A4 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A4 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A5 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A5 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A5 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A5 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A6 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A6 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A6 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A6 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A7 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A7 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A7 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A7 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A8 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A8 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A8 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A8 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A9 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A9 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A9 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A9 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A10 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A10 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A10 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A10 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A11 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A11 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A11 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A11 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A12 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A12 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A12 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A12 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A13 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A13 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A13 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A13 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A14 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A14 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A14 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A14 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A15 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A15 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A15 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A15 fall vs CLK | 0 | 0 | 0 |
+| min_pulse_width_high CLK | 518 | 1051 | 239 |
+| min_pulse_width_low CLK | 211 | 328 | 137 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 18.84 | 15.04 | 23.11 |
-| A1 -> X rise | 18.83 | 15.04 | 23.10 |
-| A2 -> X rise | 18.83 | 15.04 | 23.10 |
-| A3 -> X rise | 18.83 | 15.04 | 23.10 |
-| A4 -> X rise | 18.83 | 15.04 | 23.10 |
-| A5 -> X rise | 18.83 | 15.04 | 23.10 |
-| A6 -> X rise | 18.83 | 15.04 | 23.10 |
-| A7 -> X rise | 18.83 | 15.04 | 23.10 |
-| A8 -> X rise | 18.83 | 15.04 | 23.10 |
-| A9 -> X rise | 18.83 | 15.04 | 23.10 |
-| A10 -> X rise | 18.83 | 15.04 | 23.10 |
-| A11 -> X rise | 18.83 | 15.04 | 23.10 |
-| A12 -> X rise | 18.83 | 15.04 | 23.10 |
-| A13 -> X rise | 18.83 | 15.04 | 23.10 |
-| A14 -> X rise | 18.83 | 15.04 | 23.10 |
-| A15 -> X rise | 18.83 | 15.03 | 23.10 |
-| CLK -> X fall | 36.86 | 29.94 | 44.85 |
-| A0 fall, no output change | 0.39 | 0.31 | 0.57 |
-| A1 fall, no output change | 0.32 | 0.26 | 0.47 |
-| A2 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A3 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A4 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A5 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A6 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A7 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A8 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A9 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A10 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A11 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A12 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A13 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A14 fall, no output change | 0.32 | 0.25 | 0.47 |
-| A15 fall, no output change | 0.32 | 0.25 | 0.47 |
-| CLK rise, no output change | -0.95 | -0.71 | -1.24 |
-| CLK fall, no output change | 0.95 | 0.71 | 1.28 |
+| A0 -> X rise | 18.59 / 19.99 / 27.92 | 14.87 / 15.90 / 20.84 | 22.77 / 24.43 / 36.00 |
+| A1 -> X rise | 18.58 / 19.99 / 27.92 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A2 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A3 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A4 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A5 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A6 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A7 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A8 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A9 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A10 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A11 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A12 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A13 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A14 -> X rise | 18.58 / 19.99 / 27.93 | 14.87 / 15.90 / 20.85 | 22.76 / 24.43 / 36.02 |
+| A15 -> X rise | 18.58 / 19.99 / 27.93 | 14.86 / 15.90 / 20.85 | 22.75 / 24.43 / 36.02 |
+| CLK -> X fall | 36.45 / 37.31 / 37.69 | 29.57 / 30.37 / 30.68 | 44.35 / 45.34 / 46.25 |
+| A0 fall, no output change | 0.44 / 0.31 / 0.23 | 0.33 / 0.26 / 0.19 | 0.61 / 0.49 / 0.40 |
+| A1 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A2 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A3 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A4 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A5 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A6 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A7 fall, no output change | 0.37 / 0.24 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A8 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A9 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A10 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A11 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A12 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A13 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A14 fall, no output change | 0.37 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.52 / 0.38 / 0.29 |
+| A15 fall, no output change | 0.36 / 0.23 / 0.16 | 0.27 / 0.20 / 0.13 | 0.51 / 0.38 / 0.29 |
+| CLK rise, no output change | -0.88 / -1.06 / -1.24 | -0.68 / -0.78 / -0.91 | -1.13 / -1.38 / -1.57 |
+| CLK fall, no output change | 0.88 / 1.06 / 1.24 | 0.68 / 0.78 / 0.94 | 1.17 / 1.42 / 1.61 |
 | leakage (nW) | 0.613 | 3.570 | 0.462 |
 
 ## Domino figures
 
 - keeper ratio K (keeper): 0.0224
+
+## Waveforms
+
+The cell's `skerro sim skr_dor16_df` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor16_df_wave.png)
 
 ## Noise
 

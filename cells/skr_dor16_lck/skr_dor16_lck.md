@@ -10,6 +10,18 @@ Area 17.76 x 3.78 um = 67.13 um^2 (37 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15)`
 
+## Function table
+
+| CLK | A0..A15 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | 0 |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A15 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -35,84 +47,105 @@ Area 17.76 x 3.78 um = 67.13 um^2 (37 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor16_lck_pinout.png)
 
 ![schematic](skr_dor16_lck_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor16_lck_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 900 (173) | 1584 (308) | 473 (96) |
-| A1 -> X rise | 898 (173) | 1579 (308) | 472 (96) |
-| A2 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A3 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A4 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A5 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A6 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A7 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A8 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A9 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A10 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A11 -> X rise | 897 (173) | 1578 (308) | 472 (96) |
-| A12 -> X rise | 897 (173) | 1578 (308) | 472 (96) |
-| A13 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A14 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| A15 -> X rise | 897 (173) | 1578 (308) | 471 (96) |
-| CLK -> X rise | 760 (174) | 1343 (307) | 391 (96) |
-| CLK -> X fall | 647 (270) | 1020 (434) | 434 (183) |
+| A0 -> X rise | 758 (123) / 1145 (240) / 3040 (701) | 1365 (224) / 1895 (413) / 3986 (1104) | 375 (66) / 677 (140) / 2345 (446) |
+| A1 -> X rise | 756 (123) / 1143 (240) / 3037 (701) | 1360 (224) / 1890 (413) / 3981 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A2 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A3 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A4 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A5 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A6 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A7 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A8 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A9 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A10 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A11 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A12 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A13 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A14 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| A15 -> X rise | 755 (123) / 1142 (240) / 3036 (701) | 1359 (224) / 1889 (413) / 3980 (1104) | 374 (66) / 676 (140) / 2344 (446) |
+| CLK -> X rise | 633 (123) / 908 (242) / 1636 (714) | 1133 (224) / 1579 (414) / 2617 (1104) | 314 (66) / 488 (140) / 937 (471) |
+| CLK -> X fall | 468 (137) / 934 (495) / 2663 (1819) | 745 (219) / 1441 (814) / 3988 (3040) | 309 (91) / 653 (335) / 1909 (1236) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| min_pulse_width_high CLK | 776 | 1407 | 383 |
+| min_pulse_width_low CLK | 637 | 1041 | 447 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 62.01 | 48.15 | 72.75 |
-| A1 -> X rise | 62.02 | 48.15 | 72.77 |
-| A2 -> X rise | 61.99 | 48.13 | 72.75 |
-| A3 -> X rise | 61.99 | 48.13 | 72.75 |
-| A4 -> X rise | 61.99 | 48.13 | 72.75 |
-| A5 -> X rise | 61.99 | 48.13 | 72.75 |
-| A6 -> X rise | 61.99 | 48.13 | 72.75 |
-| A7 -> X rise | 61.99 | 48.13 | 72.75 |
-| A8 -> X rise | 61.99 | 48.13 | 72.75 |
-| A9 -> X rise | 61.99 | 48.13 | 72.75 |
-| A10 -> X rise | 61.99 | 48.13 | 72.75 |
-| A11 -> X rise | 61.99 | 48.13 | 72.75 |
-| A12 -> X rise | 61.99 | 48.13 | 72.75 |
-| A13 -> X rise | 61.99 | 48.13 | 72.75 |
-| A14 -> X rise | 61.99 | 48.13 | 72.75 |
-| A15 -> X rise | 61.98 | 48.12 | 72.74 |
-| CLK -> X rise | 54.07 | 40.79 | 64.28 |
-| CLK -> X fall | 51.18 | 40.24 | 59.70 |
-| A0 fall, no output change | 6.52 | 4.02 | 11.03 |
-| A1 fall, no output change | 6.50 | 4.01 | 11.01 |
-| A2 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A3 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A4 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A5 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A6 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A7 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A8 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A9 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A10 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A11 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A12 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A13 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A14 fall, no output change | 6.51 | 4.02 | 11.03 |
-| A15 fall, no output change | 6.52 | 4.02 | 11.04 |
-| CLK rise, no output change | 0.25 | -0.07 | 1.59 |
-| CLK fall, no output change | 5.00 | 3.59 | 7.73 |
+| A0 -> X rise | 52.27 / 82.50 / 219.02 | 41.46 / 61.57 / 146.58 | 58.63 / 103.49 / 312.47 |
+| A1 -> X rise | 52.28 / 82.51 / 218.98 | 41.47 / 61.57 / 146.56 | 58.66 / 103.51 / 312.43 |
+| A2 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.49 / 312.39 |
+| A3 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A4 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A5 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A6 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A7 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A8 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A9 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A10 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A11 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.63 / 103.48 / 312.39 |
+| A12 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.63 / 103.48 / 312.39 |
+| A13 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A14 -> X rise | 52.26 / 82.48 / 218.94 | 41.45 / 61.55 / 146.53 | 58.64 / 103.48 / 312.39 |
+| A15 -> X rise | 52.25 / 82.47 / 218.94 | 41.44 / 61.54 / 146.52 | 58.62 / 103.47 / 312.38 |
+| CLK -> X rise | 43.02 / 77.72 / 237.34 | 33.48 / 55.76 / 151.60 | 47.93 / 100.39 / 354.81 |
+| CLK -> X fall | 40.41 / 74.24 / 224.96 | 32.91 / 55.21 / 146.40 | 45.05 / 94.19 / 341.27 |
+| A0 fall, no output change | 4.20 / 13.44 / 78.16 | 2.99 / 7.08 / 35.76 | 6.59 / 24.27 / 148.00 |
+| A1 fall, no output change | 4.18 / 13.42 / 78.14 | 2.98 / 7.07 / 35.74 | 6.58 / 24.25 / 147.97 |
+| A2 fall, no output change | 4.19 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A3 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A4 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A5 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A6 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A7 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A8 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A9 fall, no output change | 4.20 / 13.43 / 78.16 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A10 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A11 fall, no output change | 4.20 / 13.44 / 78.15 | 2.99 / 7.08 / 35.75 | 6.60 / 24.27 / 147.98 |
+| A12 fall, no output change | 4.20 / 13.44 / 78.15 | 2.99 / 7.08 / 35.76 | 6.60 / 24.27 / 147.98 |
+| A13 fall, no output change | 4.19 / 13.43 / 78.16 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A14 fall, no output change | 4.20 / 13.43 / 78.15 | 2.99 / 7.08 / 35.75 | 6.59 / 24.27 / 147.98 |
+| A15 fall, no output change | 4.20 / 13.44 / 78.16 | 3.00 / 7.09 / 35.76 | 6.60 / 24.28 / 147.99 |
+| CLK rise, no output change | -0.06 / 1.38 / 13.37 | -0.20 / 0.33 / 5.35 | 0.71 / 4.54 / 30.36 |
+| CLK fall, no output change | 4.45 / 6.68 / 20.12 | 3.37 / 4.37 / 10.45 | 6.63 / 10.75 / 37.66 |
 | leakage (nW) | 6040.479 | 2686.688 | 11526.206 |
 
 ## Domino figures
 
 - keeper ratio K (M6-M7 (N4)): 0.0497
+
+## Waveforms
+
+The cell's `skerro sim skr_dor16_lck` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor16_lck_wave.png)
 
 ## Noise
 

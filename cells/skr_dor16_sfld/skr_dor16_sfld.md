@@ -10,6 +10,18 @@ Area 9.60 x 3.78 um = 36.29 um^2 (20 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15)`
 
+## Function table
+
+| CLK | A0..A15 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | x |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A15 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -35,82 +47,167 @@ Area 9.60 x 3.78 um = 36.29 um^2 (20 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor16_sfld_pinout.png)
 
 ![schematic](skr_dor16_sfld_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor16_sfld_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A1 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A2 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A3 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A4 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A5 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A6 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A7 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A8 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A9 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A10 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A11 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A12 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A13 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A14 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| A15 -> X rise | 146 (54) | 210 (84) | 108 (37) |
-| CLK -> X fall | 364 (139) | 563 (229) | 243 (93) |
+| A0 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A1 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A2 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A3 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A4 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A5 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A6 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A7 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A8 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A9 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A10 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A11 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A12 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A13 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A14 -> X rise | 72 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| A15 -> X rise | 71 (19) / 300 (123) / 1150 (533) | 114 (30) / 404 (189) / 1543 (810) | 48 (13) / 222 (84) / 788 (356) |
+| CLK -> X fall | 227 (55) / 598 (290) / 1862 (1190) | 362 (90) / 889 (473) / 2839 (1976) | 145 (35) / 423 (196) / 1172 (815) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| hold_rising A0 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A0 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A0 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A0 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A1 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A1 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A1 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A1 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A2 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A2 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A2 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A2 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A3 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A3 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A3 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A3 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A4 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A4 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A4 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A4 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A5 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A5 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A5 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A5 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A6 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A6 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A6 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A6 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A7 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A7 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A7 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A7 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A8 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A8 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A8 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A8 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A9 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A9 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A9 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A9 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A10 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A10 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A10 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A10 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A11 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A11 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A11 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A11 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A12 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A12 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A12 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A12 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A13 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A13 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A13 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A13 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A14 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A14 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A14 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A14 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A15 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A15 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A15 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A15 fall vs CLK | 0 | 0 | 0 |
+| min_pulse_width_high CLK | 66 | 105 | 50 |
+| min_pulse_width_low CLK | 170 | 259 | 114 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 14.53 | 10.95 | 18.71 |
-| A1 -> X rise | 14.55 | 10.96 | 18.73 |
-| A2 -> X rise | 14.54 | 10.96 | 18.72 |
-| A3 -> X rise | 14.54 | 10.96 | 18.72 |
-| A4 -> X rise | 14.54 | 10.96 | 18.73 |
-| A5 -> X rise | 14.55 | 10.96 | 18.73 |
-| A6 -> X rise | 14.54 | 10.95 | 18.72 |
-| A7 -> X rise | 14.54 | 10.95 | 18.72 |
-| A8 -> X rise | 14.54 | 10.95 | 18.72 |
-| A9 -> X rise | 14.54 | 10.95 | 18.72 |
-| A10 -> X rise | 14.54 | 10.95 | 18.72 |
-| A11 -> X rise | 14.54 | 10.95 | 18.72 |
-| A12 -> X rise | 14.54 | 10.95 | 18.72 |
-| A13 -> X rise | 14.54 | 10.95 | 18.72 |
-| A14 -> X rise | 14.54 | 10.95 | 18.72 |
-| A15 -> X rise | 14.54 | 10.95 | 18.73 |
-| CLK -> X fall | 29.10 | 23.73 | 35.21 |
-| A0 fall, no output change | 0.22 | 0.21 | 0.27 |
-| A1 fall, no output change | 0.32 | 0.19 | 0.33 |
-| A2 fall, no output change | 0.32 | 0.20 | 0.33 |
-| A3 fall, no output change | 0.32 | 0.20 | 0.33 |
-| A4 fall, no output change | 0.32 | 0.20 | 0.33 |
-| A5 fall, no output change | 0.32 | 0.19 | 0.33 |
-| A6 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A7 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A8 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A9 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A10 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A11 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A12 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A13 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A14 fall, no output change | 0.33 | 0.20 | 0.34 |
-| A15 fall, no output change | 0.32 | 0.20 | 0.34 |
-| CLK rise, no output change | -1.14 | -0.86 | -1.60 |
-| CLK fall, no output change | 1.22 | 0.93 | 1.58 |
+| A0 -> X rise | 12.25 / 19.30 / 53.12 | 9.62 / 13.28 / 31.23 | 15.11 / 26.40 / 78.65 |
+| A1 -> X rise | 12.25 / 19.33 / 53.15 | 9.63 / 13.29 / 31.25 | 15.11 / 26.43 / 78.68 |
+| A2 -> X rise | 12.25 / 19.32 / 53.14 | 9.62 / 13.29 / 31.25 | 15.11 / 26.43 / 78.67 |
+| A3 -> X rise | 12.25 / 19.32 / 53.14 | 9.62 / 13.29 / 31.25 | 15.11 / 26.43 / 78.67 |
+| A4 -> X rise | 12.24 / 19.33 / 53.15 | 9.62 / 13.29 / 31.26 | 15.10 / 26.43 / 78.69 |
+| A5 -> X rise | 12.25 / 19.34 / 53.16 | 9.62 / 13.30 / 31.26 | 15.11 / 26.44 / 78.70 |
+| A6 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A7 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A8 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A9 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A10 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A11 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A12 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A13 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A14 -> X rise | 12.23 / 19.32 / 53.15 | 9.61 / 13.29 / 31.25 | 15.09 / 26.43 / 78.68 |
+| A15 -> X rise | 12.23 / 19.34 / 53.17 | 9.61 / 13.30 / 31.27 | 15.09 / 26.45 / 78.70 |
+| CLK -> X fall | 28.70 / 29.45 / 29.72 | 23.38 / 24.05 / 24.26 | 35.19 / 35.58 / 36.41 |
+| A0 fall, no output change | 0.30 / 0.17 / 0.12 | 0.26 / 0.17 / 0.12 | 0.41 / 0.22 / 0.16 |
+| A1 fall, no output change | 0.40 / 0.27 / 0.22 | 0.24 / 0.15 / 0.11 | 0.46 / 0.28 / 0.22 |
+| A2 fall, no output change | 0.40 / 0.27 / 0.23 | 0.24 / 0.16 / 0.11 | 0.47 / 0.28 / 0.23 |
+| A3 fall, no output change | 0.40 / 0.27 / 0.23 | 0.24 / 0.16 / 0.11 | 0.47 / 0.28 / 0.23 |
+| A4 fall, no output change | 0.40 / 0.27 / 0.23 | 0.24 / 0.15 / 0.11 | 0.46 / 0.28 / 0.23 |
+| A5 fall, no output change | 0.40 / 0.27 / 0.22 | 0.24 / 0.15 / 0.11 | 0.46 / 0.28 / 0.23 |
+| A6 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A7 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A8 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A9 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A10 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A11 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A12 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A13 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A14 fall, no output change | 0.41 / 0.28 / 0.23 | 0.25 / 0.16 / 0.12 | 0.47 / 0.29 / 0.24 |
+| A15 fall, no output change | 0.40 / 0.28 / 0.23 | 0.24 / 0.16 / 0.12 | 0.46 / 0.29 / 0.24 |
+| CLK rise, no output change | -1.11 / -1.17 / -1.19 | -0.85 / -0.89 / -0.89 | -1.56 / -1.62 / -1.62 |
+| CLK fall, no output change | 1.19 / 1.25 / 1.26 | 0.92 / 0.95 / 0.99 | 1.55 / 1.60 / 1.61 |
 | leakage (nW) | 0.427 | 2.781 | 0.297 |
 
 ## Domino figures
 
 - keeper ratio K (keeper): 0.0411
+
+## Waveforms
+
+The cell's `skerro sim skr_dor16_sfld` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor16_sfld_wave.png)
 
 ## Noise
 

@@ -10,6 +10,18 @@ Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)`
 
+## Function table
+
+| CLK | A0..A7 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | x |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A7 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -27,59 +39,112 @@ Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor8_ck_pinout.png)
 
 ![schematic](skr_dor8_ck_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor8_ck_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 149 (74) | 211 (114) | 111 (49) |
-| A1 -> X rise | 149 (74) | 211 (114) | 111 (49) |
-| A2 -> X rise | 149 (74) | 211 (114) | 111 (49) |
-| A3 -> X rise | 149 (74) | 211 (115) | 111 (49) |
-| A4 -> X rise | 149 (74) | 211 (115) | 111 (49) |
-| A5 -> X rise | 149 (74) | 210 (115) | 111 (49) |
-| A6 -> X rise | 149 (74) | 210 (115) | 111 (49) |
-| A7 -> X rise | 149 (74) | 210 (115) | 111 (49) |
-| CLK -> X fall | 243 (118) | 368 (194) | 168 (80) |
+| A0 -> X rise | 64 (19) / 332 (181) / 1484 (795) | 100 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A1 -> X rise | 64 (19) / 332 (181) / 1484 (795) | 100 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A2 -> X rise | 64 (19) / 332 (181) / 1484 (795) | 100 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A3 -> X rise | 63 (19) / 332 (181) / 1484 (795) | 99 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A4 -> X rise | 63 (19) / 332 (181) / 1484 (795) | 99 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A5 -> X rise | 63 (19) / 331 (181) / 1484 (795) | 99 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A6 -> X rise | 63 (19) / 331 (181) / 1484 (795) | 99 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| A7 -> X rise | 63 (19) / 331 (181) / 1483 (795) | 99 (30) / 449 (278) / 1949 (1214) | 44 (13) / 247 (119) / 1100 (521) |
+| CLK -> X fall | 128 (36) / 462 (276) / 1442 (1186) | 201 (58) / 679 (456) / 2349 (1973) | 83 (24) / 322 (189) / 810 (811) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| hold_rising A0 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A0 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A0 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A0 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A1 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A1 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A1 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A1 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A2 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A2 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A2 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A2 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A3 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A3 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A3 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A3 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A4 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A4 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A4 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A4 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A5 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A5 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A5 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A5 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A6 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A6 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A6 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A6 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A7 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A7 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A7 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A7 fall vs CLK | 0 | 0 | 0 |
+| min_pulse_width_high CLK | 57 | 86 | 45 |
+| min_pulse_width_low CLK | 83 | 125 | 59 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 16.33 | 12.07 | 21.80 |
-| A1 -> X rise | 16.35 | 12.08 | 21.82 |
-| A2 -> X rise | 16.36 | 12.08 | 21.82 |
-| A3 -> X rise | 16.36 | 12.08 | 21.83 |
-| A4 -> X rise | 16.36 | 12.09 | 21.84 |
-| A5 -> X rise | 16.37 | 12.09 | 21.85 |
-| A6 -> X rise | 16.37 | 12.09 | 21.84 |
-| A7 -> X rise | 16.38 | 12.10 | 21.86 |
-| CLK -> X fall | 22.63 | 18.40 | 27.58 |
-| A0 fall, no output change | 0.29 | 0.25 | 0.30 |
-| A1 fall, no output change | 0.29 | 0.24 | 0.31 |
-| A2 fall, no output change | 0.29 | 0.24 | 0.31 |
-| A3 fall, no output change | 0.29 | 0.24 | 0.31 |
-| A4 fall, no output change | 0.28 | 0.23 | 0.31 |
-| A5 fall, no output change | 0.27 | 0.22 | 0.29 |
-| A6 fall, no output change | 0.27 | 0.23 | 0.29 |
-| A7 fall, no output change | 0.27 | 0.22 | 0.29 |
-| CLK rise, no output change | -1.26 | -0.93 | -1.51 |
-| CLK fall, no output change | 4.24 | 3.39 | 5.37 |
+| A0 -> X rise | 12.14 / 25.91 / 92.82 | 9.67 / 17.31 / 55.08 | 14.84 / 37.14 / 144.12 |
+| A1 -> X rise | 12.14 / 25.94 / 92.85 | 9.67 / 17.33 / 55.10 | 14.85 / 37.17 / 144.15 |
+| A2 -> X rise | 12.15 / 25.94 / 92.85 | 9.68 / 17.33 / 55.10 | 14.85 / 37.17 / 144.15 |
+| A3 -> X rise | 12.14 / 25.94 / 92.85 | 9.67 / 17.34 / 55.11 | 14.85 / 37.18 / 144.15 |
+| A4 -> X rise | 12.15 / 25.95 / 92.86 | 9.68 / 17.34 / 55.11 | 14.86 / 37.19 / 144.16 |
+| A5 -> X rise | 12.15 / 25.96 / 92.87 | 9.67 / 17.35 / 55.12 | 14.86 / 37.20 / 144.18 |
+| A6 -> X rise | 12.15 / 25.96 / 92.87 | 9.67 / 17.35 / 55.12 | 14.86 / 37.20 / 144.17 |
+| A7 -> X rise | 12.15 / 25.98 / 92.89 | 9.67 / 17.36 / 55.14 | 14.87 / 37.22 / 144.20 |
+| CLK -> X fall | 22.22 / 22.79 / 25.36 | 17.97 / 18.44 / 19.25 | 27.13 / 28.25 / 36.53 |
+| A0 fall, no output change | 0.41 / 0.24 / 0.18 | 0.33 / 0.20 / 0.15 | 0.48 / 0.26 / 0.20 |
+| A1 fall, no output change | 0.41 / 0.24 / 0.19 | 0.31 / 0.19 / 0.14 | 0.49 / 0.27 / 0.21 |
+| A2 fall, no output change | 0.40 / 0.24 / 0.19 | 0.31 / 0.19 / 0.14 | 0.49 / 0.27 / 0.21 |
+| A3 fall, no output change | 0.40 / 0.24 / 0.19 | 0.31 / 0.19 / 0.15 | 0.49 / 0.27 / 0.21 |
+| A4 fall, no output change | 0.40 / 0.24 / 0.19 | 0.31 / 0.19 / 0.14 | 0.48 / 0.27 / 0.21 |
+| A5 fall, no output change | 0.38 / 0.22 / 0.17 | 0.29 / 0.17 / 0.13 | 0.46 / 0.25 / 0.19 |
+| A6 fall, no output change | 0.39 / 0.23 / 0.18 | 0.30 / 0.18 / 0.14 | 0.46 / 0.25 / 0.20 |
+| A7 fall, no output change | 0.38 / 0.22 / 0.18 | 0.29 / 0.17 / 0.13 | 0.45 / 0.25 / 0.20 |
+| CLK rise, no output change | -1.19 / -1.08 / 1.28 | -0.85 / -0.87 / -0.03 | -1.56 / -0.92 / 6.70 |
+| CLK fall, no output change | 4.50 / 4.17 / 6.53 | 3.50 / 3.24 / 3.92 | 5.67 / 5.80 / 13.52 |
 | leakage (nW) | 0.292 | 1.822 | 0.256 |
 
 ## Domino figures
 
 - keeper ratio K (evaluation window (KS)): 0.0411
 - keeper ratio K (after the delay (KS + KL1-KL2)): 0.0822
+
+## Waveforms
+
+The cell's `skerro sim skr_dor8_ck` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor8_ck_wave.png)
 
 ## Noise
 

@@ -10,6 +10,18 @@ Area 7.68 x 3.78 um = 29.03 um^2 (16 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)`
 
+## Function table
+
+| CLK | A0..A7 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | x |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A7 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -27,58 +39,111 @@ Area 7.68 x 3.78 um = 29.03 um^2 (16 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor8_df_pinout.png)
 
 ![schematic](skr_dor8_df_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor8_df_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 732 (338) | 1415 (653) | 360 (164) |
-| A1 -> X rise | 733 (338) | 1415 (653) | 360 (164) |
-| A2 -> X rise | 732 (338) | 1415 (653) | 360 (164) |
-| A3 -> X rise | 732 (338) | 1415 (653) | 360 (164) |
-| A4 -> X rise | 732 (338) | 1415 (653) | 360 (164) |
-| A5 -> X rise | 732 (338) | 1415 (653) | 360 (164) |
-| A6 -> X rise | 732 (338) | 1415 (653) | 360 (164) |
-| A7 -> X rise | 732 (338) | 1414 (653) | 360 (164) |
-| CLK -> X fall | 326 (146) | 499 (238) | 222 (98) |
+| A0 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A1 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A2 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A3 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A4 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A5 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A6 -> X rise | 486 (179) / 1185 (579) / 4070 (1648) | 978 (351) / 2149 (1101) / 6341 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| A7 -> X rise | 485 (179) / 1185 (579) / 4070 (1648) | 977 (351) / 2149 (1101) / 6340 (3036) | 220 (85) / 648 (283) / 2548 (821) |
+| CLK -> X fall | 204 (65) / 555 (299) / 1728 (1209) | 322 (102) / 819 (492) / 2683 (2005) | 132 (43) / 395 (204) / 1058 (829) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| hold_rising A0 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A0 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A0 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A0 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A1 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A1 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A1 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A1 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A2 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A2 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A2 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A2 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A3 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A3 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A3 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A3 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A4 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A4 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A4 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A4 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A5 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A5 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A5 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A5 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A6 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A6 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A6 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A6 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A7 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A7 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A7 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A7 fall vs CLK | 0 | 0 | 0 |
+| min_pulse_width_high CLK | 564 | 1140 | 258 |
+| min_pulse_width_low CLK | 147 | 224 | 100 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 18.59 | 14.86 | 22.63 |
-| A1 -> X rise | 18.58 | 14.86 | 22.62 |
-| A2 -> X rise | 18.58 | 14.86 | 22.62 |
-| A3 -> X rise | 18.58 | 14.86 | 22.62 |
-| A4 -> X rise | 18.58 | 14.86 | 22.62 |
-| A5 -> X rise | 18.58 | 14.86 | 22.62 |
-| A6 -> X rise | 18.58 | 14.86 | 22.62 |
-| A7 -> X rise | 18.58 | 14.85 | 22.62 |
-| CLK -> X fall | 24.56 | 19.84 | 30.00 |
-| A0 fall, no output change | 0.47 | 0.40 | 0.58 |
-| A1 fall, no output change | 0.40 | 0.34 | 0.48 |
-| A2 fall, no output change | 0.39 | 0.34 | 0.48 |
-| A3 fall, no output change | 0.39 | 0.34 | 0.48 |
-| A4 fall, no output change | 0.39 | 0.34 | 0.48 |
-| A5 fall, no output change | 0.39 | 0.34 | 0.48 |
-| A6 fall, no output change | 0.39 | 0.34 | 0.48 |
-| A7 fall, no output change | 0.39 | 0.33 | 0.48 |
-| CLK rise, no output change | -0.99 | -0.74 | -1.31 |
-| CLK fall, no output change | 0.99 | 0.74 | 1.32 |
+| A0 -> X rise | 18.25 / 19.88 / 28.56 | 14.62 / 15.85 / 21.60 | 22.32 / 24.02 / 36.46 |
+| A1 -> X rise | 18.24 / 19.87 / 28.57 | 14.61 / 15.85 / 21.60 | 22.31 / 24.02 / 36.48 |
+| A2 -> X rise | 18.24 / 19.88 / 28.57 | 14.61 / 15.85 / 21.61 | 22.31 / 24.02 / 36.48 |
+| A3 -> X rise | 18.24 / 19.88 / 28.57 | 14.61 / 15.85 / 21.61 | 22.31 / 24.02 / 36.48 |
+| A4 -> X rise | 18.24 / 19.88 / 28.57 | 14.61 / 15.85 / 21.61 | 22.31 / 24.02 / 36.48 |
+| A5 -> X rise | 18.24 / 19.88 / 28.57 | 14.61 / 15.85 / 21.61 | 22.31 / 24.02 / 36.48 |
+| A6 -> X rise | 18.24 / 19.88 / 28.57 | 14.61 / 15.85 / 21.61 | 22.31 / 24.02 / 36.48 |
+| A7 -> X rise | 18.23 / 19.87 / 28.57 | 14.61 / 15.84 / 21.61 | 22.30 / 24.02 / 36.48 |
+| CLK -> X fall | 23.97 / 24.98 / 25.23 | 19.32 / 20.21 / 20.42 | 29.50 / 30.42 / 31.18 |
+| A0 fall, no output change | 0.59 / 0.36 / 0.27 | 0.45 / 0.31 / 0.22 | 0.80 / 0.46 / 0.36 |
+| A1 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.71 / 0.36 / 0.27 |
+| A2 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.70 / 0.36 / 0.26 |
+| A3 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.70 / 0.36 / 0.26 |
+| A4 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.70 / 0.36 / 0.26 |
+| A5 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.70 / 0.36 / 0.26 |
+| A6 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.70 / 0.36 / 0.26 |
+| A7 fall, no output change | 0.51 / 0.28 / 0.20 | 0.38 / 0.25 / 0.16 | 0.69 / 0.36 / 0.26 |
+| CLK rise, no output change | -0.92 / -1.08 / -1.20 | -0.70 / -0.80 / -0.90 | -1.18 / -1.42 / -1.54 |
+| CLK fall, no output change | 0.91 / 1.08 / 1.21 | 0.70 / 0.81 / 0.92 | 1.20 / 1.43 / 1.56 |
 | leakage (nW) | 0.322 | 1.877 | 0.311 |
 
 ## Domino figures
 
 - keeper ratio K (keeper): 0.0224
+
+## Waveforms
+
+The cell's `skerro sim skr_dor8_df` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor8_df_wave.png)
 
 ## Noise
 

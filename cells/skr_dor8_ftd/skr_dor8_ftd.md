@@ -10,6 +10,18 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)`
 
+## Function table
+
+| CLK | A0..A7 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | 0 |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A7 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -27,60 +39,81 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor8_ftd_pinout.png)
 
 ![schematic](skr_dor8_ftd_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor8_ftd_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 165 (63) | 241 (97) | 122 (43) |
-| A1 -> X rise | 165 (63) | 240 (97) | 122 (43) |
-| A2 -> X rise | 165 (63) | 240 (97) | 122 (43) |
-| A3 -> X rise | 165 (63) | 240 (97) | 122 (43) |
-| A4 -> X rise | 165 (63) | 240 (97) | 122 (43) |
-| A5 -> X rise | 165 (63) | 240 (97) | 122 (43) |
-| A6 -> X rise | 165 (63) | 240 (97) | 122 (43) |
-| A7 -> X rise | 165 (63) | 240 (96) | 122 (43) |
-| CLK -> X rise | 187 (63) | 278 (96) | 134 (43) |
-| CLK -> X fall | 348 (134) | 534 (219) | 236 (90) |
+| A0 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 140 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A1 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 139 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A2 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 140 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A3 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 139 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A4 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 139 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A5 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 139 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A6 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 139 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| A7 -> X rise | 87 (25) / 323 (133) / 1257 (542) | 139 (39) / 435 (201) / 1630 (824) | 59 (18) / 243 (91) / 910 (363) |
+| CLK -> X rise | 108 (25) / 334 (131) / 1210 (544) | 174 (39) / 466 (201) / 1620 (824) | 74 (18) / 243 (90) / 859 (362) |
+| CLK -> X fall | 223 (52) / 579 (286) / 1902 (1194) | 349 (84) / 852 (475) / 2815 (1986) | 144 (34) / 417 (194) / 1360 (815) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| min_pulse_width_high CLK | 92 | 145 | 68 |
+| min_pulse_width_low CLK | 127 | 194 | 86 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 15.61 | 11.76 | 20.07 |
-| A1 -> X rise | 15.62 | 11.77 | 20.08 |
-| A2 -> X rise | 15.62 | 11.76 | 20.08 |
-| A3 -> X rise | 15.62 | 11.77 | 20.08 |
-| A4 -> X rise | 15.62 | 11.77 | 20.08 |
-| A5 -> X rise | 15.62 | 11.77 | 20.08 |
-| A6 -> X rise | 15.62 | 11.77 | 20.09 |
-| A7 -> X rise | 15.64 | 11.78 | 20.11 |
-| CLK -> X rise | 14.54 | 11.12 | 18.25 |
-| CLK -> X fall | 27.21 | 22.04 | 33.64 |
-| A0 fall, no output change | 0.37 | 0.33 | 0.44 |
-| A1 fall, no output change | 0.42 | 0.32 | 0.42 |
-| A2 fall, no output change | 0.43 | 0.33 | 0.43 |
-| A3 fall, no output change | 0.42 | 0.32 | 0.42 |
-| A4 fall, no output change | 0.42 | 0.32 | 0.42 |
-| A5 fall, no output change | 0.42 | 0.32 | 0.42 |
-| A6 fall, no output change | 0.42 | 0.32 | 0.42 |
-| A7 fall, no output change | 0.40 | 0.31 | 0.40 |
-| CLK rise, no output change | -1.20 | -0.92 | -1.57 |
-| CLK fall, no output change | 1.21 | 0.93 | 1.56 |
+| A0 -> X rise | 13.11 / 20.73 / 57.22 | 10.26 / 14.21 / 33.22 | 16.27 / 28.47 / 85.61 |
+| A1 -> X rise | 13.12 / 20.74 / 57.23 | 10.27 / 14.22 / 33.24 | 16.27 / 28.48 / 85.63 |
+| A2 -> X rise | 13.11 / 20.74 / 57.22 | 10.26 / 14.22 / 33.23 | 16.27 / 28.48 / 85.62 |
+| A3 -> X rise | 13.11 / 20.74 / 57.23 | 10.26 / 14.22 / 33.23 | 16.27 / 28.48 / 85.63 |
+| A4 -> X rise | 13.12 / 20.74 / 57.23 | 10.26 / 14.22 / 33.24 | 16.27 / 28.48 / 85.63 |
+| A5 -> X rise | 13.12 / 20.74 / 57.23 | 10.26 / 14.22 / 33.24 | 16.27 / 28.48 / 85.63 |
+| A6 -> X rise | 13.12 / 20.75 / 57.23 | 10.27 / 14.22 / 33.24 | 16.27 / 28.49 / 85.63 |
+| A7 -> X rise | 13.13 / 20.77 / 57.26 | 10.27 / 14.24 / 33.26 | 16.28 / 28.52 / 85.66 |
+| CLK -> X rise | 12.43 / 18.04 / 49.12 | 9.74 / 12.78 / 28.18 | 15.36 / 24.33 / 78.12 |
+| CLK -> X fall | 26.72 / 27.80 / 32.31 | 21.51 / 22.50 / 24.19 | 33.51 / 34.85 / 50.49 |
+| A0 fall, no output change | 0.53 / 0.28 / 0.20 | 0.41 / 0.24 / 0.17 | 0.70 / 0.35 / 0.26 |
+| A1 fall, no output change | 0.58 / 0.33 / 0.25 | 0.40 / 0.23 / 0.16 | 0.68 / 0.33 / 0.24 |
+| A2 fall, no output change | 0.58 / 0.33 / 0.26 | 0.40 / 0.24 / 0.17 | 0.69 / 0.33 / 0.25 |
+| A3 fall, no output change | 0.58 / 0.33 / 0.25 | 0.40 / 0.24 / 0.17 | 0.68 / 0.33 / 0.25 |
+| A4 fall, no output change | 0.58 / 0.33 / 0.25 | 0.40 / 0.24 / 0.16 | 0.68 / 0.33 / 0.24 |
+| A5 fall, no output change | 0.58 / 0.33 / 0.25 | 0.40 / 0.24 / 0.16 | 0.68 / 0.33 / 0.24 |
+| A6 fall, no output change | 0.58 / 0.33 / 0.25 | 0.40 / 0.23 / 0.16 | 0.68 / 0.33 / 0.24 |
+| A7 fall, no output change | 0.56 / 0.31 / 0.24 | 0.38 / 0.22 / 0.15 | 0.65 / 0.31 / 0.23 |
+| CLK rise, no output change | -1.18 / -1.21 / -1.21 | -0.91 / -0.93 / -0.93 | -1.56 / -1.57 / -1.57 |
+| CLK fall, no output change | 1.20 / 1.22 / 1.22 | 0.93 / 0.94 / 0.95 | 1.56 / 1.56 / 1.56 |
 | leakage (nW) | 0.216 | 1.361 | 0.224 |
 
 ## Domino figures
 
 - keeper ratio K (keeper): 0.0822
+
+## Waveforms
+
+The cell's `skerro sim skr_dor8_ftd` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor8_ftd_wave.png)
 
 ## Noise
 

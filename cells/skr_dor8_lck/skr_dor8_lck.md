@@ -10,6 +10,18 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)`
 
+## Function table
+
+| CLK | A0..A7 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | 0 |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A7 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -27,60 +39,81 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor8_lck_pinout.png)
 
 ![schematic](skr_dor8_lck_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor8_lck_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 860 (165) | 1508 (293) | 447 (93) |
-| A1 -> X rise | 858 (166) | 1503 (293) | 446 (93) |
-| A2 -> X rise | 857 (166) | 1501 (293) | 446 (93) |
-| A3 -> X rise | 857 (166) | 1501 (293) | 446 (93) |
-| A4 -> X rise | 857 (166) | 1501 (293) | 446 (93) |
-| A5 -> X rise | 857 (166) | 1501 (293) | 446 (93) |
-| A6 -> X rise | 857 (166) | 1501 (293) | 446 (93) |
-| A7 -> X rise | 857 (166) | 1501 (293) | 446 (93) |
-| CLK -> X rise | 746 (167) | 1324 (292) | 381 (92) |
-| CLK -> X fall | 581 (251) | 914 (406) | 392 (170) |
+| A0 -> X rise | 714 (116) / 1112 (232) / 3023 (700) | 1285 (208) / 1824 (397) / 3942 (1101) | 346 (62) / 657 (136) / 2339 (445) |
+| A1 -> X rise | 712 (116) / 1109 (233) / 3020 (701) | 1279 (208) / 1818 (397) / 3936 (1101) | 345 (62) / 656 (136) / 2338 (445) |
+| A2 -> X rise | 711 (115) / 1108 (233) / 3019 (701) | 1278 (209) / 1816 (397) / 3935 (1101) | 345 (62) / 655 (136) / 2338 (445) |
+| A3 -> X rise | 711 (115) / 1108 (233) / 3019 (701) | 1278 (209) / 1816 (397) / 3935 (1101) | 345 (62) / 655 (136) / 2338 (445) |
+| A4 -> X rise | 711 (115) / 1108 (233) / 3019 (701) | 1278 (209) / 1816 (397) / 3935 (1101) | 345 (62) / 655 (136) / 2338 (445) |
+| A5 -> X rise | 711 (115) / 1108 (233) / 3019 (701) | 1278 (209) / 1816 (397) / 3935 (1101) | 345 (62) / 655 (136) / 2338 (445) |
+| A6 -> X rise | 711 (115) / 1108 (233) / 3019 (701) | 1278 (209) / 1816 (397) / 3935 (1101) | 345 (62) / 655 (136) / 2338 (445) |
+| A7 -> X rise | 711 (115) / 1108 (233) / 3019 (701) | 1278 (209) / 1817 (397) / 3935 (1101) | 345 (62) / 655 (136) / 2338 (445) |
+| CLK -> X rise | 626 (116) / 887 (233) / 1593 (713) | 1118 (208) / 1543 (396) / 2558 (1102) | 308 (62) / 475 (136) / 905 (468) |
+| CLK -> X fall | 404 (119) / 866 (476) / 2569 (1803) | 642 (189) / 1331 (784) / 3864 (3012) | 268 (80) / 609 (321) / 1840 (1226) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| min_pulse_width_high CLK | 738 | 1333 | 360 |
+| min_pulse_width_low CLK | 478 | 778 | 332 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 53.37 | 41.02 | 62.63 |
-| A1 -> X rise | 53.37 | 41.02 | 62.65 |
-| A2 -> X rise | 53.34 | 41.00 | 62.63 |
-| A3 -> X rise | 53.34 | 40.99 | 62.62 |
-| A4 -> X rise | 53.34 | 40.99 | 62.62 |
-| A5 -> X rise | 53.34 | 40.99 | 62.62 |
-| A6 -> X rise | 53.34 | 40.99 | 62.62 |
-| A7 -> X rise | 53.33 | 40.99 | 62.61 |
-| CLK -> X rise | 49.66 | 37.29 | 59.29 |
-| CLK -> X fall | 48.27 | 37.73 | 55.96 |
-| A0 fall, no output change | 6.47 | 3.98 | 11.04 |
-| A1 fall, no output change | 6.45 | 3.97 | 10.97 |
-| A2 fall, no output change | 6.47 | 3.98 | 10.98 |
-| A3 fall, no output change | 6.47 | 3.98 | 10.99 |
-| A4 fall, no output change | 6.47 | 3.98 | 10.99 |
-| A5 fall, no output change | 6.47 | 3.98 | 10.99 |
-| A6 fall, no output change | 6.47 | 3.98 | 10.99 |
-| A7 fall, no output change | 6.48 | 3.99 | 11.00 |
-| CLK rise, no output change | 0.01 | -0.21 | 1.12 |
-| CLK fall, no output change | 4.60 | 3.31 | 6.98 |
+| A0 -> X rise | 43.91 / 73.73 / 208.94 | 34.57 / 54.27 / 138.52 | 48.67 / 93.53 / 302.47 |
+| A1 -> X rise | 43.92 / 73.72 / 208.89 | 34.58 / 54.27 / 138.49 | 48.69 / 93.54 / 302.42 |
+| A2 -> X rise | 43.89 / 73.70 / 208.85 | 34.55 / 54.25 / 138.46 | 48.67 / 93.52 / 302.37 |
+| A3 -> X rise | 43.89 / 73.70 / 208.84 | 34.55 / 54.24 / 138.46 | 48.67 / 93.52 / 302.37 |
+| A4 -> X rise | 43.89 / 73.70 / 208.84 | 34.55 / 54.24 / 138.46 | 48.67 / 93.52 / 302.37 |
+| A5 -> X rise | 43.89 / 73.70 / 208.84 | 34.55 / 54.24 / 138.46 | 48.67 / 93.52 / 302.37 |
+| A6 -> X rise | 43.89 / 73.70 / 208.84 | 34.55 / 54.24 / 138.46 | 48.67 / 93.52 / 302.37 |
+| A7 -> X rise | 43.88 / 73.69 / 208.84 | 34.54 / 54.24 / 138.46 | 48.66 / 93.50 / 302.36 |
+| CLK -> X rise | 39.13 / 72.69 / 229.66 | 30.32 / 51.83 / 145.92 | 43.48 / 94.87 / 347.62 |
+| CLK -> X fall | 37.40 / 71.09 / 213.66 | 30.33 / 52.56 / 137.93 | 40.55 / 90.66 / 330.43 |
+| A0 fall, no output change | 4.17 / 13.32 / 77.46 | 2.97 / 7.02 / 35.40 | 6.63 / 24.20 / 147.15 |
+| A1 fall, no output change | 4.16 / 13.31 / 77.46 | 2.96 / 7.01 / 35.39 | 6.57 / 24.11 / 146.92 |
+| A2 fall, no output change | 4.17 / 13.33 / 77.48 | 2.97 / 7.02 / 35.40 | 6.58 / 24.13 / 146.93 |
+| A3 fall, no output change | 4.17 / 13.33 / 77.48 | 2.97 / 7.02 / 35.40 | 6.58 / 24.13 / 146.93 |
+| A4 fall, no output change | 4.17 / 13.33 / 77.48 | 2.97 / 7.02 / 35.40 | 6.58 / 24.13 / 146.93 |
+| A5 fall, no output change | 4.17 / 13.33 / 77.48 | 2.97 / 7.02 / 35.40 | 6.58 / 24.13 / 146.93 |
+| A6 fall, no output change | 4.17 / 13.33 / 77.48 | 2.97 / 7.02 / 35.41 | 6.58 / 24.13 / 146.93 |
+| A7 fall, no output change | 4.18 / 13.33 / 77.48 | 2.98 / 7.03 / 35.41 | 6.59 / 24.14 / 146.94 |
+| CLK rise, no output change | -0.22 / 0.98 / 12.55 | -0.30 / 0.12 / 4.85 | 0.36 / 3.78 / 28.88 |
+| CLK fall, no output change | 4.08 / 6.29 / 19.81 | 3.12 / 4.08 / 10.24 | 5.98 / 10.09 / 37.21 |
 | leakage (nW) | 5946.522 | 2643.872 | 11363.241 |
 
 ## Domino figures
 
 - keeper ratio K (M6-M7 (N4)): 0.0497
+
+## Waveforms
+
+The cell's `skerro sim skr_dor8_lck` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor8_lck_wave.png)
 
 ## Noise
 

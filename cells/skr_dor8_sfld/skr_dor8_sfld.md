@@ -10,6 +10,18 @@ Area 5.28 x 3.78 um = 19.96 um^2 (11 sites of the kit's CoreSite).
 
 - `X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)`
 
+## Function table
+
+| CLK | A0..A7 | X before | X |
+|---|---|---|---|
+| 0 | all 0 | - | 0 |
+| 0 | any 1 | - | x |
+| 1 | all 0 | 0 | 0 |
+| 1 | any 1 | - | 1 |
+| 1 | all 0 | 1 | 1 |
+
+`X` before: the output when the row starts; `any 1`: at least one of A0..A7 high (the model gives the same answer for each alone); `x`: not defined (the datasheet's input rule is broken).
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -27,58 +39,111 @@ Area 5.28 x 3.78 um = 19.96 um^2 (11 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_dor8_sfld_pinout.png)
 
 ![schematic](skr_dor8_sfld_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_dor8_sfld_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 127 (52) | 177 (79) | 95 (35) |
-| A1 -> X rise | 127 (52) | 177 (79) | 95 (35) |
-| A2 -> X rise | 127 (52) | 177 (79) | 95 (35) |
-| A3 -> X rise | 127 (52) | 177 (79) | 95 (35) |
-| A4 -> X rise | 127 (52) | 177 (79) | 95 (35) |
-| A5 -> X rise | 127 (52) | 177 (79) | 95 (35) |
-| A6 -> X rise | 126 (52) | 177 (79) | 95 (35) |
-| A7 -> X rise | 126 (52) | 177 (79) | 95 (35) |
-| CLK -> X fall | 295 (127) | 449 (209) | 201 (85) |
+| A0 -> X rise | 57 (16) / 270 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 197 (83) / 721 (353) |
+| A1 -> X rise | 56 (16) / 269 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| A2 -> X rise | 56 (16) / 269 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| A3 -> X rise | 56 (16) / 269 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| A4 -> X rise | 56 (16) / 269 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| A5 -> X rise | 56 (16) / 269 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| A6 -> X rise | 56 (16) / 269 (123) / 1068 (531) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| A7 -> X rise | 56 (16) / 269 (123) / 1068 (530) | 88 (24) / 364 (187) / 1431 (810) | 39 (11) / 196 (83) / 721 (353) |
+| CLK -> X fall | 171 (45) / 521 (281) / 1650 (1189) | 270 (73) / 767 (463) / 2588 (1977) | 111 (29) / 371 (191) / 990 (813) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| hold_rising A0 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A0 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A0 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A0 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A1 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A1 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A1 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A1 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A2 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A2 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A2 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A2 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A3 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A3 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A3 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A3 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A4 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A4 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A4 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A4 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A5 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A5 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A5 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A5 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A6 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A6 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A6 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A6 fall vs CLK | 0 | 0 | 0 |
+| hold_rising A7 rise vs CLK | 0 | 0 | 0 |
+| hold_rising A7 fall vs CLK | 0 | 0 | 0 |
+| setup_falling A7 rise vs CLK | 0 | 0 | 0 |
+| setup_falling A7 fall vs CLK | 0 | 0 | 0 |
+| min_pulse_width_high CLK | 54 | 80 | 40 |
+| min_pulse_width_low CLK | 124 | 184 | 82 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 14.01 | 10.49 | 18.13 |
-| A1 -> X rise | 14.02 | 10.50 | 18.16 |
-| A2 -> X rise | 14.02 | 10.50 | 18.15 |
-| A3 -> X rise | 14.02 | 10.50 | 18.15 |
-| A4 -> X rise | 14.02 | 10.50 | 18.16 |
-| A5 -> X rise | 14.03 | 10.50 | 18.16 |
-| A6 -> X rise | 14.02 | 10.49 | 18.15 |
-| A7 -> X rise | 14.03 | 10.50 | 18.17 |
-| CLK -> X fall | 19.67 | 15.97 | 23.81 |
-| A0 fall, no output change | 0.35 | 0.29 | 0.36 |
-| A1 fall, no output change | 0.30 | 0.28 | 0.38 |
-| A2 fall, no output change | 0.30 | 0.28 | 0.39 |
-| A3 fall, no output change | 0.30 | 0.28 | 0.39 |
-| A4 fall, no output change | 0.30 | 0.28 | 0.38 |
-| A5 fall, no output change | 0.29 | 0.27 | 0.38 |
-| A6 fall, no output change | 0.30 | 0.28 | 0.39 |
-| A7 fall, no output change | 0.30 | 0.27 | 0.38 |
-| CLK rise, no output change | -1.23 | -0.94 | -1.60 |
-| CLK fall, no output change | 1.24 | 0.95 | 1.59 |
+| A0 -> X rise | 11.82 / 18.67 / 51.34 | 9.30 / 12.85 / 30.17 | 14.59 / 25.48 / 75.80 |
+| A1 -> X rise | 11.83 / 18.70 / 51.37 | 9.30 / 12.87 / 30.19 | 14.60 / 25.51 / 75.83 |
+| A2 -> X rise | 11.82 / 18.69 / 51.36 | 9.30 / 12.86 / 30.19 | 14.59 / 25.51 / 75.82 |
+| A3 -> X rise | 11.83 / 18.69 / 51.36 | 9.30 / 12.86 / 30.19 | 14.59 / 25.51 / 75.82 |
+| A4 -> X rise | 11.82 / 18.70 / 51.37 | 9.30 / 12.87 / 30.20 | 14.59 / 25.52 / 75.83 |
+| A5 -> X rise | 11.83 / 18.70 / 51.38 | 9.30 / 12.88 / 30.20 | 14.59 / 25.53 / 75.84 |
+| A6 -> X rise | 11.82 / 18.69 / 51.37 | 9.29 / 12.87 / 30.19 | 14.58 / 25.51 / 75.83 |
+| A7 -> X rise | 11.82 / 18.71 / 51.39 | 9.29 / 12.88 / 30.21 | 14.58 / 25.54 / 75.85 |
+| CLK -> X fall | 19.12 / 19.99 / 20.22 | 15.49 / 16.29 / 16.44 | 23.41 / 24.22 / 24.91 |
+| A0 fall, no output change | 0.49 / 0.29 / 0.22 | 0.38 / 0.23 / 0.18 | 0.57 / 0.31 / 0.24 |
+| A1 fall, no output change | 0.43 / 0.24 / 0.17 | 0.36 / 0.22 / 0.17 | 0.59 / 0.33 / 0.26 |
+| A2 fall, no output change | 0.43 / 0.24 / 0.18 | 0.37 / 0.23 / 0.17 | 0.59 / 0.34 / 0.27 |
+| A3 fall, no output change | 0.44 / 0.24 / 0.18 | 0.37 / 0.23 / 0.17 | 0.60 / 0.34 / 0.27 |
+| A4 fall, no output change | 0.43 / 0.24 / 0.18 | 0.36 / 0.22 / 0.17 | 0.59 / 0.33 / 0.26 |
+| A5 fall, no output change | 0.42 / 0.23 / 0.17 | 0.35 / 0.22 / 0.17 | 0.58 / 0.33 / 0.26 |
+| A6 fall, no output change | 0.43 / 0.25 / 0.19 | 0.36 / 0.23 / 0.18 | 0.59 / 0.34 / 0.27 |
+| A7 fall, no output change | 0.41 / 0.24 / 0.18 | 0.35 / 0.22 / 0.17 | 0.57 / 0.33 / 0.27 |
+| CLK rise, no output change | -1.21 / -1.24 / -1.24 | -0.93 / -0.94 / -0.94 | -1.59 / -1.60 / -1.60 |
+| CLK fall, no output change | 1.22 / 1.25 / 1.25 | 0.94 / 0.96 / 0.97 | 1.58 / 1.60 / 1.60 |
 | leakage (nW) | 0.282 | 1.820 | 0.241 |
 
 ## Domino figures
 
 - keeper ratio K (keeper): 0.0411
+
+## Waveforms
+
+The cell's `skerro sim skr_dor8_sfld` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_dor8_sfld_wave.png)
 
 ## Noise
 

@@ -6,52 +6,79 @@ Two cross-coupled NOR2 gates and an output inverter: QB = !(HIT | Y), Y = !(QB |
 
 Area 4.32 x 3.78 um = 16.33 um^2 (9 sites of the kit's CoreSite).
 
-## Function
+## State table
 
-- `Q = IQ`
+| HIT | RD | Q before | Q |
+|---|---|---|---|
+| 0 | ↓ | 0 | 0 |
+| ↑ | - | 0 | 1 |
+| ↓ | 0 | 1 | 1 |
+| 0 | ↑ | - | 0 |
+| 1 | ↑ | 1 | 1 |
+| ↓ | 1 | 1 | 0 |
+| 1 | ↓ | 1 | 1 |
+| ↑ | 0 | 1 | 1 |
+
+Folded from the model's own check walk (17 steps): ↑/↓ an input's edge in that step, `-` either level, `before` the output's value when the step starts; `x`: not defined by the model.
 
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
-| HIT | input | 1.74 / 1.67 / 1.83 |
-| RD | input | 1.56 / 1.49 / 1.63 |
+| HIT | input | 1.42 / 1.36 / 1.48 |
+| RD | input | 1.49 / 1.43 / 1.57 |
 | Q | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_hitlat_x1_pinout.png)
 
 ![schematic](skr_hitlat_x1_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_hitlat_x1_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| HIT -> Q rise | 224 (184) | 335 (288) | 156 (118) |
-| RD -> Q fall | 371 (197) | 590 (330) | 246 (132) |
+| HIT -> Q rise | 68 (22) / 517 (486) / 1992 (2213) | 107 (35) / 771 (753) / 3107 (3434) | 46 (15) / 346 (312) / 1239 (1414) |
+| RD -> Q fall | 193 (37) / 667 (504) / 2192 (2274) | 310 (60) / 1072 (854) / 3656 (3860) | 124 (24) / 441 (339) / 1417 (1525) |
 
 ## Constraints
 
-Both slews 0.51636 ns, in ps.
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
 
 | constraint | typ | slow | fast |
 |---|---|---|---|
-| hold_falling HIT fall vs RD | -1 | 13 | -11 |
+| min_pulse_width_high HIT | 72 | 115 | 54 |
+| non_seq_hold_falling HIT fall vs RD | -17 | -3 | -20 |
+| min_pulse_width_high RD | 66 | 105 | 45 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| HIT -> Q rise | 6.51 | 5.24 | 7.97 |
-| RD -> Q fall | 8.15 | 6.56 | 9.87 |
+| HIT -> Q rise | 6.49 / 6.38 / 8.70 | 5.21 / 5.09 / 5.83 | 7.95 / 8.47 / 15.58 |
+| RD -> Q fall | 8.04 / 7.93 / 10.09 | 6.39 / 6.36 / 6.94 | 9.94 / 10.44 / 17.29 |
+| HIT fall, no output change | 0.66 / 0.67 / 0.68 | 0.55 / 0.55 / 0.56 | 0.81 / 0.81 / 0.81 |
+| RD fall, no output change | 1.08 / 1.08 / 1.08 | 0.85 / 0.85 / 0.86 | 1.38 / 1.38 / 1.38 |
 | leakage (nW) | 0.074 | 0.379 | 0.127 |
+
+## Waveforms
+
+The cell's `skerro sim skr_hitlat_x1` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_hitlat_x1_wave.png)
 
 ## Against the kit
 

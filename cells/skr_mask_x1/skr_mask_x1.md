@@ -6,69 +6,95 @@ D enters through a tristate inverter enabled by EN (so D only sees gates), M = !
 
 Area 4.32 x 3.78 um = 16.33 um^2 (9 sites of the kit's CoreSite).
 
-## Function
+## State table
 
-- `Q = IQ`
-- `QN = IQN`
+| D | EN | Q before | QN before | Q | QN |
+|---|---|---|---|---|---|
+| ↑ | 1 | 0 | 1 | 1 | 0 |
+| 1 | ↓ | 1 | 0 | 1 | 0 |
+| ↓ | 0 | 1 | 0 | 1 | 0 |
+| ↑ | 0 | 1 | 0 | 1 | 0 |
+| 0 | ↑ | 1 | 0 | 0 | 1 |
+| 0 | ↓ | 0 | 1 | 0 | 1 |
+| ↑ | 0 | 0 | 1 | 0 | 1 |
+| ↓ | 0 | 0 | 1 | 0 | 1 |
+| ↑ | ↑ | 0 | 1 | 1 | 0 |
+| ↓ | 1 | 1 | 0 | 0 | 1 |
+
+Folded from the model's own check walk (14 steps): ↑/↓ an input's edge in that step, `-` either level, `before` the output's value when the step starts; `x`: not defined by the model.
 
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
 | D | input | 1.71 / 1.63 / 1.80 |
-| EN | input | 3.83 / 3.72 / 3.96 |
+| EN | input | 3.85 / 3.73 / 3.97 |
 | Q | output | - |
 | QN | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_mask_x1_pinout.png)
 
 ![schematic](skr_mask_x1_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_mask_x1_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| D -> Q rise | 273 (204) | 420 (316) | 185 (132) |
-| D -> Q fall | 330 (216) | 523 (361) | 218 (145) |
-| EN -> Q rise | 257 (206) | 396 (317) | 175 (132) |
-| EN -> Q fall | 356 (215) | 568 (361) | 239 (145) |
-| D -> QN rise | 352 (187) | 545 (289) | 229 (120) |
-| D -> QN fall | 318 (192) | 514 (325) | 215 (128) |
-| EN -> QN rise | 379 (186) | 590 (291) | 248 (119) |
-| EN -> QN fall | 305 (191) | 488 (326) | 208 (129) |
+| D -> Q rise | 120 (43) / 563 (508) / 2080 (2236) | 196 (67) / 847 (787) / 3224 (3466) | 81 (30) / 376 (326) / 1340 (1430) |
+| D -> Q fall | 162 (54) / 630 (522) / 2247 (2295) | 258 (86) / 998 (883) / 3666 (3890) | 104 (36) / 424 (352) / 1498 (1541) |
+| EN -> Q rise | 106 (43) / 545 (508) / 2025 (2237) | 175 (66) / 821 (786) / 3141 (3468) | 71 (30) / 365 (327) / 1317 (1432) |
+| EN -> Q fall | 187 (54) / 652 (523) / 2166 (2290) | 301 (86) / 1052 (883) / 3611 (3888) | 120 (36) / 430 (352) / 1423 (1538) |
+| D -> QN rise | 204 (28) / 631 (491) / 2136 (2218) | 328 (44) / 960 (761) / 3286 (3442) | 130 (19) / 419 (314) / 1377 (1416) |
+| D -> QN fall | 160 (27) / 623 (503) / 2218 (2275) | 263 (44) / 993 (854) / 3678 (3861) | 106 (18) / 421 (339) / 1447 (1526) |
+| EN -> QN rise | 228 (28) / 655 (492) / 2077 (2218) | 368 (44) / 1012 (761) / 3250 (3441) | 145 (19) / 429 (314) / 1313 (1415) |
+| EN -> QN fall | 147 (27) / 605 (504) / 2152 (2275) | 243 (44) / 970 (854) / 3589 (3861) | 97 (18) / 408 (338) / 1407 (1527) |
 
 ## Constraints
 
-Both slews 0.51636 ns, in ps.
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
 
 | constraint | typ | slow | fast |
 |---|---|---|---|
-| setup_falling D rise vs EN | 452 | 580 | 359 |
-| setup_falling D fall vs EN | 190 | 287 | 121 |
-| hold_falling D rise vs EN | -330 | -454 | -242 |
-| hold_falling D fall vs EN | -155 | -229 | -98 |
+| setup_falling D rise vs EN | 825 | 1034 | 743 |
+| setup_falling D fall vs EN | 245 | 382 | 151 |
+| hold_falling D rise vs EN | -536 | -746 | -422 |
+| hold_falling D fall vs EN | -202 | -310 | -123 |
+| min_pulse_width_high EN | 86 | 145 | 59 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| D -> Q rise | 5.72 | 4.62 | 7.15 |
-| D -> Q fall | 12.24 | 9.72 | 15.42 |
-| EN -> Q rise | 5.45 | 4.51 | 6.84 |
-| EN -> Q fall | 10.70 | 8.59 | 13.40 |
-| D -> QN rise | 10.62 | 8.42 | 13.28 |
-| D -> QN fall | 7.01 | 5.69 | 8.53 |
-| EN -> QN rise | 8.99 | 7.27 | 11.08 |
-| EN -> QN fall | 6.79 | 5.59 | 8.28 |
+| D -> Q rise | 5.51 / 6.08 / 10.43 | 4.48 / 4.79 / 6.76 | 6.70 / 8.25 / 21.37 |
+| D -> Q fall | 11.87 / 12.68 / 17.26 | 9.43 / 9.97 / 12.15 | 14.78 / 16.75 / 30.41 |
+| EN -> Q rise | 5.53 / 5.90 / 13.58 | 4.62 / 4.57 / 7.72 | 6.51 / 8.91 / 32.90 |
+| EN -> Q fall | 10.54 / 11.17 / 16.63 | 8.48 / 8.78 / 11.28 | 12.89 / 14.98 / 32.57 |
+| D -> QN rise | 10.54 / 10.57 / 12.44 | 8.35 / 8.37 / 8.76 | 13.16 / 13.52 / 21.75 |
+| D -> QN fall | 6.95 / 7.01 / 8.92 | 5.65 / 5.64 / 6.10 | 8.44 / 9.34 / 17.17 |
+| EN -> QN rise | 9.10 / 9.01 / 11.48 | 7.32 / 7.08 / 7.78 | 11.14 / 11.61 / 21.92 |
+| EN -> QN fall | 6.96 / 6.81 / 10.50 | 5.78 / 5.45 / 6.61 | 8.24 / 9.48 / 22.90 |
+| EN fall, no output change | 4.92 / 4.92 / 7.58 | 3.94 / 3.80 / 4.63 | 6.00 / 6.84 / 16.59 |
 | leakage (nW) | 0.092 | 0.511 | 0.148 |
+
+## Waveforms
+
+The cell's `skerro sim skr_mask_x1` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_mask_x1_wave.png)
 
 ## Against the kit
 

@@ -10,6 +10,13 @@ Area 2.88 x 3.78 um = 10.89 um^2 (6 sites of the kit's CoreSite).
 
 - `X = A`
 
+## Truth table
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -19,30 +26,42 @@ Area 2.88 x 3.78 um = 10.89 um^2 (6 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_pclkbuf_x2_pinout.png)
 
 ![schematic](skr_pclkbuf_x2_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_pclkbuf_x2_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A -> X rise | 141 (58) | 204 (91) | 105 (39) |
-| A -> X fall | 146 (61) | 209 (100) | 106 (42) |
+| A -> X rise | 69 (20) / 284 (137) / 946 (582) | 109 (32) / 395 (208) / 1374 (894) | 48 (14) / 205 (91) / 674 (387) |
+| A -> X fall | 71 (20) / 284 (143) / 851 (604) | 107 (31) / 409 (232) / 1331 (998) | 48 (13) / 198 (98) / 558 (422) |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A -> X rise | 8.26 | 6.67 | 10.27 |
-| A -> X fall | 12.29 | 9.85 | 15.24 |
+| A -> X rise | 7.97 / 8.44 / 13.08 | 6.36 / 6.64 / 8.20 | 9.96 / 11.48 / 27.85 |
+| A -> X fall | 11.77 / 12.51 / 17.20 | 9.36 / 9.84 / 11.32 | 14.64 / 16.53 / 33.06 |
 | leakage (nW) | 0.147 | 0.813 | 0.239 |
+
+## Waveforms
+
+The cell's `skerro sim skr_pclkbuf_x2` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_pclkbuf_x2_wave.png)
 
 ## Against the kit
 

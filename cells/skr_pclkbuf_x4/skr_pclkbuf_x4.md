@@ -10,6 +10,13 @@ Area 3.84 x 3.78 um = 14.52 um^2 (8 sites of the kit's CoreSite).
 
 - `X = A`
 
+## Truth table
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -19,30 +26,42 @@ Area 3.84 x 3.78 um = 14.52 um^2 (8 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_pclkbuf_x4_pinout.png)
 
 ![schematic](skr_pclkbuf_x4_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_pclkbuf_x4_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A -> X rise | 139 (43) | 200 (68) | 105 (30) |
-| A -> X fall | 142 (45) | 201 (72) | 103 (30) |
+| A -> X rise | 80 (24) / 265 (84) / 829 (327) | 126 (38) / 356 (123) / 1157 (482) | 55 (16) / 199 (61) / 613 (232) |
+| A -> X fall | 82 (23) / 260 (88) / 707 (334) | 123 (36) / 357 (136) / 1062 (531) | 55 (15) / 186 (64) / 460 (243) |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A -> X rise | 16.57 | 13.26 | 20.83 |
-| A -> X fall | 21.33 | 17.07 | 26.57 |
+| A -> X rise | 16.33 / 16.88 / 23.75 | 12.87 / 13.28 / 15.67 | 20.97 / 22.70 / 46.50 |
+| A -> X fall | 20.75 / 21.71 / 28.65 | 16.41 / 17.15 / 19.38 | 26.17 / 28.52 / 52.63 |
 | leakage (nW) | 0.273 | 1.510 | 0.455 |
+
+## Waveforms
+
+The cell's `skerro sim skr_pclkbuf_x4` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_pclkbuf_x4_wave.png)
 
 ## Against the kit
 

@@ -10,6 +10,16 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 
 - `X = A`
 
+## State table
+
+| A | X before | X |
+|---|---|---|
+| ↑ | 0 | 1 |
+| ↓ | 1 | x |
+| 1 | 1 | 1 |
+
+Folded from the model's own check walk (15 steps): ↑/↓ an input's edge in that step, `-` either level, `before` the output's value when the step starts; `x`: not defined by the model.
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -19,30 +29,50 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_stretch_x1_pinout.png)
 
 ![schematic](skr_stretch_x1_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_stretch_x1_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A -> X rise | 280 (138) | 420 (214) | 195 (89) |
-| A -> X fall | 2756 (393) | 5012 (690) | 1730 (258) |
+| A -> X rise | 159 (22) / 516 (358) / 1528 (1601) | 249 (34) / 762 (553) / 2458 (2474) | 108 (14) / 348 (229) / 830 (1026) |
+| A -> X fall | 2519 (232) / 3104 (618) / 5129 (1819) | 4613 (415) / 5530 (1065) / 8296 (3078) | 1578 (153) / 1992 (413) / 3555 (1226) |
+
+## Constraints
+
+From the Liberty, in ps, at the middle of each constraint table (both slews mid-range).
+
+| constraint | typ | slow | fast |
+|---|---|---|---|
+| min_pulse_width_high A | 48 | 71 | 36 |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A -> X rise | 13.50 | 10.71 | 16.78 |
-| A -> X fall | 19.81 | 15.55 | 26.37 |
+| A -> X rise | 13.22 / 13.27 / 12.92 | 10.48 / 10.58 / 10.12 | 16.45 / 16.48 / 17.79 |
+| A -> X fall | 22.09 / 19.53 / 20.22 | 17.02 / 15.29 / 15.39 | 30.86 / 25.74 / 28.36 |
 | leakage (nW) | 0.221 | 0.665 | 0.543 |
+
+## Waveforms
+
+The cell's `skerro sim skr_stretch_x1` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_stretch_x1_wave.png)
 
 ## Against the kit
 

@@ -11,6 +11,15 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 - `TO = TI & !REQ`
 - `GNT = TI & REQ`
 
+## Truth table
+
+| TI | REQ | TO | GNT |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 1 | 0 | 0 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+
 ## Pins
 
 | pin | direction | capacitance fF (typ, slow, fast) |
@@ -22,42 +31,54 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 | VDD | power | - |
 | VSS | ground | - |
 
-## Schematic and layout
+## Pinout, schematic and layout
+
+![pinout](skr_tokpass_x1_pinout.png)
 
 ![schematic](skr_tokpass_x1_sch.png)
 
+Schematic: the transistors grouped into gates (channel-connected, from the CDL), named INV, NANDk, NORk or by their n PMOS + m NMOS count; inputs blue, outputs red, one track per net, a dot where a wire joins it. Transistor sizes: the CDL.
+
 ![layout](skr_tokpass_x1_layout.png)
+
+Layout to scale (bar 1 um), pin names from the LEF.
 
 ## Delays
 
-At input slew 0.0966 ns and load 23.4 fF (a point of the Liberty table), 50 % to 50 %, in ps; output transition 20-80 % in brackets.
+Delay 50 % to 50 % in ps, output transition in brackets, at three points of the Liberty table: 0.0186 ns slew with 1 fF, 0.3294 ns slew with 64.8 fF, 2.5074 ns slew with 300 fF.
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| TI -> TO rise | 166 (101) | 245 (156) | 119 (66) |
-| TI -> TO fall | 182 (112) | 271 (186) | 129 (75) |
-| REQ -> TO rise | 234 (101) | 352 (157) | 163 (66) |
-| REQ -> TO fall | 236 (112) | 362 (186) | 166 (76) |
-| TI -> GNT rise | 230 (186) | 349 (291) | 159 (120) |
-| TI -> GNT fall | 247 (192) | 387 (325) | 172 (128) |
-| REQ -> GNT rise | 236 (187) | 358 (290) | 159 (120) |
-| REQ -> GNT fall | 256 (192) | 399 (326) | 177 (128) |
+| TI -> TO rise | 70 (21) / 342 (256) / 1178 (1137) | 111 (33) / 500 (393) / 1789 (1756) | 48 (14) / 236 (166) / 798 (737) |
+| TI -> TO fall | 72 (21) / 386 (286) / 1374 (1271) | 110 (34) / 584 (473) / 2178 (2117) | 48 (14) / 266 (195) / 935 (870) |
+| REQ -> TO rise | 134 (21) / 422 (254) / 1287 (1133) | 212 (34) / 622 (393) / 1962 (1751) | 89 (15) / 286 (164) / 839 (727) |
+| REQ -> TO fall | 125 (22) / 443 (286) / 1435 (1266) | 198 (36) / 679 (475) / 2321 (2114) | 84 (15) / 303 (194) / 946 (862) |
+| TI -> GNT rise | 80 (26) / 512 (490) / 1936 (2220) | 130 (43) / 773 (761) / 3022 (3444) | 54 (18) / 342 (316) / 1249 (1421) |
+| TI -> GNT fall | 84 (27) / 561 (503) / 2172 (2277) | 134 (45) / 881 (854) / 3547 (3861) | 55 (18) / 382 (339) / 1454 (1529) |
+| REQ -> GNT rise | 85 (26) / 514 (490) / 1944 (2219) | 137 (43) / 780 (761) / 3046 (3443) | 58 (18) / 337 (315) / 1235 (1421) |
+| REQ -> GNT fall | 91 (28) / 575 (503) / 2209 (2277) | 144 (46) / 896 (854) / 3596 (3862) | 60 (18) / 393 (339) / 1486 (1529) |
 
 ## Energy and leakage
 
-Internal energy per output edge at the same table point (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
+Internal energy per output edge at the same three points, small / middle / large (fJ; the load's own C V^2 is not included), and the cell's leakage averaged over the states in the Liberty file.
 
 | | typ | slow | fast |
 |---|---|---|---|
-| TI -> TO rise | 4.07 | 3.34 | 5.04 |
-| TI -> TO fall | 8.82 | 7.05 | 11.01 |
-| REQ -> TO rise | 17.19 | 13.74 | 21.34 |
-| REQ -> TO fall | 13.34 | 10.80 | 16.34 |
-| TI -> GNT rise | 1.12 | 0.98 | 1.34 |
-| TI -> GNT fall | 6.87 | 5.48 | 8.56 |
-| REQ -> GNT rise | 11.69 | 9.27 | 14.36 |
-| REQ -> GNT fall | 18.59 | 14.60 | 22.79 |
+| TI -> TO rise | 3.87 / 4.33 / 8.69 | 3.17 / 3.37 / 4.97 | 4.70 / 6.13 / 20.52 |
+| TI -> TO fall | 8.57 / 9.04 / 13.41 | 6.85 / 7.04 / 8.52 | 10.58 / 12.17 / 26.72 |
+| REQ -> TO rise | 17.11 / 17.26 / 22.00 | 13.66 / 13.60 / 14.92 | 21.15 / 22.81 / 41.26 |
+| REQ -> TO fall | 13.15 / 13.47 / 17.98 | 10.60 / 10.70 / 11.92 | 16.09 / 17.75 / 36.24 |
+| TI -> GNT rise | 0.99 / 1.19 / 3.21 | 0.89 / 0.99 / 1.67 | 1.12 / 1.89 / 9.36 |
+| TI -> GNT fall | 6.77 / 6.92 / 8.91 | 5.40 / 5.44 / 6.04 | 8.36 / 9.15 / 16.55 |
+| REQ -> GNT rise | 11.71 / 11.53 / 16.09 | 9.43 / 9.28 / 10.38 | 14.35 / 15.46 / 32.99 |
+| REQ -> GNT fall | 18.46 / 18.56 / 23.29 | 14.75 / 14.55 / 15.84 | 22.81 / 24.57 / 41.62 |
 | leakage (nW) | 0.174 | 0.952 | 0.280 |
+
+## Waveforms
+
+The cell's `skerro sim skr_tokpass_x1` run at typ on the extracted netlist (inputs blue, outputs red with the model's value marked at each strobe, supply current below).
+
+![waveforms](skr_tokpass_x1_wave.png)
 
 ## Against the kit
 
