@@ -307,6 +307,25 @@ within -6..+115 ps (ours more pessimistic for slow GATE edges), hold within
 
 ## Speed
 
+**Now (December 2026, this release):** 534 jobs for three corners (the
+minimum-pulse-width decks and the hit latch's and counter bit's new arcs
+added 29 pulses a corner, about 200 CPU-s); `skerro char --corner all all`
+took 2,873 CPU-s on eight workers (439 s wall) and 2,815 CPU-s on six, and
+the regeneration inside CI (tests/test_char.py) 3,005 CPU-s of its stage on
+two cores beside the other test files. That is the one stage over its CI
+budget (docs/ci.md, `liberty_minutes` in targets.toml). Tried and not taken
+(the speed-up helper's measurements, December 2026): a constraint search
+that predicts the next offset from the output levels of the last two runs
+(a cntbit setup table 96 -> 59 transients, but the mask latch's D-rise
+setup landed on another pass/fail boundary, 217 ps off); waiting only for a
+measured edge's own settle time (15-24 % fewer time points on the dominoes,
+but 4.4 % energy on tokpass, and the lck comparator's static current makes
+its internal power depend on the wait). Measured costs for the next try: an
+ngspice process costs about 0.22 CPU-s (about 650 of them for three
+corners), the operating point at the start of a domino transient about 7 %.
+
+The previous release, for comparison:
+
 Measured on this machine with two workers pinned to two cores
 (`SKERRO_JOBS=2 taskset -c 0,1 skerro char --corner all all`): the whole
 library, fifteen cells at three corners, in **896 s of characterisation
