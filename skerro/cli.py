@@ -248,6 +248,26 @@ def noise(cells, corner_names, temp_text, vdd_text):
 
 
 @main.command()
+@click.argument("cells", default="all")
+@click.option("--runs", "runs_text", default="100", show_default=True, help="Samples per figure (2..10000).")
+@click.option("--corner", "corner_names", default="typ", show_default=True,
+              help="Comma list of corners for the evaluate delay: typ, slow, fast.")
+@click.option("--seed", "seed_text", default="1", show_default=True,
+              help="First seed; sample k uses seed + k (reproducible).")
+@click.option("--hold-runs", "hold_runs_text", default=None,
+              help="Samples of the 110 C hold test per model (2..10000; default 20).")
+def mc(cells, runs_text, corner_names, seed_text, hold_runs_text):
+    """Monte Carlo on keeper contention (the kit's mismatch models, extracted netlists): evaluate
+    delay, keeper wins, 110 C hold, sigma level and yield at 3 and 4.5 sigma (docs/mc.md)."""
+    from .mc.report import cell_table
+    from .mc.run import run as mc_run, settings
+    s = settings(cells, corner_names, runs_text, seed_text, hold_runs_text)
+    res = mc_run(s, progress=lambda m: click.echo(m, err=True))
+    for n in s["cells"]:
+        click.echo(cell_table(res[n]) + "\n")
+
+
+@main.command()
 @click.argument("operands", nargs=-1)
 @click.option("--corner", "corner_names", default="typ", show_default=True,
               help="Comma list of corners: typ, slow, fast.")

@@ -378,14 +378,15 @@ def claims(r: dict) -> list[str]:
     return out
 
 
-def write_doc(text: str, path: Path = DOC) -> None:
+def write_doc(text: str, path: Path = DOC, begin: str = BEGIN, end: str = END) -> None:
+    """Replace what stands between the markers of a generated table in a document."""
     doc = path.read_text()
-    if BEGIN not in doc or END not in doc:
-        raise SkerroError(f"{path}: no {BEGIN} ... {END} markers")
-    a, rest = doc.split(BEGIN, 1)
-    _, b = rest.split(END, 1)
+    if begin not in doc or end not in doc:
+        raise SkerroError(f"{path}: no {begin} ... {end} markers")
+    a, rest = doc.split(begin, 1)
+    _, b = rest.split(end, 1)
     from ..fsutil import write_atomic
-    write_atomic(path, a + BEGIN + "\n" + text + "\n" + END + b)
+    write_atomic(path, a + begin + "\n" + text + "\n" + end + b)
 
 
 # ------------------------------------------------------------- datasheet ---

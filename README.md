@@ -62,6 +62,7 @@ skerro/            the package
   flow/            the kit's DRC and LVS, abutment array, XOR against kit cells
   flow/pex.py      parasitic extraction (klayout-pex) into build/pex
   sim/             ngspice benches on extracted netlists: corners, vectors, measurement, PNG
+  noise/ mc/       domino noise figures (skerro noise) and Monte Carlo on keeper contention (skerro mc)
   schematic.py     xschem .sch/.sym writer and CDL export
   lef.py verilog.py  views
   export.py        the release set: merged views (skerro export)
@@ -90,6 +91,9 @@ skerro --version, -h       # the package version (pyproject), help (also `skerro
 skerro targets [--unmet]   # the promised figures (targets.toml) beside what was measured
 skerro noise CELLS|all [--corner typ] [--temp 110] [--vdd 0.8,...,1.2]
                            # domino noise figures (K, ANI, VIL, 110 C hold, power, bias): docs/noise.md
+skerro mc CELLS|all [--runs 100] [--hold-runs 20] [--corner typ] [--seed 1]
+                           # Monte Carlo on keeper contention (kit mismatch models): delay spread,
+                           # keeper wins, 110 C hold, sigma level, yield at 3/4.5 sigma: docs/mc.md
 skerro compare A B [C ...] [--corner typ,slow,fast] [--load 10f]
                            # Skerro cells, kit cells (sg13g2_*) and kit references (ref_or8, ripple16...)
                            # side by side, both extracted: build/compare/*.md + PNG; docs/compare.md
