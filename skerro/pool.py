@@ -92,6 +92,12 @@ _children_lock = threading.RLock()     # the signal handler may run while the ma
 _stop = threading.Event()
 
 
+def run_jobs(todo: dict, progress=None) -> dict:
+    """Jobs given as {id: (function, args)} on the pool, in the dict's order
+    (the slowest first); {id: result}."""
+    return parallel_map(lambda k: todo[k][0](*todo[k][1]), list(todo), "done", progress)
+
+
 def stopping() -> bool:
     """True once the run is being interrupted: no new tool starts."""
     return _stop.is_set()

@@ -545,3 +545,11 @@ def extracted_netlist(cell: str) -> Path:
     kpex, or a layout that does not match its schematic.
     """
     return extract(cell).netlist
+
+
+def extracted_netlists(names: list[str], progress=None) -> dict[str, Path]:
+    """Every cell's extracted netlist (extracted first where stale), on the shared pool;
+    a missing klayout-pex is one line before anything runs."""
+    from ..pool import parallel_map
+    kpex_exe()
+    return {n: r.netlist for n, r in parallel_map(extract, names, "extracted", progress).items()}

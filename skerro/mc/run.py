@@ -139,20 +139,19 @@ def summary(cells: dict[str, dict]) -> dict:
 
 
 def run(s: dict, progress=None) -> dict[str, dict]:
-    from ..flow.pex import extract, kpex_exe
+    from ..flow.pex import extracted_netlists
     from ..fsutil import write_atomic
-    from ..pool import parallel_map
+    from ..pool import run_jobs
     from ..sim.corners import ngspice_exe
     from ..targets import record_many
     from . import report
     ngspice_exe()
-    kpex_exe()
     t0 = time.time()
     say = progress or (lambda m: None)
-    nets = {n: r.netlist for n, r in parallel_map(extract, s["cells"], "extracted", progress).items()}
+    nets = extracted_netlists(s["cells"], progress)
     todo = jobs(s, nets)
     say(f"mc: {len(todo)} ngspice jobs, {s['runs']} samples a figure, {len(s['cells'])} cells")
-    res = parallel_map(lambda k: todo[k][0](*todo[k][1]), list(todo), "done", progress)
+    res = run_jobs(todo, progress)
     cells = assemble(s, res)
     for n, c in cells.items():              # written only now: every job succeeded
         c["png"] = str(report.histograms(c, MC_DIR).relative_to(ROOT))

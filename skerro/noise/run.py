@@ -185,19 +185,18 @@ from ..fsutil import write_atomic as _write_atomic
 
 
 def run(s: Settings, progress=None) -> dict[str, dict]:
-    from ..flow.pex import extract, kpex_exe
-    from ..pool import parallel_map
+    from ..flow.pex import extracted_netlists
+    from ..pool import run_jobs
     from ..sim.corners import ngspice_exe
     from . import report
     ngspice_exe()
-    kpex_exe()
     t0 = time.time()
     say = progress or (lambda m: None)
     need = list(dict.fromkeys(s.cells + [reference(n) for n in s.cells]))
-    nets = {n: r.netlist for n, r in parallel_map(extract, need, "extracted", progress).items()}
+    nets = extracted_netlists(need, progress)
     todo = jobs(s, nets)
     say(f"noise: {len(todo)} ngspice jobs for {len(s.cells)} cells")
-    res = parallel_map(lambda k: todo[k][0](*todo[k][1]), list(todo), "done", progress)
+    res = run_jobs(todo, progress)
     cells = assemble(s, res)
     # written only now: every job succeeded
     for n, c in cells.items():
