@@ -20,9 +20,8 @@ import time
 from pathlib import Path
 
 from .. import BUILD_DIR, ROOT
-from ..cellspec import select
 from ..errors import SkerroError
-from ..noise import bench as NB, domino_cells, is_domino
+from ..noise import bench as NB, domino_cells, select_dominoes
 from ..noise.measure import HOLD_LIBS, HOLD_TEMP
 from ..sim.corners import corners as parse_corners
 from . import measure as M
@@ -56,15 +55,7 @@ def settings(pattern: str, corner_text: str = "typ", runs_text="100", seed_text=
     runs = _whole(runs_text, "--runs", *RUNS_RANGE)
     hold_runs = _whole(HOLD_RUNS if hold_runs_text is None else hold_runs_text, "--hold-runs", *RUNS_RANGE)
     seed = _whole(seed_text, "--seed", 1, 2 ** 31 - 1 - RUNS_RANGE[1])
-    names = [p.strip() for p in pattern.split(",") if p.strip()]
-    if names == ["all"]:
-        cells = domino_cells()
-    else:
-        cells = select(pattern)
-        bad = [n for n in cells if not is_domino(n)]
-        if bad:
-            raise SkerroError(f"{bad[0]} is not a domino cell: Monte Carlo on keeper contention is for "
-                              f"the domino cells ({', '.join(domino_cells())})")
+    cells = select_dominoes(pattern, "Monte Carlo on keeper contention is")
     return {"cells": cells, "corners": cs, "runs": runs, "hold_runs": hold_runs, "seed": seed}
 
 

@@ -23,3 +23,18 @@ def is_domino(name: str) -> bool:
 def domino_cells() -> list[str]:
     from ..cellspec import cell_names
     return [n for n in cell_names() if is_domino(n)]
+
+
+def select_dominoes(pattern: str, what: str) -> list[str]:
+    """The domino cells a command's PATTERN names (`all`: every one); a cell that
+    is not a domino is one line naming `what` the command measures."""
+    from ..cellspec import select
+    from ..errors import SkerroError
+    if [p.strip() for p in pattern.split(",") if p.strip()] == ["all"]:
+        return domino_cells()
+    cells = select(pattern)
+    bad = [n for n in cells if not is_domino(n)]
+    if bad:
+        raise SkerroError(f"{bad[0]} is not a domino cell: {what} for the domino cells "
+                          f"({', '.join(domino_cells())})")
+    return cells

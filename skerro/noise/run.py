@@ -23,10 +23,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BUILD_DIR, ROOT
-from ..cellspec import load, select
+from ..cellspec import load
 from ..errors import SkerroError
 from ..sim.corners import corners as parse_corners
-from . import bench as B, domino_cells, is_domino
+from . import bench as B, domino_cells, select_dominoes
 from . import measure as M
 
 NOISE_DIR = BUILD_DIR / "noise"
@@ -78,15 +78,7 @@ def settings(pattern: str, corner_text: str = "typ", temp_text: str = "110",
             raise SkerroError(f"supply {v:g} V outside {VDD_RANGE[0]:g}..{VDD_RANGE[1]:g} V")
         if v not in vdds:
             vdds.append(round(v, 4))
-    names = [p.strip() for p in pattern.split(",") if p.strip()]
-    if names == ["all"]:
-        cells = domino_cells()
-    else:
-        cells = select(pattern)
-        bad = [n for n in cells if not is_domino(n)]
-        if bad:
-            raise SkerroError(f"{bad[0]} is not a domino cell: noise figures are for the domino cells "
-                              f"({', '.join(domino_cells())})")
+    cells = select_dominoes(pattern, "noise figures are")
     return Settings(cells, [c.lib for c in cs], [c.name for c in cs], temp, sorted(vdds))
 
 
