@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup library liberty test targets clean
+.PHONY: all setup library liberty results test targets clean
 
 all: library
 
@@ -44,6 +44,17 @@ library: setup
 # Liberty files are regenerated on purpose only (about 10 min on two cores; CI checks them):
 liberty: setup
 	$(SKERRO) char --corner all all
+
+# Every committed measured result, after a cell or a bench changed (CI checks each is current).
+# In this order: the Liberty feeds the compare table's references, all of them feed the datasheets.
+results: setup
+	$(SKERRO) build all
+	$(SKERRO) char --corner all all
+	$(SKERRO) noise all
+	$(SKERRO) mc all
+	$(SKERRO) compare --library
+	$(PY) -m skerro.domino_table
+	$(SKERRO) datasheet all
 
 # The suite runs on as many pytest-xdist workers as the cores this process may
 # use (SKERRO_JOBS overrides), a whole test file per worker (its module fixtures

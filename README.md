@@ -11,6 +11,8 @@ make            # builds the library: every cell's GDS under build/gds, and the
                 # committed CDL, LEF and Verilog views regenerated from source
                 # (and the merged release set in build/release)
 make test       # the whole check (CI runs this via .ci/run)
+make results    # after changing a cell: every committed measured result regenerated
+                # (Liberty, docs/noise.json, docs/mc.json, docs/compare.md, docs/domino.md, datasheets)
 ```
 
 Both set up everything on a fresh machine of this image: `make` creates a
