@@ -75,8 +75,9 @@ LCK_CHOICES = {
 
 
 def pins(fanin: int) -> list[Pin]:
-    return ([Pin(f"A{k}", "INPUT") for k in range(fanin)]
-            + [Pin("CLK", "INPUT"), Pin("X", "OUTPUT")] + SUPPLY_PINS)
+    # the kit's pin order in every view: outputs, inputs, supplies (tests/test_pin_order.py)
+    return ([Pin("X", "OUTPUT")] + [Pin(f"A{k}", "INPUT") for k in range(fanin)]
+            + [Pin("CLK", "INPUT")] + SUPPLY_PINS)
 
 
 def function(fanin: int) -> str:

@@ -57,7 +57,8 @@ def test_pins_on_grid(name, fresh_gds):
 
 
 def _signal_pin(name):
-    return load(name).CELL.signal_pins[0].name
+    """The cell's first input pin (a domino's A0: one of the array's narrow pins)."""
+    return next(p.name for p in load(name).CELL.signal_pins if p.direction == "INPUT")
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -128,7 +129,7 @@ def test_boxed_in_pin_is_caught(fresh_gds, tmp_path):
     """Foreign Metal2 next to every track crossing of a pin (the DRT-0073 fault
     the check block found): the pin-grid check reports the pin."""
     name = "skr_pclkbuf_x2" if "skr_pclkbuf_x2" in CELLS else CELLS[0]
-    pin = load(name).CELL.signal_pins[0].name
+    pin = _signal_pin(name)
     ly = db.Layout()
     ly.read(str(fresh_gds[name]))
     top = ly.top_cell()

@@ -1,5 +1,5 @@
-.subckt skr_cntbit_x1 T RST LD SI SCK Q SO VDD VSS
-*.PININFO T:I RST:I LD:I SI:I SCK:I Q:O SO:O VDD:B VSS:B
+.subckt skr_cntbit_x1 Q SO T RST LD SI SCK VDD VSS
+*.PININFO Q:O SO:O T:I RST:I LD:I SI:I SCK:I VDD:B VSS:B
 MMRBP RB RST VDD VDD sg13_lv_pmos w=0.62u l=0.13u ng=1 m=1
 MMRBN RB RST VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 MMC1P0 C1 C2 VDD VDD sg13_lv_pmos w=0.62u l=0.13u ng=1 m=1

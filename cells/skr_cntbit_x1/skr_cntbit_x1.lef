@@ -9,6 +9,43 @@ MACRO skr_cntbit_x1
   SIZE 24.000 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2860 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3784 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.580 0.620 9.740 1.160 ;
+        RECT 9.520 1.160 9.740 1.320 ;
+        RECT 9.520 1.320 9.680 2.020 ;
+        RECT 8.765 1.640 9.520 1.800 ;
+        RECT 10.805 1.640 11.065 1.800 ;
+        RECT 10.855 1.800 11.015 2.180 ;
+        RECT 9.520 2.020 10.160 2.180 ;
+        RECT 10.160 2.020 10.250 2.340 ;
+        RECT 10.250 2.020 10.855 2.180 ;
+        RECT 10.000 2.180 10.160 3.020 ;
+    END
+  END Q
+  PIN SO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1352 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.3784 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 17.165 0.735 17.455 0.945 ;
+        RECT 17.200 0.945 17.360 1.160 ;
+        RECT 17.010 1.160 17.360 1.320 ;
+      LAYER Metal2 ;
+        RECT 17.165 0.740 18.865 0.940 ;
+        RECT 17.660 0.940 17.860 1.580 ;
+        RECT 17.660 1.580 18.865 1.780 ;
+    END
+  END SO
   PIN T
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -73,43 +110,6 @@ MACRO skr_cntbit_x1
         RECT 23.115 1.160 23.405 1.360 ;
     END
   END SCK
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2860 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.3784 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 9.580 0.620 9.740 1.160 ;
-        RECT 9.520 1.160 9.740 1.320 ;
-        RECT 9.520 1.320 9.680 2.020 ;
-        RECT 8.765 1.640 9.520 1.800 ;
-        RECT 10.805 1.640 11.065 1.800 ;
-        RECT 10.855 1.800 11.015 2.180 ;
-        RECT 9.520 2.020 10.160 2.180 ;
-        RECT 10.160 2.020 10.250 2.340 ;
-        RECT 10.250 2.020 10.855 2.180 ;
-        RECT 10.000 2.180 10.160 3.020 ;
-    END
-  END Q
-  PIN SO
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1352 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.3784 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 17.165 0.735 17.455 0.945 ;
-        RECT 17.200 0.945 17.360 1.160 ;
-        RECT 17.010 1.160 17.360 1.320 ;
-      LAYER Metal2 ;
-        RECT 17.165 0.740 18.865 0.940 ;
-        RECT 17.660 0.940 17.860 1.580 ;
-        RECT 17.660 1.580 18.865 1.780 ;
-    END
-  END SO
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -203,8 +203,8 @@ GATES = [
 CELL = CellSpec(
     name="skr_cntbit_x1",
     summary="Toggle counter bit (rising T) with async reset, parallel load into a shift stage (SCK)",
-    pins=[Pin("T", "INPUT"), Pin("RST", "INPUT"), Pin("LD", "INPUT"), Pin("SI", "INPUT"),
-          Pin("SCK", "INPUT"), Pin("Q", "OUTPUT"), Pin("SO", "OUTPUT")] + SUPPLY_PINS,
+    pins=[Pin("Q", "OUTPUT"), Pin("SO", "OUTPUT"), Pin("T", "INPUT"), Pin("RST", "INPUT"), Pin("LD", "INPUT"),
+          Pin("SI", "INPUT"), Pin("SCK", "INPUT")] + SUPPLY_PINS,
     function="",
     devices=[d for g in GATES for d in _gate(*g)],
     notes={"verilog": VERILOG, "vectors": vectors, "reference": reference},

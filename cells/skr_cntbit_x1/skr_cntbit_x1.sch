@@ -4,309 +4,309 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=RST}
+N -20 0 -60 0 {lab=RST}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=RB}
-N -60 200 -20 200 {lab=RST}
+N -20 200 -60 200 {lab=RST}
 N 20 170 60 170 {lab=RB}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 0 260 0 {lab=C2}
+N 260 0 220 0 {lab=C2}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=C1}
-N 500 0 540 0 {lab=C4}
+N 540 0 500 0 {lab=C4}
 N 580 -30 620 -30 {lab=VDD}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=C1}
-N 220 200 260 200 {lab=C2}
+N 260 200 220 200 {lab=C2}
 N 300 170 340 170 {lab=C1}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=C1X1}
-N 500 200 540 200 {lab=C4}
+N 540 200 500 200 {lab=C4}
 N 580 170 620 170 {lab=C1X1}
 N 580 200 620 200 {lab=VSS}
 N 580 230 620 230 {lab=VSS}
-N 780 0 820 0 {lab=C1}
+N 820 0 780 0 {lab=C1}
 N 860 -30 900 -30 {lab=VDD}
 N 860 0 900 0 {lab=VDD}
 N 860 30 900 30 {lab=C2}
-N 1060 0 1100 0 {lab=RB}
+N 1100 0 1060 0 {lab=RB}
 N 1140 -30 1180 -30 {lab=VDD}
 N 1140 0 1180 0 {lab=VDD}
 N 1140 30 1180 30 {lab=C2}
-N 1340 0 1380 0 {lab=T}
+N 1380 0 1340 0 {lab=T}
 N 1420 -30 1460 -30 {lab=VDD}
 N 1420 0 1460 0 {lab=VDD}
 N 1420 30 1460 30 {lab=C2}
-N 780 200 820 200 {lab=C1}
+N 820 200 780 200 {lab=C1}
 N 860 170 900 170 {lab=C2}
 N 860 200 900 200 {lab=VSS}
 N 860 230 900 230 {lab=C2X1}
-N 1060 200 1100 200 {lab=RB}
+N 1100 200 1060 200 {lab=RB}
 N 1140 170 1180 170 {lab=C2X1}
 N 1140 200 1180 200 {lab=VSS}
 N 1140 230 1180 230 {lab=C2X2}
-N 1340 200 1380 200 {lab=T}
+N 1380 200 1340 200 {lab=T}
 N 1420 170 1460 170 {lab=C2X2}
 N 1420 200 1460 200 {lab=VSS}
 N 1420 230 1460 230 {lab=VSS}
-N -60 -200 -20 -200 {lab=C2}
+N -20 -200 -60 -200 {lab=C2}
 N 20 -230 60 -230 {lab=VDD}
 N 20 -200 60 -200 {lab=VDD}
 N 20 -170 60 -170 {lab=C3}
-N 220 -200 260 -200 {lab=C4}
+N 260 -200 220 -200 {lab=C4}
 N 300 -230 340 -230 {lab=VDD}
 N 300 -200 340 -200 {lab=VDD}
 N 300 -170 340 -170 {lab=C3}
-N 500 -200 540 -200 {lab=T}
+N 540 -200 500 -200 {lab=T}
 N 580 -230 620 -230 {lab=VDD}
 N 580 -200 620 -200 {lab=VDD}
 N 580 -170 620 -170 {lab=C3}
-N -60 400 -20 400 {lab=C2}
+N -20 400 -60 400 {lab=C2}
 N 20 370 60 370 {lab=C3}
 N 20 400 60 400 {lab=VSS}
 N 20 430 60 430 {lab=C3X1}
-N 220 400 260 400 {lab=C4}
+N 260 400 220 400 {lab=C4}
 N 300 370 340 370 {lab=C3X1}
 N 300 400 340 400 {lab=VSS}
 N 300 430 340 430 {lab=C3X2}
-N 500 400 540 400 {lab=T}
+N 540 400 500 400 {lab=T}
 N 580 370 620 370 {lab=C3X2}
 N 580 400 620 400 {lab=VSS}
 N 580 430 620 430 {lab=VSS}
-N 780 -200 820 -200 {lab=C3}
+N 820 -200 780 -200 {lab=C3}
 N 860 -230 900 -230 {lab=VDD}
 N 860 -200 900 -200 {lab=VDD}
 N 860 -170 900 -170 {lab=C4}
-N 1060 -200 1100 -200 {lab=QN}
+N 1100 -200 1060 -200 {lab=QN}
 N 1140 -230 1180 -230 {lab=VDD}
 N 1140 -200 1180 -200 {lab=VDD}
 N 1140 -170 1180 -170 {lab=C4}
-N 1340 -200 1380 -200 {lab=RB}
+N 1380 -200 1340 -200 {lab=RB}
 N 1420 -230 1460 -230 {lab=VDD}
 N 1420 -200 1460 -200 {lab=VDD}
 N 1420 -170 1460 -170 {lab=C4}
-N 780 400 820 400 {lab=C3}
+N 820 400 780 400 {lab=C3}
 N 860 370 900 370 {lab=C4}
 N 860 400 900 400 {lab=VSS}
 N 860 430 900 430 {lab=C4X1}
-N 1060 400 1100 400 {lab=QN}
+N 1100 400 1060 400 {lab=QN}
 N 1140 370 1180 370 {lab=C4X1}
 N 1140 400 1180 400 {lab=VSS}
 N 1140 430 1180 430 {lab=C4X2}
-N 1340 400 1380 400 {lab=RB}
+N 1380 400 1340 400 {lab=RB}
 N 1420 370 1460 370 {lab=C4X2}
 N 1420 400 1460 400 {lab=VSS}
 N 1420 430 1460 430 {lab=VSS}
-N -60 -400 -20 -400 {lab=Q}
+N -20 -400 -60 -400 {lab=Q}
 N 20 -430 60 -430 {lab=VDD}
 N 20 -400 60 -400 {lab=VDD}
 N 20 -370 60 -370 {lab=QN}
-N 220 -400 260 -400 {lab=C3}
+N 260 -400 220 -400 {lab=C3}
 N 300 -430 340 -430 {lab=VDD}
 N 300 -400 340 -400 {lab=VDD}
 N 300 -370 340 -370 {lab=QN}
-N 500 -400 540 -400 {lab=RB}
+N 540 -400 500 -400 {lab=RB}
 N 580 -430 620 -430 {lab=VDD}
 N 580 -400 620 -400 {lab=VDD}
 N 580 -370 620 -370 {lab=QN}
-N -60 600 -20 600 {lab=Q}
+N -20 600 -60 600 {lab=Q}
 N 20 570 60 570 {lab=QN}
 N 20 600 60 600 {lab=VSS}
 N 20 630 60 630 {lab=CNX1}
-N 220 600 260 600 {lab=C3}
+N 260 600 220 600 {lab=C3}
 N 300 570 340 570 {lab=CNX1}
 N 300 600 340 600 {lab=VSS}
 N 300 630 340 630 {lab=CNX2}
-N 500 600 540 600 {lab=RB}
+N 540 600 500 600 {lab=RB}
 N 580 570 620 570 {lab=CNX2}
 N 580 600 620 600 {lab=VSS}
 N 580 630 620 630 {lab=VSS}
-N 780 -400 820 -400 {lab=C2}
+N 820 -400 780 -400 {lab=C2}
 N 860 -430 900 -430 {lab=VDD}
 N 860 -400 900 -400 {lab=VDD}
 N 860 -370 900 -370 {lab=Q}
-N 1060 -400 1100 -400 {lab=QN}
+N 1100 -400 1060 -400 {lab=QN}
 N 1140 -430 1180 -430 {lab=VDD}
 N 1140 -400 1180 -400 {lab=VDD}
 N 1140 -370 1180 -370 {lab=Q}
-N 780 600 820 600 {lab=C2}
+N 820 600 780 600 {lab=C2}
 N 860 570 900 570 {lab=Q}
 N 860 600 900 600 {lab=VSS}
 N 860 630 900 630 {lab=CQX1}
-N 1060 600 1100 600 {lab=QN}
+N 1100 600 1060 600 {lab=QN}
 N 1140 570 1180 570 {lab=CQX1}
 N 1140 600 1180 600 {lab=VSS}
 N 1140 630 1180 630 {lab=VSS}
-N 1340 -400 1380 -400 {lab=LD}
+N 1380 -400 1340 -400 {lab=LD}
 N 1420 -430 1460 -430 {lab=VDD}
 N 1420 -400 1460 -400 {lab=VDD}
 N 1420 -370 1460 -370 {lab=LA}
-N -60 -600 -20 -600 {lab=Q}
+N -20 -600 -60 -600 {lab=Q}
 N 20 -630 60 -630 {lab=VDD}
 N 20 -600 60 -600 {lab=VDD}
 N 20 -570 60 -570 {lab=LA}
-N 1340 600 1380 600 {lab=LD}
+N 1380 600 1340 600 {lab=LD}
 N 1420 570 1460 570 {lab=LA}
 N 1420 600 1460 600 {lab=VSS}
 N 1420 630 1460 630 {lab=LAX1}
-N -60 800 -20 800 {lab=Q}
+N -20 800 -60 800 {lab=Q}
 N 20 770 60 770 {lab=LAX1}
 N 20 800 60 800 {lab=VSS}
 N 20 830 60 830 {lab=VSS}
-N 220 -600 260 -600 {lab=LD}
+N 260 -600 220 -600 {lab=LD}
 N 300 -630 340 -630 {lab=VDD}
 N 300 -600 340 -600 {lab=VDD}
 N 300 -570 340 -570 {lab=LB}
-N 220 800 260 800 {lab=LD}
+N 260 800 220 800 {lab=LD}
 N 300 770 340 770 {lab=LB}
 N 300 800 340 800 {lab=VSS}
 N 300 830 340 830 {lab=VSS}
-N 500 -600 540 -600 {lab=SI}
+N 540 -600 500 -600 {lab=SI}
 N 580 -630 620 -630 {lab=VDD}
 N 580 -600 620 -600 {lab=VDD}
 N 580 -570 620 -570 {lab=LS}
-N 780 -600 820 -600 {lab=LB}
+N 820 -600 780 -600 {lab=LB}
 N 860 -630 900 -630 {lab=VDD}
 N 860 -600 900 -600 {lab=VDD}
 N 860 -570 900 -570 {lab=LS}
-N 500 800 540 800 {lab=SI}
+N 540 800 500 800 {lab=SI}
 N 580 770 620 770 {lab=LS}
 N 580 800 620 800 {lab=VSS}
 N 580 830 620 830 {lab=LSX1}
-N 780 800 820 800 {lab=LB}
+N 820 800 780 800 {lab=LB}
 N 860 770 900 770 {lab=LSX1}
 N 860 800 900 800 {lab=VSS}
 N 860 830 900 830 {lab=VSS}
-N 1060 -600 1100 -600 {lab=LS}
+N 1100 -600 1060 -600 {lab=LS}
 N 1140 -630 1180 -630 {lab=VDD}
 N 1140 -600 1180 -600 {lab=VDD}
 N 1140 -570 1180 -570 {lab=DD}
-N 1340 -600 1380 -600 {lab=LA}
+N 1380 -600 1340 -600 {lab=LA}
 N 1420 -630 1460 -630 {lab=VDD}
 N 1420 -600 1460 -600 {lab=VDD}
 N 1420 -570 1460 -570 {lab=DD}
-N 1060 800 1100 800 {lab=LS}
+N 1100 800 1060 800 {lab=LS}
 N 1140 770 1180 770 {lab=DD}
 N 1140 800 1180 800 {lab=VSS}
 N 1140 830 1180 830 {lab=DDX1}
-N 1340 800 1380 800 {lab=LA}
+N 1380 800 1340 800 {lab=LA}
 N 1420 770 1460 770 {lab=DDX1}
 N 1420 800 1460 800 {lab=VSS}
 N 1420 830 1460 830 {lab=VSS}
-N -60 -800 -20 -800 {lab=S3}
+N -20 -800 -60 -800 {lab=S3}
 N 20 -830 60 -830 {lab=VDD}
 N 20 -800 60 -800 {lab=VDD}
 N 20 -770 60 -770 {lab=S4}
-N 220 -800 260 -800 {lab=DD}
+N 260 -800 220 -800 {lab=DD}
 N 300 -830 340 -830 {lab=VDD}
 N 300 -800 340 -800 {lab=VDD}
 N 300 -770 340 -770 {lab=S4}
-N -60 1000 -20 1000 {lab=S3}
+N -20 1000 -60 1000 {lab=S3}
 N 20 970 60 970 {lab=S4}
 N 20 1000 60 1000 {lab=VSS}
 N 20 1030 60 1030 {lab=S4X1}
-N 220 1000 260 1000 {lab=DD}
+N 260 1000 220 1000 {lab=DD}
 N 300 970 340 970 {lab=S4X1}
 N 300 1000 340 1000 {lab=VSS}
 N 300 1030 340 1030 {lab=VSS}
-N 500 -800 540 -800 {lab=SO}
+N 540 -800 500 -800 {lab=SO}
 N 580 -830 620 -830 {lab=VDD}
 N 580 -800 620 -800 {lab=VDD}
 N 580 -770 620 -770 {lab=SN}
-N 780 -800 820 -800 {lab=S3}
+N 820 -800 780 -800 {lab=S3}
 N 860 -830 900 -830 {lab=VDD}
 N 860 -800 900 -800 {lab=VDD}
 N 860 -770 900 -770 {lab=SN}
-N 500 1000 540 1000 {lab=SO}
+N 540 1000 500 1000 {lab=SO}
 N 580 970 620 970 {lab=SN}
 N 580 1000 620 1000 {lab=VSS}
 N 580 1030 620 1030 {lab=SNX1}
-N 780 1000 820 1000 {lab=S3}
+N 820 1000 780 1000 {lab=S3}
 N 860 970 900 970 {lab=SNX1}
 N 860 1000 900 1000 {lab=VSS}
 N 860 1030 900 1030 {lab=VSS}
-N 1060 -800 1100 -800 {lab=S2}
+N 1100 -800 1060 -800 {lab=S2}
 N 1140 -830 1180 -830 {lab=VDD}
 N 1140 -800 1180 -800 {lab=VDD}
 N 1140 -770 1180 -770 {lab=SO}
-N 1340 -800 1380 -800 {lab=SN}
+N 1380 -800 1340 -800 {lab=SN}
 N 1420 -830 1460 -830 {lab=VDD}
 N 1420 -800 1460 -800 {lab=VDD}
 N 1420 -770 1460 -770 {lab=SO}
-N 1060 1000 1100 1000 {lab=S2}
+N 1100 1000 1060 1000 {lab=S2}
 N 1140 970 1180 970 {lab=SO}
 N 1140 1000 1180 1000 {lab=VSS}
 N 1140 1030 1180 1030 {lab=SOX1}
-N 1340 1000 1380 1000 {lab=SN}
+N 1380 1000 1340 1000 {lab=SN}
 N 1420 970 1460 970 {lab=SOX1}
 N 1420 1000 1460 1000 {lab=VSS}
 N 1420 1030 1460 1030 {lab=VSS}
-N -60 -1000 -20 -1000 {lab=S4}
+N -20 -1000 -60 -1000 {lab=S4}
 N 20 -1030 60 -1030 {lab=VDD}
 N 20 -1000 60 -1000 {lab=VDD}
 N 20 -970 60 -970 {lab=S3}
-N 220 -1000 260 -1000 {lab=S2}
+N 260 -1000 220 -1000 {lab=S2}
 N 300 -1030 340 -1030 {lab=VDD}
 N 300 -1000 340 -1000 {lab=VDD}
 N 300 -970 340 -970 {lab=S3}
-N 500 -1000 540 -1000 {lab=SCK}
+N 540 -1000 500 -1000 {lab=SCK}
 N 580 -1030 620 -1030 {lab=VDD}
 N 580 -1000 620 -1000 {lab=VDD}
 N 580 -970 620 -970 {lab=S3}
-N -60 1200 -20 1200 {lab=S4}
+N -20 1200 -60 1200 {lab=S4}
 N 20 1170 60 1170 {lab=S3}
 N 20 1200 60 1200 {lab=VSS}
 N 20 1230 60 1230 {lab=S3X1}
-N 220 1200 260 1200 {lab=S2}
+N 260 1200 220 1200 {lab=S2}
 N 300 1170 340 1170 {lab=S3X1}
 N 300 1200 340 1200 {lab=VSS}
 N 300 1230 340 1230 {lab=S3X2}
-N 500 1200 540 1200 {lab=SCK}
+N 540 1200 500 1200 {lab=SCK}
 N 580 1170 620 1170 {lab=S3X2}
 N 580 1200 620 1200 {lab=VSS}
 N 580 1230 620 1230 {lab=VSS}
-N 780 -1000 820 -1000 {lab=S4}
+N 820 -1000 780 -1000 {lab=S4}
 N 860 -1030 900 -1030 {lab=VDD}
 N 860 -1000 900 -1000 {lab=VDD}
 N 860 -970 900 -970 {lab=S1}
-N 1060 -1000 1100 -1000 {lab=S2}
+N 1100 -1000 1060 -1000 {lab=S2}
 N 1140 -1030 1180 -1030 {lab=VDD}
 N 1140 -1000 1180 -1000 {lab=VDD}
 N 1140 -970 1180 -970 {lab=S1}
-N 780 1200 820 1200 {lab=S4}
+N 820 1200 780 1200 {lab=S4}
 N 860 1170 900 1170 {lab=S1}
 N 860 1200 900 1200 {lab=VSS}
 N 860 1230 900 1230 {lab=S1X1}
-N 1060 1200 1100 1200 {lab=S2}
+N 1100 1200 1060 1200 {lab=S2}
 N 1140 1170 1180 1170 {lab=S1X1}
 N 1140 1200 1180 1200 {lab=VSS}
 N 1140 1230 1180 1230 {lab=VSS}
-N 1340 -1000 1380 -1000 {lab=S1}
+N 1380 -1000 1340 -1000 {lab=S1}
 N 1420 -1030 1460 -1030 {lab=VDD}
 N 1420 -1000 1460 -1000 {lab=VDD}
 N 1420 -970 1460 -970 {lab=S2}
-N -60 -1200 -20 -1200 {lab=SCK}
+N -20 -1200 -60 -1200 {lab=SCK}
 N 20 -1230 60 -1230 {lab=VDD}
 N 20 -1200 60 -1200 {lab=VDD}
 N 20 -1170 60 -1170 {lab=S2}
-N 1340 1200 1380 1200 {lab=S1}
+N 1380 1200 1340 1200 {lab=S1}
 N 1420 1170 1460 1170 {lab=S2}
 N 1420 1200 1460 1200 {lab=VSS}
 N 1420 1230 1460 1230 {lab=S2X1}
-N -60 1400 -20 1400 {lab=SCK}
+N -20 1400 -60 1400 {lab=SCK}
 N 20 1370 60 1370 {lab=S2X1}
 N 20 1400 60 1400 {lab=VSS}
 N 20 1430 60 1430 {lab=VSS}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=T}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=RST}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=LD}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=SI}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=SCK}
-C {opin.sym} -200 200 0 0 {name=p6 lab=Q}
-C {opin.sym} -200 240 0 0 {name=p7 lab=SO}
+C {opin.sym} -200 0 0 0 {name=p1 lab=Q}
+C {opin.sym} -200 40 0 0 {name=p2 lab=SO}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=T}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=RST}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=LD}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=SI}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=SCK}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=RST}

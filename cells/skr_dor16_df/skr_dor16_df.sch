@@ -4,116 +4,116 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=CLK}
+N -20 0 -60 0 {lab=CLK}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=D}
-N 220 0 260 0 {lab=X}
+N 260 0 220 0 {lab=X}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=D}
-N 500 0 540 0 {lab=D}
+N 540 0 500 0 {lab=D}
 N 580 -30 620 -30 {lab=VDD}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=X}
-N -60 200 -20 200 {lab=D}
+N -20 200 -60 200 {lab=D}
 N 20 170 60 170 {lab=X}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 200 260 200 {lab=F}
+N 260 200 220 200 {lab=F}
 N 300 170 340 170 {lab=F}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=VSS}
-N 500 200 540 200 {lab=F}
+N 540 200 500 200 {lab=F}
 N 580 170 620 170 {lab=D}
 N 580 200 620 200 {lab=VSS}
 N 580 230 620 230 {lab=VSS}
-N 780 200 820 200 {lab=X}
+N 820 200 780 200 {lab=X}
 N 860 170 900 170 {lab=F}
 N 860 200 900 200 {lab=VSS}
 N 860 230 900 230 {lab=VSS}
-N 1060 200 1100 200 {lab=A0}
+N 1100 200 1060 200 {lab=A0}
 N 1140 170 1180 170 {lab=D}
 N 1140 200 1180 200 {lab=VSS}
 N 1140 230 1180 230 {lab=F}
-N 1340 200 1380 200 {lab=A1}
+N 1380 200 1340 200 {lab=A1}
 N 1420 170 1460 170 {lab=D}
 N 1420 200 1460 200 {lab=VSS}
 N 1420 230 1460 230 {lab=F}
-N -60 400 -20 400 {lab=A2}
+N -20 400 -60 400 {lab=A2}
 N 20 370 60 370 {lab=D}
 N 20 400 60 400 {lab=VSS}
 N 20 430 60 430 {lab=F}
-N 220 400 260 400 {lab=A3}
+N 260 400 220 400 {lab=A3}
 N 300 370 340 370 {lab=D}
 N 300 400 340 400 {lab=VSS}
 N 300 430 340 430 {lab=F}
-N 500 400 540 400 {lab=A4}
+N 540 400 500 400 {lab=A4}
 N 580 370 620 370 {lab=D}
 N 580 400 620 400 {lab=VSS}
 N 580 430 620 430 {lab=F}
-N 780 400 820 400 {lab=A5}
+N 820 400 780 400 {lab=A5}
 N 860 370 900 370 {lab=D}
 N 860 400 900 400 {lab=VSS}
 N 860 430 900 430 {lab=F}
-N 1060 400 1100 400 {lab=A6}
+N 1100 400 1060 400 {lab=A6}
 N 1140 370 1180 370 {lab=D}
 N 1140 400 1180 400 {lab=VSS}
 N 1140 430 1180 430 {lab=F}
-N 1340 400 1380 400 {lab=A7}
+N 1380 400 1340 400 {lab=A7}
 N 1420 370 1460 370 {lab=D}
 N 1420 400 1460 400 {lab=VSS}
 N 1420 430 1460 430 {lab=F}
-N -60 600 -20 600 {lab=A8}
+N -20 600 -60 600 {lab=A8}
 N 20 570 60 570 {lab=D}
 N 20 600 60 600 {lab=VSS}
 N 20 630 60 630 {lab=F}
-N 220 600 260 600 {lab=A9}
+N 260 600 220 600 {lab=A9}
 N 300 570 340 570 {lab=D}
 N 300 600 340 600 {lab=VSS}
 N 300 630 340 630 {lab=F}
-N 500 600 540 600 {lab=A10}
+N 540 600 500 600 {lab=A10}
 N 580 570 620 570 {lab=D}
 N 580 600 620 600 {lab=VSS}
 N 580 630 620 630 {lab=F}
-N 780 600 820 600 {lab=A11}
+N 820 600 780 600 {lab=A11}
 N 860 570 900 570 {lab=D}
 N 860 600 900 600 {lab=VSS}
 N 860 630 900 630 {lab=F}
-N 1060 600 1100 600 {lab=A12}
+N 1100 600 1060 600 {lab=A12}
 N 1140 570 1180 570 {lab=D}
 N 1140 600 1180 600 {lab=VSS}
 N 1140 630 1180 630 {lab=F}
-N 1340 600 1380 600 {lab=A13}
+N 1380 600 1340 600 {lab=A13}
 N 1420 570 1460 570 {lab=D}
 N 1420 600 1460 600 {lab=VSS}
 N 1420 630 1460 630 {lab=F}
-N -60 800 -20 800 {lab=A14}
+N -20 800 -60 800 {lab=A14}
 N 20 770 60 770 {lab=D}
 N 20 800 60 800 {lab=VSS}
 N 20 830 60 830 {lab=F}
-N 220 800 260 800 {lab=A15}
+N 260 800 220 800 {lab=A15}
 N 300 770 340 770 {lab=D}
 N 300 800 340 800 {lab=VSS}
 N 300 830 340 830 {lab=F}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=A0}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=A1}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=A2}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=A3}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=A4}
-C {ipin.sym} -200 200 0 0 {name=p6 lab=A5}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=A6}
-C {ipin.sym} -200 280 0 0 {name=p8 lab=A7}
-C {ipin.sym} -200 320 0 0 {name=p9 lab=A8}
-C {ipin.sym} -200 360 0 0 {name=p10 lab=A9}
-C {ipin.sym} -200 400 0 0 {name=p11 lab=A10}
-C {ipin.sym} -200 440 0 0 {name=p12 lab=A11}
-C {ipin.sym} -200 480 0 0 {name=p13 lab=A12}
-C {ipin.sym} -200 520 0 0 {name=p14 lab=A13}
-C {ipin.sym} -200 560 0 0 {name=p15 lab=A14}
-C {ipin.sym} -200 600 0 0 {name=p16 lab=A15}
-C {ipin.sym} -200 640 0 0 {name=p17 lab=CLK}
-C {opin.sym} -200 680 0 0 {name=p18 lab=X}
+C {opin.sym} -200 0 0 0 {name=p1 lab=X}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=A0}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=A1}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=A2}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=A3}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=A4}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=A5}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=A6}
+C {ipin.sym} -200 320 0 0 {name=p9 lab=A7}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=A8}
+C {ipin.sym} -200 400 0 0 {name=p11 lab=A9}
+C {ipin.sym} -200 440 0 0 {name=p12 lab=A10}
+C {ipin.sym} -200 480 0 0 {name=p13 lab=A11}
+C {ipin.sym} -200 520 0 0 {name=p14 lab=A12}
+C {ipin.sym} -200 560 0 0 {name=p15 lab=A13}
+C {ipin.sym} -200 600 0 0 {name=p16 lab=A14}
+C {ipin.sym} -200 640 0 0 {name=p17 lab=A15}
+C {ipin.sym} -200 680 0 0 {name=p18 lab=CLK}
 C {iopin.sym} -200 720 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -200 760 0 0 {name=p20 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=CLK}

@@ -9,6 +9,21 @@ MACRO skr_dor16_sfld
   SIZE 9.600 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.130 0.500 0.340 0.760 ;
+        RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 2.490 2.800 2.650 ;
+        RECT 0.180 2.650 0.340 3.040 ;
+        RECT 1.285 2.650 1.445 3.040 ;
+    END
+  END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -179,21 +194,6 @@ MACRO skr_dor16_sfld
         RECT 3.320 2.080 3.715 2.310 ;
     END
   END CLK
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.130 0.500 0.340 0.760 ;
-        RECT 0.130 0.760 0.290 2.650 ;
-        RECT 0.290 2.490 2.800 2.650 ;
-        RECT 0.180 2.650 0.340 3.040 ;
-        RECT 1.285 2.650 1.445 3.040 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -6,6 +6,9 @@ template="name=x1"
 T {@symname} -81 -6 0 0 0.3 0.3 {}
 T {@name} 135 -182 0 0 0.2 0.2 {}
 P 4 5 130 -170 -130 -170 -130 170 130 170 130 -170 {}
+B 5 147.5 -162.5 152.5 -157.5 {name=X dir=out}
+L 4 130 -160 150 -160 {}
+T {X} 125 -164 0 1 0.2 0.2 {}
 B 5 -152.5 -162.5 -147.5 -157.5 {name=A0 dir=in}
 L 4 -150 -160 -130 -160 {}
 T {A0} -125 -164 0 0 0.2 0.2 {}
@@ -57,9 +60,6 @@ T {A15} -125 136 0 0 0.2 0.2 {}
 B 5 -152.5 157.5 -147.5 162.5 {name=CLK dir=in}
 L 4 -150 160 -130 160 {}
 T {CLK} -125 156 0 0 0.2 0.2 {}
-B 5 147.5 -162.5 152.5 -157.5 {name=X dir=out}
-L 4 130 -160 150 -160 {}
-T {X} 125 -164 0 1 0.2 0.2 {}
 B 5 147.5 -142.5 152.5 -137.5 {name=VDD dir=inout}
 L 7 130 -140 150 -140 {}
 T {VDD} 125 -144 0 1 0.2 0.2 {}

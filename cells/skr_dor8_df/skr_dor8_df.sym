@@ -6,6 +6,9 @@ template="name=x1"
 T {@symname} -67.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -102 0 0 0.2 0.2 {}
 P 4 5 130 -90 -130 -90 -130 90 130 90 130 -90 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=X dir=out}
+L 4 130 -80 150 -80 {}
+T {X} 125 -84 0 1 0.2 0.2 {}
 B 5 -152.5 -82.5 -147.5 -77.5 {name=A0 dir=in}
 L 4 -150 -80 -130 -80 {}
 T {A0} -125 -84 0 0 0.2 0.2 {}
@@ -33,9 +36,6 @@ T {A7} -125 56 0 0 0.2 0.2 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=CLK dir=in}
 L 4 -150 80 -130 80 {}
 T {CLK} -125 76 0 0 0.2 0.2 {}
-B 5 147.5 -82.5 152.5 -77.5 {name=X dir=out}
-L 4 130 -80 150 -80 {}
-T {X} 125 -84 0 1 0.2 0.2 {}
 B 5 147.5 -62.5 152.5 -57.5 {name=VDD dir=inout}
 L 7 130 -60 150 -60 {}
 T {VDD} 125 -64 0 1 0.2 0.2 {}

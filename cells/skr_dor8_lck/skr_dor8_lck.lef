@@ -9,6 +9,21 @@ MACRO skr_dor8_lck
   SIZE 12.480 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 11.940 0.810 12.200 0.970 ;
+        RECT 11.990 0.970 12.150 2.650 ;
+        RECT 0.520 2.490 11.990 2.650 ;
+        RECT 1.975 2.650 2.135 3.040 ;
+        RECT 2.995 2.650 3.155 3.040 ;
+    END
+  END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -99,21 +114,6 @@ MACRO skr_dor8_lck
         RECT 10.755 1.590 11.050 1.900 ;
     END
   END CLK
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.940 0.810 12.200 0.970 ;
-        RECT 11.990 0.970 12.150 2.650 ;
-        RECT 0.520 2.490 11.990 2.650 ;
-        RECT 1.975 2.650 2.135 3.040 ;
-        RECT 2.995 2.650 3.155 3.040 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -1,5 +1,5 @@
-.subckt skr_hitlat_x1 HIT RD Q VDD VSS
-*.PININFO HIT:I RD:I Q:O VDD:B VSS:B
+.subckt skr_hitlat_x1 Q HIT RD VDD VSS
+*.PININFO Q:O HIT:I RD:I VDD:B VSS:B
 MMHAP HX Y VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 MMHBP QB HIT HX VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 MMHAN QB HIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

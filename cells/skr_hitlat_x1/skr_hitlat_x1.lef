@@ -9,6 +9,19 @@ MACRO skr_hitlat_x1
   SIZE 4.320 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.3060 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.700 0.500 3.860 0.760 ;
+        RECT 3.700 0.760 3.920 0.920 ;
+        RECT 3.760 0.920 3.920 1.640 ;
+        RECT 3.700 1.640 3.920 1.800 ;
+        RECT 3.700 1.800 3.860 2.340 ;
+    END
+  END Q
   PIN HIT
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -29,19 +42,6 @@ MACRO skr_hitlat_x1
         RECT 0.460 1.640 1.040 1.800 ;
     END
   END RD
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.3060 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.700 0.500 3.860 0.760 ;
-        RECT 3.700 0.760 3.920 0.920 ;
-        RECT 3.760 0.920 3.920 1.640 ;
-        RECT 3.700 1.640 3.920 1.800 ;
-        RECT 3.700 1.800 3.860 2.340 ;
-    END
-  END Q
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -63,7 +63,7 @@ $width(posedge RD, 0.0);
 CELL = CellSpec(
     name="skr_hitlat_x1",
     summary="Hit latch: HIT sets, RD clears, HIT wins when both are high",
-    pins=[Pin("HIT", "INPUT"), Pin("RD", "INPUT"), Pin("Q", "OUTPUT")] + SUPPLY_PINS,
+    pins=[Pin("Q", "OUTPUT"), Pin("HIT", "INPUT"), Pin("RD", "INPUT")] + SUPPLY_PINS,
     function="",
     devices=[
         # QB = !(HIT | Y); HIT's PMOS sits at the output so QB's stack node is precharged by Y

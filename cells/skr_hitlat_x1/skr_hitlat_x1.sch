@@ -4,49 +4,49 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=Y}
+N -20 0 -60 0 {lab=Y}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=HX}
-N 220 0 260 0 {lab=HIT}
+N 260 0 220 0 {lab=HIT}
 N 300 -30 340 -30 {lab=HX}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=QB}
-N -60 200 -20 200 {lab=HIT}
+N -20 200 -60 200 {lab=HIT}
 N 20 170 60 170 {lab=QB}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 200 260 200 {lab=Y}
+N 260 200 220 200 {lab=Y}
 N 300 170 340 170 {lab=QB}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=VSS}
-N 500 0 540 0 {lab=RD}
+N 540 0 500 0 {lab=RD}
 N 580 -30 620 -30 {lab=VDD}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=RX}
-N 780 0 820 0 {lab=QB}
+N 820 0 780 0 {lab=QB}
 N 860 -30 900 -30 {lab=RX}
 N 860 0 900 0 {lab=VDD}
 N 860 30 900 30 {lab=Y}
-N 500 200 540 200 {lab=QB}
+N 540 200 500 200 {lab=QB}
 N 580 170 620 170 {lab=Y}
 N 580 200 620 200 {lab=VSS}
 N 580 230 620 230 {lab=VSS}
-N 780 200 820 200 {lab=RD}
+N 820 200 780 200 {lab=RD}
 N 860 170 900 170 {lab=Y}
 N 860 200 900 200 {lab=VSS}
 N 860 230 900 230 {lab=VSS}
-N 1060 0 1100 0 {lab=QB}
+N 1100 0 1060 0 {lab=QB}
 N 1140 -30 1180 -30 {lab=VDD}
 N 1140 0 1180 0 {lab=VDD}
 N 1140 30 1180 30 {lab=Q}
-N 1060 200 1100 200 {lab=QB}
+N 1100 200 1060 200 {lab=QB}
 N 1140 170 1180 170 {lab=Q}
 N 1140 200 1180 200 {lab=VSS}
 N 1140 230 1180 230 {lab=VSS}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=HIT}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=RD}
-C {opin.sym} -200 80 0 0 {name=p3 lab=Q}
+C {opin.sym} -200 0 0 0 {name=p1 lab=Q}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=HIT}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=RD}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=Y}

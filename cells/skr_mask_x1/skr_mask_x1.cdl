@@ -1,5 +1,5 @@
-.subckt skr_mask_x1 D EN Q QN VDD VSS
-*.PININFO D:I EN:I Q:O QN:O VDD:B VSS:B
+.subckt skr_mask_x1 Q QN D EN VDD VSS
+*.PININFO Q:O QN:O D:I EN:I VDD:B VSS:B
 MMEBP ENB EN VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 MMEBN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MMDP1 DX D VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1

@@ -9,34 +9,6 @@ MACRO skr_mask_x1
   SIZE 4.320 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
-  PIN D
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.880 1.605 1.290 1.835 ;
-    END
-  END D
-  PIN EN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1872 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.295 1.100 1.585 1.420 ;
-        RECT 0.605 1.160 1.295 1.320 ;
-        RECT 1.585 1.160 1.770 1.320 ;
-      LAYER Metal2 ;
-        RECT 1.295 1.160 1.585 1.360 ;
-        RECT 1.370 1.360 1.570 2.420 ;
-        RECT 1.370 2.420 1.820 2.620 ;
-        RECT 1.820 2.420 2.020 2.840 ;
-        RECT 1.820 2.840 2.605 3.040 ;
-    END
-  END EN
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -75,6 +47,34 @@ MACRO skr_mask_x1
         RECT 2.735 2.000 3.025 2.200 ;
     END
   END QN
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.880 1.605 1.290 1.835 ;
+    END
+  END D
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1872 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 1.100 1.585 1.420 ;
+        RECT 0.605 1.160 1.295 1.320 ;
+        RECT 1.585 1.160 1.770 1.320 ;
+      LAYER Metal2 ;
+        RECT 1.295 1.160 1.585 1.360 ;
+        RECT 1.370 1.360 1.570 2.420 ;
+        RECT 1.370 2.420 1.820 2.620 ;
+        RECT 1.820 2.420 2.020 2.840 ;
+        RECT 1.820 2.840 2.605 3.040 ;
+    END
+  END EN
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

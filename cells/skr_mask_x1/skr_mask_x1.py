@@ -55,7 +55,7 @@ $width(posedge EN, 0.0);
 CELL = CellSpec(
     name="skr_mask_x1",
     summary="Mask latch: Q = D while EN is high, holds while EN is low; QN = !Q",
-    pins=[Pin("D", "INPUT"), Pin("EN", "INPUT"), Pin("Q", "OUTPUT"), Pin("QN", "OUTPUT")] + SUPPLY_PINS,
+    pins=[Pin("Q", "OUTPUT"), Pin("QN", "OUTPUT"), Pin("D", "INPUT"), Pin("EN", "INPUT")] + SUPPLY_PINS,
     function="",
     devices=[
         Device("EBP", "p", d="ENB", g="EN", s="VDD", w=0.42),

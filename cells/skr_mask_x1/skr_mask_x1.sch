@@ -4,58 +4,58 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=EN}
+N -20 0 -60 0 {lab=EN}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=ENB}
-N -60 200 -20 200 {lab=EN}
+N -20 200 -60 200 {lab=EN}
 N 20 170 60 170 {lab=ENB}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 0 260 0 {lab=D}
+N 260 0 220 0 {lab=D}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=DX}
-N 500 0 540 0 {lab=ENB}
+N 540 0 500 0 {lab=ENB}
 N 580 -30 620 -30 {lab=DX}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=M}
-N 220 200 260 200 {lab=EN}
+N 260 200 220 200 {lab=EN}
 N 300 170 340 170 {lab=M}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=DY}
-N 500 200 540 200 {lab=D}
+N 540 200 500 200 {lab=D}
 N 580 170 620 170 {lab=DY}
 N 580 200 620 200 {lab=VSS}
 N 580 230 620 230 {lab=VSS}
-N 780 0 820 0 {lab=M}
+N 820 0 780 0 {lab=M}
 N 860 -30 900 -30 {lab=VDD}
 N 860 0 900 0 {lab=VDD}
 N 860 30 900 30 {lab=Q}
-N 780 200 820 200 {lab=M}
+N 820 200 780 200 {lab=M}
 N 860 170 900 170 {lab=Q}
 N 860 200 900 200 {lab=VSS}
 N 860 230 900 230 {lab=VSS}
-N 1060 0 1100 0 {lab=Q}
+N 1100 0 1060 0 {lab=Q}
 N 1140 -30 1180 -30 {lab=VDD}
 N 1140 0 1180 0 {lab=VDD}
 N 1140 30 1180 30 {lab=QN}
-N 1060 200 1100 200 {lab=Q}
+N 1100 200 1060 200 {lab=Q}
 N 1140 170 1180 170 {lab=QN}
 N 1140 200 1180 200 {lab=VSS}
 N 1140 230 1180 230 {lab=VSS}
-N 1340 200 1380 200 {lab=ENB}
+N 1380 200 1340 200 {lab=ENB}
 N 1420 170 1460 170 {lab=M}
 N 1420 200 1460 200 {lab=VSS}
 N 1420 230 1460 230 {lab=QN}
-N 1340 0 1380 0 {lab=EN}
+N 1380 0 1340 0 {lab=EN}
 N 1420 -30 1460 -30 {lab=QN}
 N 1420 0 1460 0 {lab=VDD}
 N 1420 30 1460 30 {lab=M}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=D}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=EN}
-C {opin.sym} -200 80 0 0 {name=p3 lab=Q}
-C {opin.sym} -200 120 0 0 {name=p4 lab=QN}
+C {opin.sym} -200 0 0 0 {name=p1 lab=Q}
+C {opin.sym} -200 40 0 0 {name=p2 lab=QN}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=D}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=EN}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=EN}

@@ -9,16 +9,6 @@ MACRO skr_pclkbuf_x2
   SIZE 2.880 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.740 1.590 1.410 1.900 ;
-    END
-  END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -29,6 +19,16 @@ MACRO skr_pclkbuf_x2
         RECT 1.750 1.590 2.050 1.900 ;
     END
   END X
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.740 1.590 1.410 1.900 ;
+    END
+  END A
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

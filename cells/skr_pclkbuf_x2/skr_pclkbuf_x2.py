@@ -10,7 +10,7 @@ from skerro.layout.buffer import buffer_layout
 CELL = CellSpec(
     name="skr_pclkbuf_x2",
     summary="Precharge clock buffer, non-inverting, x2",
-    pins=[Pin("A", "INPUT"), Pin("X", "OUTPUT")] + SUPPLY_PINS,
+    pins=[Pin("X", "OUTPUT"), Pin("A", "INPUT")] + SUPPLY_PINS,
     function="A",
     devices=[
         Device("N1", "n", d="Y1", g="A", s="VSS", w=0.42),

@@ -4,24 +4,24 @@ K {}
 V {}
 S {}
 E {}
-N -60 200 -20 200 {lab=A}
+N -20 200 -60 200 {lab=A}
 N 20 170 60 170 {lab=Y1}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N -60 0 -20 0 {lab=A}
+N -20 0 -60 0 {lab=A}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=Y1}
-N 220 200 260 200 {lab=Y1}
+N 260 200 220 200 {lab=Y1}
 N 300 170 340 170 {lab=X}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=VSS}
-N 220 0 260 0 {lab=Y1}
+N 260 0 220 0 {lab=Y1}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=X}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
-C {opin.sym} -200 40 0 0 {name=p2 lab=X}
+C {opin.sym} -200 0 0 0 {name=p1 lab=X}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=A}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
 C {lab_pin.sym} -60 200 0 0 {name=l1 sig_type=std_logic lab=A}

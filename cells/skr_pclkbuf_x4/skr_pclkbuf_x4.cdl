@@ -1,5 +1,5 @@
-.subckt skr_pclkbuf_x4 A X VDD VSS
-*.PININFO A:I X:O VDD:B VSS:B
+.subckt skr_pclkbuf_x4 X A VDD VSS
+*.PININFO X:O A:I VDD:B VSS:B
 MMN1 Y1 A VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 m=1
 MMP1 Y1 A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 MMN2 X Y1 VSS VSS sg13_lv_nmos w=2.32u l=0.13u ng=4 m=1

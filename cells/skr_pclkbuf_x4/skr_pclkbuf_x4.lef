@@ -9,16 +9,6 @@ MACRO skr_pclkbuf_x4
   SIZE 3.840 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2314 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.740 1.590 1.410 1.900 ;
-    END
-  END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -32,6 +22,16 @@ MACRO skr_pclkbuf_x4
         RECT 1.590 1.900 1.750 3.020 ;
     END
   END X
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2314 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.740 1.590 1.410 1.900 ;
+    END
+  END A
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

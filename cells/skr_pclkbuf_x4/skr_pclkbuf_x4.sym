@@ -6,12 +6,12 @@ template="name=x1"
 T {@symname} -81 -6 0 0 0.3 0.3 {}
 T {@name} 135 -42 0 0 0.2 0.2 {}
 P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=A dir=in}
-L 4 -150 -20 -130 -20 {}
-T {A} -125 -24 0 0 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=X dir=out}
 L 4 130 -20 150 -20 {}
 T {X} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=A dir=in}
+L 4 -150 -20 -130 -20 {}
+T {A} -125 -24 0 0 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=VDD dir=inout}
 L 7 130 0 150 0 {}
 T {VDD} 125 -4 0 1 0.2 0.2 {}

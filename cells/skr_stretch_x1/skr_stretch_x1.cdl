@@ -1,5 +1,5 @@
-.subckt skr_stretch_x1 A X VDD VSS
-*.PININFO A:I X:O VDD:B VSS:B
+.subckt skr_stretch_x1 X A VDD VSS
+*.PININFO X:O A:I VDD:B VSS:B
 MMS1P N1 A VDD VDD sg13_lv_pmos w=0.15u l=1.2u ng=1 m=1
 MMS1N N1 A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 MMS2P N2 N1 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1

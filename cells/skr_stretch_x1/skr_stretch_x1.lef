@@ -9,6 +9,16 @@ MACRO skr_stretch_x1
   SIZE 6.240 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6657 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.060 2.620 3.220 3.020 ;
+        RECT 2.800 2.860 3.060 3.020 ;
+    END
+  END X
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -24,16 +34,6 @@ MACRO skr_stretch_x1
         RECT 1.060 2.000 1.955 2.200 ;
     END
   END A
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.6657 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.060 2.620 3.220 3.020 ;
-        RECT 2.800 2.860 3.060 3.020 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

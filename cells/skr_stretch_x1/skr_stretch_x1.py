@@ -105,7 +105,7 @@ $width(posedge A, {MIN_PULSE_NS});
 CELL = CellSpec(
     name="skr_stretch_x1",
     summary="Pulse stretcher: X high from A's rise until a stated time after A's fall",
-    pins=[Pin("A", "INPUT"), Pin("X", "OUTPUT")] + SUPPLY_PINS,
+    pins=[Pin("X", "OUTPUT"), Pin("A", "INPUT")] + SUPPLY_PINS,
     function="A",
     devices=[
         Device("S1P", "p", d="N1", g="A", s="VDD", w=WEAK_W, l=WEAK_L),

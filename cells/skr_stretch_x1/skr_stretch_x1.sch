@@ -4,40 +4,40 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=A}
+N -20 0 -60 0 {lab=A}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=N1}
-N -60 200 -20 200 {lab=A}
+N -20 200 -60 200 {lab=A}
 N 20 170 60 170 {lab=N1}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 0 260 0 {lab=N1}
+N 260 0 220 0 {lab=N1}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=N2}
-N 220 200 260 200 {lab=N1}
+N 260 200 220 200 {lab=N1}
 N 300 170 340 170 {lab=N2}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=VSS}
-N 500 0 540 0 {lab=N2}
+N 540 0 500 0 {lab=N2}
 N 580 -30 620 -30 {lab=VDD}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=N3}
-N 500 200 540 200 {lab=N2}
+N 540 200 500 200 {lab=N2}
 N 580 170 620 170 {lab=N3}
 N 580 200 620 200 {lab=VSS}
 N 580 230 620 230 {lab=VSS}
-N 780 0 820 0 {lab=N3}
+N 820 0 780 0 {lab=N3}
 N 860 -30 900 -30 {lab=VDD}
 N 860 0 900 0 {lab=VDD}
 N 860 30 900 30 {lab=X}
-N 780 200 820 200 {lab=N3}
+N 820 200 780 200 {lab=N3}
 N 860 170 900 170 {lab=X}
 N 860 200 900 200 {lab=VSS}
 N 860 230 900 230 {lab=VSS}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=A}
-C {opin.sym} -200 40 0 0 {name=p2 lab=X}
+C {opin.sym} -200 0 0 0 {name=p1 lab=X}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=A}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=A}

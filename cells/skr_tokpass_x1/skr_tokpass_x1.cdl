@@ -1,5 +1,5 @@
-.subckt skr_tokpass_x1 TI REQ TO GNT VDD VSS
-*.PININFO TI:I REQ:I TO:O GNT:O VDD:B VSS:B
+.subckt skr_tokpass_x1 TO GNT TI REQ VDD VSS
+*.PININFO TO:O GNT:O TI:I REQ:I VDD:B VSS:B
 MMRBP RB REQ VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 MMRBN RB REQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MMAP1 TA TI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -9,6 +9,30 @@ MACRO skr_tokpass_x1
   SIZE 6.240 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN TO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5916 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.400 0.740 0.560 1.100 ;
+        RECT 0.335 1.100 0.625 1.420 ;
+      LAYER Metal2 ;
+        RECT 0.335 1.160 0.625 1.360 ;
+        RECT 0.380 1.360 0.580 2.420 ;
+        RECT 0.335 2.420 0.625 2.620 ;
+    END
+  END TO
+  PIN GNT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5220 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.210 0.500 4.370 2.340 ;
+        RECT 4.370 0.760 4.400 0.920 ;
+    END
+  END GNT
   PIN TI
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -37,30 +61,6 @@ MACRO skr_tokpass_x1
         RECT 3.980 1.580 4.945 1.780 ;
     END
   END REQ
-  PIN TO
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.5916 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.400 0.740 0.560 1.100 ;
-        RECT 0.335 1.100 0.625 1.420 ;
-      LAYER Metal2 ;
-        RECT 0.335 1.160 0.625 1.360 ;
-        RECT 0.380 1.360 0.580 2.420 ;
-        RECT 0.335 2.420 0.625 2.620 ;
-    END
-  END TO
-  PIN GNT
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.5220 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.210 0.500 4.370 2.340 ;
-        RECT 4.370 0.760 4.400 0.920 ;
-    END
-  END GNT
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -49,7 +49,7 @@ assign GNT = TI & REQ;
 CELL = CellSpec(
     name="skr_tokpass_x1",
     summary="Token pass: TO = TI & !REQ, GNT = TI & REQ",
-    pins=[Pin("TI", "INPUT"), Pin("REQ", "INPUT"), Pin("TO", "OUTPUT"), Pin("GNT", "OUTPUT")] + SUPPLY_PINS,
+    pins=[Pin("TO", "OUTPUT"), Pin("GNT", "OUTPUT"), Pin("TI", "INPUT"), Pin("REQ", "INPUT")] + SUPPLY_PINS,
     function="",
     devices=[
         Device("RBP", "p", d="RB", g="REQ", s="VDD", w=0.42),
