@@ -146,3 +146,14 @@ def test_verdict_and_spread():
 def test_bad_input_one_line(args, words):
     p = subprocess.run(SKERRO + args, capture_output=True, text=True, timeout=60)
     assert p.returncode == 1 and words in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
+
+
+def test_datasheet_section_from_results():
+    """Every domino datasheet carries its Monte Carlo section from docs/mc.json;
+    a cell missing from the results gets none (no stale numbers)."""
+    from skerro.mc.report import datasheet_lines, load_results
+    r = load_results()
+    for n in CELLS:
+        text = (R.ROOT / "cells" / n / f"{n}.md").read_text()
+        assert "\n".join(datasheet_lines(n, r)) in text, n
+    assert datasheet_lines(DAMAGED, {}) == []

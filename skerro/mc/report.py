@@ -114,3 +114,27 @@ def write_doc(text: str, path: Path = DOC) -> None:
 def load_results(path: Path | None = None) -> dict:
     p = path or ROOT / "docs" / "mc.json"
     return json.loads(p.read_text()) if p.is_file() else {}
+
+
+def datasheet_lines(name: str, results: dict | None = None) -> list[str]:
+    """The datasheet's Monte Carlo section for a domino cell, from docs/mc.json
+    (the last full `skerro mc all`); [] for a cell not in it."""
+    r = load_results() if results is None else results
+    if name not in r:
+        return []
+    c = r[name]
+    pc = c["corners"]["typ"]
+    d = pc["delay"]
+    at = {k: (v / pc["nominal"] - 1) * 100 for k, v in d["at_sigma"].items()}
+    return ["## Monte Carlo", "",
+            f"From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; "
+            f"{c['runs']} samples, {c['hold_runs']} of the hold):", "",
+            f"- A0→X at typ: nominal {_ps(pc['nominal'])} ps, mean {_ps(d['mean'])} ps, σ {_ps(d['sigma'])} ps, "
+            f"worst {_ps(d['max'])} ps; the derate over nominal that covers 3σ / 4.5σ: {at['3']:.1f} % / "
+            f"{at['4.5']:.1f} %",
+            f"- the keeper won (no evaluation within {c['evaluate_window_s'] * 1e9:g} ns) in {pc['keeper_wins']} "
+            f"of {d['n']} samples; the {c['hold_temp']:g} °C hold was lost in {sum(c['hold_lost'].values())} of "
+            f"{2 * c['hold_runs']} (highest X {c['hold']['mos_tt']['max'] * 1e3:.1f} / "
+            f"{c['hold']['mos_ff']['max'] * 1e3:.1f} mV at tt / ff)",
+            f"- sigma level against nominal + {c['ocv_derate'] * 100:g} % and the hold: {_level(pc['sigma_level'])} "
+            f"(3σ: {_yes(pc['meets']['3'])}, 4.5σ: {_yes(pc['meets']['4.5'])})", ""]

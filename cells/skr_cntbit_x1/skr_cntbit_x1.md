@@ -28,13 +28,13 @@ Folded from the model's own check walk (47 steps): ↑/↓ an input's edge in th
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| Q | output | - |
+| SO | output | - |
 | T | input | 4.69 / 4.45 / 4.95 |
 | RST | input | 2.45 / 2.34 / 2.56 |
 | LD | input | 4.39 / 4.22 / 4.57 |
 | SI | input | 2.51 / 2.40 / 2.62 |
 | SCK | input | 5.01 / 4.78 / 5.30 |
-| Q | output | - |
-| SO | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 

@@ -26,6 +26,7 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 2.17 / 2.06 / 2.27 |
 | A1 | input | 2.21 / 2.11 / 2.32 |
 | A2 | input | 2.22 / 2.12 / 2.33 |
@@ -43,7 +44,6 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 | A14 | input | 2.21 / 2.11 / 2.32 |
 | A15 | input | 2.15 / 2.05 / 2.26 |
 | CLK | input | 1.06 / 1.02 / 1.11 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -221,6 +221,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 623 / 499 at 0.8 V, 643 / 519 at 0.9 V, 656 / 533 at 1 V, 666 / 543 at 1.1 V, 673 / 550 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 3 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0007 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 541.4 ps, mean 538.6 ps, σ 33.6 ps, worst 645.8 ps; the derate over nominal that covers 3σ / 4.5σ: 18.1 % / 27.4 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.2 / 3.7 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.7 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

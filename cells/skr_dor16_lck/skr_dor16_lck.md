@@ -26,6 +26,7 @@ Area 17.76 x 3.78 um = 67.13 um^2 (37 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 1.38 / 1.35 / 1.43 |
 | A1 | input | 1.35 / 1.31 / 1.39 |
 | A2 | input | 1.34 / 1.31 / 1.39 |
@@ -43,7 +44,6 @@ Area 17.76 x 3.78 um = 67.13 um^2 (37 sites of the kit's CoreSite).
 | A14 | input | 1.35 / 1.32 / 1.40 |
 | A15 | input | 1.32 / 1.29 / 1.37 |
 | CLK | input | 4.45 / 4.21 / 4.75 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -159,6 +159,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 515 / 384 at 0.8 V, 557 / 424 at 0.9 V, 590 / 454 at 1 V, 617 / 478 at 1.1 V, 638 / 496 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 8 / 12 mV at tt / ff, margin 108 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 4.900 µA (beyond leakage), leakage 0.0006 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 845.2 ps, mean 847.8 ps, σ 60.0 ps, worst 963.4 ps; the derate over nominal that covers 3σ / 4.5σ: 21.6 % / 32.3 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 9.4 / 12.4 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.4 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

@@ -26,6 +26,7 @@ Area 9.60 x 3.78 um = 36.29 um^2 (20 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 2.18 / 2.07 / 2.29 |
 | A1 | input | 2.19 / 2.08 / 2.31 |
 | A2 | input | 2.18 / 2.07 / 2.30 |
@@ -43,7 +44,6 @@ Area 9.60 x 3.78 um = 36.29 um^2 (20 sites of the kit's CoreSite).
 | A14 | input | 2.16 / 2.05 / 2.27 |
 | A15 | input | 2.07 / 1.97 / 2.19 |
 | CLK | input | 0.99 / 0.94 / 1.03 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -221,6 +221,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 493 / 318 at 0.8 V, 524 / 332 at 0.9 V, 551 / 343 at 1 V, 574 / 352 at 1.1 V, 594 / 358 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 2 mV at tt / ff, margin 118 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0005 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 98.3 ps, mean 98.5 ps, σ 2.0 ps, worst 103.8 ps; the derate over nominal that covers 3σ / 4.5σ: 6.4 % / 9.5 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 2.3 / 2.5 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 4.8 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 

@@ -26,6 +26,7 @@ Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 2.17 / 2.06 / 2.29 |
 | A1 | input | 2.19 / 2.08 / 2.30 |
 | A2 | input | 2.17 / 2.06 / 2.29 |
@@ -35,7 +36,6 @@ Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
 | A6 | input | 2.18 / 2.07 / 2.29 |
 | A7 | input | 2.09 / 1.98 / 2.21 |
 | CLK | input | 4.13 / 3.89 / 4.42 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -158,6 +158,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 546 / 384 at 0.8 V, 586 / 404 at 0.9 V, 621 / 420 at 1 V, 652 / 433 at 1.1 V, 680 / 444 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 91.2 ps, mean 91.4 ps, σ 1.5 ps, worst 94.8 ps; the derate over nominal that covers 3σ / 4.5σ: 5.2 % / 7.6 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.0 / 3.9 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.9 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 

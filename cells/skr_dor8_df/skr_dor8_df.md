@@ -26,6 +26,7 @@ Area 7.68 x 3.78 um = 29.03 um^2 (16 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 2.16 / 2.06 / 2.28 |
 | A1 | input | 2.21 / 2.11 / 2.33 |
 | A2 | input | 2.22 / 2.12 / 2.33 |
@@ -35,7 +36,6 @@ Area 7.68 x 3.78 um = 29.03 um^2 (16 sites of the kit's CoreSite).
 | A6 | input | 2.21 / 2.11 / 2.33 |
 | A7 | input | 2.15 / 2.05 / 2.26 |
 | CLK | input | 1.02 / 0.97 / 1.07 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -157,6 +157,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 690 / 597 at 0.8 V, 711 / 618 at 0.9 V, 727 / 633 at 1 V, 738 / 645 at 1.1 V, 747 / 653 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0004 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 585.3 ps, mean 588.8 ps, σ 49.7 ps, worst 727.2 ps; the derate over nominal that covers 3σ / 4.5σ: 26.1 % / 38.8 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.0 / 4.6 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.1 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

@@ -26,6 +26,7 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 2.15 / 2.05 / 2.27 |
 | A1 | input | 2.19 / 2.08 / 2.31 |
 | A2 | input | 2.19 / 2.08 / 2.30 |
@@ -35,7 +36,6 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 | A6 | input | 2.19 / 2.08 / 2.30 |
 | A7 | input | 2.13 / 2.03 / 2.25 |
 | CLK | input | 2.94 / 2.78 / 3.11 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -127,6 +127,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 514 / 374 at 0.8 V, 548 / 393 at 0.9 V, 578 / 408 at 1 V, 603 / 421 at 1.1 V, 626 / 431 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 3 mV at tt / ff, margin 117 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 0.000 µA (beyond leakage), leakage 0.0001 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 129.3 ps, mean 129.8 ps, σ 2.2 ps, worst 138.4 ps; the derate over nominal that covers 3σ / 4.5σ: 5.6 % / 8.2 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 2.6 / 2.9 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.6 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 

@@ -26,6 +26,7 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 1.37 / 1.33 / 1.41 |
 | A1 | input | 1.34 / 1.30 / 1.38 |
 | A2 | input | 1.33 / 1.30 / 1.38 |
@@ -35,7 +36,6 @@ Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 | A6 | input | 1.33 / 1.30 / 1.38 |
 | A7 | input | 1.31 / 1.27 / 1.35 |
 | CLK | input | 4.41 / 4.18 / 4.71 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -127,6 +127,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 532 / 433 at 0.8 V, 574 / 472 at 0.9 V, 607 / 502 at 1 V, 634 / 526 at 1.1 V, 656 / 545 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 8 / 12 mV at tt / ff, margin 108 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 4.900 µA (beyond leakage), leakage 0.0005 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 804.9 ps, mean 800.6 ps, σ 67.2 ps, worst 1028.5 ps; the derate over nominal that covers 3σ / 4.5σ: 24.5 % / 37.0 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 9.5 / 12.2 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.3 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

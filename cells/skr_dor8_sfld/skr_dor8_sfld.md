@@ -26,6 +26,7 @@ Area 5.28 x 3.78 um = 19.96 um^2 (11 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| X | output | - |
 | A0 | input | 2.17 / 2.07 / 2.29 |
 | A1 | input | 2.18 / 2.08 / 2.30 |
 | A2 | input | 2.18 / 2.07 / 2.30 |
@@ -35,7 +36,6 @@ Area 5.28 x 3.78 um = 19.96 um^2 (11 sites of the kit's CoreSite).
 | A6 | input | 2.16 / 2.06 / 2.28 |
 | A7 | input | 2.07 / 1.96 / 2.19 |
 | CLK | input | 0.99 / 0.94 / 1.04 |
-| X | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -157,6 +157,14 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 - VIL, A0 alone / all inputs (mV): 493 / 353 at 0.8 V, 524 / 369 at 0.9 V, 551 / 382 at 1 V, 574 / 392 at 1.1 V, 594 / 400 at 1.2 V
 - hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 3 / 3 mV at tt / ff, margin 117 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
+
+## Monte Carlo
+
+From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
+
+- A0→X at typ: nominal 80.6 ps, mean 80.7 ps, σ 1.5 ps, worst 84.3 ps; the derate over nominal that covers 3σ / 4.5σ: 5.5 % / 8.2 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.2 / 3.4 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.5 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 

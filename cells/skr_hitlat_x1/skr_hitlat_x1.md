@@ -25,9 +25,9 @@ Folded from the model's own check walk (17 steps): ↑/↓ an input's edge in th
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
+| Q | output | - |
 | HIT | input | 1.42 / 1.36 / 1.48 |
 | RD | input | 1.49 / 1.43 / 1.57 |
-| Q | output | - |
 | VDD | power | - |
 | VSS | ground | - |
 

@@ -27,10 +27,10 @@ Folded from the model's own check walk (14 steps): ↑/↓ an input's edge in th
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
-| D | input | 1.71 / 1.63 / 1.80 |
-| EN | input | 3.85 / 3.73 / 3.97 |
 | Q | output | - |
 | QN | output | - |
+| D | input | 1.71 / 1.63 / 1.80 |
+| EN | input | 3.85 / 3.73 / 3.97 |
 | VDD | power | - |
 | VSS | ground | - |
 

@@ -21,8 +21,8 @@ Area 2.88 x 3.78 um = 10.89 um^2 (6 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
-| A | input | 3.12 / 2.99 / 3.26 |
 | X | output | - |
+| A | input | 3.12 / 2.99 / 3.26 |
 | VDD | power | - |
 | VSS | ground | - |
 

@@ -21,8 +21,8 @@ Area 3.84 x 3.78 um = 14.52 um^2 (8 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
-| A | input | 4.19 / 4.01 / 4.39 |
 | X | output | - |
+| A | input | 4.19 / 4.01 / 4.39 |
 | VDD | power | - |
 | VSS | ground | - |
 

@@ -24,8 +24,8 @@ Folded from the model's own check walk (15 steps): ↑/↓ an input's edge in th
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
-| A | input | 3.53 / 3.35 / 3.77 |
 | X | output | - |
+| A | input | 3.53 / 3.35 / 3.77 |
 | VDD | power | - |
 | VSS | ground | - |
 

@@ -24,10 +24,10 @@ Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
 
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
-| TI | input | 3.49 / 3.35 / 3.63 |
-| REQ | input | 3.92 / 3.78 / 4.08 |
 | TO | output | - |
 | GNT | output | - |
+| TI | input | 3.49 / 3.35 / 3.63 |
+| REQ | input | 3.92 / 3.78 / 4.08 |
 | VDD | power | - |
 | VSS | ground | - |
 
