@@ -23,10 +23,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BUILD_DIR, ROOT
-from ..cellspec import load, select
+from ..cellspec import load
 from ..errors import SkerroError
 from ..sim.corners import corners as parse_corners
-from . import bench as B, domino_cells, is_domino
+from . import bench as B, domino_cells, select_dominoes
 from . import measure as M
 
 NOISE_DIR = BUILD_DIR / "noise"
@@ -78,15 +78,7 @@ def settings(pattern: str, corner_text: str = "typ", temp_text: str = "110",
             raise SkerroError(f"supply {v:g} V outside {VDD_RANGE[0]:g}..{VDD_RANGE[1]:g} V")
         if v not in vdds:
             vdds.append(round(v, 4))
-    names = [p.strip() for p in pattern.split(",") if p.strip()]
-    if names == ["all"]:
-        cells = domino_cells()
-    else:
-        cells = select(pattern)
-        bad = [n for n in cells if not is_domino(n)]
-        if bad:
-            raise SkerroError(f"{bad[0]} is not a domino cell: noise figures are for the domino cells "
-                              f"({', '.join(domino_cells())})")
+    cells = select_dominoes(pattern, "noise figures are")
     return Settings(cells, [c.lib for c in cs], [c.name for c in cs], temp, sorted(vdds))
 
 
@@ -185,19 +177,18 @@ from ..fsutil import write_atomic as _write_atomic
 
 
 def run(s: Settings, progress=None) -> dict[str, dict]:
-    from ..flow.pex import extract, kpex_exe
-    from ..pool import parallel_map
+    from ..flow.pex import extracted_netlists
+    from ..pool import run_jobs
     from ..sim.corners import ngspice_exe
     from . import report
     ngspice_exe()
-    kpex_exe()
     t0 = time.time()
     say = progress or (lambda m: None)
     need = list(dict.fromkeys(s.cells + [reference(n) for n in s.cells]))
-    nets = {n: r.netlist for n, r in parallel_map(extract, need, "extracted", progress).items()}
+    nets = extracted_netlists(need, progress)
     todo = jobs(s, nets)
     say(f"noise: {len(todo)} ngspice jobs for {len(s.cells)} cells")
-    res = parallel_map(lambda k: todo[k][0](*todo[k][1]), list(todo), "done", progress)
+    res = run_jobs(todo, progress)
     cells = assemble(s, res)
     # written only now: every job succeeded
     for n, c in cells.items():
