@@ -248,6 +248,19 @@ def noise(cells, corner_names, temp_text, vdd_text):
 
 
 @main.command()
+@click.argument("cells", default="all")
+@click.option("--set", "sizes", default=None,
+              help="Extra points instead of the grid: DEV=W[xNF][lL],... (';' between points).")
+@click.option("--quick", is_flag=True, help="Delay and energy only (skerro compare's figures).")
+@click.option("--write", is_flag=True, help="Write docs/sweep.csv, docs/sweep.md and docs/sweep.png.")
+def sweep(cells, sizes, quick, write):
+    """Sizing sweep of the domino styles on extracted layouts (docs/sweep.md)."""
+    from .domino_sweep import markdown, sweep as run_sweep
+    rows = run_sweep(cells, sizes, write, quick, progress=lambda m: click.echo(m, err=True))
+    click.echo(markdown(rows))
+
+
+@main.command()
 @click.argument("operands", nargs=-1)
 @click.option("--corner", "corner_names", default="typ", show_default=True,
               help="Comma list of corners: typ, slow, fast.")

@@ -58,6 +58,12 @@ LCK_CHOICES = {
           "narrow so an input overpowers it",
     "M1/M2": "diode-connected PMOS loads of M3 (node N3) and M4 (node N4); long and "
              "narrow so M4 can pull N4 well below the inverter's threshold",
+    "M3B": "added (not in the paper): NMOS in series with M3 (M3B N3->NS, M3 NS->TAIL), gate N2. "
+           "With every input low N1 is high and M3 conducts, so the M1-M3 branch drew a standing "
+           "current all through evaluate (4.9 uA at typ: the paper's 'supply not used to keep N4 "
+           "high' refuted); N2 never rises above N1 - Vtn on SG13G2, so the pair does not steer "
+           "and the branch decides nothing.  M3B switches the branch on only while an input is "
+           "high (N2 up): the idle evaluate draws leakage alone",
     "M5": "clocked tail (gate CLK): the comparator only works in evaluate, and as a "
           "foot it makes the cell safe with inputs high in precharge",
     "M6/M7": "N4's precharge path: M7 minimum PMOS gated by CLK (on in precharge), "
@@ -105,10 +111,30 @@ def spec(name: str, style: str, fanin: int, devices: list[Device], summary: str,
     ks = {label: keeper_ratio(devices, paths, evaluate) for label, paths in k_paths.items()}
     n = {"style": style, "fanin": fanin, "footed": FOOTED[style],
          "inputs_in_precharge": "may be high" if FOOTED[style] else "must be low",
-         "K": ks, "K_mu_ratio": MU_RATIO, "K_evaluate": evaluate}
+         "K": ks, "K_mu_ratio": MU_RATIO, "K_evaluate": evaluate, "K_paths": k_paths}
     n.update(notes or {})
     return CellSpec(name=name, summary=summary, pins=pins(fanin), devices=devices,
                     function=function(fanin), notes=n)
+
+
+def resized(cell: CellSpec, name: str, sizes: dict[str, dict]) -> CellSpec:
+    """A copy of a domino spec named `name` with some devices resized
+    (sizes: device -> {w, l, nf}) and its keeper ratios recomputed: the
+    sizing sweep's variants (skerro.domino_sweep)."""
+    import dataclasses
+    sizes = dict(sizes)
+    if "IN" in sizes:            # every input device alike
+        common = sizes.pop("IN")
+        sizes.update({d.name: common for d in cell.devices if re.fullmatch(r"IN\d+", d.name)})
+    unknown = sorted(set(sizes) - {d.name for d in cell.devices})
+    if unknown:
+        raise SkerroError(f"{cell.name}: no device {unknown[0]} to resize")
+    devs = [dataclasses.replace(d, **sizes[d.name]) if d.name in sizes else d for d in cell.devices]
+    n = dict(cell.notes)
+    ev = n["K_evaluate"]
+    n["K"] = {label: keeper_ratio(devs, paths, ev) for label, paths in n["K_paths"].items()}
+    return CellSpec(name=name, summary=cell.summary, pins=list(cell.pins), devices=devs,
+                    function=cell.function, notes=n)
 
 
 def inputs(fanin: int, w: float, drain: str, source: str, l: float = 0.13) -> list[Device]:

@@ -173,6 +173,25 @@ def test_library_table_is_current(tmp_path):
     assert any("other inputs" in p for p in LB.check_current(path=js))
 
 
+def test_domino_targets_from_the_library_figures():
+    """Every domino's A->X, precharge CLK->X and A->X over its sfld cell (targets.toml,
+    issue 12) from the library figures that test_library_table_is_current keeps current,
+    recorded for CI's list of unmet rows."""
+    from skerro.compare import library as LB
+    from skerro.targets import load_figures, load_targets, record_many
+    assert LB.check_current() == []
+    vals = LB.domino_figures(LB.load_data())
+    ids = [t.id for t in load_targets() if t.id.startswith("skr_dor")
+           and t.id.endswith(("_a_x_ps", "_precharge_ps", "_a_x_vs_sfld"))]
+    assert ids and all(i in vals for i in ids)
+    record_many({i: vals[i] for i in ids}, by="tests/test_compare.py::test_domino_targets_from_the_library_figures",
+                note="typ, extracted netlist, inputs through sg13g2_buf_1, 10 fF (docs/compare.json)")
+    figures = load_figures()
+    assert all(figures[i]["value"] == vals[i] for i in ids)
+    assert vals["skr_dor8_lck_a_x_vs_sfld"] == pytest.approx(
+        vals["skr_dor8_lck_a_x_ps"] / vals["skr_dor8_sfld_a_x_ps"], rel=1e-3)
+
+
 def test_datasheet_shows_its_row():
     from skerro.compare import library as LB
     from skerro.datasheet import datasheet_text

@@ -59,9 +59,11 @@ def test_keeper_ratio_follows_the_device_table():
     devs = [replace(d, w=d.w * 2) if d.name == "KEEP" else d for d in s.devices]
     assert domino.keeper_ratio(devs, [["KEEP"]], ["IN0"]) == pytest.approx(2 * k0, rel=1e-3)
     assert domino.keeper_ratio(s.devices, [["KEEP"]], ["IN0"]) == k0
-    # series devices: the foot halves the evaluation path's W/L
+    # series devices: a foot of two fingers, each an input's width, leaves the
+    # evaluation path 2/3 of one input's W/L (1 / (1 + 1/2))
     f = spec("skr_dor8_ftd")
-    assert f.notes["K"]["keeper"] == pytest.approx(2 * k0, rel=1e-2)
+    assert f.device("FOOT").nf == 2 and f.device("FOOT").w == f.device("IN0").w
+    assert f.notes["K"]["keeper"] == pytest.approx(1.5 * k0, rel=1e-2)
 
 
 def test_mu_ratio_matches_models(tmp_path):
@@ -231,3 +233,55 @@ def test_hold_and_missing_keeper(tmp_path):
     # the keeper is the only 0.15 um PMOS of the cell
     broken = _netlist_without(pex.netlist, r"sg13_lv_pmos w=1\.5e-07", tmp_path / "nokeep.spice")
     assert hold(name, "mos_ff", tmp_path / "bad", netlist=broken).xmax > 0.6
+
+
+# ------------------------------------------------------------------ the sizing sweep ---
+def test_resized_variant_recomputes_k_and_refuses_unknown_devices():
+    from skerro.domino import resized
+    base = spec("skr_dor8_sfld")
+    v = resized(base, "v", {"KEEP": {"w": base.device("KEEP").w * 2}})
+    assert v.notes["K"]["keeper"] == pytest.approx(2 * base.notes["K"]["keeper"], rel=1e-3)
+    assert v.device("IN3") == base.device("IN3")
+    w = resized(base, "w", {"IN": {"w": 0.7}})
+    assert {d.w for d in w.devices if re.fullmatch(r"IN\d+", d.name)} == {0.7}
+    assert w.device("INVN") == base.device("INVN")
+    with pytest.raises(SkerroError, match="no device NOPE"):
+        resized(base, "x", {"NOPE": {"w": 1.0}})
+
+
+@pytest.mark.parametrize("text, words", [("PRE=abc", "expected DEV=W"), ("PRE", "expected DEV=W"),
+                                         ("NOPE=1", "no device NOPE")])
+def test_sweep_bad_input_one_line(text, words):
+    from skerro.domino_sweep import todo_list
+    with pytest.raises(SkerroError, match=words):
+        todo_list("skr_dor8_sfld", text)
+    with pytest.raises(SkerroError, match="not a domino cell"):
+        todo_list("skr_mask_x1")
+
+
+@pytest.mark.parametrize("name", FAMILY)
+def test_sweep_netlist_is_the_spec(name):
+    """The CDL the sweep extracts a variant against is the device table (as the
+    committed xschem CDL is); a wrong width in it is caught."""
+    from skerro.domino_sweep import cdl_text, parse_sizes, variant_spec
+    from skerro.schematic import check_cdl_matches_spec
+    v = variant_spec(name, parse_sizes("INVN=0.4"))
+    text = cdl_text(v)
+    assert check_cdl_matches_spec(text, v) == []
+    assert check_cdl_matches_spec((CELLS_DIR / name / f"{name}.cdl").read_text(), spec(name)) == []
+    bad = re.sub(r"^(MMINVN .*) w=\S+", r"\1 w=0.5u", text, flags=re.M)
+    assert bad != text and any("MMINVN" in p for p in check_cdl_matches_spec(bad, v))
+
+
+def test_sweep_results_are_current(tmp_path):
+    """docs/sweep.csv holds every domino as committed (area, K) and docs/sweep.md
+    renders it; a stale base row and an edited table are both caught."""
+    from skerro import domino_sweep as SW
+    rows = SW.read_csv()
+    assert SW.check_current(rows) == []
+    stale = [dict(r) for r in rows]
+    next(r for r in stale if r["cell"] == "skr_dor8_sfld" and r["point"] == "base")["area_um2"] += 0.48
+    assert any("not the cell as committed" in p for p in SW.check_current(stale))
+    doc = tmp_path / "sweep.md"
+    doc.write_text(SW.DOC_MD.read_text().replace("| `skr_dor8_sfld` | `base` |", "| `skr_dor8_sfld` | `base ` |", 1))
+    assert any("not the rendering" in p for p in SW.check_current(rows, doc))

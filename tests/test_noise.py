@@ -81,6 +81,18 @@ def foot_shorted(name: str, netlist: Path, out: Path) -> Path:
     return out
 
 
+def switch_shorted(name: str, netlist: Path, out: Path) -> Path:
+    """lck with M3B (the switch that turns the M1-M3 branch on only while an
+    input is high) shorted drain to source: the paper's always-on branch."""
+    spec = load(name).CELL
+    lines = netlist.read_text().splitlines()
+    (i,) = extracted_lines(spec, lines, spec.device("M3B"))
+    f = lines[i].split()
+    lines[i] = f"R_m3b_shorted {f[1]} {f[3]} 1m"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     d = tmp_path_factory.mktemp("noise")
@@ -100,6 +112,9 @@ def measured(tmp_path_factory):
         todo[("nokeep", n)] = lambda n=n: M.hold(n, "mos_tt", d / n / "nokeep", netlist=without_keeper(
             n, nets[n], d / f"{n}_nokeep.spice"))
         todo[("ani", n)] = lambda n=n: ani_point(n)
+    lck8 = "skr_dor8_lck"
+    todo[("typ_m3b_shorted", lck8)] = lambda: M.hold(lck8, "mos_tt", d / "m3b_shorted", 1.2, 25.0, switch_shorted(
+        lck8, nets[lck8], d / "lck_m3b_shorted.spice"))
     df = "skr_dor16_df"
     for k in ("ok1", "ok2"):
         todo[("vil", k)] = lambda k=k: M.vil(df, "mos_tt", M.HOLD_TEMP, [1.2], d / f"vil_{k}", nets[df])[0]
@@ -133,14 +148,18 @@ def test_hold_fails_without_keeper(name, measured):
 @pytest.mark.parametrize("name", CELLS)
 def test_bias_current(name, measured):
     """Supply current in evaluate beyond leakage at typ (mos_tt, 1.2 V, 25 C), inputs low:
-    the lck comparator's standing current; about zero for the other styles."""
+    about zero for every style (lck's M1-M3 branch is switched off by M3B while no
+    input is high; issue 12's limit is 0.5 uA)."""
     h = measured[("typ", name)]
     record(f"{name}_bias_ua", round(h.bias * 1e6, 4), by=f"{BY}::test_bias_current",
            note=f"evaluate {h.i_eval * 1e6:.4f} uA - precharge leakage {h.i_pre * 1e6:.4f} uA, typ 1.2 V 25 C")
-    if load(name).CELL.notes["style"] == "lck":
-        assert h.bias > 1e-6          # M1-M3-M5 conducts in evaluate while N1 is high
-    else:
-        assert abs(h.bias) < 0.05e-6
+    assert abs(h.bias) < 0.05e-6
+
+
+def test_bias_returns_without_the_switch(measured):
+    """The damaged copy: skr_dor8_lck with M3B shorted draws the paper's standing
+    current again (M1-M3-M5 conducts while N1 is high: 4.9 uA before issue 12)."""
+    assert measured[("typ_m3b_shorted", "skr_dor8_lck")].bias > 1e-6
 
 
 # ------------------------------------------------------------------- VIL ---

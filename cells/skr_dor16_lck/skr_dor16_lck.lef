@@ -6,7 +6,7 @@ MACRO skr_dor16_lck
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skr_dor16_lck 0 0 ;
-  SIZE 17.760 BY 3.780 ;
+  SIZE 18.240 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -176,7 +176,7 @@ MACRO skr_dor16_lck
       ANTENNAGATEAREA 0.3490 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 15.830 1.590 16.195 1.900 ;
+        RECT 16.295 1.590 16.590 1.900 ;
     END
   END CLK
   PIN X
@@ -187,9 +187,9 @@ MACRO skr_dor16_lck
     ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 17.130 0.810 17.390 0.970 ;
-        RECT 17.180 0.970 17.340 2.650 ;
-        RECT 0.520 2.490 17.180 2.650 ;
+        RECT 17.525 0.810 17.785 0.970 ;
+        RECT 17.575 0.970 17.735 2.650 ;
+        RECT 0.520 2.490 17.575 2.650 ;
         RECT 1.975 2.650 2.135 3.040 ;
         RECT 2.995 2.650 3.155 3.040 ;
     END
@@ -204,9 +204,9 @@ MACRO skr_dor16_lck
         RECT 1.465 2.830 1.625 3.560 ;
         RECT 2.485 2.830 2.645 3.560 ;
         RECT 9.790 2.830 9.950 3.560 ;
-        RECT 15.220 2.830 15.380 3.560 ;
-        RECT 17.260 2.830 17.420 3.560 ;
-        RECT 0.000 3.560 17.760 4.000 ;
+        RECT 15.615 2.830 15.775 3.560 ;
+        RECT 17.655 2.830 17.815 3.560 ;
+        RECT 0.000 3.560 18.240 4.000 ;
     END
   END VDD
   PIN VSS
@@ -215,16 +215,16 @@ MACRO skr_dor16_lck
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 17.760 0.220 ;
+        RECT 0.000 -0.220 18.240 0.220 ;
         RECT 0.520 0.220 0.680 0.760 ;
-        RECT 16.290 0.220 16.450 0.810 ;
-        RECT 16.240 0.810 16.500 0.970 ;
+        RECT 16.685 0.220 16.845 0.810 ;
+        RECT 16.635 0.810 16.895 0.970 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.960 0.440 12.285 0.600 ;
-      RECT 12.465 0.440 15.635 0.600 ;
+      RECT 1.960 0.440 12.680 0.600 ;
+      RECT 12.860 0.440 16.030 0.600 ;
       RECT 1.960 0.600 2.120 0.760 ;
       RECT 2.980 0.600 3.140 0.760 ;
       RECT 4.000 0.600 4.160 0.760 ;
@@ -234,22 +234,22 @@ MACRO skr_dor16_lck
       RECT 8.080 0.600 8.240 0.760 ;
       RECT 9.100 0.600 9.260 0.760 ;
       RECT 10.120 0.600 10.280 0.760 ;
-      RECT 12.465 0.600 12.625 0.810 ;
-      RECT 13.485 0.600 13.645 0.810 ;
-      RECT 14.565 0.600 14.725 0.810 ;
-      RECT 15.475 0.600 15.635 2.120 ;
+      RECT 12.860 0.600 13.020 0.810 ;
+      RECT 13.880 0.600 14.040 0.810 ;
+      RECT 14.960 0.600 15.120 0.810 ;
+      RECT 15.870 0.600 16.030 2.120 ;
       RECT 10.460 0.810 11.090 0.970 ;
-      RECT 12.415 0.810 12.675 0.970 ;
-      RECT 13.435 0.810 13.695 0.970 ;
-      RECT 14.515 0.810 14.775 0.970 ;
+      RECT 12.810 0.810 13.070 0.970 ;
+      RECT 13.830 0.810 14.090 0.970 ;
+      RECT 14.910 0.810 15.170 0.970 ;
       RECT 0.180 1.150 0.340 3.070 ;
-      RECT 0.340 1.150 11.510 1.410 ;
-      RECT 11.820 1.150 15.295 1.410 ;
-      RECT 1.190 2.120 17.000 2.280 ;
+      RECT 0.340 1.150 11.905 1.410 ;
+      RECT 12.215 1.150 15.690 1.410 ;
+      RECT 1.190 2.120 17.395 2.280 ;
       RECT 11.230 2.830 11.390 3.090 ;
-      RECT 16.320 2.830 16.480 3.090 ;
+      RECT 16.715 2.830 16.875 3.090 ;
       RECT 10.460 2.880 11.230 3.040 ;
-      RECT 16.480 2.880 17.000 3.040 ;
+      RECT 16.875 2.880 17.395 3.040 ;
   END
 END skr_dor16_lck
 

@@ -17,7 +17,7 @@ CELL = spec(
     "skr_dor8_ck", "ck", FANIN,
     summary="Domino OR8, conditional keeper: every A input must be low while CLK is low",
     devices=[
-        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.69),
+        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.88, nf=2),
         Device("KS", "p", d="D", g="X", s="VDD", w=0.15),
         Device("KL2", "p", d="D", g="X", s="KN", w=0.30),
         Device("KL1", "p", d="KN", g="CB", s="VDD", w=0.30),

@@ -6,7 +6,7 @@ MACRO skr_dor8_df
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skr_dor8_df 0 0 ;
-  SIZE 7.680 BY 3.780 ;
+  SIZE 9.120 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -93,10 +93,10 @@ MACRO skr_dor8_df
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0650 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3432 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.900 1.590 7.210 1.900 ;
+        RECT 7.140 1.590 7.435 1.900 ;
     END
   END CLK
   PIN X
@@ -124,8 +124,9 @@ MACRO skr_dor8_df
         RECT 0.775 2.830 0.935 3.560 ;
         RECT 1.795 2.830 1.955 3.560 ;
         RECT 5.070 2.830 5.230 3.560 ;
-        RECT 7.155 2.830 7.315 3.560 ;
-        RECT 0.000 3.560 7.680 4.000 ;
+        RECT 7.530 2.830 7.690 3.560 ;
+        RECT 8.550 2.830 8.710 3.560 ;
+        RECT 0.000 3.560 9.120 4.000 ;
     END
   END VDD
   PIN VSS
@@ -134,7 +135,7 @@ MACRO skr_dor8_df
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 7.680 0.220 ;
+        RECT 0.000 -0.220 9.120 0.220 ;
         RECT 0.780 0.220 0.940 0.760 ;
         RECT 5.915 0.220 6.075 0.760 ;
         RECT 7.020 0.220 7.180 0.760 ;
@@ -152,6 +153,9 @@ MACRO skr_dor8_df
       RECT 0.520 1.150 5.050 1.410 ;
       RECT 5.400 1.150 6.330 1.410 ;
       RECT 0.470 2.120 6.510 2.280 ;
+      RECT 6.670 2.490 8.250 2.650 ;
+      RECT 7.020 2.650 7.180 3.040 ;
+      RECT 8.040 2.650 8.200 3.040 ;
   END
 END skr_dor8_df
 

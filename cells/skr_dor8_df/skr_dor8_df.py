@@ -19,7 +19,7 @@ CELL = spec(
     "skr_dor8_df", "df", FANIN,
     summary="Domino OR8, diode-footed with current mirror: every A input must be low while CLK is low",
     devices=[
-        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.50),
+        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.88, nf=3),
         Device("KEEP", "p", d="D", g="X", s="VDD", w=0.15, l=1.0),
         Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=3),
         Device("INVN", "n", d="X", g="D", s="VSS", w=0.58),

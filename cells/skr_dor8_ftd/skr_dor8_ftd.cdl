@@ -1,10 +1,10 @@
 .subckt skr_dor8_ftd A0 A1 A2 A3 A4 A5 A6 A7 CLK X VDD VSS
 *.PININFO A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I CLK:I X:O VDD:B VSS:B
-MMPRE D CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MMPRE D CLK VDD VDD sg13_lv_pmos w=3.52u l=0.13u ng=4 m=1
 MMKEEP D X VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MMINVP X D VDD VDD sg13_lv_pmos w=2.64u l=0.13u ng=3 m=1
 MMINVN X D VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 m=1
-MMFOOT F CLK VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
+MMFOOT F CLK VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=2 m=1
 MMIN0 D A0 F VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
 MMIN1 D A1 F VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
 MMIN2 D A2 F VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1

@@ -6,7 +6,7 @@ MACRO skr_dor8_ftd
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skr_dor8_ftd 0 0 ;
-  SIZE 6.240 BY 3.780 ;
+  SIZE 8.160 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -93,7 +93,7 @@ MACRO skr_dor8_ftd
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1898 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.7072 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.485 1.590 5.780 1.900 ;
@@ -109,7 +109,7 @@ MACRO skr_dor8_ftd
       LAYER Metal1 ;
         RECT 0.130 0.500 0.340 0.760 ;
         RECT 0.130 0.760 0.290 2.650 ;
-        RECT 0.290 2.490 5.185 2.650 ;
+        RECT 0.290 2.490 2.800 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
     END
@@ -122,9 +122,10 @@ MACRO skr_dor8_ftd
       LAYER Metal1 ;
         RECT 0.775 2.830 0.935 3.560 ;
         RECT 1.795 2.830 1.955 3.560 ;
-        RECT 4.690 2.830 4.850 3.560 ;
+        RECT 2.305 2.830 2.465 3.560 ;
         RECT 5.875 2.830 6.035 3.560 ;
-        RECT 0.000 3.560 6.240 4.000 ;
+        RECT 6.895 2.830 7.055 3.560 ;
+        RECT 0.000 3.560 8.160 4.000 ;
     END
   END VDD
   PIN VSS
@@ -133,7 +134,7 @@ MACRO skr_dor8_ftd
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 6.240 0.220 ;
+        RECT 0.000 -0.220 8.160 0.220 ;
         RECT 0.775 0.220 0.935 0.760 ;
         RECT 5.875 0.220 6.035 0.760 ;
     END
@@ -141,14 +142,20 @@ MACRO skr_dor8_ftd
   OBS
     LAYER Metal1 ;
       RECT 1.235 0.440 5.575 0.600 ;
+      RECT 6.385 0.500 6.545 1.410 ;
       RECT 1.285 0.600 1.445 0.760 ;
       RECT 2.305 0.600 2.465 0.760 ;
       RECT 3.325 0.600 3.485 0.760 ;
       RECT 4.345 0.600 4.505 0.760 ;
-      RECT 5.365 0.600 5.525 0.760 ;
+      RECT 5.365 0.600 5.525 1.150 ;
       RECT 0.520 1.150 5.015 1.410 ;
-      RECT 0.470 2.120 5.365 2.280 ;
-      RECT 5.365 2.120 5.525 3.070 ;
+      RECT 5.365 1.150 6.385 1.410 ;
+      RECT 0.470 2.120 3.140 2.280 ;
+      RECT 2.980 2.280 3.140 3.070 ;
+      RECT 3.140 2.490 7.615 2.650 ;
+      RECT 5.365 2.650 5.525 3.040 ;
+      RECT 6.385 2.650 6.545 3.040 ;
+      RECT 7.405 2.650 7.565 3.040 ;
   END
 END skr_dor8_ftd
 

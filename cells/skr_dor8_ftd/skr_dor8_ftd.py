@@ -14,11 +14,11 @@ CELL = spec(
     "skr_dor8_ftd", "ftd", FANIN,
     summary="Domino OR8, footed (clocked foot NMOS): inputs may be high during precharge",
     devices=[
-        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.50),
+        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.88, nf=4),
         Device("KEEP", "p", d="D", g="X", s="VDD", w=0.15),
         Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=3),
         Device("INVN", "n", d="X", g="D", s="VSS", w=0.58),
-        Device("FOOT", "n", d="F", g="CLK", s="VSS", w=0.96),
+        Device("FOOT", "n", d="F", g="CLK", s="VSS", w=0.96, nf=2),
     ] + inputs(FANIN, 0.96, "D", "F"),
     k_paths={"keeper": [["KEEP"]]}, evaluate=["IN0", "FOOT"],
 )

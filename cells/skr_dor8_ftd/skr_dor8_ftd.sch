@@ -4,55 +4,55 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=CLK}
+N -20 0 -60 0 {lab=CLK}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=D}
-N 220 0 260 0 {lab=X}
+N 260 0 220 0 {lab=X}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=D}
-N 500 0 540 0 {lab=D}
+N 540 0 500 0 {lab=D}
 N 580 -30 620 -30 {lab=VDD}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=X}
-N -60 200 -20 200 {lab=D}
+N -20 200 -60 200 {lab=D}
 N 20 170 60 170 {lab=X}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 200 260 200 {lab=CLK}
+N 260 200 220 200 {lab=CLK}
 N 300 170 340 170 {lab=F}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=VSS}
-N 500 200 540 200 {lab=A0}
+N 540 200 500 200 {lab=A0}
 N 580 170 620 170 {lab=D}
 N 580 200 620 200 {lab=VSS}
 N 580 230 620 230 {lab=F}
-N 780 200 820 200 {lab=A1}
+N 820 200 780 200 {lab=A1}
 N 860 170 900 170 {lab=D}
 N 860 200 900 200 {lab=VSS}
 N 860 230 900 230 {lab=F}
-N 1060 200 1100 200 {lab=A2}
+N 1100 200 1060 200 {lab=A2}
 N 1140 170 1180 170 {lab=D}
 N 1140 200 1180 200 {lab=VSS}
 N 1140 230 1180 230 {lab=F}
-N 1340 200 1380 200 {lab=A3}
+N 1380 200 1340 200 {lab=A3}
 N 1420 170 1460 170 {lab=D}
 N 1420 200 1460 200 {lab=VSS}
 N 1420 230 1460 230 {lab=F}
-N -60 400 -20 400 {lab=A4}
+N -20 400 -60 400 {lab=A4}
 N 20 370 60 370 {lab=D}
 N 20 400 60 400 {lab=VSS}
 N 20 430 60 430 {lab=F}
-N 220 400 260 400 {lab=A5}
+N 260 400 220 400 {lab=A5}
 N 300 370 340 370 {lab=D}
 N 300 400 340 400 {lab=VSS}
 N 300 430 340 430 {lab=F}
-N 500 400 540 400 {lab=A6}
+N 540 400 500 400 {lab=A6}
 N 580 370 620 370 {lab=D}
 N 580 400 620 400 {lab=VSS}
 N 580 430 620 430 {lab=F}
-N 780 400 820 400 {lab=A7}
+N 820 400 780 400 {lab=A7}
 N 860 370 900 370 {lab=D}
 N 860 400 900 400 {lab=VSS}
 N 860 430 900 430 {lab=F}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 30 0 1 {name=l4 sig_type=std_logic lab=D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRE
 l=0.13u
-w=0.5u
-ng=1
+w=3.52u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -122,8 +122,8 @@ C {lab_pin.sym} 340 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 230 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MFOOT
 l=0.13u
-w=0.96u
-ng=1
+w=1.92u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

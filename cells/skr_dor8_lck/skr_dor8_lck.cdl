@@ -4,7 +4,8 @@ MMT1 N1 X VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MMT2 N2 N4 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
 MMM1 N3 N3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 MMM2 N4 N4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-MMM3 N3 N1 TAIL VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+MMM3 NS N1 TAIL VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+MMM3B N3 N2 NS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MMM4 N4 N2 TAIL VSS sg13_lv_nmos w=2.1u l=0.13u ng=3 m=1
 MMM5 TAIL CLK VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
 MMM6 N5 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1

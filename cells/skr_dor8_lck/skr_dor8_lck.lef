@@ -6,7 +6,7 @@ MACRO skr_dor8_lck
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skr_dor8_lck 0 0 ;
-  SIZE 12.480 BY 3.780 ;
+  SIZE 12.960 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -96,7 +96,7 @@ MACRO skr_dor8_lck
       ANTENNAGATEAREA 0.3490 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.755 1.590 11.050 1.900 ;
+        RECT 11.030 1.590 11.400 1.900 ;
     END
   END CLK
   PIN X
@@ -107,9 +107,9 @@ MACRO skr_dor8_lck
     ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.940 0.810 12.200 0.970 ;
-        RECT 11.990 0.970 12.150 2.650 ;
-        RECT 0.520 2.490 11.990 2.650 ;
+        RECT 12.335 0.810 12.595 0.970 ;
+        RECT 12.385 0.970 12.545 2.650 ;
+        RECT 0.520 2.490 12.385 2.650 ;
         RECT 1.975 2.650 2.135 3.040 ;
         RECT 2.995 2.650 3.155 3.040 ;
     END
@@ -124,9 +124,9 @@ MACRO skr_dor8_lck
         RECT 1.465 2.830 1.625 3.560 ;
         RECT 2.485 2.830 2.645 3.560 ;
         RECT 5.710 2.830 5.870 3.560 ;
-        RECT 10.030 2.830 10.190 3.560 ;
-        RECT 12.070 2.830 12.230 3.560 ;
-        RECT 0.000 3.560 12.480 4.000 ;
+        RECT 10.425 2.830 10.585 3.560 ;
+        RECT 12.465 2.830 12.625 3.560 ;
+        RECT 0.000 3.560 12.960 4.000 ;
     END
   END VDD
   PIN VSS
@@ -135,35 +135,35 @@ MACRO skr_dor8_lck
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 12.480 0.220 ;
+        RECT 0.000 -0.220 12.960 0.220 ;
         RECT 0.520 0.220 0.680 0.760 ;
-        RECT 11.100 0.220 11.260 0.810 ;
-        RECT 11.050 0.810 11.310 0.970 ;
+        RECT 11.495 0.220 11.655 0.810 ;
+        RECT 11.445 0.810 11.705 0.970 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.960 0.440 8.205 0.600 ;
-      RECT 8.385 0.440 10.445 0.600 ;
+      RECT 1.960 0.440 8.600 0.600 ;
+      RECT 8.780 0.440 10.840 0.600 ;
       RECT 1.960 0.600 2.120 0.760 ;
       RECT 2.980 0.600 3.140 0.760 ;
       RECT 4.000 0.600 4.160 0.760 ;
       RECT 5.020 0.600 5.180 0.760 ;
       RECT 6.040 0.600 6.200 0.760 ;
-      RECT 8.385 0.600 8.545 0.810 ;
-      RECT 9.405 0.600 9.565 0.810 ;
-      RECT 10.285 0.600 10.445 2.120 ;
+      RECT 8.780 0.600 8.940 0.810 ;
+      RECT 9.800 0.600 9.960 0.810 ;
+      RECT 10.680 0.600 10.840 2.120 ;
       RECT 6.380 0.810 7.010 0.970 ;
-      RECT 8.335 0.810 8.595 0.970 ;
-      RECT 9.355 0.810 9.615 0.970 ;
+      RECT 8.730 0.810 8.990 0.970 ;
+      RECT 9.750 0.810 10.010 0.970 ;
       RECT 0.180 1.150 0.340 3.070 ;
-      RECT 0.340 1.150 7.430 1.410 ;
-      RECT 7.740 1.150 10.105 1.410 ;
-      RECT 1.190 2.120 11.810 2.280 ;
+      RECT 0.340 1.150 7.825 1.410 ;
+      RECT 8.135 1.150 10.500 1.410 ;
+      RECT 1.190 2.120 12.205 2.280 ;
       RECT 7.150 2.830 7.310 3.090 ;
-      RECT 11.130 2.830 11.290 3.090 ;
+      RECT 11.525 2.830 11.685 3.090 ;
       RECT 6.380 2.880 7.150 3.040 ;
-      RECT 11.290 2.880 11.810 3.040 ;
+      RECT 11.685 2.880 12.205 3.040 ;
   END
 END skr_dor8_lck
 

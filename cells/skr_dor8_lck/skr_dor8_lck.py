@@ -21,7 +21,8 @@ CELL = spec(
         Device("T2", "n", d="N2", g="N4", s="VSS", w=0.15, l=1.0),
         Device("M1", "p", d="N3", g="N3", s="VDD", w=0.15, l=1.0),
         Device("M2", "p", d="N4", g="N4", s="VDD", w=0.15, l=0.5),
-        Device("M3", "n", d="N3", g="N1", s="TAIL", w=0.15, l=0.5),
+        Device("M3", "n", d="NS", g="N1", s="TAIL", w=0.15, l=0.5),
+        Device("M3B", "n", d="N3", g="N2", s="NS", w=0.15),
         Device("M4", "n", d="N4", g="N2", s="TAIL", w=0.70, nf=3),
         Device("M5", "n", d="TAIL", g="CLK", s="VSS", w=0.70),
         Device("M6", "p", d="N5", g="CLK", s="VDD", w=0.60, l=0.30),
@@ -31,7 +32,7 @@ CELL = spec(
         Device("INVN", "n", d="X", g="N4", s="VSS", w=0.40),
     ] + inputs(FANIN, 0.96, "N1", "N2"),
     k_paths={"M6-M7 (N4)": [["M6", "M7"]]}, evaluate=["IN0"],
-    notes={"choices": LCK_CHOICES, "swing": {"N2": (0.0, 0.66), "N1": (0.76, 1.0)}},
+    notes={"choices": LCK_CHOICES, "swing": {"N2": (0.0, 0.66), "N1": (0.745, 1.0)}},
 )
 
 

@@ -4,86 +4,90 @@ K {}
 V {}
 S {}
 E {}
-N -60 0 -20 0 {lab=X}
+N -20 0 -60 0 {lab=X}
 N 20 -30 60 -30 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
 N 20 30 60 30 {lab=N1}
-N -60 200 -20 200 {lab=N4}
+N -20 200 -60 200 {lab=N4}
 N 20 170 60 170 {lab=N2}
 N 20 200 60 200 {lab=VSS}
 N 20 230 60 230 {lab=VSS}
-N 220 0 260 0 {lab=N3}
+N 260 0 220 0 {lab=N3}
 N 300 -30 340 -30 {lab=VDD}
 N 300 0 340 0 {lab=VDD}
 N 300 30 340 30 {lab=N3}
-N 500 0 540 0 {lab=N4}
+N 540 0 500 0 {lab=N4}
 N 580 -30 620 -30 {lab=VDD}
 N 580 0 620 0 {lab=VDD}
 N 580 30 620 30 {lab=N4}
-N 220 200 260 200 {lab=N1}
-N 300 170 340 170 {lab=N3}
+N 260 200 220 200 {lab=N1}
+N 300 170 340 170 {lab=NS}
 N 300 200 340 200 {lab=VSS}
 N 300 230 340 230 {lab=TAIL}
-N 500 200 540 200 {lab=N2}
-N 580 170 620 170 {lab=N4}
+N 540 200 500 200 {lab=N2}
+N 580 170 620 170 {lab=N3}
 N 580 200 620 200 {lab=VSS}
-N 580 230 620 230 {lab=TAIL}
-N 780 200 820 200 {lab=CLK}
-N 860 170 900 170 {lab=TAIL}
+N 580 230 620 230 {lab=NS}
+N 820 200 780 200 {lab=N2}
+N 860 170 900 170 {lab=N4}
 N 860 200 900 200 {lab=VSS}
-N 860 230 900 230 {lab=VSS}
-N 780 0 820 0 {lab=CLK}
+N 860 230 900 230 {lab=TAIL}
+N 1100 200 1060 200 {lab=CLK}
+N 1140 170 1180 170 {lab=TAIL}
+N 1140 200 1180 200 {lab=VSS}
+N 1140 230 1180 230 {lab=VSS}
+N 820 0 780 0 {lab=CLK}
 N 860 -30 900 -30 {lab=VDD}
 N 860 0 900 0 {lab=VDD}
 N 860 30 900 30 {lab=N5}
-N 1060 0 1100 0 {lab=CLK}
+N 1100 0 1060 0 {lab=CLK}
 N 1140 -30 1180 -30 {lab=N5}
 N 1140 0 1180 0 {lab=VDD}
 N 1140 30 1180 30 {lab=N4}
-N 1060 200 1100 200 {lab=X}
-N 1140 170 1180 170 {lab=N4}
-N 1140 200 1180 200 {lab=VSS}
-N 1140 230 1180 230 {lab=TAIL}
-N 1340 0 1380 0 {lab=N4}
+N 1380 200 1340 200 {lab=X}
+N 1420 170 1460 170 {lab=N4}
+N 1420 200 1460 200 {lab=VSS}
+N 1420 230 1460 230 {lab=TAIL}
+N 1380 0 1340 0 {lab=N4}
 N 1420 -30 1460 -30 {lab=VDD}
 N 1420 0 1460 0 {lab=VDD}
 N 1420 30 1460 30 {lab=X}
-N 1340 200 1380 200 {lab=N4}
-N 1420 170 1460 170 {lab=X}
-N 1420 200 1460 200 {lab=VSS}
-N 1420 230 1460 230 {lab=VSS}
-N -60 400 -20 400 {lab=A0}
-N 20 370 60 370 {lab=N1}
+N -20 400 -60 400 {lab=N4}
+N 20 370 60 370 {lab=X}
 N 20 400 60 400 {lab=VSS}
-N 20 430 60 430 {lab=N2}
-N 220 400 260 400 {lab=A1}
+N 20 430 60 430 {lab=VSS}
+N 260 400 220 400 {lab=A0}
 N 300 370 340 370 {lab=N1}
 N 300 400 340 400 {lab=VSS}
 N 300 430 340 430 {lab=N2}
-N 500 400 540 400 {lab=A2}
+N 540 400 500 400 {lab=A1}
 N 580 370 620 370 {lab=N1}
 N 580 400 620 400 {lab=VSS}
 N 580 430 620 430 {lab=N2}
-N 780 400 820 400 {lab=A3}
+N 820 400 780 400 {lab=A2}
 N 860 370 900 370 {lab=N1}
 N 860 400 900 400 {lab=VSS}
 N 860 430 900 430 {lab=N2}
-N 1060 400 1100 400 {lab=A4}
+N 1100 400 1060 400 {lab=A3}
 N 1140 370 1180 370 {lab=N1}
 N 1140 400 1180 400 {lab=VSS}
 N 1140 430 1180 430 {lab=N2}
-N 1340 400 1380 400 {lab=A5}
+N 1380 400 1340 400 {lab=A4}
 N 1420 370 1460 370 {lab=N1}
 N 1420 400 1460 400 {lab=VSS}
 N 1420 430 1460 430 {lab=N2}
-N -60 600 -20 600 {lab=A6}
+N -20 600 -60 600 {lab=A5}
 N 20 570 60 570 {lab=N1}
 N 20 600 60 600 {lab=VSS}
 N 20 630 60 630 {lab=N2}
-N 220 600 260 600 {lab=A7}
+N 260 600 220 600 {lab=A6}
 N 300 570 340 570 {lab=N1}
 N 300 600 340 600 {lab=VSS}
 N 300 630 340 630 {lab=N2}
+N 540 600 500 600 {lab=A7}
+N 580 570 620 570 {lab=N1}
+N 580 600 620 600 {lab=VSS}
+N 580 630 620 630 {lab=N2}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=A0}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=A1}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=A2}
@@ -145,7 +149,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 220 200 0 0 {name=l17 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 340 170 0 1 {name=l18 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 340 170 0 1 {name=l18 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 340 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 230 0 1 {name=l20 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MM3
@@ -157,10 +161,22 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 500 200 0 0 {name=l21 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 620 170 0 1 {name=l22 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 620 170 0 1 {name=l22 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 620 200 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 230 0 1 {name=l24 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MM4
+C {lab_pin.sym} 620 230 0 1 {name=l24 sig_type=std_logic lab=NS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 200 0 0 {name=MM3B
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 780 200 0 0 {name=l25 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 900 170 0 1 {name=l26 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 900 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 230 0 1 {name=l28 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MM4
 l=0.13u
 w=2.1u
 ng=3
@@ -168,11 +184,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 200 0 0 {name=l25 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 900 170 0 1 {name=l26 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 900 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 230 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MM5
+C {lab_pin.sym} 1060 200 0 0 {name=l29 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1180 170 0 1 {name=l30 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1180 200 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=MM5
 l=0.13u
 w=0.7u
 ng=1
@@ -180,10 +196,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 0 0 0 {name=l29 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 900 -30 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 30 0 1 {name=l32 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 900 -30 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 30 0 1 {name=l36 sig_type=std_logic lab=N5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MM6
 l=0.3u
 w=0.6u
@@ -192,10 +208,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 0 0 0 {name=l33 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1180 -30 0 1 {name=l34 sig_type=std_logic lab=N5}
-C {lab_pin.sym} 1180 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 30 0 1 {name=l36 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 1060 0 0 0 {name=l37 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1180 -30 0 1 {name=l38 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 1180 0 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 30 0 1 {name=l40 sig_type=std_logic lab=N4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MM7
 l=0.13u
 w=0.6u
@@ -204,11 +220,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 200 0 0 {name=l37 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1180 170 0 1 {name=l38 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1180 200 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 230 0 1 {name=l40 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 200 0 0 {name=MML
+C {lab_pin.sym} 1340 200 0 0 {name=l41 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1460 170 0 1 {name=l42 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 1460 200 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 230 0 1 {name=l44 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MML
 l=0.13u
 w=0.3u
 ng=1
@@ -216,10 +232,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 0 0 0 {name=l41 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1460 -30 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1460 0 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1460 30 0 1 {name=l44 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1340 0 0 0 {name=l45 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 1460 -30 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 0 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1460 30 0 1 {name=l48 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MINVP
 l=0.13u
 w=2.1u
@@ -228,11 +244,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 200 0 0 {name=l45 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1460 170 0 1 {name=l46 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1460 200 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 230 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MINVN
+C {lab_pin.sym} -60 400 0 0 {name=l49 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 60 370 0 1 {name=l50 sig_type=std_logic lab=X}
+C {lab_pin.sym} 60 400 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 430 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MINVN
 l=0.13u
 w=0.4u
 ng=1
@@ -240,23 +256,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -60 400 0 0 {name=l49 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 60 370 0 1 {name=l50 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 60 400 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 60 430 0 1 {name=l52 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MIN0
-l=0.13u
-w=0.96u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 400 0 0 {name=l53 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 220 400 0 0 {name=l53 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 340 370 0 1 {name=l54 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 340 400 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 430 0 1 {name=l56 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 400 0 0 {name=MIN1
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 400 0 0 {name=MIN0
 l=0.13u
 w=0.96u
 ng=1
@@ -264,11 +268,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 500 400 0 0 {name=l57 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 620 370 0 1 {name=l58 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 620 400 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l60 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=MIN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=MIN1
 l=0.13u
 w=0.96u
 ng=1
@@ -276,11 +280,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 400 0 0 {name=l61 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 780 400 0 0 {name=l61 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 900 370 0 1 {name=l62 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 900 400 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 430 0 1 {name=l64 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MIN3
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=MIN2
 l=0.13u
 w=0.96u
 ng=1
@@ -288,11 +292,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 400 0 0 {name=l65 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 1060 400 0 0 {name=l65 sig_type=std_logic lab=A3}
 C {lab_pin.sym} 1180 370 0 1 {name=l66 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1180 400 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 430 0 1 {name=l68 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=MIN4
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 400 0 0 {name=MIN3
 l=0.13u
 w=0.96u
 ng=1
@@ -300,11 +304,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1340 400 0 0 {name=l69 sig_type=std_logic lab=A5}
+C {lab_pin.sym} 1340 400 0 0 {name=l69 sig_type=std_logic lab=A4}
 C {lab_pin.sym} 1460 370 0 1 {name=l70 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1460 400 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 430 0 1 {name=l72 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MIN5
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MIN4
 l=0.13u
 w=0.96u
 ng=1
@@ -312,11 +316,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -60 600 0 0 {name=l73 sig_type=std_logic lab=A6}
+C {lab_pin.sym} -60 600 0 0 {name=l73 sig_type=std_logic lab=A5}
 C {lab_pin.sym} 60 570 0 1 {name=l74 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 60 600 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 630 0 1 {name=l76 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MIN6
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MIN5
 l=0.13u
 w=0.96u
 ng=1
@@ -324,11 +328,23 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 600 0 0 {name=l77 sig_type=std_logic lab=A7}
+C {lab_pin.sym} 220 600 0 0 {name=l77 sig_type=std_logic lab=A6}
 C {lab_pin.sym} 340 570 0 1 {name=l78 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 340 600 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 630 0 1 {name=l80 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 600 0 0 {name=MIN7
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 600 0 0 {name=MIN6
+l=0.13u
+w=0.96u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 600 0 0 {name=l81 sig_type=std_logic lab=A7}
+C {lab_pin.sym} 620 570 0 1 {name=l82 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 620 600 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 630 0 1 {name=l84 sig_type=std_logic lab=N2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 600 0 0 {name=MIN7
 l=0.13u
 w=0.96u
 ng=1

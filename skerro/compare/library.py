@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import re
 from pathlib import Path
 
 from .. import CELLS_DIR, ROOT
@@ -196,6 +197,25 @@ def check_current(doc: Path = DOC, path: Path = JSON) -> list[str]:
         block = text.split(BEGIN, 1)[1].split(END, 1)[0].strip("\n")
         if block != render(data):
             out.append(f"{doc.name}: the table differs from its rendering of {path.name}: run 'skerro compare --library'")
+    return out
+
+
+def domino_figures(data: dict) -> dict[str, float]:
+    """The domino targets (targets.toml, issue 12) in the library figures: every
+    domino's A->X and precharge CLK->X (ps), and its A->X over the sfld cell's
+    of the same fan-in."""
+    out = {}
+    figs = data["figures"]
+    for impl, f in sorted(figs.items()):
+        m = re.fullmatch(r"skr_dor(\d+)_\w+", impl)
+        if not m or f.get("rise") is None:
+            continue
+        out[f"{impl}_a_x_ps"] = round(f["rise"] * 1e12, 3)
+        if f.get("fall") is not None:
+            out[f"{impl}_precharge_ps"] = round(f["fall"] * 1e12, 3)
+        ref = figs.get(f"skr_dor{m.group(1)}_sfld")
+        if ref and ref.get("rise") and not impl.endswith("_sfld"):
+            out[f"{impl}_a_x_vs_sfld"] = round(f["rise"] / ref["rise"], 4)
     return out
 
 

@@ -502,18 +502,46 @@ def endcap_x() -> float:
     return rule("Cnt_a") / 2 + rule("M1_c1")
 
 
-def inverter_nmos(arr_items: list) -> list:
+def inverter_nmos(arr_items: list, nf: int = 1) -> list:
     """X strip | INVN | (the array's first strip, shared as the inverter source).
 
     The shared strip is as low as INVN, so the inverter's node-level poly
     contact only has to clear the first input gate's Activ (Act.c past its
-    poly) by Cnt.e."""
+    poly) by Cnt.e.  INVN's gate takes D on the node level, so a finger is
+    at most node_gate_max - na0 (0.58 um) wide; with nf = 2 a second finger
+    and its VSS strip go left of the X strip (VSS | INVN | X | INVN | ...),
+    joined to the first under the Activ by a poly bar (inverter_bar)."""
+    if nf not in (1, 2):
+        raise SkerroError(f"INVN takes one or two fingers, not {nf}")
     l = 0.13
     gap = snap_up(rule("Cnt_a") / 2 + rule("Cnt_e") + l / 2 + rule("Act_c") - gap_strip_gate(l))
-    items = [S("X", "low"), G("INVN", gap=inv_gap())] + arr_items
-    items[2].h = "min"
-    items[2].gap = max(gap, gap_strip_gate(l))
+    items = ([S("VSS", "low", h="min"), G("INVN")] if nf == 2 else []) \
+        + [S("X", "low"), G("INVN", gap=inv_gap())] + arr_items
+    k = 2 * (nf - 1)
+    items[k + 2].h = "min"
+    items[k + 2].gap = max(gap, gap_strip_gate(l))
     return items
+
+
+def inverter_parts(items: list):
+    """(X strip, the inverter column's INVN gate) of inverter_nmos's items."""
+    k = next(i for i, it in enumerate(items) if isinstance(it, S) and it.net == "X")
+    return items[k], items[k + 1]
+
+
+def inverter_bar(cl: CellLayout, items: list):
+    """With two INVN fingers: the left finger's VSS strip to the rail, and a poly
+    bar under the NMOS Activ (clear of it and of the p+ tap by Gat.d) joining the
+    two INVN gates."""
+    gs = [it for it in items if isinstance(it, G) and it.dev == "INVN"]
+    if len(gs) < 2:
+        return
+    strap(cl, items[0], y0=0.0)
+    y1 = snap(levels().na0 - rule("Gat_d"))
+    y0 = snap(y1 - rule("Gat_a"))
+    if y0 < T.PTAP_ACTIV[1] + rule("Gat_d") - 1e-9:
+        raise SkerroError(f"{cl.spec.name}: no room for the INVN poly bar under the NMOS row")
+    poly_bar(cl, gs, y0)
 
 
 def left_column(cl: CellLayout, xs: S, inv: G, d_bus_to: float):
@@ -564,37 +592,6 @@ def inverter_pmos(cl: CellLayout, xs: S, inv: G, n_fingers: int) -> Island:
     return isl
 
 
-def raised_keeper_island(cl: CellLayout, x_first: float, pre_at: float | None = None,
-                         keep="KEEP", pre="PRE", pre_gap=None, d_at: float | None = None) -> Island:
-    """PMOS island B, raised so its gates take contacts on b2:
-    VDD | KEEP | D | PRE | VDD.  The keeper's gate is contacted on b2 (the X
-    line ends there); the D strip takes the riser from b1.  If pre_at is
-    given the island is shifted so that PRE sits at that x."""
-    L = levels()
-    g_k, g_p = G(keep), G(pre, gap=pre_gap)
-    riser_gap = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
-    items = [S("VDD", "up", h="isl"), g_k, S("D", "all", h="isl", gap=riser_gap),
-             g_p, S("VDD", "up", h="isl")]
-    isl = Island("p", items, L.pa0r, "keep")
-    _resolve_isl_h(cl, isl)
-    place(cl, isl, x_first)
-    if pre_at is not None or d_at is not None:
-        dx = snap(pre_at - g_p.x) if pre_at is not None else snap(d_at - items[2].x)
-        if dx < -1e-9:
-            raise SkerroError(f"{cl.spec.name}: keeper island cannot reach x={pre_at}")
-        for it in items:
-            it.x = snap(it.x + dx)
-    draw_island(cl, isl)
-    top = max(s.top for s in items if isinstance(s, S))
-    if top > L.pa_max + 1e-9:
-        raise SkerroError(f"{cl.spec.name}: raised PMOS island too tall ({top:.3f})")
-    for s in items:
-        if isinstance(s, S) and s.net == "VDD":
-            strap(cl, s, y1=T.HEIGHT)
-    poly_contact(cl, g_k, L.b2_cont)
-    return isl
-
-
 def _resolve_isl_h(cl, isl: Island):
     ws = [cl.spec.device(i.dev).w for i in isl.items if isinstance(i, G)]
     for i in isl.items:
@@ -627,6 +624,7 @@ def domino_layout(cl: CellLayout, fanin: int | None = None, footed: bool | None 
     notes = cl.spec.notes or {}
     style = notes.get("style")
     n = fanin or notes.get("fanin")
+    from .domino_lck import lck
     fn = {"sfld": sfld, "ftd": ftd, "ck": ck, "df": df, "lck": lck}.get(style)
     if fn is None:
         raise SkerroError(f"{cl.spec.name}: unknown domino style {style!r}")
@@ -642,24 +640,25 @@ def _n_invp(cl) -> int:
 # =========================================================================
 def sfld(cl: CellLayout, n: int):
     """Footless: X | INVN | VSS | IN0 | D | IN1 | VSS | ... | VSS (NMOS);
-    INVP fingers, then VDD | KEEP | D | PRE | VDD (PMOS)."""
+    INVP fingers, then VDD | KEEP | D (raised) and D | PRE | VDD | PRE ... (PMOS;
+    keeper_pre_islands)."""
     L = levels()
     arr = Array(n, "D", "VSS")
-    nitems = inverter_nmos(arr.build())
+    nitems = inverter_nmos(arr.build(), cl.spec.device("INVN").nf)
     nisl = Island("n", nitems, L.na0, "nmos")
     place(cl, nisl, edge_x())
     draw_island(cl, nisl)
-    xs, inv = nitems[0], nitems[1]
+    inverter_bar(cl, nitems)
+    xs, inv = inverter_parts(nitems)
     for s in arr.outer_strips:
         strap(cl, s, y0=0.0)
     for s in arr.inner_strips:
         strap(cl, s, y1=L.node[1])
     left_column(cl, xs, inv, arr.inner_strips[-1].x)
     pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
-    riser_gap = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
-    pb = raised_keeper_island(cl, pa.x1 + rule("Act_b") + half_strip(), pre_gap=riser_gap)
-    keep, dstrip, pre = pb[1], pb[2], pb[3]
-    W = T.cell_width(right_edge(nisl, pa, pb))
+    pb, pc, keep, dstrip, pres = keeper_pre_islands(cl, pa.x1 + rule("Act_b") + half_strip())
+    pre = pres[0]
+    W = T.cell_width(right_edge(nisl, pa, pb, pc))
     hi = W - m1_edge()
     # X: strap (drawn) + the b2 line to the keeper gate; the line is the pin
     xline(cl, xs, keep)
@@ -681,34 +680,48 @@ def xline(cl: CellLayout, xs: S, last: G):
 
 def ftd(cl: CellLayout, n: int):
     """Footed: X | INVN | VSS  and  F | IN0 | D | ... | F | FOOT | VSS (NMOS);
-    INVP fingers, then VDD | KEEP | D | PRE | VDD with PRE on the foot's gate
-    line (CLK), which takes the CLK pin on the pad level."""
+    INVP fingers, then VDD | KEEP | D (raised) and D | PRE | VDD ... with the
+    first PRE finger on the foot's gate line (CLK), which takes the CLK pin on
+    the pad level."""
     L = levels()
     arr = Array(n, "D", "F", outer_bus=True)
     n1 = [S("X", "low"), G("INVN", gap=inv_gap()), S("VSS", "low", h="min")]
     i1 = Island("n", n1, L.na0, "inv")
     place(cl, i1, edge_x())
     n2 = arr.build() + [G("FOOT"), S("VSS", "low", h="min")]
+    nfoot = cl.spec.device("FOOT").nf
+    if nfoot not in (1, 2):
+        raise SkerroError(f"{cl.spec.name}: FOOT takes one or two fingers")
+    if nfoot == 2:
+        # F | FOOT | VSS | FOOT | F: the second F strip joins the array's last
+        # one on the node level (free right of the D bus)
+        n2 += [G("FOOT"), S("F", "low", h="min")]
     i2 = Island("n", n2, L.na0, "array")
     place(cl, i2, i1.x1 + rule("Act_b") + half_strip())
     draw_island(cl, i1)
     draw_island(cl, i2)
     xs, inv = n1[0], n1[1]
-    foot = n2[-2]
+    foot = n2[len(arr.items)]
     strap(cl, n1[2], y0=0.0)
-    strap(cl, n2[-1], y0=0.0)
+    strap(cl, n2[len(arr.items) + 1], y0=0.0)
     for s in arr.outer_strips:
         strap(cl, s, y0=L.foot[0])
+    if nfoot == 2:
+        f_end, f_last = n2[-1], arr.outer_strips[-1]
+        strap(cl, f_end, y1=L.node[1])
+        vline(cl, f_last.x, L.foot[0], L.node[1])
+        cl.m1(f_last.x - rule("M1_a") / 2, L.node[0], f_end.x + rule("M1_a") / 2, L.node[1])
+        poly_bar(cl, [foot, n2[-2]], snap_up(L.na0 + foot.w + rule("Gat_d")))
     hband(cl, arr.outer_strips[0].x, arr.outer_strips[-1].x, L.foot)
     for s in arr.inner_strips:
         strap(cl, s, y1=L.node[1])
     left_column(cl, xs, inv, arr.inner_strips[-1].x)
     pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
-    pb = raised_keeper_island(cl, pa.x1 + rule("Act_b") + half_strip(), pre_at=foot.x)
-    keep, dstrip, pre = pb[1], pb[2], pb[3]
+    pb, pc, keep, dstrip, pres = keeper_pre_islands(cl, pa.x1 + rule("Act_b") + half_strip(), pre_at=foot.x)
+    pre = pres[0]
     # the foot's line runs up to become PRE's gate
     extend_gate(cl, foot, foot.poly[0], pre.poly[0])
-    W = T.cell_width(right_edge(i2, pa, pb))
+    W = T.cell_width(right_edge(i2, pa, pb, pc))
     hi = W - m1_edge()
     xline(cl, xs, keep)
     hband(cl, inv.x, dstrip.x, L.b1, ends=(True, False))
@@ -726,15 +739,23 @@ def ftd(cl: CellLayout, n: int):
 def _sfld_nmos(cl: CellLayout, arr: Array, extra: list):
     """NMOS island of the footless styles: X | INVN | VSS | array | extra."""
     L = levels()
-    nitems = inverter_nmos(arr.build()) + extra
+    nitems = inverter_nmos(arr.build(), cl.spec.device("INVN").nf) + extra
     nisl = Island("n", nitems, L.na0, "nmos")
     place(cl, nisl, edge_x())
     draw_island(cl, nisl)
+    inverter_bar(cl, nitems)
     for s in arr.outer_strips:
         strap(cl, s, y0=0.0)
     for s in arr.inner_strips:
         strap(cl, s, y1=L.node[1])
     return nisl
+
+
+class _Reach(SkerroError):
+    """An island shifted to an x left of where it can start (dx: by how much)."""
+    def __init__(self, text: str, dx: float):
+        super().__init__(text)
+        self.dx = dx
 
 
 def _island(cl, items, y0, x_first, name="", at: tuple | None = None) -> Island:
@@ -745,7 +766,7 @@ def _island(cl, items, y0, x_first, name="", at: tuple | None = None) -> Island:
     if at is not None:
         dx = snap(at[1] - at[0].x)
         if dx < -1e-9:
-            raise SkerroError(f"{cl.spec.name}: island {name} cannot reach x={at[1]}")
+            raise _Reach(f"{cl.spec.name}: island {name} cannot reach x={at[1]}", -dx)
         for it in items:
             it.x = snap(it.x + dx)
     draw_island(cl, isl)
@@ -755,7 +776,66 @@ def _island(cl, items, y0, x_first, name="", at: tuple | None = None) -> Island:
     return isl
 
 
+def keeper_pre_islands(cl: CellLayout, x_first: float, d_at: float | None = None,
+                       pre_at: float | None = None, keep="KEEP", pre="PRE"):
+    """PMOS islands B and C beside the inverter:
+
+    B, raised: VDD | KEEP | D.  The keeper's gate is contacted on b2 (the X
+    line ends there); the D strip takes the riser from b1 (d_at: its x).
+    C, full PMOS height: D | PRE | VDD | PRE | D ... (PRE's fingers, joined by
+    a poly bar above the Activ): the precharge device is what sets the
+    precharge delay, and a raised island holds 0.51 um, C 0.88 um a finger.
+    C's D strips join B's on b2, right of the keeper's contact (pre_at: the
+    first PRE finger's x).  Returns (B, C, keeper gate, B's D strip, PRE gates)."""
+    L = levels()
+    hs = half_strip()
+    rg = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
+    h_up = snap_up(L.up_cont + rule("Cnt_a") + rule("Cnt_c") - L.pa0r)   # one contact above b2
+    g_k = G(keep)
+    h = max(h_up, cl.spec.device(keep).w)
+    b_items = [S("VDD", "up", h=h), g_k, S("D", "all", h=h, gap=rg)]
+    pb = _island(cl, b_items, L.pa0r, x_first, "keep", at=(b_items[2], d_at) if d_at is not None else None)
+    poly_contact(cl, g_k, L.b2_cont)
+    gates = []
+    c_items = [S("D", "b2", h="isl")]
+    for k in range(cl.spec.device(pre).nf):
+        g = G(pre)
+        gates.append(g)
+        c_items += [g, S("VDD", "up", h="isl") if k % 2 == 0 else S("D", "b2", h="isl")]
+    pc = _island(cl, c_items, L.pa0, pb.x1 + rule("Act_b") + hs, "pre",
+                 at=(gates[0], pre_at) if pre_at is not None else None)
+    top = L.pa0 + cl.spec.device(pre).w
+    if len(gates) > 1:
+        if top > L.pa_max_bar + 1e-9:
+            raise SkerroError(f"{cl.spec.name}: {pre} W={cl.spec.device(pre).w} leaves no room for its poly bar")
+        poly_bar(cl, gates, snap_up(top + rule("Gat_d")))
+    for isl in (pb, pc):
+        for st in isl.items:
+            if isinstance(st, S) and st.net == "VDD":
+                strap(cl, st, y1=T.HEIGHT)
+    ds = [st for st in c_items if isinstance(st, S) and st.net == "D"]
+    for st in ds:
+        strap(cl, st, flush_bottom=True)
+    dB = b_items[2]
+    cl.m1(dB.x - rule("M1_a") / 2, L.b2[0], ds[-1].x + endcap_x(), L.b2[1])
+    return pb, pc, g_k, dB, gates
+
+
 def ck(cl: CellLayout, n: int):
+    """Conditional keeper: _ck, with DN (and the DP island above it) moved
+    right as far as the PMOS islands before DP need (PRE's fingers)."""
+    extra = 0.0
+    for _ in range(8):
+        try:
+            return _ck(cl, n, dn_gap=extra)
+        except _Reach as e:
+            cl.top.clear()
+            cl.pins.clear()
+            extra = snap_up(extra + e.dx)
+    raise SkerroError(f"{cl.spec.name}: the DP island finds no place over DN")
+
+
+def _ck(cl: CellLayout, n: int, dn_gap: float = 0.0):
     """Conditional keeper (footless).
 
     NMOS: X | INVN | VSS | array | DN | CB.  DN (long channel, gate CLK) and
@@ -769,8 +849,11 @@ def ck(cl: CellLayout, n: int):
     L = levels()
     arr = Array(n, "D", "VSS")
     dn, cbn = G("DN"), S("CB", "low", h=snap_up(2 * half_strip()))
+    if dn_gap:       # beyond the tall strip's gap (place() takes the larger)
+        dl = cl.spec.device("DN").l
+        dn.gap = snap_up(max(gap_strip_gate(dl), gap_strip_gate(dl, True)) + dn_gap)
     nisl = _sfld_nmos(cl, arr, [dn, cbn])
-    xs, inv = nisl[0], nisl[1]
+    xs, inv = inverter_parts(nisl.items)
     left_column(cl, xs, inv, arr.inner_strips[-1].x)
     pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
     rg = snap_up(endcap_x() + rule("M1_b") + rule("M1_a") / 2)
@@ -785,8 +868,12 @@ def ck(cl: CellLayout, n: int):
     kl2, kl1, pre = G("KL2"), G("KL1"), G("PRE")
     pad_poly = rule("Cnt_a") / 2 + rule("Cnt_d")
     kl1.gap = snap_up(0.13 / 2 + rule("Gat_b") + pad_poly)
-    pc = _island(cl, [S("D", "b2"), kl2, kl1, S("VDD", "up", h="isl"), pre, S("D", "b2", h="isl")],
-                 L.pa0, pb.x1 + rule("Act_b") + half_strip(), "kl")
+    # PRE's fingers: VDD | PRE | D | PRE | VDD ...
+    pres = [pre] + [G("PRE") for _ in range(cl.spec.device("PRE").nf - 1)]
+    c_items = [S("D", "b2"), kl2, kl1, S("VDD", "up", h="isl")]
+    for k, g_ in enumerate(pres):
+        c_items += [g_, S("D", "b2", h="isl") if k % 2 == 0 else S("VDD", "up", h="isl")]
+    pc = _island(cl, c_items, L.pa0, pb.x1 + rule("Act_b") + half_strip(), "kl")
     # E: normal, VDD | DP | CB with DP on DN's line
     dp = G("DP")
     h_b1 = snap_up(L.b1[1] + rule("M1_b") + rule("M1_c1") + rule("Cnt_a") + rule("Cnt_c") - L.pa0)
@@ -804,13 +891,13 @@ def ck(cl: CellLayout, n: int):
     # D: b1 from the inverter column to the riser on B's D strip, then b2 on to C
     hband(cl, inv.x, dB.x, L.b1, ends=(True, False))
     d_riser(cl, dB)
-    dC0, dC1 = pc[0], pc[-1]
-    cl.m1(dB.x - rule("M1_a") / 2, L.b2[0], dC1.x + endcap_x(), L.b2[1])
-    strap(cl, dC0, flush_bottom=True)
-    strap(cl, dC1, flush_bottom=True)
+    dCs = [st for st in c_items if isinstance(st, S) and st.net == "D"]
+    cl.m1(dB.x - rule("M1_a") / 2, L.b2[0], dCs[-1].x + endcap_x(), L.b2[1])
+    for st in dCs:
+        strap(cl, st, flush_bottom=True)
     # CLK: DN's line up to DP; DP and PRE joined by a poly bar
     extend_gate(cl, dn, dn.poly[0], dp.poly[0])
-    poly_bar(cl, [pre, dp], bar_y)
+    poly_bar(cl, pres + [dp], bar_y)
     # CB: NMOS strap up to b1, b1 line left to KL1's contact, riser to DP's drain
     cbp = pe_[2]
     strap(cl, cbn, y1=L.b1[1])
@@ -841,8 +928,9 @@ def df(cl: CellLayout, n: int):
     the inverter's VSS strip and the array's first F strip; F runs on the
     node level at the right end (DIO's and MIR's gates), D comes back there on
     b1 and rises straight from MIR's drain to the keeper island above.
-    PMOS: INVP | VDD KEEP D PRE VDD (raised, over the mirror); KEEP's gate on
-    the X line, PRE's line comes down to the pad level for the CLK pin.
+    PMOS: INVP | VDD KEEP D (raised, its D strip over the mirror's drain) |
+    D PRE VDD PRE ... (keeper_pre_islands); KEEP's gate on the X line, the
+    first PRE finger's line comes down to the pad level for the CLK pin.
     """
     L = levels()
     cw, s_, w = rule("Cnt_a"), rule("M1_b"), rule("M1_a") / 2
@@ -851,7 +939,7 @@ def df(cl: CellLayout, n: int):
     arr = Array(n, "D", "F", outer_bus=True)
     fb = G("FB")
     # FB sits between the inverter's VSS strip and the first F strip
-    nitems = inverter_nmos([S("VSS", "low")] + [fb] + arr.build())
+    nitems = inverter_nmos([S("VSS", "low")] + [fb] + arr.build(), cl.spec.device("INVN").nf)
     ni = arr.items
     ni[-1].h = "min"
     l = 0.13
@@ -877,7 +965,8 @@ def df(cl: CellLayout, n: int):
     nisl = Island("n", nitems, L.na0, "nmos")
     place(cl, nisl, edge_x())
     draw_island(cl, nisl)
-    xs, inv = nitems[0], nitems[1]
+    inverter_bar(cl, nitems)
+    xs, inv = inverter_parts(nitems)
     for st in nitems:
         if isinstance(st, S) and st.net == "VSS":
             strap(cl, st, y0=0.0)
@@ -902,13 +991,12 @@ def df(cl: CellLayout, n: int):
         cl.m1(dstrips[0].x - w, L.node[0], dstrips[-1].x + w, L.node[1])
     pa = inverter_pmos(cl, xs, inv, _n_invp(cl))
     # keeper island over the mirror: its D strip right above MIR's drain
-    rg = snap_up(ec + s_ + w)
-    pb = raised_keeper_island(cl, pa.x1 + rule("Act_b") + hs, pre_gap=rg, d_at=dr.x)
-    keep, dstrip, pre = pb[1], pb[2], pb[3]
+    pb, pc, keep, dstrip, pres = keeper_pre_islands(cl, pa.x1 + rule("Act_b") + hs, d_at=dr.x)
+    pre = pres[0]
     if abs(dstrip.x - dr.x) > 1e-6:
         dx = snap(dr.x - dstrip.x)
         raise SkerroError(f"{cl.spec.name}: keeper island D strip at {dstrip.x}, mirror drain at {dr.x} ({dx})")
-    W = T.cell_width(right_edge(nisl, pa, pb))
+    W = T.cell_width(right_edge(nisl, pa, pb, pc))
     # X: b2 from the X strap to the keeper's gate; FB's gate takes X on the
     # pad level, from the X strap beside it
     xline(cl, xs, keep)
@@ -930,240 +1018,5 @@ def df(cl: CellLayout, n: int):
         poly_contact(cl, g_, L.pad_cont, m1=False)
         cl.pin(f"A{k}", a, L.pad[0], b, L.pad[1])
     compat_cols(cl, nitems)
-    cl.width = W
-    cl.frame()
-
-
-def _hpad(cl, x, y, half=None):
-    """Metal1 over a contact at (x, y) that encloses it sideways (for a contact
-    on a contact-high line): the end caps are horizontal."""
-    h = endcap_x() if half is None else half
-    cl.m1(x - h, y, x + h, y + rule("Cnt_a"))
-
-
-def lck(cl: CellLayout, n: int):
-    """Long-channel keeper + open-loop difference amplifier (first paper, III).
-
-    NMOS, left to right:
-      VSS T2 | N2 IN0 N1 ... N2 (array) | N3 M3 TAIL M4 N4 ML TAIL M5 VSS INVN X
-    The array's N2 strips join on the low bus, its N1 strips on the node
-    level.  At the left end T2 shares the first N2 strip and N1 rises to T1's
-    drain.  The comparator island is raised off the low bus, so M4's gate
-    takes its contact on the low bus (N2) itself, below its Activ; its
-    strips have a contact row just above the bus (N3, N4, VSS, X) and one on
-    the node level (TAIL), where N1 ends at M3's gate and TAIL runs.  N4
-    leaves on the low bus beside TAIL and rises to b1, which carries it to
-    T2, INVN, INVP and M2; X runs on b2 from INVN's drain to ML's gate and on
-    to T1's gate.  CLK is the pin on M5's line, which continues up as M7.
-    PMOS: N1 T1 VDD (left end) | VDD INVP X INVP VDD | VDD M1 N3 (M1's gate
-    comes down to N3) | VDD M6 M7 N4 M2 VDD (M7 on M5's line; M2 a diode
-    whose gate also reaches b1).
-    """
-    L = levels()
-    cw, e, s_, w = rule("Cnt_a"), rule("M1_c1"), rule("M1_b"), rule("M1_a") / 2
-    ec = endcap_x()
-    ce = rule("Cnt_e")
-    hs = half_strip()
-    low = L.foot                                  # low bus (N2, then N4)
-    ra0 = snap_up(low[1] + ce)                    # raised NMOS Activ bottom
-    row1 = snap_up(ra0 + rule("Cnt_c"))           # contact row above the low bus
-    if row1 + cw + s_ > L.node[0] + 1e-9:
-        raise SkerroError(f"{cl.spec.name}: no room for a contact row between the low bus and the node level")
-    row2 = L.node_cont                            # contact row on the node level
-    tall = snap(L.na_max - ra0)                   # raised island height
-    if ra0 + tall < row2 + cw + rule("Cnt_c") - 1e-9:
-        raise SkerroError(f"{cl.spec.name}: raised NMOS too low for a node-level contact")
-    sp_pad = snap_up(w + s_ + ec)                 # strap beside a thin-line contact pad
-    sp_m1 = snap_up(2 * w + s_)                   # strap beside strap
-
-    # ---- NMOS: left end + array ------------------------------------------------
-    arr = Array(n, "N1", "N2", outer_bus=True)
-    t2 = G("T2")
-    vss_l = S("VSS", "low", h=snap_up(2 * hs))
-    items = [vss_l, t2] + arr.build()
-    x_riser = max(edge_x(), m1_edge() + w)
-    ia = Island("n", items, L.na0, "array")
-    place(cl, ia, snap_up(x_riser + sp_m1))
-    n2e = arr.outer_strips[-1]
-
-    # ---- NMOS: the comparator island ----------------------------------------------
-    x_n3c = snap_up(max(n2e.x + hs + ce + cw / 2, n2e.x + w + s_ + ec))
-    n3 = S("N3", [row1], h=snap_up(row1 + cw + rule("Cnt_c") - ra0))
-    m3, tail1 = G("M3"), S("TAIL", [row2], h=tall)
-    n_m4, n_ml = cl.spec.device("M4").nf, cl.spec.device("ML").nf
-    if (n_m4 + n_ml) % 2:
-        raise SkerroError(f"{cl.spec.name}: M4 and ML fingers must add up to an even number")
-    m4s = [G("M4") for _ in range(n_m4)]
-    mls = [G("ML") for _ in range(n_ml)]
-    h_row1 = snap_up(row1 + cw + rule("Cnt_c") - ra0)
-    m5 = G("M5")
-    vss_r, invn, xs = S("VSS", [row1], h="min"), G("INVN"), S("X", [row1], h="min")
-    g3 = snap_up(cw / 2 + ce + hs)                # M3's node-level contact clears the strips
-    m3.gap = g3
-    tail1.gap = g3
-    xs.gap = sp_pad                               # X strap beside INVN's b1 contact
-    # N3 M3 TAIL (M4 N4 M4 TAIL)... (ML N4 ML TAIL) M5 VSS INVN X: TAIL strips
-    # contacted on the node level, N4 strips on the row above the low bus;
-    # M4's fingers joined by a poly bar under their strips, on the low bus level
-    ritems = [n3, m3, tail1]
-    n4s, tails = [], [tail1]
-    for k, g_ in enumerate(m4s + mls):
-        ritems.append(g_)
-        if k % 2 == 0:
-            st = S("N4", [row1], h=max(h_row1, min(cl.spec.device(g_.dev).w,
-                                                  cl.spec.device((m4s + mls)[k + 1].dev).w)))
-            n4s.append(st)
-        else:
-            st = S("TAIL", [row2], h=tall)
-            tails.append(st)
-        ritems.append(st)
-    n4s[0].gap = sp_pad                           # N4's strap beside M4's low-bus contact
-    m4 = m4s[0]
-    tail3 = tails[-1]
-    ritems += [m5, vss_r, invn, xs]
-    ir = Island("n", ritems, ra0, "comparator")
-    # PMOS over M5: VDD M6 M7 N4 M2 VDD, M7 on M5's line
-    m6, m7, m2 = G("M6"), G("M7"), G("M2")
-    h_up = snap_up(L.up_cont + cw + rule("Cnt_c") - L.pa0)
-    aitems = [S("VDD", "up", h=h_up), m6, m7, S("N4", "up", h=h_up), m2, S("VDD", "up", h=h_up)]
-    ip = Island("p", aitems, L.pa0, "amp")
-    place(cl, ip, 0.0)
-    # gaps that depend on the PMOS island: ML's b2 contact clear of its Activ,
-    # the N4 riser and the CLK pad between TAIL and M5, X clear of M2's b1 contact
-    left_reach = snap(m7.x - ip.x0)               # PMOS Activ left of M7 (= M5)
-    right_reach = snap(m2.x - m7.x)
-    m5.gap = snap_up(sp_m1 + sp_pad)              # the N4 riser, then the CLK pad
-    place(cl, ir, snap_up(x_n3c + cw / 2 + ce + hs))
-    # ML's b2 contact clear of the PMOS Activ over M5
-    need_ml = snap_up(left_reach + ce + cw / 2)
-    ml = mls[-1]
-    if m5.x - ml.x < need_ml:
-        d = snap(need_ml - (m5.x - ml.x))
-        for it in ritems[ritems.index(m5):]:
-            it.x = snap(it.x + d)
-    # M2 sits on INVN's line (both gates N4): INVN moves right to it
-    if invn.x - m5.x < right_reach:
-        d = snap(right_reach - (invn.x - m5.x))
-        invn.x = snap(invn.x + d)
-        xs.x = snap(xs.x + d)
-    dx = snap(m5.x - m7.x)
-    for it in aitems:
-        it.x = snap(it.x + dx)
-    draw_island(cl, ia)
-    draw_island(cl, ir)
-    draw_island(cl, ip)
-    poly_bar(cl, m4s, low[0])
-    strap(cl, vss_l, y0=0.0)
-    for st in arr.outer_strips:
-        strap(cl, st, y0=low[0])
-    for st in arr.inner_strips:
-        strap(cl, st, y1=L.node[1])
-
-    # ---- PMOS islands over the left end and the array --------------------------
-    t1 = G("T1", gap=sp_pad)
-    it1 = _island(cl, [S("N1", "all", h="isl"), t1, S("VDD", "up", h="isl")], L.pa0r, x_riser, "t1")
-    invps = [G("INVP") for _ in range(cl.spec.device("INVP").nf)]
-    iitems = [S("VDD", "up", h="max")]
-    for k, g_ in enumerate(invps):
-        iitems += [g_, S("X" if k % 2 == 0 else "VDD", "b2" if k % 2 == 0 else "up", h="max")]
-    # the inverter island clear of T2's b1 contact (its gates reach b1 too)
-    x_inv0 = max(it1.x1 + rule("Act_b") + hs,
-                 t2.x + 2 * (cw / 2 + rule("Cnt_d")) + rule("Gat_b") - gap_strip_gate(0.13))
-    iinv = _island(cl, iitems, L.pa0, snap_up(x_inv0), "inv")
-    m1g = G("M1")
-    i1items = [S("VDD", "up", h=h_up), m1g, S("N3", "up", h=h_up)]
-    ip1 = Island("p", i1items, L.pa0, "m1")
-    place(cl, ip1, 0.0)
-    dxx = snap(x_n3c - m1g.x)
-    for it in i1items:
-        it.x = snap(it.x + dxx)
-    if ip1.x0 < iinv.x1 + rule("Act_b") - 1e-9:
-        raise SkerroError(f"{cl.spec.name}: M1 island overlaps the inverter island")
-    draw_island(cl, ip1)
-    for isl in (ip, ip1, it1, iinv):
-        for st in isl.items:
-            if isinstance(st, S) and st.net == "VDD":
-                strap(cl, st, y1=T.HEIGHT)
-
-    # ---- wiring ----------------------------------------------------------------
-    vline(cl, vss_r.x, 0.0, row1 + cw)
-    _hpad(cl, vss_r.x, row1)
-    # N1: node level from the left riser across the array to M3's gate; riser to T1
-    cl.m1(x_riser - w, L.node[0], m3.x + cw / 2, L.node[1])
-    poly_contact(cl, m3, L.node_cont, m1=False)
-    strap(cl, it1[0], y0=L.node[0])
-    # N2: low bus from the array to M4's gate (contact on the bus, below M4's Activ)
-    poly_contact(cl, m4, low[0], m1=False)
-    cl.m1(arr.outer_strips[0].x - w, low[0], m4.x + ec, low[1])
-    # N3: contact row to M1's gate line, which runs up to M1
-    _hpad(cl, n3.x, row1)
-    cl.m1(x_n3c - ec, row1, n3.x + ec, row1 + cw)
-    gc = G("M1c")
-    gc.x, gc.l, gc.poly = x_n3c, rule("Gat_a"), [row1, row1 + cw]
-    poly_contact(cl, gc, row1, m1=False)
-    cl.box("GatPoly", x_n3c - gc.l / 2, row1, x_n3c + gc.l / 2, m1g.poly[0] + 0.01)
-    # M1 and M2 diodes: drain strip to a contact on the own gate, beside the strip
-    for g_, d_ in ((m1g, i1items[2]), (m2, aitems[3])):
-        strap(cl, d_)
-        yd = d_.conts[0]
-        poly_contact(cl, g_, yd, m1=False)
-        a_, b_ = sorted((g_.x, d_.x))
-        cl.m1(a_ - (ec if g_.x < d_.x else w), yd, b_ + (w if g_.x < d_.x else ec), yd + cw)
-    # TAIL: node level across the three TAIL strips
-    cl.m1(tail1.x - cw / 2, L.node[0], tail3.x + cw / 2, L.node[1])
-    # N4: contact rows down to the low bus, bus right to the riser, riser to b1;
-    # b1 from T2's gate to M2's gate
-    for st in n4s:
-        _hpad(cl, st.x, row1)
-        vline(cl, st.x, low[0], row1 + cw)
-    x_r4 = snap(tail3.x + sp_m1)
-    cl.m1(n4s[0].x - w, low[0], x_r4 + w, low[1])
-    vline(cl, x_r4, low[0], L.b1[1])
-
-    def up_to(gg, y_cont, top=None):
-        """A minimum-width line from gate gg's end to a contact at y_cont (and on to top)."""
-        lw = rule("Gat_a") / 2
-        y_hi = max(y_cont + cw, top or 0)
-        cl.box("GatPoly", gg.x - lw, gg.poly[1] - 0.01, gg.x + lw, y_hi)
-        gg.poly[1] = y_hi
-        poly_contact(cl, gg, y_cont, m1=False)
-
-    def down_to(gg, y_cont):
-        lw = rule("Gat_a") / 2
-        cl.box("GatPoly", gg.x - lw, y_cont, gg.x + lw, gg.poly[0] + 0.01)
-        gg.poly[0] = y_cont
-        poly_contact(cl, gg, y_cont, m1=False)
-
-    up_to(t2, L.b1_cont)
-    up_to(invn, L.b1_cont)
-    for g_ in invps:
-        down_to(g_, L.b1_cont)
-    # INVN's line continues up as M2's gate
-    cl.box("GatPoly", invn.x - 0.065, L.b1_cont, invn.x + 0.065, m2.poly[0] + 0.01)
-    cl.m1(t2.x - ec, L.b1[0], invn.x + ec, L.b1[1])
-    for g_ in mls:
-        up_to(g_, L.b2_cont)
-    # CLK: M5's line up to M7, pin pad on the pad level; M6 joined to M7 by a bar
-    cl.box("GatPoly", m5.x - 0.065, m5.poly[1] - 0.01, m5.x + 0.065, m7.poly[0] + 0.01)
-    poly_bar(cl, [m6, m7], snap_up(max(m6.y0 + m6.w, m7.y0 + m7.w) + rule("Gat_d")))
-    # X: NMOS drain up to b2; b2 from T1's gate to the X strap; INVP's X strips on it
-    _hpad(cl, xs.x, row1)
-    vline(cl, xs.x, row1, L.b2[1])
-    for st in iitems:
-        if isinstance(st, S) and st.net == "X":
-            strap(cl, st, flush_bottom=True)
-    poly_contact(cl, t1, L.b2_cont, m1=False)
-    cl.pin("X", t1.x - ec, L.b2[0], xs.x + w, L.b2[1])
-    # pins on the pad level
-    W = T.cell_width(right_edge(ir, ip, ip1, it1, ia, iinv))
-    pads = track_pads([g_.x for g_ in arr.gates], x_riser + w + s_, x_r4 - w - s_,
-                      L.pad[1] - L.pad[0])
-    for k, (g_, (a, b)) in enumerate(zip(arr.gates, pads)):
-        poly_contact(cl, g_, L.pad_cont, m1=False)
-        cl.pin(f"A{k}", a, L.pad[0], b, L.pad[1])
-    poly_contact(cl, m5, L.pad_cont, m1=False)
-    (a, b), = track_pads([m5.x], x_r4 + w + s_, xs.x - w - s_, L.pad[1] - L.pad[0])
-    cl.pin("CLK", a, L.pad[0], b, L.pad[1])
-    compat_cols(cl, items)
     cl.width = W
     cl.frame()

@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..cellspec import load
+from ..cellspec import CellSpec, load
 from ..errors import SkerroError
 from ..sim import measure as M
 from ..sim.corners import prepare_run_dir, run_ngspice
@@ -87,10 +87,11 @@ class Hold:
 
 
 def hold(name: str, lib: str, run_dir: Path, vdd: float = 1.2, temp: float = HOLD_TEMP,
-         netlist: Path | None = None) -> Hold:
+         netlist: Path | None = None, spec: CellSpec | None = None) -> Hold:
     """The hold test (every input low through the whole window at `temp`) on
-    the extracted netlist, or on `netlist` (a damaged copy)."""
-    spec = load(name).CELL
+    the extracted netlist, or on `netlist` (a damaged copy, or a sizing
+    variant's netlist with its `spec`: skerro.domino_sweep)."""
+    spec = spec or load(name).CELL
     net = _netlist(name, netlist)
     cond = B.Cond(lib, vdd, temp)
     prepare_run_dir(run_dir)
@@ -125,8 +126,9 @@ class Cycle:
         return self.e_idle / self.period
 
 
-def cycle(name: str, cond: B.Cond, period: float, run_dir: Path, netlist: Path | None = None) -> Cycle:
-    spec = load(name).CELL
+def cycle(name: str, cond: B.Cond, period: float, run_dir: Path, netlist: Path | None = None,
+          spec: CellSpec | None = None) -> Cycle:
+    spec = spec or load(name).CELL
     net = _netlist(name, netlist)
     prepare_run_dir(run_dir)
     _, opt = _run(lambda o: B.cycle_deck(spec, net, cond, period, run_dir, o), run_dir)
@@ -180,8 +182,9 @@ def pulse(c: Cycle) -> tuple[float, str]:
     return c.event, "event"
 
 
-def ani(name: str, cond: B.Cond, c: Cycle, mode: str, run_dir: Path, netlist: Path | None = None) -> Ani:
-    spec = load(name).CELL
+def ani(name: str, cond: B.Cond, c: Cycle, mode: str, run_dir: Path, netlist: Path | None = None,
+        spec: CellSpec | None = None) -> Ani:
+    spec = spec or load(name).CELL
     net = _netlist(name, netlist)
     width, why = pulse(c)
     start = c.period / 2 + c.clk_start
@@ -225,8 +228,8 @@ def _thin(vin, x, n=121) -> list[tuple[float, float]]:
 
 
 def vil(name: str, lib: str, temp: float, vdds: list[float], run_dir: Path,
-        netlist: Path | None = None) -> list[Vil]:
-    spec = load(name).CELL
+        netlist: Path | None = None, spec: CellSpec | None = None) -> list[Vil]:
+    spec = spec or load(name).CELL
     net = _netlist(name, netlist)
     cond = B.Cond(lib, max(vdds), temp)
     prepare_run_dir(run_dir)

@@ -32,6 +32,14 @@ PAPER2_T2 = {"ck": {0.8: 380.0061, 0.9: 412.8481, 1.0: 449.9281, 1.1: 504.5413, 
              "df": {0.8: 396.5633, 0.9: 444.1028, 1.0: 492.9904, 1.1: 542.7832, 1.2: 593.7402}}
 
 
+def _m3b(cell: str) -> str:
+    from ..cellspec import load
+    if any(d.name == "M3B" for d in load(cell).CELL.devices):
+        return ("CONFIRMED with M3B (added, issue 12: the M1-M3 branch conducts only while an input is high; "
+                "the paper's circuit drew 4.9 µA)")
+    return "CONFIRMED"
+
+
 def _r(v, nd=4):
     return None if v is None else float(f"{v:.{nd}g}")
 
@@ -352,7 +360,7 @@ def claims(r: dict) -> list[str]:
             b = cells[lk]["current_ua"]["typ 1.2 V 25 C"]["bias"]
             out.append(f"First paper, section III.B: with every input low the supply is not used to keep N4 high. "
                        f"SG13G2 `{lk}`: {b:.2f} µA of bias current in evaluate at typ (1.2 V, 25 °C): "
-                       f"{'REFUTED (the comparator M1-M3-M5 conducts while N1 is high)' if b > 0.1 else 'CONFIRMED'}.")
+                       f"{'REFUTED (the comparator M1-M3-M5 conducts while N1 is high)' if b > 0.1 else _m3b(lk)}.")
     ck, df = cells.get("skr_dor8_ck"), cells.get("skr_dor8_df")
     if ck and df:
         vc = {v["vdd"]: v for v in ck["vil"] if v["lib"] == lib}

@@ -69,7 +69,7 @@ def _pwl(values: list[str], vdd: float) -> str:
 
 def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: Corner,
                load: float, run_dir: Path, probes: list[str], reltol: float | None = None,
-               pin_currents: bool = False) -> Path:
+               pin_currents: bool = False, trtol: float | None = None) -> Path:
     """Write run_dir/bench.cir; the raw file it writes is run_dir/bench.raw.
 
     pin_currents: a 0 V source between each driver and its pin, saved as
@@ -98,7 +98,7 @@ def write_deck(spec: CellSpec, netlist: Path, vectors: list[SimVector], corner: 
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {load:.6g}")
     # reltol: see simulate_netlist (a retry with a tighter tolerance).
-    L += ([f".option reltol={reltol:g}"] if reltol else []) + [
+    L += ([f".option reltol={reltol:g}"] if reltol else []) + ([f".option trtol={trtol:g}"] if trtol else []) + [
           f".tran {TSTEP:.6g} {tstop:.6g}",
           ".control",
           "set filetype=binary",

@@ -151,12 +151,21 @@ def _simulate_netlist(spec, netlist, corner, load, out_dir, vectors, plot, pin_c
             raise
         # ngspice's "timestep too small" at the OR16's wide dynamic node with
         # the default reltol 1e-3 (and at other cells with 1e-4): one retry at
-        # the other tolerance; a second failure is reported.
+        # the other tolerance, then one with the tighter truncation-error factor
+        # trtol 1 (default 7; seen needed: skr_dor8_df at slow with three PRE
+        # fingers); a third failure is reported.
         if "Timestep too small" not in str(e):
             raise
         deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir,
                             list(dict.fromkeys(probes.values())), reltol=1e-4, pin_currents=pin_currents)
-        run_ngspice(deck)
+        try:
+            run_ngspice(deck)
+        except SkerroError as e2:
+            if "Timestep too small" not in str(e2):
+                raise
+            deck = B.write_deck(spec, netlist, vectors, corner, load, run_dir, list(dict.fromkeys(probes.values())),
+                                reltol=1e-4, pin_currents=pin_currents, trtol=1)
+            run_ngspice(deck)
     w = read_raw(run_dir / "bench.raw")
     missing = [n for n, p in probes.items() if p not in w]
     if missing:

@@ -90,6 +90,9 @@ skerro --version, -h       # the package version (pyproject), help (also `skerro
 skerro targets [--unmet]   # the promised figures (targets.toml) beside what was measured
 skerro noise CELLS|all [--corner typ] [--temp 110] [--vdd 0.8,...,1.2]
                            # domino noise figures (K, ANI, VIL, 110 C hold, power, bias): docs/noise.md
+skerro sweep [CELLS] [--set DEV=W[xNF][lL],...] [--quick] [--write]
+                           # sizing sweep of the domino styles, extracted: delay, energy,
+                           # ANI, VIL, hold, bias per point -> docs/sweep.md/.csv/.png
 skerro compare A B [C ...] [--corner typ,slow,fast] [--load 10f]
                            # Skerro cells, kit cells (sg13g2_*) and kit references (ref_or8, ripple16...)
                            # side by side, both extracted: build/compare/*.md + PNG; docs/compare.md

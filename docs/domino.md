@@ -12,7 +12,7 @@ cell files; layout: `skerro/layout/domino.py`.
 | `ftd` | OR8 | clocked foot NMOS, minimum feedback keeper | may be high |
 | `ck` | OR8 | footless; conditional keeper (second paper, 2.1): KS (gate X) always, KL2 (gate X) in series with KL1 (gate CB) once CB, CLK inverted and delayed in the cell by a long-channel inverter (DN 0.15/1.0), has fallen | must be low |
 | `df` | OR8, OR16 | diode foot (second paper, 2.4): inputs' sources on F, DIO (gate = drain = F) to VSS; MIR (gate F, 2 fingers) mirrors the evaluation current into D; FB (gate X) shorts F once X is high, which turns the mirror off and lets D reach 0; long-channel keeper | must be low (no clocked foot) |
-| `lck` | OR8, OR16 | long-channel keeper + open-loop difference amplifier (first paper, III); choices below | may be high (clocked tail M5) |
+| `lck` | OR8, OR16 | long-channel keeper + open-loop difference amplifier (first paper, III); choices below, and M3B (added: switches the M1-M3 branch on only while an input is high) | may be high (clocked tail M5) |
 
 The Verilog model knows two classes, footless (`sfld`: an input high in
 precharge gives X = x) and footed (`ftd`: X = 0); `ck` and `df` are footless,
@@ -39,8 +39,15 @@ precharge gives X = x) and footed (`ftd`: X = 0); `ck` and `df` are footless,
   precharge, and in evaluate while no input is high, so T2 also keeps N2 low
   for the 10 µs hold: with T2 off in evaluate N2 floats up through the
   inputs' leakage); ML (added, gate X) holds N4 low through M5 once X is high,
-  so X stays 1 for the whole evaluate phase. N2 and N1 are reduced-swing
-  nodes, stated in `notes['swing']` (N2 0..0.66 VDD; N1 0.76..1 VDD in OR8,
+  so X stays 1 for the whole evaluate phase. M3B (added, issue 12, gate N2)
+  in series with M3: with every input low N1 is high, M3 conducts and the
+  M1-M3 branch drew 4.9 µA all through evaluate (the paper's "supply not used
+  to keep N4 high" refuted, docs/noise.md). Since N2 never rises above N1 −
+  Vtn on SG13G2 the pair never steers: TAIL sits near 0 V and M4 works as a
+  common-source stage, so the branch decides nothing. M3B turns it on only
+  while an input is high (N2 up): the idle evaluate draws leakage alone
+  (0.0002 µA beyond leakage at typ, against 4.9 µA), one site wider. N2 and N1 are reduced-swing
+  nodes, stated in `notes['swing']` (N2 0..0.66 VDD; N1 0.745..1 VDD in OR8,
   0.80..1 VDD in OR16) and checked by `skerro sim` at typ and slow. N1's low
   end is where N1 and N2 meet once T1 lets go; it moves with the corner (0.64
   VDD in OR8 at fast), so a fraction of VDD holds for two corners, not three.
@@ -66,10 +73,47 @@ within 2 % of it).
 | cell | K |
 |---|---|
 | `skr_dor8_sfld`, `skr_dor16_sfld` | 0.041 |
-| `skr_dor8_ftd` | 0.082 (input and foot in series) |
+| `skr_dor8_ftd` | 0.062 (input and the two-finger foot in series) |
 | `skr_dor8_ck` | 0.041 in the evaluation window (KS), 0.082 after the delay (KS + KL1-KL2) |
 | `skr_dor8_df`, `skr_dor16_df` | 0.022 (input and diode in series) |
 | `skr_dor8_lck`, `skr_dor16_lck` | 0.050 (M6-M7 against one input; they only conduct in precharge) |
+
+## Sizes chosen by the sweep (issue 12)
+
+`skerro sweep` (docs/sweep.md) measured every style around its committed
+sizes on extracted layouts; what changed, and why:
+
+- **Precharge.** CLK↓→X↓ is D's rise through PRE (about 20 fF on D in OR8:
+  the inputs' drains and the skewed inverter's 2.64 µm PMOS gate), then X's
+  fall through INVN. With PRE at 0.50 µm (the most a raised PMOS island
+  holds) it took 172–332 ps. PRE now has its own island at the PMOS row's
+  full height (0.88 µm a finger, the fingers joined by a poly bar above the
+  Activ, its D strips tied to the keeper's on b2; `keeper_pre_islands`): two
+  fingers in `sfld` OR8 and `ck`, three in `df` OR8, four in `sfld` OR16,
+  `ftd` and `df` OR16, within the cells' old width for `sfld`.
+- **INVN.** Its gate takes D on the node level, which must clear its Activ,
+  so one finger is at most 0.58 µm. `df` OR16's X fall was INVN's alone
+  after D is up (126 ps with six PRE fingers): INVN takes a second finger
+  left of the X strip, joined under the NMOS row by a poly bar (2 × 0.48 µm).
+- **ftd foot.** With the foot in series, `ftd`'s A→X was 1.45–1.5 × sfld's:
+  the foot takes two 0.96 µm fingers (the second F strip joins the bus on the
+  node level), 1.28 × sfld; K falls to 0.062.
+- **lck bias.** M3B added in series with M3 (choices above): the idle
+  evaluate draws leakage alone.
+- **Not reached by sizing** (each a row of targets.toml): sfld's A→X (65 /
+  71 ps; the sweep's fastest OR8 point is about 80 ps: D's 20 fF and the
+  inverter's own delay, each input through `sg13g2_buf_1`), sfld's area (one
+  site over, above), `df` and `lck` within 1.3 × sfld, and `lck`'s
+  precharge. `df`: F rises to about 0.59 V, so an input pulls D with 0.6 V of
+  gate drive and the mirror's gate sits at F; D stalls near 0.55 V, where the
+  inverter barely switches, until FB (gate X) shorts F. Wider diode, mirror
+  (within the 0.58 µm the node-level gate contacts allow), keeper and INVN
+  move A→X by a few per cent (docs/sweep.md). `lck`: N2 reaches only
+  N1 − Vtn (about 0.5–0.6 V at typ), which leaves M4 a 0.1–0.15 V overdrive;
+  N4 also starts above VDD (CLK's rise couples through M7). M4's width, M2's
+  length, INVN and M6-M7 move A→X between 700 and 800 ps. Within these
+  styles' ideas the next step is a different circuit (an N2 that swings to
+  VDD, a foot diode bypassed once the evaluation has started), not a size.
 
 ## Layout
 
@@ -93,15 +137,15 @@ Measured at typ (extracted netlists, inputs through sg13g2_buf_1, 10 fF on X; `p
 
 | cell | A→X rise ps | CLK↓→X↓ ps | CLK↑→X↑ ps | energy/cycle, 1 input rises fJ | energy/cycle, idle fJ | area µm² | X after 10 µs hold, 110 °C, tt / ff mV |
 |---|---|---|---|---|---|---|---|
-| `skr_dor8_sfld` | 79 | 216 | – | 45.9 | 0.0 | 5.28 × 3.78 = 20.0 | 3 / 3 |
-| `skr_dor8_ftd` | 116 | 272 | 137 | 48.4 | 0.0 | 6.24 × 3.78 = 23.6 | 2 / 3 |
-| `skr_dor8_ck` | 92 | 174 | – | 50.4 | 3.4 | 6.72 × 3.78 = 25.4 | 3 / 3 |
-| `skr_dor8_df` | 572 | 247 | – | 56.2 | 0.0 | 7.68 × 3.78 = 29.0 | 4 / 4 |
-| `skr_dor8_lck` | 782 | 486 | 683 | 146.6 | 39.7 | 12.48 × 3.78 = 47.2 | 8 / 12 |
+| `skr_dor8_sfld` | 82 | 118 | – | 48.2 | 0.0 | 5.28 × 3.78 = 20.0 | 4 / 6 |
+| `skr_dor8_ftd` | 105 | 115 | 138 | 50.9 | 0.0 | 8.16 × 3.78 = 30.8 | 3 / 3 |
+| `skr_dor8_ck` | 94 | 117 | – | 51.6 | 3.3 | 7.20 × 3.78 = 27.2 | 4 / 5 |
+| `skr_dor8_df` | 620 | 120 | – | 59.9 | 0.0 | 9.12 × 3.78 = 34.5 | 8 / 8 |
+| `skr_dor8_lck` | 774 | 488 | 640 | 125.5 | 0.1 | 12.96 × 3.78 = 49.0 | 12 / 13 |
 | `ref_or8` | 184 | – | – | 53.6 | – | 10.08 × 3.78 = 38.1 | – |
-| `skr_dor16_sfld` | 97 | 279 | – | 55.8 | 0.0 | 9.60 × 3.78 = 36.3 | 2 / 2 |
-| `skr_dor16_df` | 532 | 332 | – | 68.8 | 0.0 | 12.48 × 3.78 = 47.2 | 3 / 4 |
-| `skr_dor16_lck` | 817 | 552 | 687 | 159.2 | 40.2 | 17.76 × 3.78 = 67.1 | 8 / 12 |
+| `skr_dor16_sfld` | 103 | 113 | – | 60.0 | 0.0 | 9.60 × 3.78 = 36.3 | 5 / 4 |
+| `skr_dor16_df` | 606 | 110 | – | 77.2 | 0.0 | 14.40 × 3.78 = 54.4 | 6 / 5 |
+| `skr_dor16_lck` | 811 | 552 | 630 | 137.8 | 0.3 | 18.24 × 3.78 = 69.0 | 12 / 13 |
 | `ref_or16` | 206 | – | – | 58.7 | – | 19.20 × 3.78 = 72.6 | – |
 
 Static references: rows of kit cells, wired and extracted like the cells (skerro.compare); energy of one input's rise and fall; no clock.  A clock cycle is 8 ns (2 ns precharge, 6 ns evaluate).  Hold: the highest X over 10 µs of evaluate with every input low (a keeper that fails lets X rise to VDD).

@@ -4,7 +4,7 @@ Domino OR16, long-channel keeper + open-loop difference amplifier (OLDA): inputs
 
 The first paper's section III on SG13G2 1.2 V devices; every choice made where the text leaves the circuit open is in notes['choices'] (skerro.domino.LCK_CHOICES). CLK low precharges (N4 high, N2 low, X = 0); CLK high evaluates: an input high connects N2 to N1, M4 pulls N4 down against its diode load and X = A0 | ... | A15. The clocked tail M5 is a foot: inputs may be high during precharge.
 
-Area 17.76 x 3.78 um = 67.13 um^2 (37 sites of the kit's CoreSite).
+Area 18.24 x 3.78 um = 68.95 um^2 (38 sites of the kit's CoreSite).
 
 ## Function
 
@@ -152,13 +152,13 @@ The cell's `skerro sim skr_dor16_lck` run at typ on the extracted netlist (input
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): M6-M7 (N4) 0.0497
-- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.94* (all inputs); – / 2.41 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.99* (A0 alone), 0.77* (all inputs); 1.73 / 2.32 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1 V, clock period 10 ns: 0.82 (A0 alone), 0.66 (all inputs); 1.46 / 1.86 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.69 (A0 alone), 0.55 (all inputs); 1.37 / 1.79 of the sfld cell
-- VIL, A0 alone / all inputs (mV): 515 / 384 at 0.8 V, 557 / 424 at 0.9 V, 590 / 454 at 1 V, 617 / 478 at 1.1 V, 638 / 496 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 8 / 12 mV at tt / ff, margin 108 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
-- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 4.900 µA (beyond leakage), leakage 0.0006 µA
+- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.92* (all inputs); – / 2.29 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1.2 V, clock period 1 ns: 0.98* (A0 alone), 0.76* (all inputs); 1.67 / 2.24 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1 V, clock period 10 ns: 0.81 (A0 alone), 0.65 (all inputs); 1.45 / 1.85 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.69 (A0 alone), 0.55 (all inputs); 1.36 / 1.77 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 509 / 379 at 0.8 V, 551 / 418 at 0.9 V, 584 / 448 at 1 V, 610 / 471 at 1.1 V, 631 / 489 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 12 / 13 mV at tt / ff, margin 107 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 0.000 µA (beyond leakage), leakage 0.0006 µA
 
 ## Against the kit
 
@@ -166,12 +166,12 @@ Beside `ref_or16`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 
 | | `skr_dor16_lck` | `ref_or16` | ratio |
 |---|---|---|---|
-| area µm² | 67.1 | 72.6 | 0.925 |
-| delay rise ps | 817 | 206 | 3.97 |
+| area µm² | 69.0 | 72.6 | 0.95 |
+| delay rise ps | 811 | 206 | 3.94 |
 | delay fall ps | 552 | 479 | 1.15 |
-| energy / event fJ (+ clock) | 165.3 | 58.7 | 2.82 |
-| energy / idle cycle fJ (+ clock) | 46.29 | 0.01 | 6.29e+03 |
-| leakage + bias nW | 2.94e+03 | 0.92 | 3.2e+03 |
+| energy / event fJ (+ clock) | 143.8 | 58.7 | 2.45 |
+| energy / idle cycle fJ (+ clock) | 6.12 | 0.01 | 832 |
+| leakage + bias nW | 3.06 | 0.92 | 3.33 |
 | C in, worst fF | 1.44 | 3.52 | 0.409 |
 
 ---

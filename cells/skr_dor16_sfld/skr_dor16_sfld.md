@@ -214,12 +214,12 @@ The cell's `skerro sim skr_dor16_sfld` run at typ on the extracted netlist (inpu
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0411
-- ANI at 1 V, clock period 1 ns: 0.66 (A0 alone), 0.39 (all inputs); 1.00 / 1.00 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.57 (A0 alone), 0.33 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.40 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.34 (all inputs); 1.00 / 1.00 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.56 (A0 alone), 0.35 (all inputs); 1.00 / 1.00 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.51 (A0 alone), 0.31 (all inputs); 1.00 / 1.00 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 493 / 318 at 0.8 V, 524 / 332 at 0.9 V, 551 / 343 at 1 V, 574 / 352 at 1.1 V, 594 / 358 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 2 mV at tt / ff, margin 118 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 5 / 4 mV at tt / ff, margin 115 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0005 µA
 
 ## Against the kit
@@ -229,11 +229,11 @@ Beside `ref_or16`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor16_sfld` | `ref_or16` | ratio |
 |---|---|---|---|
 | area µm² | 36.3 | 72.6 | 0.5 |
-| delay rise ps | 97 | 206 | 0.469 |
-| delay fall ps | 280 | 479 | 0.584 |
-| energy / event fJ (+ clock) | 57.1 | 58.7 | 0.974 |
-| energy / idle cycle fJ (+ clock) | 1.32 | 0.01 | 180 |
-| leakage + bias nW | 0.595 | 0.92 | 0.647 |
+| delay rise ps | 103 | 206 | 0.501 |
+| delay fall ps | 113 | 479 | 0.236 |
+| energy / event fJ (+ clock) | 67.9 | 58.7 | 1.16 |
+| energy / idle cycle fJ (+ clock) | 7.90 | 0.01 | 1.07e+03 |
+| leakage + bias nW | 0.623 | 0.92 | 0.677 |
 | C in, worst fF | 2.51 | 3.52 | 0.713 |
 
 ---

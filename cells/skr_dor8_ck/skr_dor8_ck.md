@@ -4,7 +4,7 @@ Domino OR8, conditional keeper: every A input must be low while CLK is low.
 
 CLK low precharges D high (X = 0); CLK high evaluates: X = A0 | ... | A7. KS, a minimum feedback keeper (gate X), is on whenever X is low. KL2 (gate X) in series with KL1 (gate CB) is a larger keeper that only turns on once CB, the clock inverted and delayed in the cell by a slow inverter (DN long channel, DP), has fallen: inputs that rise within that window after CLK see only KS; later, while D has not fallen, the larger keeper holds D.
 
-Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
+Area 7.20 x 3.78 um = 27.22 um^2 (15 sites of the kit's CoreSite).
 
 ## Function
 
@@ -151,13 +151,13 @@ The cell's `skerro sim skr_dor8_ck` run at typ on the extracted netlist (inputs 
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): after the delay (KS + KL1-KL2) 0.0822, evaluation window (KS) 0.0411
-- ANI at 1 V, clock period 1 ns: 0.66 (A0 alone), 0.45 (all inputs); 1.06 / 1.04 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.39 (all inputs); 1.09 / 1.07 of the sfld cell
+- ANI at 1 V, clock period 1 ns: 0.67 (A0 alone), 0.45 (all inputs); 1.04 / 1.04 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.60 (A0 alone), 0.39 (all inputs); 1.08 / 1.07 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.12 / 1.10 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.58 (A0 alone), 0.38 (all inputs); 1.14 / 1.11 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 546 / 384 at 0.8 V, 586 / 404 at 0.9 V, 621 / 420 at 1 V, 652 / 433 at 1.1 V, 680 / 444 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
-- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0004 µA
 
 ## Against the kit
 
@@ -165,12 +165,12 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 
 | | `skr_dor8_ck` | `ref_or8` | ratio |
 |---|---|---|---|
-| area µm² | 25.4 | 38.1 | 0.667 |
-| delay rise ps | 92 | 184 | 0.502 |
-| delay fall ps | 174 | 362 | 0.479 |
-| energy / event fJ (+ clock) | 56.2 | 53.6 | 1.05 |
-| energy / idle cycle fJ (+ clock) | 9.24 | 0.00 | 2.47e+03 |
-| leakage + bias nW | 0.376 | 0.467 | 0.806 |
+| area µm² | 27.2 | 38.1 | 0.714 |
+| delay rise ps | 94 | 184 | 0.512 |
+| delay fall ps | 117 | 362 | 0.324 |
+| energy / event fJ (+ clock) | 59.7 | 53.6 | 1.11 |
+| energy / idle cycle fJ (+ clock) | 11.43 | 0.00 | 3.06e+03 |
+| leakage + bias nW | 0.387 | 0.467 | 0.828 |
 | C in, worst fF | 2.51 | 3.52 | 0.713 |
 
 ---

@@ -4,7 +4,7 @@ Domino OR8, diode-footed with current mirror: every A input must be low while CL
 
 CLK low precharges D high (X = 0); CLK high evaluates: X = A0 | ... | A7. The inputs' sources join at F, held one diode drop up by DIO (gate = drain = F): an input that is off sees a negative gate-source voltage, so the inputs leak less and need a larger noise to turn on. MIR (gate F) mirrors the evaluation current into D to make up for the slower pull-down; FB (gate X) shorts F once X has risen, which turns the mirror off and lets the input finish pulling D to 0. A long-channel feedback keeper (gate X) holds D, weak enough for the mirrored current to win.
 
-Area 7.68 x 3.78 um = 29.03 um^2 (16 sites of the kit's CoreSite).
+Area 9.12 x 3.78 um = 34.47 um^2 (19 sites of the kit's CoreSite).
 
 ## Function
 
@@ -150,12 +150,12 @@ The cell's `skerro sim skr_dor8_df` run at typ on the extracted netlist (inputs 
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0224
-- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.96* (all inputs); – / 2.26 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.93 (A0 alone), 0.80 (all inputs); 1.69 / 2.18 of the sfld cell
-- ANI at 1 V, clock period 10 ns: 0.78 (A0 alone), 0.66 (all inputs); 1.40 / 1.68 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.66 (A0 alone), 0.58 (all inputs); 1.32 / 1.68 of the sfld cell
+- ANI at 1 V, clock period 1 ns: >1* (A0 alone), >1* (all inputs); – / – of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1.2 V, clock period 1 ns: >1 (A0 alone), 0.91 (all inputs); – / 2.47 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.79 (A0 alone), 0.66 (all inputs); 1.42 / 1.71 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.67 (A0 alone), 0.57 (all inputs); 1.33 / 1.68 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 690 / 597 at 0.8 V, 711 / 618 at 0.9 V, 727 / 633 at 1 V, 738 / 645 at 1.1 V, 747 / 653 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 8 / 8 mV at tt / ff, margin 112 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0004 µA
 
 ## Against the kit
@@ -164,12 +164,12 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 
 | | `skr_dor8_df` | `ref_or8` | ratio |
 |---|---|---|---|
-| area µm² | 29.0 | 38.1 | 0.762 |
-| delay rise ps | 572 | 184 | 3.11 |
-| delay fall ps | 247 | 362 | 0.682 |
-| energy / event fJ (+ clock) | 57.6 | 53.6 | 1.07 |
-| energy / idle cycle fJ (+ clock) | 1.37 | 0.00 | 368 |
-| leakage + bias nW | 0.428 | 0.467 | 0.917 |
+| area µm² | 34.5 | 38.1 | 0.905 |
+| delay rise ps | 620 | 184 | 3.37 |
+| delay fall ps | 120 | 362 | 0.33 |
+| energy / event fJ (+ clock) | 65.8 | 53.6 | 1.23 |
+| energy / idle cycle fJ (+ clock) | 5.94 | 0.00 | 1.59e+03 |
+| leakage + bias nW | 0.448 | 0.467 | 0.96 |
 | C in, worst fF | 2.51 | 3.52 | 0.712 |
 
 ---

@@ -4,7 +4,7 @@ Domino OR8, footed (clocked foot NMOS): inputs may be high during precharge.
 
 CLK low precharges the dynamic node D high (X = 0) with the foot off; CLK high evaluates: X = A0 | ... | A7. A minimum feedback keeper (gate X) holds D against leakage. The foot's gate line continues up as the precharge gate.
 
-Area 6.24 x 3.78 um = 23.59 um^2 (13 sites of the kit's CoreSite).
+Area 8.16 x 3.78 um = 30.84 um^2 (17 sites of the kit's CoreSite).
 
 ## Function
 
@@ -107,7 +107,7 @@ Internal energy per output edge at the same three points, small / middle / large
 
 ## Domino figures
 
-- keeper ratio K (keeper): 0.0822
+- keeper ratio K (keeper): 0.0616
 
 ## Waveforms
 
@@ -119,14 +119,14 @@ The cell's `skerro sim skr_dor8_ftd` run at typ on the extracted netlist (inputs
 
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
-- keeper ratio K (first paper, eq. 6): keeper 0.0822
-- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.48 (all inputs); 1.09 / 1.12 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.41 (all inputs); 1.08 / 1.11 of the sfld cell
-- ANI at 1 V, clock period 10 ns: 0.59 (A0 alone), 0.41 (all inputs); 1.05 / 1.06 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.53 (A0 alone), 0.37 (all inputs); 1.05 / 1.07 of the sfld cell
-- VIL, A0 alone / all inputs (mV): 514 / 374 at 0.8 V, 548 / 393 at 0.9 V, 578 / 408 at 1 V, 603 / 421 at 1.1 V, 626 / 431 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 3 mV at tt / ff, margin 117 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
-- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 0.000 µA (beyond leakage), leakage 0.0001 µA
+- keeper ratio K (first paper, eq. 6): keeper 0.0616
+- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.46 (all inputs); 1.06 / 1.07 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.40 (all inputs); 1.06 / 1.08 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.57 (A0 alone), 0.40 (all inputs); 1.03 / 1.03 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.52 (A0 alone), 0.35 (all inputs); 1.02 / 1.04 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 504 / 364 at 0.8 V, 536 / 381 at 0.9 V, 564 / 395 at 1 V, 589 / 406 at 1.1 V, 610 / 416 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 3 / 3 mV at tt / ff, margin 117 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias 0.000 µA (beyond leakage), leakage 0.0002 µA
 
 ## Against the kit
 
@@ -134,12 +134,12 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 
 | | `skr_dor8_ftd` | `ref_or8` | ratio |
 |---|---|---|---|
-| area µm² | 23.6 | 38.1 | 0.619 |
-| delay rise ps | 116 | 184 | 0.629 |
-| delay fall ps | 272 | 362 | 0.752 |
-| energy / event fJ (+ clock) | 52.1 | 53.6 | 0.972 |
-| energy / idle cycle fJ (+ clock) | 3.74 | 0.00 | 1e+03 |
-| leakage + bias nW | 0.277 | 0.467 | 0.593 |
+| area µm² | 30.8 | 38.1 | 0.809 |
+| delay rise ps | 106 | 184 | 0.574 |
+| delay fall ps | 115 | 362 | 0.317 |
+| energy / event fJ (+ clock) | 63.6 | 53.6 | 1.19 |
+| energy / idle cycle fJ (+ clock) | 12.66 | 0.00 | 3.39e+03 |
+| leakage + bias nW | 0.308 | 0.467 | 0.66 |
 | C in, worst fF | 2.51 | 3.52 | 0.713 |
 
 ---

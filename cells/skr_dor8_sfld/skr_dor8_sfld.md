@@ -150,12 +150,12 @@ The cell's `skerro sim skr_dor8_sfld` run at typ on the extracted netlist (input
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0411
-- ANI at 1 V, clock period 1 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.00 / 1.00 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.55 (A0 alone), 0.36 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1 V, clock period 1 ns: 0.64 (A0 alone), 0.43 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.56 (A0 alone), 0.37 (all inputs); 1.00 / 1.00 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.56 (A0 alone), 0.39 (all inputs); 1.00 / 1.00 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.51 (A0 alone), 0.34 (all inputs); 1.00 / 1.00 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 493 / 353 at 0.8 V, 524 / 369 at 0.9 V, 551 / 382 at 1 V, 574 / 392 at 1.1 V, 594 / 400 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 3 / 3 mV at tt / ff, margin 117 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 6 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
 
 ## Against the kit
@@ -165,11 +165,11 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor8_sfld` | `ref_or8` | ratio |
 |---|---|---|---|
 | area µm² | 20.0 | 38.1 | 0.524 |
-| delay rise ps | 79 | 184 | 0.429 |
-| delay fall ps | 216 | 362 | 0.595 |
-| energy / event fJ (+ clock) | 47.3 | 53.6 | 0.881 |
-| energy / idle cycle fJ (+ clock) | 1.32 | 0.00 | 354 |
-| leakage + bias nW | 0.377 | 0.467 | 0.807 |
+| delay rise ps | 82 | 184 | 0.447 |
+| delay fall ps | 118 | 362 | 0.325 |
+| energy / event fJ (+ clock) | 52.2 | 53.6 | 0.974 |
+| energy / idle cycle fJ (+ clock) | 4.03 | 0.00 | 1.08e+03 |
+| leakage + bias nW | 0.389 | 0.467 | 0.833 |
 | C in, worst fF | 2.51 | 3.52 | 0.712 |
 
 ---

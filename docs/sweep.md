@@ -1,0 +1,146 @@
+# Sizing sweep of the domino styles (`skerro sweep`)
+
+```
+skerro sweep [CELLS] [--set DEV=W[xNF][lL],...[;...]] [--quick] [--write]
+```
+
+Every point is a domino cell with some devices resized, drawn by the cell's
+own generator in the 3.78 µm row (a size the row cannot hold is reported, not
+drawn smaller), extracted with the library's klayout-pex settings (its LVS
+against the variant's netlist first) and measured with the library's benches
+(`skerro/domino_sweep.py`): A→X and precharge CLK↓→X↓ as `skerro compare`
+measures them (typ, inputs through `sg13g2_buf_1`, 10 fF on X; the same
+figures as docs/domino.md and targets.toml), energy per cycle (typ, one input
+rising in an 8 ns cycle), the noise figures of docs/noise.md at mos_tt,
+1.2 V, 110 °C (energy per cycle with A0 high in every evaluate and ANI with
+the pulse on A0 alone / on every input, at 1 GHz and at the column clock;
+VIL of A0 alone / all inputs), the 110 °C hold at mos_ff (highest X over
+10 µs of evaluate with every input low; it holds below 120 mV) and the bias
+current in evaluate at typ (1.2 V, 25 °C).
+
+The grid (`GRID_TEXT` in the module) varies, around each cell as committed
+(`base`), what the style leaves free: precharge fingers, output inverter,
+keeper, inputs (all styles); foot (ftd); the conditional keeper KL1-KL2 and
+the delay of CB (ck); diode and mirror (df); comparator M4, loads M1/M2, the
+bias branch M3 and N4's precharge M6-M7 (lck). `--write` writes
+`docs/sweep.csv` (every figure of every point), the table below and
+`docs/sweep.png` (A→X against ANI, every point, per style). `--set` measures
+extra points (one per `;`-separated list) and `--quick` only the `skerro
+compare` figures, for exploring. Each point's row is cached in
+`build/sweep/` against its netlist and the benches' code (and this module's:
+editing the grid measures every point again). A full run (all eight cells,
+57 points, 2-3 ngspice minutes a point) took about 25 minutes on three
+cores (`taskset -c 2,3,4`, `SKERRO_JOBS=3`).
+
+## What the sweep decided (docs/domino.md, "Sizes chosen by the sweep")
+
+- Precharge: PRE on its own full-height island, 2-4 fingers of 0.88 µm
+  (`base` rows; `PRE=...` rows show the step), `df` OR16 with INVN in two
+  fingers: every cell but `lck` at or under 120 ps.
+- `ftd`: the two-finger foot takes A→X from 1.45-1.5 to 1.28 × sfld
+  (`FOOT=0.96x1` rows).
+- `lck`: M3B brings the evaluate bias to leakage (`bias µA` column).
+- Limits: no sfld point is under 80 ps (OR8) or 100 ps (OR16); `df`'s best
+  is its mirror widened (`MIR=0.58x4`, 460 ps, which misses the precharge
+  target), `lck`'s the wider M4 (690 / 740 ps): both stay 4-9 × sfld. The
+  narrow-input sfld points (`IN=0.3`) slow sfld to 160-190 ps and raise its
+  ANI to 0.74-0.79; `IN=0.15` has no room for the shared source contact.
+
+![delay against ANI](sweep.png)
+
+<!-- SWEEP BEGIN (skerro sweep --write) -->
+| cell | point | area µm² | K | A→X ps | CLK↓→X↓ ps | energy/cycle fJ (typ, 8 ns) | 1 GHz / column fJ | ANI one / all, 1 GHz | ANI one / all, column | VIL one / all mV | hold ff mV | bias µA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `skr_dor16_df` | `base` | 54.43 | 0.022 | 605.8 | 110.2 | 77.17 | 58.95 / 78.27 | 0.942 / 0.783 | 0.642 / 0.498 | 683 / 560 | 5.4 | -0 |
+| `skr_dor16_df` | `PRE=0.88x5` | 56.25 | 0.022 | 614.3 | 105.2 | 78.04 | 58.52 / 79.66 | 0.945 / 0.786 | 0.642 / 0.502 | 683 / 560 | 5.1 | -0 |
+| `skr_dor16_df` | `INVN=0.58x1` | 52.62 | 0.022 | 579.3 | 132.8 | 73.82 | 59.79 / 74.81 | 0.998 / 0.798 | 0.633 / 0.492 | 673 / 551 | 6.4 | -0 |
+| `skr_dor16_df` | `INVN=0.58x2` | 54.43 | 0.022 | 620.3 | 103.8 | 79.05 | 57.93 / 80.23 | 0.945 / 0.789 | 0.645 / 0.502 | 688 / 565 | 5 | -0 |
+| `skr_dor16_df` | `DIO=0.58` | 54.43 | 0.014 | 625.6 | 110.2 | 77.57 | 56.5 / 78.54 | 0.948 / 0.795 | 0.655 / 0.517 | 709 / 584 | 5.4 | -0 |
+| `skr_dor16_df` | `MIR=0.58x6` | 54.43 | 0.022 | 528.1 | 111.8 | 77.21 | 66.58 / 78.29 | 0.97 / 0.767 | 0.617 / 0.48 | 641 / 518 | 5.3 | -0 |
+| `skr_dor16_lck` | `base` | 68.95 | 0.050 | 810.8 | 551.6 | 137.76 | 39.17 / 150.15 | 0.977 / 0.758 | 0.686 / 0.545 | 631 / 489 | 12.6 | 0 |
+| `skr_dor16_lck` | `M4=0.96x4` | 68.95 | 0.050 | 740 | 575.8 | 141.06 | 36.38 / 154.05 | 0.958 / 0.736 | 0.667 / 0.527 | 606 / 466 | 12.1 | 0 |
+| `skr_dor16_lck` | `INVN=0.58` | 68.95 | 0.050 | 821.9 | 514.2 | 138.89 | 44.57 / 151.86 | 0.98 / 0.761 | 0.686 / 0.548 | 645 / 504 | 11.6 | 0 |
+| `skr_dor16_lck` | `M3=0.15l2.0` | 74.39 | 0.050 | 812.4 | 578.8 | 134.67 | 36.7 / 145.72 | 0.977 / 0.761 | 0.686 / 0.545 | 631 / 489 | 12.8 | 0.001 |
+| `skr_dor16_sfld` | `base` | 36.29 | 0.041 | 103.2 | 113.1 | 60.01 | 62.73 / 61.96 | 0.586 / 0.339 | 0.505 / 0.308 | 594 / 358 | 4.3 | -0 |
+| `skr_dor16_sfld` | `PRE=0.88x3` | 36.29 | 0.041 | 101 | 119.7 | 58.67 | 60.6 / 60.08 | 0.58 / 0.339 | 0.505 / 0.308 | 594 / 358 | 4.7 | -0 |
+| `skr_dor16_sfld` | `INVP=0.88x4` | 36.29 | 0.041 | 101.5 | 119.7 | 64.09 | 66.83 / 65.95 | 0.583 / 0.339 | 0.502 / 0.305 | 591 / 356 | 4.8 | -0 |
+| `skr_dor16_sfld` | `KEEP=0.3` | 36.29 | 0.082 | 106.5 | 114.1 | 61.82 | 64.75 / 63.88 | 0.611 / 0.352 | 0.545 / 0.323 | 642 / 379 | 4.4 | -0 |
+| `skr_dor16_sfld` | `KEEP=0.51` | 36.29 | 0.140 | 115.1 | 115.6 | 66.24 | 69.16 / 68.19 | 0.661 / 0.37 | 0.611 / 0.352 | 722 / 410 | 4.5 | -0 |
+| `skr_dor16_sfld` | `IN=0.7` | 36.29 | 0.056 | 117.3 | 107.8 | 56.1 | 58.75 / 58.25 | 0.627 / 0.358 | 0.545 / 0.327 | 644 / 382 | 4.6 | -0 |
+| `skr_dor16_sfld` | `IN=0.3` | 36.29 | 0.132 | 194.4 | 98.2 | 51.16 | 53.52 / 53.24 | 0.789 / 0.417 | 0.67 / 0.383 | 794 / 450 | 5.1 | -0 |
+| `skr_dor16_sfld` | `IN=0.15` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
+| `skr_dor16_sfld` | `IN=0.15,KEEP=0.51` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
+| `skr_dor8_ck` | `base` | 27.22 | 0.082 | 94.1 | 117.2 | 51.64 | 50.73 / 50.22 | 0.598 / 0.392 | 0.577 / 0.38 | 680 / 444 | 4.5 | -0 |
+| `skr_dor8_ck` | `PRE=0.88` | 27.22 | 0.082 | 94.1 | 117.2 | 51.64 | 50.73 / 50.22 | 0.598 / 0.392 | 0.577 / 0.38 | 680 / 444 | 4.5 | -0 |
+| `skr_dor8_ck` | `KS=0.3` | 27.22 | 0.123 | 97.7 | 118.3 | 53.48 | 52.65 / 52.18 | 0.623 / 0.405 | 0.605 / 0.395 | 716 / 462 | 4.5 | -0 |
+| `skr_dor8_ck` | `KL1=0.5,KL2=0.5` | 27.22 | 0.110 | 99.1 | 118.6 | 54.76 | 52.42 / 51.95 | 0.617 / 0.402 | 0.605 / 0.395 | 719 / 463 | 5 | -0 |
+| `skr_dor8_ck` | `DN=0.15l0.5` | 25.4 | 0.082 | 94.1 | 115.8 | 51.18 | 50.22 / 49.73 | 0.608 / 0.395 | 0.577 / 0.38 | 680 / 444 | 4.9 | -0 |
+| `skr_dor8_ck` | `DN=0.15l2.0` | 29.03 | 0.082 | 94.4 | 120.7 | 52.53 | 51.34 / 51.24 | 0.573 / 0.38 | 0.561 / 0.373 | 680 / 444 | 4 | -0 |
+| `skr_dor8_df` | `base` | 34.47 | 0.022 | 619.7 | 119.5 | 59.87 | 48.76 / 60.11 | – / 0.908 | 0.67 / 0.573 | 747 / 653 | 7.8 | -0 |
+| `skr_dor8_df` | `PRE=0.88x4` | 36.29 | 0.022 | 642.7 | 114.6 | 61.4 | 47.06 / 62.19 | 0.948 / 0.845 | 0.67 / 0.577 | 747 / 653 | 6.8 | -0 |
+| `skr_dor8_df` | `DIO=0.58` | 34.47 | 0.014 | 635.7 | 119.5 | 60.09 | 48.23 / 60.21 | – / 0.917 | 0.683 / 0.586 | 766 / 669 | 7.8 | -0 |
+| `skr_dor8_df` | `MIR=0.58x4` | 34.47 | 0.022 | 459.6 | 121.9 | 59.34 | 58.18 / 60.04 | 0.905 / 0.764 | 0.617 / 0.527 | 673 / 581 | 7.7 | -0 |
+| `skr_dor8_df` | `INVN=0.4` | 34.47 | 0.022 | 598.4 | 145 | 57.91 | 49.13 / 58.19 | 0.995 / 0.858 | 0.661 / 0.567 | 739 / 645 | 8.5 | -0 |
+| `skr_dor8_df` | `KEEP=0.3l1.0` | 34.47 | 0.045 | 735.1 | 123 | 66.22 | 42.81 / 65.01 | 0.967 / 0.858 | 0.727 / 0.636 | 836 / 738 | 9 | -0 |
+| `skr_dor8_df` | `KEEP=0.15l2.0` | 34.47 | 0.011 | 626.2 | 121.8 | 61.23 | 48.65 / 61.86 | – / 0.927 | 0.636 / 0.539 | 667 / 575 | 8.8 | -0 |
+| `skr_dor8_ftd` | `base` | 30.84 | 0.062 | 105.5 | 114.9 | 50.92 | 53.99 / 53.47 | 0.586 / 0.395 | 0.517 / 0.355 | 611 / 416 | 3.4 | 0 |
+| `skr_dor8_ftd` | `PRE=0.88x3` | 29.03 | 0.062 | 102.2 | 122.1 | 49.59 | 51.87 / 51.46 | 0.58 / 0.392 | 0.517 / 0.355 | 611 / 416 | 3.7 | 0 |
+| `skr_dor8_ftd` | `FOOT=0.96x1` | 30.84 | 0.082 | 126.4 | 110.8 | 51.54 | 54.3 / 53.97 | 0.614 / 0.417 | 0.533 / 0.37 | 626 / 431 | 3.9 | 0 |
+| `skr_dor8_ftd` | `FOOT=0.96x1,PRE=0.88x3` | 29.03 | 0.082 | 122.1 | 117.4 | 50.22 | 52.25 / 51.89 | 0.605 / 0.414 | 0.533 / 0.367 | 626 / 431 | 4.3 | 0 |
+| `skr_dor8_ftd` | `INVP=0.88x4` | 30.84 | 0.062 | 105 | 121.8 | 55.08 | 58.05 / 57.56 | 0.586 / 0.395 | 0.514 / 0.355 | 606 / 413 | 3.9 | 0 |
+| `skr_dor8_ftd` | `KEEP=0.3` | 30.84 | 0.123 | 110.2 | 115.9 | 52.8 | 56.26 / 55.57 | 0.62 / 0.414 | 0.564 / 0.383 | 665 / 447 | 3.5 | 0 |
+| `skr_dor8_lck` | `base` | 48.99 | 0.050 | 774.3 | 487.7 | 125.54 | 45.05 / 136.59 | 0.958 / 0.798 | 0.692 / 0.58 | 648 / 537 | 12.8 | 0 |
+| `skr_dor8_lck` | `M4=0.96x3` | 48.99 | 0.050 | 688.4 | 505.1 | 128.09 | 41.48 / 139.19 | 0.936 / 0.773 | 0.673 / 0.564 | 623 / 514 | 12.5 | 0 |
+| `skr_dor8_lck` | `INVN=0.58` | 48.99 | 0.050 | 786.8 | 454.2 | 126.65 | 50.15 / 138.31 | 0.961 / 0.805 | 0.695 / 0.583 | 663 / 552 | 11.8 | 0 |
+| `skr_dor8_lck` | `M2=0.15l1.0` | 50.8 | 0.050 | 782.7 | 518.7 | 108.7 | 39.52 / 116.03 | 0.958 / 0.802 | 0.692 / 0.583 | 614 / 505 | 12.7 | 0 |
+| `skr_dor8_lck` | `M6=0.88l0.3,M7=0.88` | 48.99 | 0.073 | 818.3 | 396.7 | 126.81 | 59.57 / 137.25 | 0.97 / 0.808 | 0.695 / 0.586 | 648 / 537 | 16.5 | 0 |
+| `skr_dor8_lck` | `M3=0.15l2.0` | 54.43 | 0.050 | 775.9 | 507.7 | 122.3 | 41.77 / 132.35 | 0.958 / 0.802 | 0.692 / 0.583 | 648 / 537 | 12.8 | 0.001 |
+| `skr_dor8_lck` | `M1=0.15l2.0` | 48.99 | 0.050 | 774.5 | 499.6 | 122.67 | 44.36 / 130.04 | 0.958 / 0.798 | 0.692 / 0.58 | 648 / 537 | 12.8 | 0 |
+| `skr_dor8_sfld` | `base` | 19.96 | 0.041 | 82.2 | 117.8 | 48.19 | 49.27 / 48.85 | 0.555 / 0.367 | 0.505 / 0.342 | 594 / 400 | 6.1 | -0 |
+| `skr_dor8_sfld` | `PRE=0.88` | 19.96 | 0.041 | 82.2 | 117.8 | 48.19 | 49.27 / 48.85 | 0.555 / 0.367 | 0.505 / 0.342 | 594 / 400 | 6.1 | -0 |
+| `skr_dor8_sfld` | `PRE=0.88x3` | 21.77 | 0.041 | 83.4 | 105 | 48.99 | 50.69 / 50.32 | 0.558 / 0.37 | 0.505 / 0.342 | 594 / 400 | 5.7 | -0 |
+| `skr_dor8_sfld` | `INVN=0.58x2` | 21.77 | 0.041 | 86.7 | 96.4 | 51.09 | 52.23 / 52.14 | 0.567 / 0.373 | 0.511 / 0.348 | 604 / 406 | 5 | -0 |
+| `skr_dor8_sfld` | `INVP=0.7x3` | 19.96 | 0.041 | 84.8 | 112.9 | 46.1 | 47.15 / 46.81 | 0.558 / 0.37 | 0.508 / 0.345 | 598 / 403 | 5.7 | -0 |
+| `skr_dor8_sfld` | `INVP=0.88x4` | 21.77 | 0.041 | 81.5 | 126.8 | 52.27 | 53.4 / 52.82 | 0.555 / 0.367 | 0.502 / 0.342 | 591 / 398 | 6.7 | -0 |
+| `skr_dor8_sfld` | `KEEP=0.3` | 19.96 | 0.082 | 85 | 118.9 | 49.77 | 51.01 / 50.63 | 0.586 / 0.383 | 0.545 / 0.364 | 642 / 425 | 6.1 | -0 |
+| `skr_dor8_sfld` | `KEEP=0.51` | 19.96 | 0.140 | 92.2 | 120.7 | 53.55 | 54.76 / 54.39 | 0.642 / 0.411 | 0.611 / 0.395 | 722 / 464 | 6 | -0 |
+| `skr_dor8_sfld` | `IN=0.7` | 19.96 | 0.056 | 93.7 | 112.6 | 46.24 | 47.34 / 47.13 | 0.598 / 0.392 | 0.545 / 0.367 | 644 / 428 | 6.5 | -0 |
+| `skr_dor8_sfld` | `IN=0.3` | 19.96 | 0.132 | 157.6 | 104.2 | 44.37 | 45.32 / 44.64 | 0.742 / 0.461 | 0.67 / 0.433 | 794 / 507 | 7.3 | -0 |
+| `skr_dor8_sfld` | `IN=0.15` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
+| `skr_dor8_sfld` | `IN=0.15,KEEP=0.51` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
+<!-- SWEEP END -->
+
+## The styles at equal delay (first paper, Tables 1–3)
+
+Generated from `docs/sweep.csv` by `skerro sweep --write` (or printed by
+`python -m skerro.domino_equal`; method in `skerro/domino_equal.py`): every
+cell as committed against the sfld cell of the same fan-in interpolated to
+the same A→X along sfld's own sweep points (its keeper, inverter, precharge
+and input sizes). ANI: mos_tt, 1.2 V, 110 °C, 1 GHz (the paper's clock;
+A0 alone / every input). P_n: energy per cycle at 1 GHz (A0 high in every
+evaluate), which at one clock is the power ratio. GPC = ANI_n / (P_n × t_n² ×
+A_n), the first paper's eq. (11), with ANI_n of A0 alone.
+
+<!-- EQUAL BEGIN (skerro sweep --write) -->
+| cell | A→X ps (t_n) | sfld reference | ANI one / all (ANI_n) | energy/cycle 1 GHz fJ (P_n) | energy/cycle column clock fJ (/ sfld) | area µm² (A_n) | GPC eq. (11) | first paper (normalised to SFLD) |
+|---|---|---|---|---|---|---|---|---|
+| `skr_dor8_sfld` | 82.2 (1.00) | sfld between INVP=0.88x4 and base | 0.56 / 0.37 (1.00 / 1.00) | 49.3 (1.00) | 48.9 (1.00) | 20.0 (1.00) | 1.00 | 1 (reference) |
+| `skr_dor8_ftd` | 105.5 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.59 / 0.40 (0.94 / 0.98) | 54.0 (1.15) | 53.5 (1.15) | 30.8 (1.55) | 0.53 | – |
+| `skr_dor8_ck` | 94.1 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.60 / 0.39 (1.00 / 1.00) | 50.7 (1.07) | 50.2 (1.07) | 27.2 (1.36) | 0.68 | – |
+| `skr_dor8_df` | 619.7 (3.93) | slowest sfld point (IN=0.3, 157.6 ps) | >1.00 / 0.91 (>1.35 / 1.97) | 48.8 (1.08) | 60.1 (1.35) | 34.5 (1.73) | >0.05 | – |
+| `skr_dor8_lck` | 774.3 (4.91) | slowest sfld point (IN=0.3, 157.6 ps) | 0.96 / 0.80 (1.29 / 1.73) | 45.0 (0.99) | 136.6 (3.06) | 49.0 (2.45) | 0.02 | Table 1 ANI_n 1.53; Table 2 P_n 0.94; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
+| `skr_dor16_sfld` | 103.2 (1.00) | sfld between INVP=0.88x4 and base | 0.59 / 0.34 (1.00 / 1.00) | 62.7 (1.00) | 62.0 (1.00) | 36.3 (1.00) | 1.00 | 1 (reference) |
+| `skr_dor16_df` | 605.8 (3.12) | slowest sfld point (IN=0.3, 194.4 ps) | 0.94 / 0.78 (1.19 / 1.88) | 59.0 † (1.10) | 78.3 (1.47) | 54.4 (1.50) | 0.07 | – |
+| `skr_dor16_lck` | 810.8 (4.17) | slowest sfld point (IN=0.3, 194.4 ps) | 0.98 / 0.76 (1.24 / 1.82) | 39.2 † (0.73) | 150.2 (2.82) | 69.0 (1.90) | 0.05 | Table 1 ANI_n 1.64; Table 2 P_n 0.78; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
+
+'>': no pulse up to VDD failed the cell (ANI counted as 1: a lower bound). †: X does not reach VDD/2 within the 0.5 ns evaluate window at 1 GHz (no output event): that energy is not a switching figure, and P_n and GPC of the row say nothing.
+
+Directions of the papers' claimed gains, at equal delay where the sweep reaches it:
+
+- `skr_dor8_ftd`, at equal delay: ANI 0.94x sfld (no claim in the papers; its foot lets inputs be high in precharge); GPC 0.53.
+- `skr_dor8_ck`, at equal delay: ANI 1.00x sfld (second paper, 2.1: the conditional keeper raises noise tolerance at little delay): REFUTED; GPC 0.68.
+- `skr_dor8_df`, at 3.93x sfld's delay (sfld reaches no slower point): ANI >1.35x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC >0.05.
+- `skr_dor8_lck` (OLDA), at 4.91x sfld's delay (sfld reaches no slower point): ANI 1.29x sfld (paper 1.53x): not decided at equal delay (holds against sfld's slowest point); power 0.99x (paper 0.94x, lower): not decided at equal delay (holds against sfld's slowest point); GPC 0.02 (paper, fan-in 32: 1.55, above 1): REFUTED (at equal delay it would be at most ANI_n / (P_n x A_n) = 0.53).
+- `skr_dor16_df`, at 3.12x sfld's delay (sfld reaches no slower point): ANI 1.19x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.07.
+- `skr_dor16_lck` (OLDA), at 4.17x sfld's delay (sfld reaches no slower point): ANI 1.24x sfld (paper 1.64x): not decided at equal delay (holds against sfld's slowest point); power: not comparable at 1 GHz (the cell does not evaluate within 0.5 ns; at the column clock 2.82x sfld: not decided at equal delay (fails against sfld's slowest point)); GPC 0.05 (paper, fan-in 32: 1.55, above 1): not decided (no output event at 1 GHz, so no power figure there).
+<!-- EQUAL END -->
