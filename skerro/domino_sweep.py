@@ -156,10 +156,15 @@ def _operand(spec: CellSpec, pex, width: float):
     return op
 
 
+# What a cached row was measured with besides the netlist and the benches'
+# code: raise it when measure_point measures differently (not for grid edits).
+MEASURE_VERSION = "1"
+
+
 def _key(spec: CellSpec, netlist_text: str) -> str:
     h = hashlib.sha256()
     h.update(netlist_text.encode())
-    h.update(Path(__file__).read_bytes())
+    h.update(MEASURE_VERSION.encode())
     for part in ("compare/measure.py", "noise/bench.py", "noise/measure.py", "sim/bench.py"):
         h.update((ROOT / "skerro" / part).read_bytes())
     return h.hexdigest()

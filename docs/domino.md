@@ -111,7 +111,10 @@ sizes on extracted layouts; what changed, and why:
   move A→X by a few per cent (docs/sweep.md). `lck`: N2 reaches only
   N1 − Vtn (about 0.5–0.6 V at typ), which leaves M4 a 0.1–0.15 V overdrive;
   N4 also starts above VDD (CLK's rise couples through M7). M4's width, M2's
-  length, INVN and M6-M7 move A→X between 700 and 800 ps. Within these
+  length, INVN and M6-M7 move A→X between 690 and 820 ps. `lck`'s precharge
+  (490 / 550 ps) is N4's rise through M6-M7, the long-channel keeper that is
+  the style's idea (K 0.05): M7 at 0.88 µm and M6 at 0.30 µm long reach
+  400 ps (docs/sweep.md). Within these
   styles' ideas the next step is a different circuit (an N2 that swings to
   VDD, a foot diode bypassed once the evaluation has started), not a size.
 

@@ -27,8 +27,8 @@ bias branch M3 and N4's precharge M6-M7 (lck). `--write` writes
 `docs/sweep.png` (A→X against ANI, every point, per style). `--set` measures
 extra points (one per `;`-separated list) and `--quick` only the `skerro
 compare` figures, for exploring. Each point's row is cached in
-`build/sweep/` against its netlist and the benches' code (and this module's:
-editing the grid measures every point again). A full run (all eight cells,
+`build/sweep/` against its netlist, the benches' code and the module's
+`MEASURE_VERSION` (a grid edit measures only the new points). A full run (all eight cells,
 57 points, 2-3 ngspice minutes a point) took about 25 minutes on three
 cores (`taskset -c 2,3,4`, `SKERRO_JOBS=3`).
 
