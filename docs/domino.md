@@ -131,7 +131,9 @@ the NMOS row: n inputs plus the inverter is n + 1 gates, (n + 1) × 0.51 +
 20.0 µm²) and 9.18 µm for OR16 (20 sites, 36.3 µm²). The client's targets
 (19 and 36 µm²) would need the inverter's NMOS out of the row, which the
 template's NWell edge (no room for a second NMOS row) does not allow; they
-are missed by one site.
+are missed by one site. PRE's fingers (issue 12) fit over the array in both
+sfld cells; in `ftd`, `ck`, `df` and `lck` (M3B) the cells grew by one to
+three sites (areas in the table below).
 
 ## Measured
 
