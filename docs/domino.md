@@ -133,7 +133,7 @@ the NMOS row: n inputs plus the inverter is n + 1 gates, (n + 1) × 0.51 +
 template's NWell edge (no room for a second NMOS row) does not allow; they
 are missed by one site. PRE's fingers (issue 12) fit over the array in both
 sfld cells; in `ftd`, `ck`, `df` and `lck` (M3B) the cells grew by one to
-three sites (areas in the table below).
+four sites (areas in the table below).
 
 ## Measured
 
