@@ -96,6 +96,9 @@ skerro noise CELLS|all [--corner typ] [--temp 110] [--vdd 0.8,...,1.2]
 skerro mc CELLS|all [--runs 100] [--hold-runs 20] [--corner typ] [--seed 1]
                            # Monte Carlo on keeper contention (kit mismatch models): delay spread,
                            # keeper wins, 110 C hold, sigma level, yield at 3/4.5 sigma: docs/mc.md
+skerro sweep [CELLS] [--set DEV=W[xNF][lL],...] [--quick] [--write]
+                           # sizing sweep of the domino styles, extracted: delay, energy,
+                           # ANI, VIL, hold, bias per point -> docs/sweep.md/.csv/.png
 skerro compare A B [C ...] [--corner typ,slow,fast] [--load 10f]
                            # Skerro cells, kit cells (sg13g2_*) and kit references (ref_or8, ripple16...)
                            # side by side, both extracted: build/compare/*.md + PNG; docs/compare.md
