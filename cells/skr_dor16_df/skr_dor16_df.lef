@@ -9,6 +9,22 @@ MACRO skr_dor16_df
   SIZE 14.400 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2254 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9316 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.640 0.500 0.850 0.760 ;
+        RECT 0.640 0.760 0.800 2.650 ;
+        RECT 0.800 1.590 1.705 1.900 ;
+        RECT 0.800 2.490 10.590 2.650 ;
+        RECT 0.690 2.650 0.850 3.040 ;
+        RECT 1.795 2.650 1.955 3.040 ;
+    END
+  END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -179,22 +195,6 @@ MACRO skr_dor16_df
         RECT 11.730 1.590 12.025 1.900 ;
     END
   END CLK
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2254 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.9316 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.640 0.500 0.850 0.760 ;
-        RECT 0.640 0.760 0.800 2.650 ;
-        RECT 0.800 1.590 1.705 1.900 ;
-        RECT 0.800 2.490 10.590 2.650 ;
-        RECT 0.690 2.650 0.850 3.040 ;
-        RECT 1.795 2.650 1.955 3.040 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -9,6 +9,21 @@ MACRO skr_dor16_lck
   SIZE 18.240 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 17.525 0.810 17.785 0.970 ;
+        RECT 17.575 0.970 17.735 2.650 ;
+        RECT 0.520 2.490 17.575 2.650 ;
+        RECT 1.975 2.650 2.135 3.040 ;
+        RECT 2.995 2.650 3.155 3.040 ;
+    END
+  END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -179,21 +194,6 @@ MACRO skr_dor16_lck
         RECT 16.295 1.590 16.590 1.900 ;
     END
   END CLK
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 17.525 0.810 17.785 0.970 ;
-        RECT 17.575 0.970 17.735 2.650 ;
-        RECT 0.520 2.490 17.575 2.650 ;
-        RECT 1.975 2.650 2.135 3.040 ;
-        RECT 2.995 2.650 3.155 3.040 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -120,24 +120,24 @@ N 1100 800 1060 800 {lab=A15}
 N 1140 770 1180 770 {lab=N1}
 N 1140 800 1180 800 {lab=VSS}
 N 1140 830 1180 830 {lab=N2}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=A0}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=A1}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=A2}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=A3}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=A4}
-C {ipin.sym} -200 200 0 0 {name=p6 lab=A5}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=A6}
-C {ipin.sym} -200 280 0 0 {name=p8 lab=A7}
-C {ipin.sym} -200 320 0 0 {name=p9 lab=A8}
-C {ipin.sym} -200 360 0 0 {name=p10 lab=A9}
-C {ipin.sym} -200 400 0 0 {name=p11 lab=A10}
-C {ipin.sym} -200 440 0 0 {name=p12 lab=A11}
-C {ipin.sym} -200 480 0 0 {name=p13 lab=A12}
-C {ipin.sym} -200 520 0 0 {name=p14 lab=A13}
-C {ipin.sym} -200 560 0 0 {name=p15 lab=A14}
-C {ipin.sym} -200 600 0 0 {name=p16 lab=A15}
-C {ipin.sym} -200 640 0 0 {name=p17 lab=CLK}
-C {opin.sym} -200 680 0 0 {name=p18 lab=X}
+C {opin.sym} -200 0 0 0 {name=p1 lab=X}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=A0}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=A1}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=A2}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=A3}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=A4}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=A5}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=A6}
+C {ipin.sym} -200 320 0 0 {name=p9 lab=A7}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=A8}
+C {ipin.sym} -200 400 0 0 {name=p11 lab=A9}
+C {ipin.sym} -200 440 0 0 {name=p12 lab=A10}
+C {ipin.sym} -200 480 0 0 {name=p13 lab=A11}
+C {ipin.sym} -200 520 0 0 {name=p14 lab=A12}
+C {ipin.sym} -200 560 0 0 {name=p15 lab=A13}
+C {ipin.sym} -200 600 0 0 {name=p16 lab=A14}
+C {ipin.sym} -200 640 0 0 {name=p17 lab=A15}
+C {ipin.sym} -200 680 0 0 {name=p18 lab=CLK}
 C {iopin.sym} -200 720 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -200 760 0 0 {name=p20 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=X}

@@ -1,5 +1,5 @@
-.subckt skr_dor8_df A0 A1 A2 A3 A4 A5 A6 A7 CLK X VDD VSS
-*.PININFO A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I CLK:I X:O VDD:B VSS:B
+.subckt skr_dor8_df X A0 A1 A2 A3 A4 A5 A6 A7 CLK VDD VSS
+*.PININFO X:O A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I CLK:I VDD:B VSS:B
 MMPRE D CLK VDD VDD sg13_lv_pmos w=2.64u l=0.13u ng=3 m=1
 MMKEEP D X VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 MMINVP X D VDD VDD sg13_lv_pmos w=2.64u l=0.13u ng=3 m=1

@@ -9,6 +9,21 @@ MACRO skr_dor8_ftd
   SIZE 8.160 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.130 0.500 0.340 0.760 ;
+        RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 2.490 2.800 2.650 ;
+        RECT 0.180 2.650 0.340 3.040 ;
+        RECT 1.285 2.650 1.445 3.040 ;
+    END
+  END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -99,21 +114,6 @@ MACRO skr_dor8_ftd
         RECT 5.485 1.590 5.780 1.900 ;
     END
   END CLK
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0195 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.130 0.500 0.340 0.760 ;
-        RECT 0.130 0.760 0.290 2.650 ;
-        RECT 0.290 2.490 2.800 2.650 ;
-        RECT 0.180 2.650 0.340 3.040 ;
-        RECT 1.285 2.650 1.445 3.040 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

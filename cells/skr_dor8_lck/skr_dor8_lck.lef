@@ -9,6 +9,21 @@ MACRO skr_dor8_lck
   SIZE 12.960 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.335 0.810 12.595 0.970 ;
+        RECT 12.385 0.970 12.545 2.650 ;
+        RECT 0.520 2.490 12.385 2.650 ;
+        RECT 1.975 2.650 2.135 3.040 ;
+        RECT 2.995 2.650 3.155 3.040 ;
+    END
+  END X
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -99,21 +114,6 @@ MACRO skr_dor8_lck
         RECT 11.030 1.590 11.400 1.900 ;
     END
   END CLK
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.6940 LAYER Metal1 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 12.335 0.810 12.595 0.970 ;
-        RECT 12.385 0.970 12.545 2.650 ;
-        RECT 0.520 2.490 12.385 2.650 ;
-        RECT 1.975 2.650 2.135 3.040 ;
-        RECT 2.995 2.650 3.155 3.040 ;
-    END
-  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

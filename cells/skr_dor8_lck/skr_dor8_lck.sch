@@ -88,16 +88,16 @@ N 540 600 500 600 {lab=A7}
 N 580 570 620 570 {lab=N1}
 N 580 600 620 600 {lab=VSS}
 N 580 630 620 630 {lab=N2}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=A0}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=A1}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=A2}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=A3}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=A4}
-C {ipin.sym} -200 200 0 0 {name=p6 lab=A5}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=A6}
-C {ipin.sym} -200 280 0 0 {name=p8 lab=A7}
-C {ipin.sym} -200 320 0 0 {name=p9 lab=CLK}
-C {opin.sym} -200 360 0 0 {name=p10 lab=X}
+C {opin.sym} -200 0 0 0 {name=p1 lab=X}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=A0}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=A1}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=A2}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=A3}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=A4}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=A5}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=A6}
+C {ipin.sym} -200 320 0 0 {name=p9 lab=A7}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=CLK}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -200 440 0 0 {name=p12 lab=VSS}
 C {lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=X}
