@@ -402,3 +402,27 @@ def test_export_keeps_the_libs_revision(tmp_path):
     old.write_text(re.sub(r'revision : "[^"]*"', 'revision : "0.0.0"', text, count=1))
     with pytest.raises(SkerroError, match="revision"):
         liberty_copy(old, version(), "t")
+
+
+def test_libdiff_finds_a_moved_number():
+    """The side-by-side comparison used to state how far a change of method moved
+    the library (docs/char.md "Speed"): a file against itself differs nowhere; one
+    delay moved by 1 % and one constraint by 5 ps are reported as such."""
+    from skerro.char.libdiff import compare
+    text = _committed("typ")
+    same = compare(text, text)
+    assert all(d == 0 for d, _ in same.values())
+    cell = "skr_pclkbuf_x2"
+    block = cell_blocks(text)[cell]
+    m = re.search(r"cell_rise \(.*?values \( \\\n\s*\"([0-9.]+)", block, re.S)
+    old = m.group(1)
+    moved = block[:m.start(1)] + lib.fmt(float(old) * 1.01, "time") + block[m.end(1):]
+    bad = text.replace(block, moved)
+    cblock = cell_blocks(text)["skr_cntbit_x1"]
+    c = re.search(r"rise_constraint \(.*?values \( \\\n\s*\"(-?[0-9.]+)", cblock, re.S)
+    cmoved = cblock[:c.start(1)] + lib.fmt(float(c.group(1)) + 0.005, "time") + cblock[c.end(1):]
+    bad = bad.replace(cblock, cmoved)
+    diff = compare(text, bad)
+    assert abs(diff["delay"][0] - 0.01) < 0.002 and cell in diff["delay"][1]
+    assert abs(diff["constraint"][0] - 5.0) < 0.01 and "skr_cntbit_x1" in diff["constraint"][1]
+    assert diff["slew"][0] == 0 and diff["energy"][0] == 0

@@ -35,6 +35,20 @@ def corner_list(text: str) -> list[str]:
     return [c.name for c in corners(text)]
 
 
+CONSTRAINT_TYPES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_")
+
+
+def job_kind(label: str) -> str:
+    """The kind of a job from its label (CellResult.seconds keys): where the time goes."""
+    if label.startswith(CONSTRAINT_TYPES):
+        return "constraint"
+    if label.startswith("min_pulse_width"):
+        return "pulse"
+    if label in ("leakage", "hidden"):
+        return label
+    return "delay"
+
+
 def report(res: dict) -> str:
     """Seconds of ngspice per cell and corner (sum over its jobs), transients, total wall time."""
     results = res["results"]
@@ -54,6 +68,14 @@ def report(res: dict) -> str:
             row.append(f"{sec:>9.1f}")
         L.append(f"{n:<20} " + " ".join(row) + f" {tr:>10}")
     L.append(f"{'sum (cpu)':<20} " + " ".join(f"{tot[c]:>9.1f}" for c in cs))
+    kinds: dict = {}
+    for r in results.values():
+        for label, sec in r.seconds.items():
+            k = job_kind(label)
+            kinds[k] = kinds.get(k, 0.0) + sec
+    total = sum(kinds.values()) or 1.0
+    L.append("by kind of job: " + ", ".join(f"{k} {v:.0f} s ({100 * v / total:.0f} %)"
+                                            for k, v in sorted(kinds.items(), key=lambda kv: -kv[1])))
     L.append(f"wall time {res['seconds']:.1f} s on {res.get('workers', '?')} workers; "
              + ", ".join(str(p) for p in res["files"]))
     return "\n".join(L)

@@ -94,14 +94,27 @@ def kpex_exe() -> Path:
     return path
 
 
+_versions: dict = {}
+
+
 def kpex_version() -> str:
+    """kpex's own version line, asked once per process and installed executable:
+    every extraction's fingerprint holds it, and `kpex --version` costs about a
+    CPU-second (it imports klayout), which a cached netlist would otherwise pay
+    on every call (15 cells x every test module that extracts)."""
+    exe = kpex_exe()
+    st = exe.stat()
+    key = (str(exe), st.st_mtime_ns, st.st_size)
+    if key in _versions:
+        return _versions[key]
     try:
-        r = run_tool([str(kpex_exe()), "--version"], capture_output=True, text=True, timeout=120)
+        r = run_tool([str(exe), "--version"], capture_output=True, text=True, timeout=120)
     except OSError as e:
-        raise SkerroError(f"klayout-pex does not run ({kpex_exe()}): {e}")
+        raise SkerroError(f"klayout-pex does not run ({exe}): {e}")
     if r.returncode != 0:
-        raise SkerroError(f"klayout-pex does not run ({kpex_exe()}): {(r.stderr or r.stdout).strip()[:200]}")
-    return (r.stdout or r.stderr).strip()
+        raise SkerroError(f"klayout-pex does not run ({exe}): {(r.stderr or r.stdout).strip()[:200]}")
+    _versions[key] = (r.stdout or r.stderr).strip()
+    return _versions[key]
 
 
 def netlist_path(name: str) -> Path:

@@ -309,20 +309,88 @@ within -6..+115 ps (ours more pessimistic for slow GATE edges), hold within
 
 **Now (December 2026, this release):** 534 jobs for three corners (the
 minimum-pulse-width decks and the hit latch's and counter bit's new arcs
-added 29 pulses a corner, about 200 CPU-s); `skerro char --corner all all`
-took 2,873 CPU-s on eight workers (439 s wall) and 2,815 CPU-s on six, and
-the regeneration inside CI (tests/test_char.py) 3,005 CPU-s of its stage on
-two cores beside the other test files. That is the one stage over its CI
-budget (docs/ci.md, `liberty_minutes` in targets.toml). Tried and not taken
-(the speed-up helper's measurements, December 2026): a constraint search
-that predicts the next offset from the output levels of the last two runs
-(a cntbit setup table 96 -> 59 transients, but the mask latch's D-rise
-setup landed on another pass/fail boundary, 217 ps off); waiting only for a
-measured edge's own settle time (15-24 % fewer time points on the dominoes,
-but 4.4 % energy on tokpass, and the lck comparator's static current makes
-its internal power depend on the wait). Measured costs for the next try: an
-ngspice process costs about 0.22 CPU-s (about 650 of them for three
-corners), the operating point at the start of a domino transient about 7 %.
+added 29 pulses a corner, about 200 CPU-s). `SKERRO_JOBS=2 taskset -c 0,1`
+on a clean build (no extraction cached), tests/test_char.py alone: its
+stage **2,675 CPU-s, 1,524 s wall**; the regeneration in it 1,465 s wall
+(`liberty_minutes` 24.4), of which 74 s extracting the fifteen cells
+(about 150 CPU-s of klayout-pex); the file's other tests 53 CPU-s.
+Inside `.ci/run` beside the other test files the stage measured 3,005
+CPU-s. That is the one stage far over its CI budget (docs/ci.md,
+`liberty_minutes` <= 5 in targets.toml: about 600 CPU-s).
+
+### Where the time goes (profile of this release)
+
+Seconds of ngspice job time (`skerro char` prints this split as "by kind of
+job"), three corners, two workers on two cores:
+
+| kind | s | share | what |
+|---|---|---|---|
+| delay tables | 1,500 | 54 % | 49 transients per arc group; 88 of the groups are domino `An -> X` (332 s at typ) |
+| constraint tables | 919 | 33 % | 15 tables a corner x 16 points; the counter bit's ten are 90 % of it |
+| minimum pulse widths | 175 | 6 % | 29 pulses a corner, ~12 transients each |
+| hidden power | 155 | 6 % | one job per cell, all its input edges on one time line |
+| leakage | 32 | 1 % | operating points |
+
+By cell: `skr_cntbit_x1` 1,300 s (47 %: ten constraint tables of about 35 s
+each at typ, its three delay groups 117 s), the three OR16s 740 s, the five
+OR8s 485 s, everything else 257 s. Per corner: typ 861 s, slow 1,052 s,
+fast 868 s.
+
+What a transient costs: a delay job's points are its simulated time over its
+largest time step (1/5 of the expected output transition), so the cost is
+set by the measured edge itself: `skr_dor16_lck A0 -> X` at typ is 49
+transients, 5,889 time points, 2.8 Newton iterations a point, 0.74 ms a
+point; a counter-bit constraint table 96 transients, 17,588 points at the
+20 ps step, 1.36 ms a point (74 PSP devices). Only 13 % of the delay jobs'
+time points lie before their first measured step (the set-up that a
+prepared `.ic` state could replace: 31 % on the counter bit and hit latch,
+9-17 % on the dominoes) and 9 % in quiet settles. An ngspice process
+costs 0.1 CPU-s reading the kit's model library plus about 0.1 s building
+the instances and the operating point; about 300 processes a corner, so
+start-up is 6-7 % of the whole. The operating point at the start of each
+of a job's transients is about 8 % of a domino job (49 `op` 0.34 s of 4.3
+s).
+
+### Measured and not taken (issue 10, item 3)
+
+Every change below was measured against this release's decks; none both
+saves a worthwhile share and leaves the committed values where they are,
+so the files are unchanged (the regeneration is byte for byte with two
+workers, as before with eight).
+
+* **Time step left to ngspice's error control** (no `tmax`): constraint
+  points of the counter bit's LD hold table move by up to 186 ps (a 100 ps
+  cap: up to 20 ps); a delay job's transitions by up to 15 %. Twice the
+  delay step: 38 % fewer points, transitions up to 9 % off.
+* **A coarser constraint step**: 25 ps instead of 20 ps, 16 % fewer time
+  points on that table, values within 2.7 ps (inside the 3 ps resolution);
+  30 ps, 30 % fewer, up to 6 ps. The one lever left that is nearly free; a
+  decision on accuracy for the owner (state the tolerance, check every
+  table with `python -m skerro.char.libdiff OLD NEW`).
+* **Fewer transients per constraint point**: a point costs about 6 (4-5
+  where the bilinear prediction from three neighbours exists, median miss
+  3 ps; 8-11 in the first row and column, whose copied or extrapolated
+  predictions miss by a median 87-133 and 15-21 ps). Replaying the search
+  on all 45 committed tables with a pass/fail oracle: 101 transients a
+  table; a 5 or 6 ps resolution saves 9 or 12 %, wider first brackets for
+  copied predictions 3 %, extrapolating along the slew values instead of the
+  index costs 9 % more (the tables are not linear in slew). A search on
+  the output's level is what landed 217 ps off before.
+* **Constraint runs ended at the decision** instead of also at the end of a
+  slow data ramp: 5 % of the setup runs' simulated time (estimated from
+  the committed tables).
+* **Hidden power of the domino inputs in one evaluate phase** (A0 up and
+  down, A1 up and down, ...): the OR16 lck's hidden job 15.0 -> 9.9 s, but its
+  comparator's bias current makes the energy depend on the time spent
+  evaluating (A15's fall power -0.47 fJ at the slowest slew, CLK's rise
+  +0.23 fJ) and the sfld's An fall power moved by 0.016-0.028 fJ (4-7 %).
+* **ngspice settings**: the KLU solver, and loading only the PSP module
+  instead of the kit's four OSDI modules: no measurable change.
+
+What did change: `kpex --version` (part of every extraction's fingerprint,
+0.66 CPU-s a call) is asked once per process instead of on every lookup of
+a cached netlist (the regeneration's fifteen, each re-simulated arc's, and
+those of test_sim, test_noise, test_pixel, test_domino, test_compare).
 
 The previous release, for comparison:
 
