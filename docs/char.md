@@ -313,9 +313,12 @@ added 29 pulses a corner, about 200 CPU-s). `SKERRO_JOBS=2 taskset -c 0,1`
 on a clean build (no extraction cached), tests/test_char.py alone: its
 stage **2,675 CPU-s, 1,524 s wall**; the regeneration in it 1,465 s wall
 (`liberty_minutes` 24.4), of which 74 s extracting the fifteen cells
-(about 150 CPU-s of klayout-pex); the file's other tests 53 CPU-s.
-Inside `.ci/run` beside the other test files the stage measured 3,005
-CPU-s. That is the one stage far over its CI budget (docs/ci.md,
+(about 150 CPU-s of klayout-pex); the file's other tests 53 CPU-s. A second
+run (after the hit latch's enable/data_in change): 2,741 CPU-s, 1,420 s
+wall, regeneration 1,358 s; the machine's load moves these by about 5 %.
+`skerro char --corner all all` alone took 2,873 CPU-s on eight workers
+(439 s wall) and 2,815 CPU-s on six; inside `.ci/run` beside the other test
+files the stage measured 3,005 CPU-s. That is the one stage far over its CI budget (docs/ci.md,
 `liberty_minutes` <= 5 in targets.toml: about 600 CPU-s).
 
 ### Where the time goes (profile of this release)
@@ -358,15 +361,25 @@ saves a worthwhile share and leaves the committed values where they are,
 so the files are unchanged (the regeneration is byte for byte with two
 workers, as before with eight).
 
+* **Earlier tries** (the speed-up helper's measurements, December 2026): a
+  constraint search that predicts the next offset from the output levels of
+  the last two runs (a counter-bit setup table 96 -> 59 transients, but the
+  mask latch's D-rise setup landed on another pass/fail boundary, 217 ps
+  off); waiting only for a measured edge's own settle time (15-24 % fewer
+  time points on the dominoes, but 4.4 % energy on tokpass, and the lck
+  comparator's static current makes its internal power depend on the wait).
 * **Time step left to ngspice's error control** (no `tmax`): constraint
   points of the counter bit's LD hold table move by up to 186 ps (a 100 ps
   cap: up to 20 ps); a delay job's transitions by up to 15 %. Twice the
   delay step: 38 % fewer points, transitions up to 9 % off.
-* **A coarser constraint step**: 25 ps instead of 20 ps, 16 % fewer time
-  points on that table, values within 2.7 ps (inside the 3 ps resolution);
-  30 ps, 30 % fewer, up to 6 ps. The one lever left that is nearly free; a
-  decision on accuracy for the owner (state the tolerance, check every
-  table with `python -m skerro.char.libdiff OLD NEW`).
+* **A coarser constraint step**: all 45 constraint tables (three corners)
+  with 25 ps instead of 20 ps cost 666 instead of 815 CPU-s (-18 %, about
+  5 % of the whole regeneration; at 20 ps the same run reproduced every
+  committed table exactly), the counter bit's within 4.5 ps, but the mask
+  latch's D-rise setup moved by up to 12 ps at typ and 18.5 ps at fast (the
+  table that the output-level search moved by 217 ps). On the counter bit's LD
+  hold table alone: 25 ps within 2.7 ps, 30 ps 30 % fewer time points and
+  up to 6 ps.
 * **Fewer transients per constraint point**: a point costs about 6 (4-5
   where the bilinear prediction from three neighbours exists, median miss
   3 ps; 8-11 in the first row and column, whose copied or extrapolated
