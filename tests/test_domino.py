@@ -42,7 +42,7 @@ def test_spec(name):
     s = spec(name)
     n = s.notes["fanin"]
     assert name.startswith(f"skr_dor{n}_")
-    assert [p.name for p in s.signal_pins] == [f"A{k}" for k in range(n)] + ["CLK", "X"]
+    assert [p.name for p in s.signal_pins] == ["X"] + [f"A{k}" for k in range(n)] + ["CLK"]   # the kit's order
     assert s.notes["footed"] == domino.FOOTED[s.notes["style"]]
     assert verilog.domino_style(s) == ("ftd" if s.notes["footed"] else "sfld")
     assert s.notes["K_mu_ratio"] == domino.MU_RATIO
