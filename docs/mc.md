@@ -119,7 +119,7 @@ Read with the generated table (numbers there):
 
 `skerro mc all` with the defaults (100 evaluate samples, 20 hold samples
 per model, 8 cells: 56 ngspice jobs) took 483-604 s wall on three workers
-(`taskset -c 2,3,4`) on a machine busy with other jobs, about 1,400 CPU-s;
+(`taskset -c 2,3,4`) on a machine busy with other jobs;
 the hold samples are about two thirds of it.
 `tests/test_mc.py` (6 evaluate samples and 1 hold sample per cell again,
 the 4x-keeper copy, bad input): 68 CPU-s.
