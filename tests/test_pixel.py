@@ -236,9 +236,15 @@ def _spice(tmp_path, corner, body, meas, tran=".tran 2p 20n"):
     return out
 
 
+def _inst(inst: str, cell: str, nets: dict) -> str:
+    """An instance line with the nets in the cell's own port order (supplies vdd and 0)."""
+    ports = [{"POWER": "vdd", "GROUND": "0"}.get(p.use, nets.get(p.name)) for p in _spec(cell).pins]
+    return f"{inst} {' '.join(ports)} {cell}"
+
+
 def _stretch(tmp_path, netlist, corner):
     body = (f".include {netlist}\nVa a 0 pulse(0 {{vdd}} 1n 30p 30p 100p 40n)\n"
-            f"Xd a x vdd 0 skr_stretch_x1\nCl x 0 5f")
+            + _inst("Xd", "skr_stretch_x1", {"A": "a", "X": "x"}) + "\nCl x 0 5f")
     r = _spice(tmp_path, corner, body, [".meas tran ta when v(a)='{vdd}/2' fall=1",
                                         ".meas tran tf when v(x)='{vdd}/2' fall=1"])
     return r["tf"] - r["ta"]
@@ -271,7 +277,8 @@ def test_stretch_minimum_catches_short_device(stretch_netlist, tmp_path):
 def _chain(tmp_path, netlist, corner, n=16, wire="5f"):
     L = [f".include {netlist}", "Vti t0 0 pulse(0 {vdd} 0.5n 30p 30p 3.5n 12n)", "Vrq req 0 0"]
     for i in range(n):
-        L += [f"X{i} t{i} req t{i + 1} g{i} vdd 0 skr_tokpass_x1", f"Cw{i} t{i + 1} 0 {wire}",
+        L += [_inst(f"X{i}", "skr_tokpass_x1", {"TI": f"t{i}", "REQ": "req", "TO": f"t{i + 1}", "GNT": f"g{i}"}),
+              f"Cw{i} t{i + 1} 0 {wire}",
               f"Cg{i} g{i} 0 2f"]
     r = _spice(tmp_path, corner, "\n".join(L), [
         f".meas tran dr trig v(t0) val='{{vdd}}/2' rise=1 targ v(t{n}) val='{{vdd}}/2' rise=1",
