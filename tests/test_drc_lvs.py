@@ -177,3 +177,12 @@ def test_lvs_catches_cut_inner_node(tmp_path):
     g = damaged(name, tmp_path, edit)
     r = lvs(g, CELLS_DIR / name / f"{name}.cdl", name, tmp_path / "run")
     assert not r.match
+
+
+def test_crashed_deck_is_recognised(tmp_path):
+    """A KLayout crash in a deck's log is a tool failure to repeat, not a DRC result."""
+    from skerro.flow.drc import CRASH_MARK, _crashed
+    (tmp_path / "x_main.log").write_text("DRC ok\n")
+    assert not _crashed(tmp_path)
+    (tmp_path / "x_sg13g2_maximal.log").write_text(f"Signal number: 11\n{CRASH_MARK} to /root/.klayout\n")
+    assert _crashed(tmp_path)

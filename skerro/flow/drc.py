@@ -51,10 +51,26 @@ def drc(gds: Path, top: str, run_dir: Path | None = None) -> DrcResult:
         return _drc(gds, top, scratch_dir(run_dir))
 
 
+# KLayout 0.30.8 crashed once (signal 11 inside a multi-threaded region
+# operation of the maximal deck, 16 Dec 2026): a crashed deck is not a DRC
+# result, so the whole run is repeated once; a second crash is an error.
+CRASH_MARK = "Crash log written"
+
+
+def _crashed(run_dir: Path) -> bool:
+    return any(CRASH_MARK in f.read_text(errors="replace") for f in run_dir.glob("*.log"))
+
+
 def _drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     log = run_dir / "drc.log"
-    rc = run([eda_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
-              f"--run_dir={run_dir}", "--no_density"], log)
+    cmd = [eda_python(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--no_density"]
+    rc = run(cmd, log)
+    if rc not in (0, 1) or _crashed(run_dir):
+        for f in list(run_dir.iterdir()):
+            if f.is_file():
+                f.unlink()
+        rc = run(cmd, log)
     if not list(run_dir.glob("*.lyrdb")):
         raise SkerroError(f"kit DRC produced no report for {top} (exit {rc}, log {log})")
     res = DrcResult(top, count_lyrdb(run_dir), log)
