@@ -1,9 +1,9 @@
 .subckt skr_dor16_df X A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 CLK VDD VSS
 *.PININFO X:O A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I A8:I A9:I A10:I A11:I A12:I A13:I A14:I A15:I CLK:I VDD:B VSS:B
-MMPRE D CLK VDD VDD sg13_lv_pmos w=3.52u l=0.13u ng=4 m=1
+MMPRE D CLK VDD VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
 MMKEEP D X VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 MMINVP X D VDD VDD sg13_lv_pmos w=2.64u l=0.13u ng=3 m=1
-MMINVN X D VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=2 m=1
+MMINVN X D VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 m=1
 MMDIO F F VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MMMIR D F VSS VSS sg13_lv_nmos w=2.32u l=0.13u ng=4 m=1
 MMFB F X VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 m=1

@@ -122,8 +122,8 @@ C {lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 30 0 1 {name=l4 sig_type=std_logic lab=D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRE
 l=0.13u
-w=3.52u
-ng=4
+w=0.88u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -158,8 +158,8 @@ C {lab_pin.sym} 60 200 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 230 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MINVN
 l=0.13u
-w=0.96u
-ng=2
+w=0.58u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -188,7 +188,7 @@ MACRO skr_dor16_sfld
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4576 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2288 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.560 2.080 3.955 2.310 ;
@@ -204,7 +204,6 @@ MACRO skr_dor16_sfld
         RECT 1.795 2.830 1.955 3.560 ;
         RECT 2.305 2.830 2.465 3.560 ;
         RECT 4.000 2.830 4.160 3.560 ;
-        RECT 5.020 2.830 5.180 3.560 ;
         RECT 0.000 3.560 9.600 4.000 ;
     END
   END VDD
@@ -239,10 +238,9 @@ MACRO skr_dor16_sfld
       RECT 0.520 1.150 8.430 1.410 ;
       RECT 0.470 2.120 2.980 2.280 ;
       RECT 2.980 2.120 3.140 3.070 ;
-      RECT 3.140 2.490 5.740 2.650 ;
+      RECT 3.140 2.490 4.720 2.650 ;
       RECT 3.490 2.650 3.650 3.040 ;
       RECT 4.510 2.650 4.670 3.040 ;
-      RECT 5.530 2.650 5.690 3.040 ;
   END
 END skr_dor16_sfld
 

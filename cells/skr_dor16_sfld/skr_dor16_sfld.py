@@ -14,7 +14,7 @@ CELL = spec(
     "skr_dor16_sfld", "sfld", FANIN,
     summary="Domino OR16, footless: every A input must be low while CLK is low",
     devices=[
-        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.88, nf=4),
+        Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.88, nf=2),
         Device("KEEP", "p", d="D", g="X", s="VDD", w=0.15),
         Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=3),
         Device("INVN", "n", d="X", g="D", s="VSS", w=0.58),

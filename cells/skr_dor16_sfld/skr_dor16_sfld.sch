@@ -110,8 +110,8 @@ C {lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 30 0 1 {name=l4 sig_type=std_logic lab=D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPRE
 l=0.13u
-w=3.52u
-ng=4
+w=1.76u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

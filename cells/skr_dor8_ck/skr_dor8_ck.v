@@ -56,15 +56,15 @@ module skr_dor8_ck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.3315, 0.3315);
-        (A1 => X) = (0.3315, 0.3315);
-        (A2 => X) = (0.3315, 0.3315);
-        (A3 => X) = (0.3315, 0.3315);
-        (A4 => X) = (0.3315, 0.3315);
-        (A5 => X) = (0.3314, 0.3314);
-        (A6 => X) = (0.3314, 0.3314);
-        (A7 => X) = (0.3313, 0.3313);
-        (CLK => X) = (0.4616, 0.4616);
+        (A0 => X) = (0.4536, 0.4536);
+        (A1 => X) = (0.4536, 0.4536);
+        (A2 => X) = (0.4536, 0.4536);
+        (A3 => X) = (0.4535, 0.4535);
+        (A4 => X) = (0.4535, 0.4535);
+        (A5 => X) = (0.4535, 0.4535);
+        (A6 => X) = (0.4535, 0.4535);
+        (A7 => X) = (0.4534, 0.4534);
+        (CLK => X) = (0.4136, 0.4136);
         $hold(posedge CLK, posedge A0, 0.0000, notifier);
         $hold(posedge CLK, negedge A0, 0.0000, notifier);
         $setup(posedge A0, negedge CLK, 0.0000, notifier);
@@ -97,8 +97,8 @@ module skr_dor8_ck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
         $hold(posedge CLK, negedge A7, 0.0000, notifier);
         $setup(posedge A7, negedge CLK, 0.0000, notifier);
         $setup(negedge A7, negedge CLK, 0.0000, notifier);
-        $width(posedge CLK, 0.0571, 0, notifier);
-        $width(negedge CLK, 0.0832, 0, notifier);
+        $width(posedge CLK, 0.0600, 0, notifier);
+        $width(negedge CLK, 0.0600, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

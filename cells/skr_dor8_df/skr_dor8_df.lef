@@ -6,7 +6,7 @@ MACRO skr_dor8_df
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skr_dor8_df 0 0 ;
-  SIZE 9.120 BY 3.780 ;
+  SIZE 8.160 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN X
@@ -14,15 +14,15 @@ MACRO skr_dor8_df
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.2254 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6205 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.130 0.500 0.340 0.760 ;
-        RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.130 0.500 0.180 2.650 ;
+        RECT 0.180 0.500 0.340 0.760 ;
+        RECT 0.180 0.760 0.290 3.040 ;
         RECT 0.290 1.590 1.195 1.900 ;
-        RECT 0.290 2.490 6.000 2.650 ;
-        RECT 0.180 2.650 0.340 3.040 ;
-        RECT 1.285 2.650 1.445 3.040 ;
+        RECT 0.290 2.490 0.340 3.040 ;
+        RECT 0.340 2.490 6.000 2.650 ;
     END
   END X
   PIN A0
@@ -109,7 +109,7 @@ MACRO skr_dor8_df
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3432 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1144 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.140 1.590 7.435 1.900 ;
@@ -122,11 +122,9 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 0.775 2.830 0.935 3.560 ;
-        RECT 1.795 2.830 1.955 3.560 ;
         RECT 5.070 2.830 5.230 3.560 ;
         RECT 7.530 2.830 7.690 3.560 ;
-        RECT 8.550 2.830 8.710 3.560 ;
-        RECT 0.000 3.560 9.120 4.000 ;
+        RECT 0.000 3.560 8.160 4.000 ;
     END
   END VDD
   PIN VSS
@@ -135,7 +133,7 @@ MACRO skr_dor8_df
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 9.120 0.220 ;
+        RECT 0.000 -0.220 8.160 0.220 ;
         RECT 0.780 0.220 0.940 0.760 ;
         RECT 5.915 0.220 6.075 0.760 ;
         RECT 7.020 0.220 7.180 0.760 ;
@@ -149,13 +147,13 @@ MACRO skr_dor8_df
       RECT 3.360 0.600 3.520 0.760 ;
       RECT 4.380 0.600 4.540 0.760 ;
       RECT 5.400 0.600 5.560 1.150 ;
-      RECT 6.510 0.780 6.670 3.070 ;
+      RECT 6.510 0.780 6.670 2.490 ;
       RECT 0.520 1.150 5.050 1.410 ;
       RECT 5.400 1.150 6.330 1.410 ;
       RECT 0.470 2.120 6.510 2.280 ;
-      RECT 6.670 2.490 8.250 2.650 ;
+      RECT 6.510 2.490 7.230 2.650 ;
+      RECT 6.510 2.650 6.670 3.070 ;
       RECT 7.020 2.650 7.180 3.040 ;
-      RECT 8.040 2.650 8.200 3.040 ;
   END
 END skr_dor8_df
 

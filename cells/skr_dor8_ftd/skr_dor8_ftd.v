@@ -55,17 +55,17 @@ module skr_dor8_ftd (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.3232, 0.3232);
-        (A1 => X) = (0.3231, 0.3231);
-        (A2 => X) = (0.3231, 0.3231);
-        (A3 => X) = (0.3231, 0.3231);
-        (A4 => X) = (0.3231, 0.3231);
-        (A5 => X) = (0.3231, 0.3231);
-        (A6 => X) = (0.3231, 0.3231);
-        (A7 => X) = (0.3230, 0.3230);
-        (CLK => X) = (0.3340, 0.5787);
-        $width(posedge CLK, 0.0919, 0, notifier);
-        $width(negedge CLK, 0.1267, 0, notifier);
+        (A0 => X) = (0.3090, 0.3090);
+        (A1 => X) = (0.3089, 0.3089);
+        (A2 => X) = (0.3089, 0.3089);
+        (A3 => X) = (0.3089, 0.3089);
+        (A4 => X) = (0.3088, 0.3088);
+        (A5 => X) = (0.3088, 0.3088);
+        (A6 => X) = (0.3088, 0.3088);
+        (A7 => X) = (0.3087, 0.3087);
+        (CLK => X) = (0.2862, 0.3502);
+        $width(posedge CLK, 0.0861, 0, notifier);
+        $width(negedge CLK, 0.0339, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

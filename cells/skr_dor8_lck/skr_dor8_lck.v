@@ -56,17 +56,17 @@ module skr_dor8_lck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (1.1116, 1.1116);
-        (A1 => X) = (1.1088, 1.1088);
-        (A2 => X) = (1.1079, 1.1079);
-        (A3 => X) = (1.1079, 1.1079);
-        (A4 => X) = (1.1079, 1.1079);
-        (A5 => X) = (1.1079, 1.1079);
-        (A6 => X) = (1.1079, 1.1079);
-        (A7 => X) = (1.1080, 1.1080);
-        (CLK => X) = (0.8867, 0.8660);
-        $width(posedge CLK, 0.7385, 0, notifier);
-        $width(negedge CLK, 0.4775, 0, notifier);
+        (A0 => X) = (1.1148, 1.1148);
+        (A1 => X) = (1.1121, 1.1121);
+        (A2 => X) = (1.1112, 1.1112);
+        (A3 => X) = (1.1112, 1.1112);
+        (A4 => X) = (1.1112, 1.1112);
+        (A5 => X) = (1.1112, 1.1112);
+        (A6 => X) = (1.1112, 1.1112);
+        (A7 => X) = (1.1114, 1.1114);
+        (CLK => X) = (0.8430, 0.8694);
+        $width(posedge CLK, 0.7153, 0, notifier);
+        $width(negedge CLK, 0.4891, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -108,7 +108,7 @@ MACRO skr_dor8_sfld
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2288 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1144 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.560 2.080 3.955 2.310 ;
@@ -150,9 +150,8 @@ MACRO skr_dor8_sfld
       RECT 0.520 1.150 4.350 1.410 ;
       RECT 0.470 2.120 2.980 2.280 ;
       RECT 2.980 2.120 3.140 3.070 ;
-      RECT 3.140 2.490 4.720 2.650 ;
+      RECT 3.140 2.490 3.700 2.650 ;
       RECT 3.490 2.650 3.650 3.040 ;
-      RECT 4.510 2.650 4.670 3.040 ;
   END
 END skr_dor8_sfld
 

@@ -55,15 +55,15 @@ module skr_dor8_sfld (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.2695, 0.2695);
-        (A1 => X) = (0.2694, 0.2694);
-        (A2 => X) = (0.2694, 0.2694);
-        (A3 => X) = (0.2694, 0.2694);
-        (A4 => X) = (0.2694, 0.2694);
-        (A5 => X) = (0.2694, 0.2694);
-        (A6 => X) = (0.2694, 0.2694);
-        (A7 => X) = (0.2692, 0.2692);
-        (CLK => X) = (0.5214, 0.5214);
+        (A0 => X) = (0.2714, 0.2714);
+        (A1 => X) = (0.2714, 0.2714);
+        (A2 => X) = (0.2714, 0.2714);
+        (A3 => X) = (0.2714, 0.2714);
+        (A4 => X) = (0.2713, 0.2713);
+        (A5 => X) = (0.2713, 0.2713);
+        (A6 => X) = (0.2713, 0.2713);
+        (A7 => X) = (0.2712, 0.2712);
+        (CLK => X) = (0.4453, 0.4453);
         $hold(posedge CLK, posedge A0, 0.0000, notifier);
         $hold(posedge CLK, negedge A0, 0.0000, notifier);
         $setup(posedge A0, negedge CLK, 0.0000, notifier);
@@ -96,8 +96,8 @@ module skr_dor8_sfld (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
         $hold(posedge CLK, negedge A7, 0.0000, notifier);
         $setup(posedge A7, negedge CLK, 0.0000, notifier);
         $setup(negedge A7, negedge CLK, 0.0000, notifier);
-        $width(posedge CLK, 0.0542, 0, notifier);
-        $width(negedge CLK, 0.1238, 0, notifier);
+        $width(posedge CLK, 0.0571, 0, notifier);
+        $width(negedge CLK, 0.0774, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

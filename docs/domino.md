@@ -91,6 +91,23 @@ sizes on extracted layouts; what changed, and why:
   Activ, its D strips tied to the keeper's on b2; `keeper_pre_islands`): two
   fingers in `sfld` OR8 and `ck`, three in `df` OR8, four in `sfld` OR16,
   `ftd` and `df` OR16, within the cells' old width for `sfld`.
+- **Precharge against the Liberty's slowest CLK slew.** With those fingers
+  the Liberty's CLK↓→X↓ table went negative at the fast corner (mos_ff,
+  1.32 V, −40 °C) at the slowest CLK slew, 2.5 ns: PRE turns on when CLK
+  falls below VDD − |Vtp|, and a strong PRE raised D and dropped X before
+  CLK reached its 50 % point (−0.08 to −0.17 ns in `sfld`, `ck` and `df`;
+  the kit's Liberty has no delay at or below zero, and tests/test_char.py
+  refuses one). PRE is therefore sized down again in those five cells, to
+  a size whose tables stay positive at every corner: one 0.88 µm finger in
+  `sfld` OR8 and `ck` (two gave −0.08 / −0.12 ns), `df` OR8 (three gave
+  −0.14 ns; two not tried) and `df` OR16, whose INVN is back to one 0.58 µm
+  finger (with two INVN fingers three PRE fingers gave −0.05 ns, with one
+  −0.03 ns; two PRE fingers lost D in the slow corner's evaluate leakage
+  state); two in `sfld` OR16 (four gave −0.17 ns; three not tried). Their precharge misses the 120 ps
+  target again (targets.toml, docs/compare.md); `ftd` (four fingers behind
+  its foot) and `lck` keep theirs. A precharge both fast and positive at a
+  2.5 ns CLK slew needs a CLK input stage inside the cell (a threshold at
+  VDD/2 instead of PRE's own), the next step for issue 12.
 - **INVN.** Its gate takes D on the node level, which must clear its Activ,
   so one finger is at most 0.58 µm. `df` OR16's X fall was INVN's alone
   after D is up (126 ps with six PRE fingers): INVN takes a second finger
