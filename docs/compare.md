@@ -63,14 +63,14 @@ Bench: every input through the kit's sg13g2_buf_1 (own supply), 10 fF on every o
 | Skerro cell | kit equivalent | area µm² | delay rise ps | delay fall ps | energy / event fJ (+ clock) | energy / idle cycle fJ (+ clock) | leakage + bias nW | C in, worst fF |
 |---|---|---|---|---|---|---|---|---|
 | `skr_cntbit_x1` | `ref_cntbit` | 90.7 / 123.4 | 264 / 248 | 392 / 230 | 54.6 / 78.8 | 20.09 / 31.14 | 0.81 / 1.23 | 4.44 / 6.68 |
-| `skr_dor16_df` | `ref_or16` | 54.4 / 72.6 | 606 / 206 | 110 / 479 | 85.0 / 58.7 | 7.87 / 0.01 | 0.904 / 0.92 | 2.53 / 3.52 |
+| `skr_dor16_df` | `ref_or16` | 47.2 / 72.6 | 540 / 206 | 233 / 479 | 71.7 / 58.7 | 2.20 / 0.01 | 0.871 / 0.92 | 2.52 / 3.52 |
 | `skr_dor16_lck` | `ref_or16` | 69.0 / 72.6 | 811 / 206 | 552 / 479 | 143.8 / 58.7 | 6.12 / 0.01 | 3.06 / 0.92 | 1.44 / 3.52 |
-| `skr_dor16_sfld` | `ref_or16` | 36.3 / 72.6 | 103 / 206 | 113 / 479 | 67.9 / 58.7 | 7.90 / 0.01 | 0.623 / 0.92 | 2.51 / 3.52 |
-| `skr_dor8_ck` | `ref_or8` | 27.2 / 38.1 | 94 / 184 | 117 / 362 | 59.7 / 53.6 | 11.43 / 0.00 | 0.387 / 0.467 | 2.51 / 3.52 |
-| `skr_dor8_df` | `ref_or8` | 34.5 / 38.1 | 620 / 184 | 120 / 362 | 65.8 / 53.6 | 5.94 / 0.00 | 0.448 / 0.467 | 2.51 / 3.52 |
+| `skr_dor16_sfld` | `ref_or16` | 36.3 / 72.6 | 100 / 206 | 139 / 479 | 61.9 / 58.7 | 4.03 / 0.01 | 0.607 / 0.92 | 2.51 / 3.52 |
+| `skr_dor8_ck` | `ref_or8` | 25.4 / 38.1 | 114 / 184 | 140 / 362 | 54.3 / 53.6 | 9.82 / 0.00 | 0.333 / 0.467 | 2.51 / 3.52 |
+| `skr_dor8_df` | `ref_or8` | 30.8 / 38.1 | 777 / 184 | 155 / 362 | 52.0 / 53.6 | 2.11 / 0.00 | 0.341 / 0.467 | 2.50 / 3.52 |
 | `skr_dor8_ftd` | `ref_or8` | 30.8 / 38.1 | 106 / 184 | 115 / 362 | 63.6 / 53.6 | 12.66 / 0.00 | 0.308 / 0.467 | 2.51 / 3.52 |
 | `skr_dor8_lck` | `ref_or8` | 49.0 / 38.1 | 774 / 184 | 488 / 362 | 131.5 / 53.6 | 5.95 / 0.00 | 2.82 / 0.467 | 1.41 / 3.52 |
-| `skr_dor8_sfld` | `ref_or8` | 20.0 / 38.1 | 82 / 184 | 118 / 362 | 52.2 / 53.6 | 4.03 / 0.00 | 0.389 / 0.467 | 2.51 / 3.52 |
+| `skr_dor8_sfld` | `ref_or8` | 20.0 / 38.1 | 80 / 184 | 157 / 362 | 48.7 / 53.6 | 2.09 / 0.00 | 0.381 / 0.467 | 2.51 / 3.52 |
 | `skr_hitlat_x1` | `sg13g2_dlhrq_1` | 16.3 / 27.2 | 124 / 198 | 268 / 93 | 31.1 / 57.0 | 0.00 / 0.00 | 0.0856 / 0.364 | 1.75 / 3.23 |
 | `skr_mask_x1` | `sg13g2_dlhr_1` | 16.3 / 32.7 | 168 / 222 | 258 / 206 | 26.9 / 53.8 | 0.00 / 0.00 | 0.0813 / 0.444 | 4.86 / 3.24 |
 | `skr_pclkbuf_x2` | `sg13g2_buf_2` | 10.9 / 9.1 | 94 / 71 | 94 / 73 | 35.3 / 32.7 | 0.00 / 0.00 | 0.147 / 0.162 | 3.12 / 3.30 |
@@ -98,21 +98,21 @@ Break-even hit rate: the domino costs less above it (hits per second on the colu
 
 | domino | chain | A→X ps, domino / chain | energy per hit fJ, domino extra / chain | idle per clock cycle fJ | break-even at 40 MHz | break-even at 160 MHz | break-even at 320 MHz | domino faster above | precharge fits below | area µm² |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `skr_dor16_df` | `ripple16` | 606 / 1079 | 77.2 / 172.3 | 7.87 | 3.3 MHz (0.082 per cycle) | 13.2 MHz (0.083 per cycle) | 26.4 MHz (0.083 per cycle) | 528 MHz | 2269 MHz | 54.4 / 136.1 |
-| `skr_dor16_df` | `ripple16_wire` | 606 / 1356 | 77.2 / 204.0 | 7.87 | 2.47 MHz (0.062 per cycle) | 9.91 MHz (0.062 per cycle) | 19.8 MHz (0.062 per cycle) | 333 MHz | 2269 MHz | 54.4 / 136.1 |
+| `skr_dor16_df` | `ripple16` | 540 / 1079 | 69.5 / 172.3 | 2.20 | 0.844 MHz (0.021 per cycle) | 3.41 MHz (0.021 per cycle) | 6.82 MHz (0.021 per cycle) | 464 MHz | 1074 MHz | 47.2 / 136.1 |
+| `skr_dor16_df` | `ripple16_wire` | 540 / 1356 | 69.5 / 204.0 | 2.20 | 0.645 MHz (0.016 per cycle) | 2.6 MHz (0.016 per cycle) | 5.21 MHz (0.016 per cycle) | 306 MHz | 1074 MHz | 47.2 / 136.1 |
 | `skr_dor16_lck` | `ripple16` | 811 / 1079 | 137.7 / 172.3 | 6.12 | 7.08 MHz (0.18 per cycle) | 28.2 MHz (0.18 per cycle) | 56.4 MHz (0.18 per cycle) | 932 MHz | 453 MHz | 69.0 / 136.1 |
 | `skr_dor16_lck` | `ripple16_wire` | 811 / 1356 | 137.7 / 204.0 | 6.12 | 3.7 MHz (0.092 per cycle) | 14.7 MHz (0.092 per cycle) | 29.4 MHz (0.092 per cycle) | 459 MHz | 453 MHz | 69.0 / 136.1 |
-| `skr_dor16_sfld` | `ripple16` | 103 / 1079 | 60.0 / 172.3 | 7.90 | 2.8 MHz (0.07 per cycle) | 11.2 MHz (0.07 per cycle) | 22.5 MHz (0.07 per cycle) | 256 MHz | 2210 MHz | 36.3 / 136.1 |
-| `skr_dor16_sfld` | `ripple16_wire` | 103 / 1356 | 60.0 / 204.0 | 7.90 | 2.18 MHz (0.055 per cycle) | 8.76 MHz (0.055 per cycle) | 17.5 MHz (0.055 per cycle) | 200 MHz | 2210 MHz | 36.3 / 136.1 |
+| `skr_dor16_sfld` | `ripple16` | 100 / 1079 | 57.9 / 172.3 | 4.03 | 1.4 MHz (0.035 per cycle) | 5.62 MHz (0.035 per cycle) | 11.3 MHz (0.035 per cycle) | 255 MHz | 1801 MHz | 36.3 / 136.1 |
+| `skr_dor16_sfld` | `ripple16_wire` | 100 / 1356 | 57.9 / 204.0 | 4.03 | 1.09 MHz (0.027 per cycle) | 4.4 MHz (0.028 per cycle) | 8.82 MHz (0.028 per cycle) | 199 MHz | 1801 MHz | 36.3 / 136.1 |
 
 Who wins:
 
-- `skr_dor16_df` against `ripple16`: `skr_dor16_df` costs less energy once more than 0.082 / 0.083 / 0.083 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_df` has the shorter worst latency with a clock between 528 and 2269 MHz, `ripple16` below 528 MHz; areas 54 / 136 µm².
-- `skr_dor16_df` against `ripple16_wire`: `skr_dor16_df` costs less energy once more than 0.062 / 0.062 / 0.062 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_df` has the shorter worst latency with a clock between 333 and 2269 MHz, `ripple16_wire` below 333 MHz; areas 54 / 136 µm².
+- `skr_dor16_df` against `ripple16`: `skr_dor16_df` costs less energy once more than 0.021 / 0.021 / 0.021 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_df` has the shorter worst latency with a clock between 464 and 1074 MHz, `ripple16` below 464 MHz; areas 47 / 136 µm².
+- `skr_dor16_df` against `ripple16_wire`: `skr_dor16_df` costs less energy once more than 0.016 / 0.016 / 0.016 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_df` has the shorter worst latency with a clock between 306 and 1074 MHz, `ripple16_wire` below 306 MHz; areas 47 / 136 µm².
 - `skr_dor16_lck` against `ripple16`: `skr_dor16_lck` costs less energy once more than 0.18 / 0.18 / 0.18 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `ripple16` has the shorter worst latency at every clock the domino's precharge allows; areas 69 / 136 µm².
 - `skr_dor16_lck` against `ripple16_wire`: `skr_dor16_lck` costs less energy once more than 0.092 / 0.092 / 0.092 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `ripple16_wire` has the shorter worst latency at every clock the domino's precharge allows; areas 69 / 136 µm².
-- `skr_dor16_sfld` against `ripple16`: `skr_dor16_sfld` costs less energy once more than 0.07 / 0.07 / 0.07 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 256 and 2210 MHz, `ripple16` below 256 MHz; areas 36 / 136 µm².
-- `skr_dor16_sfld` against `ripple16_wire`: `skr_dor16_sfld` costs less energy once more than 0.055 / 0.055 / 0.055 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 200 and 2210 MHz, `ripple16_wire` below 200 MHz; areas 36 / 136 µm².
+- `skr_dor16_sfld` against `ripple16`: `skr_dor16_sfld` costs less energy once more than 0.035 / 0.035 / 0.035 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 255 and 1801 MHz, `ripple16` below 255 MHz; areas 36 / 136 µm².
+- `skr_dor16_sfld` against `ripple16_wire`: `skr_dor16_sfld` costs less energy once more than 0.027 / 0.028 / 0.028 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 199 and 1801 MHz, `ripple16_wire` below 199 MHz; areas 36 / 136 µm².
 
 The ripple chain pays nothing while no hit comes (leakage only); the domino pays its clock every cycle. Latency counts a hit that arrives in precharge; "precharge fits below" is the clock at which the precharge quarter still holds CLK↓→X↓. Method: skerro/compare/ripple.py.
 <!-- TABLE END -->

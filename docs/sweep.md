@@ -34,7 +34,8 @@ cores (`taskset -c 2,3,4`, `SKERRO_JOBS=3`).
 
 ## What the sweep decided (docs/domino.md, "Sizes chosen by the sweep")
 
-- Precharge: PRE on its own full-height island, 2-4 fingers of 0.88 µm
+- Precharge (since sized down again in five cells, docs/domino.md: the fast
+  corner's CLK↓→X↓ went negative at the slowest CLK slew): PRE on its own full-height island, 2-4 fingers of 0.88 µm
   (`base` rows; `PRE=...` rows show the step), `df` OR16 with INVN in two
   fingers: every cell but `lck` at or under 120 ps.
 - `ftd`: the two-finger foot takes A→X from 1.45-1.5 to 1.28 × sfld
@@ -51,38 +52,38 @@ cores (`taskset -c 2,3,4`, `SKERRO_JOBS=3`).
 <!-- SWEEP BEGIN (skerro sweep --write) -->
 | cell | point | area µm² | K | A→X ps | CLK↓→X↓ ps | energy/cycle fJ (typ, 8 ns) | 1 GHz / column fJ | ANI one / all, 1 GHz | ANI one / all, column | VIL one / all mV | hold ff mV | bias µA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `skr_dor16_df` | `base` | 54.43 | 0.022 | 605.8 | 110.2 | 77.17 | 58.95 / 78.27 | 0.942 / 0.783 | 0.642 / 0.498 | 683 / 560 | 5.4 | -0 |
-| `skr_dor16_df` | `PRE=0.88x5` | 56.25 | 0.022 | 614.3 | 105.2 | 78.04 | 58.52 / 79.66 | 0.945 / 0.786 | 0.642 / 0.502 | 683 / 560 | 5.1 | -0 |
-| `skr_dor16_df` | `INVN=0.58x1` | 52.62 | 0.022 | 579.3 | 132.8 | 73.82 | 59.79 / 74.81 | 0.998 / 0.798 | 0.633 / 0.492 | 673 / 551 | 6.4 | -0 |
-| `skr_dor16_df` | `INVN=0.58x2` | 54.43 | 0.022 | 620.3 | 103.8 | 79.05 | 57.93 / 80.23 | 0.945 / 0.789 | 0.645 / 0.502 | 688 / 565 | 5 | -0 |
-| `skr_dor16_df` | `DIO=0.58` | 54.43 | 0.014 | 625.6 | 110.2 | 77.57 | 56.5 / 78.54 | 0.948 / 0.795 | 0.655 / 0.517 | 709 / 584 | 5.4 | -0 |
-| `skr_dor16_df` | `MIR=0.58x6` | 54.43 | 0.022 | 528.1 | 111.8 | 77.21 | 66.58 / 78.29 | 0.97 / 0.767 | 0.617 / 0.48 | 641 / 518 | 5.3 | -0 |
+| `skr_dor16_df` | `base` | 47.17 | 0.022 | 539.8 | 232.8 | 69.53 | 60.36 / 69.94 | 0.927 / 0.727 | 0.63 / 0.495 | 673 / 550 | 5.1 | -0 |
+| `skr_dor16_df` | `PRE=0.88x5` | 54.43 | 0.022 | 587.8 | 128 | 74.69 | 59.67 / 76.14 | – / 0.811 | 0.636 / 0.492 | 673 / 551 | 7.3 | -0 |
+| `skr_dor16_df` | `INVN=0.58x1` | 47.17 | 0.022 | 539.8 | 232.8 | 69.53 | 60.36 / 69.94 | 0.927 / 0.727 | 0.63 / 0.495 | 673 / 550 | 5.1 | -0 |
+| `skr_dor16_df` | `INVN=0.58x2` | 50.8 | 0.022 | 579.8 | 199.9 | 74.62 | 61.63 / 75.38 | 0.977 / 0.786 | 0.639 / 0.502 | 688 / 564 | 3.9 | -0 |
+| `skr_dor16_df` | `DIO=0.58` | 47.17 | 0.014 | 551 | 232.8 | 69.73 | 60.05 / 70.05 | 0.936 / 0.745 | 0.642 / 0.514 | 699 / 575 | 5.1 | -0 |
+| `skr_dor16_df` | `MIR=0.58x6` | 52.62 | 0.022 | 478.6 | 238.6 | 70.13 | 64.4 / 70.7 | 0.889 / 0.689 | 0.608 / 0.483 | 631 / 508 | 5 | -0 |
 | `skr_dor16_lck` | `base` | 68.95 | 0.050 | 810.8 | 551.6 | 137.76 | 39.17 / 150.15 | 0.977 / 0.758 | 0.686 / 0.545 | 631 / 489 | 12.6 | 0 |
 | `skr_dor16_lck` | `M4=0.96x4` | 68.95 | 0.050 | 740 | 575.8 | 141.06 | 36.38 / 154.05 | 0.958 / 0.736 | 0.667 / 0.527 | 606 / 466 | 12.1 | 0 |
 | `skr_dor16_lck` | `INVN=0.58` | 68.95 | 0.050 | 821.9 | 514.2 | 138.89 | 44.57 / 151.86 | 0.98 / 0.761 | 0.686 / 0.548 | 645 / 504 | 11.6 | 0 |
 | `skr_dor16_lck` | `M3=0.15l2.0` | 74.39 | 0.050 | 812.4 | 578.8 | 134.67 | 36.7 / 145.72 | 0.977 / 0.761 | 0.686 / 0.545 | 631 / 489 | 12.8 | 0.001 |
-| `skr_dor16_sfld` | `base` | 36.29 | 0.041 | 103.2 | 113.1 | 60.01 | 62.73 / 61.96 | 0.586 / 0.339 | 0.505 / 0.308 | 594 / 358 | 4.3 | -0 |
+| `skr_dor16_sfld` | `base` | 36.29 | 0.041 | 99.8 | 138.8 | 57.88 | 59.17 / 58.63 | 0.577 / 0.339 | 0.505 / 0.308 | 594 / 358 | 4.8 | -0 |
 | `skr_dor16_sfld` | `PRE=0.88x3` | 36.29 | 0.041 | 101 | 119.7 | 58.67 | 60.6 / 60.08 | 0.58 / 0.339 | 0.505 / 0.308 | 594 / 358 | 4.7 | -0 |
-| `skr_dor16_sfld` | `INVP=0.88x4` | 36.29 | 0.041 | 101.5 | 119.7 | 64.09 | 66.83 / 65.95 | 0.583 / 0.339 | 0.502 / 0.305 | 591 / 356 | 4.8 | -0 |
-| `skr_dor16_sfld` | `KEEP=0.3` | 36.29 | 0.082 | 106.5 | 114.1 | 61.82 | 64.75 / 63.88 | 0.611 / 0.352 | 0.545 / 0.323 | 642 / 379 | 4.4 | -0 |
-| `skr_dor16_sfld` | `KEEP=0.51` | 36.29 | 0.140 | 115.1 | 115.6 | 66.24 | 69.16 / 68.19 | 0.661 / 0.37 | 0.611 / 0.352 | 722 / 410 | 4.5 | -0 |
-| `skr_dor16_sfld` | `IN=0.7` | 36.29 | 0.056 | 117.3 | 107.8 | 56.1 | 58.75 / 58.25 | 0.627 / 0.358 | 0.545 / 0.327 | 644 / 382 | 4.6 | -0 |
-| `skr_dor16_sfld` | `IN=0.3` | 36.29 | 0.132 | 194.4 | 98.2 | 51.16 | 53.52 / 53.24 | 0.789 / 0.417 | 0.67 / 0.383 | 794 / 450 | 5.1 | -0 |
+| `skr_dor16_sfld` | `INVP=0.88x4` | 36.29 | 0.041 | 98.3 | 148 | 61.92 | 63.23 / 62.63 | 0.577 / 0.336 | 0.502 / 0.305 | 591 / 356 | 5.3 | -0 |
+| `skr_dor16_sfld` | `KEEP=0.3` | 36.29 | 0.082 | 103.1 | 140 | 59.63 | 61.11 / 60.51 | 0.605 / 0.348 | 0.545 / 0.323 | 642 / 379 | 4.8 | -0 |
+| `skr_dor16_sfld` | `KEEP=0.51` | 36.29 | 0.140 | 111.6 | 141.9 | 64 | 65.36 / 64.51 | 0.655 / 0.367 | 0.611 / 0.352 | 722 / 410 | 4.8 | -0 |
+| `skr_dor16_sfld` | `IN=0.7` | 36.29 | 0.056 | 112.7 | 129.1 | 53.89 | 55.16 / 54.69 | 0.617 / 0.358 | 0.545 / 0.327 | 644 / 382 | 5.3 | -0 |
+| `skr_dor16_sfld` | `IN=0.3` | 36.29 | 0.132 | 183 | 113.2 | 48.91 | 49.96 / 49.58 | 0.767 / 0.414 | 0.67 / 0.383 | 794 / 450 | 6.4 | -0 |
 | `skr_dor16_sfld` | `IN=0.15` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
 | `skr_dor16_sfld` | `IN=0.15,KEEP=0.51` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
-| `skr_dor8_ck` | `base` | 27.22 | 0.082 | 94.1 | 117.2 | 51.64 | 50.73 / 50.22 | 0.598 / 0.392 | 0.577 / 0.38 | 680 / 444 | 4.5 | -0 |
-| `skr_dor8_ck` | `PRE=0.88` | 27.22 | 0.082 | 94.1 | 117.2 | 51.64 | 50.73 / 50.22 | 0.598 / 0.392 | 0.577 / 0.38 | 680 / 444 | 4.5 | -0 |
-| `skr_dor8_ck` | `KS=0.3` | 27.22 | 0.123 | 97.7 | 118.3 | 53.48 | 52.65 / 52.18 | 0.623 / 0.405 | 0.605 / 0.395 | 716 / 462 | 4.5 | -0 |
-| `skr_dor8_ck` | `KL1=0.5,KL2=0.5` | 27.22 | 0.110 | 99.1 | 118.6 | 54.76 | 52.42 / 51.95 | 0.617 / 0.402 | 0.605 / 0.395 | 719 / 463 | 5 | -0 |
-| `skr_dor8_ck` | `DN=0.15l0.5` | 25.4 | 0.082 | 94.1 | 115.8 | 51.18 | 50.22 / 49.73 | 0.608 / 0.395 | 0.577 / 0.38 | 680 / 444 | 4.9 | -0 |
-| `skr_dor8_ck` | `DN=0.15l2.0` | 29.03 | 0.082 | 94.4 | 120.7 | 52.53 | 51.34 / 51.24 | 0.573 / 0.38 | 0.561 / 0.373 | 680 / 444 | 4 | -0 |
-| `skr_dor8_df` | `base` | 34.47 | 0.022 | 619.7 | 119.5 | 59.87 | 48.76 / 60.11 | – / 0.908 | 0.67 / 0.573 | 747 / 653 | 7.8 | -0 |
-| `skr_dor8_df` | `PRE=0.88x4` | 36.29 | 0.022 | 642.7 | 114.6 | 61.4 | 47.06 / 62.19 | 0.948 / 0.845 | 0.67 / 0.577 | 747 / 653 | 6.8 | -0 |
-| `skr_dor8_df` | `DIO=0.58` | 34.47 | 0.014 | 635.7 | 119.5 | 60.09 | 48.23 / 60.21 | – / 0.917 | 0.683 / 0.586 | 766 / 669 | 7.8 | -0 |
-| `skr_dor8_df` | `MIR=0.58x4` | 34.47 | 0.022 | 459.6 | 121.9 | 59.34 | 58.18 / 60.04 | 0.905 / 0.764 | 0.617 / 0.527 | 673 / 581 | 7.7 | -0 |
-| `skr_dor8_df` | `INVN=0.4` | 34.47 | 0.022 | 598.4 | 145 | 57.91 | 49.13 / 58.19 | 0.995 / 0.858 | 0.661 / 0.567 | 739 / 645 | 8.5 | -0 |
-| `skr_dor8_df` | `KEEP=0.3l1.0` | 34.47 | 0.045 | 735.1 | 123 | 66.22 | 42.81 / 65.01 | 0.967 / 0.858 | 0.727 / 0.636 | 836 / 738 | 9 | -0 |
-| `skr_dor8_df` | `KEEP=0.15l2.0` | 34.47 | 0.011 | 626.2 | 121.8 | 61.23 | 48.65 / 61.86 | – / 0.927 | 0.636 / 0.539 | 667 / 575 | 8.8 | -0 |
+| `skr_dor8_ck` | `base` | 25.4 | 0.082 | 114.4 | 140.4 | 47.9 | 45.8 / 45.6 | 0.602 / 0.395 | 0.583 / 0.386 | 691 / 451 | 3.5 | -0 |
+| `skr_dor8_ck` | `PRE=0.88` | 25.4 | 0.082 | 114.4 | 140.4 | 47.9 | 45.8 / 45.6 | 0.602 / 0.395 | 0.583 / 0.386 | 691 / 451 | 3.5 | -0 |
+| `skr_dor8_ck` | `KS=0.3` | 25.4 | 0.123 | 119 | 142 | 50.04 | 48.06 / 47.92 | 0.63 / 0.408 | 0.614 / 0.398 | 728 / 469 | 3.5 | -0 |
+| `skr_dor8_ck` | `KL1=0.5,KL2=0.5` | 25.4 | 0.110 | 120.8 | 142.3 | 51.48 | 47.55 / 47.39 | 0.62 / 0.405 | 0.611 / 0.398 | 731 / 470 | 3.9 | -0 |
+| `skr_dor8_ck` | `DN=0.15l0.5` | 23.59 | 0.082 | 114.4 | 138.1 | 47.37 | 45.61 / 45.21 | 0.614 / 0.402 | 0.583 / 0.386 | 691 / 451 | 3.6 | -0 |
+| `skr_dor8_ck` | `DN=0.15l2.0` | 29.03 | 0.082 | 114.4 | 144 | 48.82 | 46.29 / 46.79 | 0.577 / 0.383 | 0.564 / 0.377 | 691 / 451 | 3.1 | -0 |
+| `skr_dor8_df` | `base` | 30.84 | 0.022 | 777.4 | 154.8 | 49.91 | 29.57 / 49.1 | 0.995 / 0.861 | 0.68 / 0.58 | 772 / 677 | 5.8 | -0 |
+| `skr_dor8_df` | `PRE=0.88x4` | 36.29 | 0.022 | 844.8 | 102.2 | 53.72 | 32.17 / 54.1 | – / 0.93 | 0.686 / 0.586 | 772 / 677 | 5.9 | -0 |
+| `skr_dor8_df` | `DIO=0.58` | 30.84 | 0.014 | 770.7 | 154.8 | 49.83 | 29.2 / 48.99 | 0.989 / 0.858 | 0.692 / 0.592 | 789 / 692 | 5.8 | -0 |
+| `skr_dor8_df` | `MIR=0.58x4` | 32.66 | 0.022 | 603.6 | 161.3 | 49.79 | 38.13 / 49.55 | 0.898 / 0.777 | 0.627 / 0.536 | 696 / 603 | 5.8 | -0 |
+| `skr_dor8_df` | `INVN=0.4` | 30.84 | 0.022 | 744.6 | 176.8 | 48.25 | 28.69 / 47.61 | 0.973 / 0.852 | 0.67 / 0.577 | 762 / 668 | 6.4 | -0 |
+| `skr_dor8_df` | `KEEP=0.3l1.0` | 30.84 | 0.045 | 966.7 | 158.9 | 57.47 | 31.71 / 54.51 | – / 0.908 | 0.745 / 0.648 | 864 / 764 | 7 | -0 |
+| `skr_dor8_df` | `KEEP=0.15l2.0` | 30.84 | 0.011 | 777.9 | 157.1 | 50.62 | 29.98 / 50.59 | – / 0.873 | 0.639 / 0.539 | 690 / 597 | 6.8 | -0 |
 | `skr_dor8_ftd` | `base` | 30.84 | 0.062 | 105.5 | 114.9 | 50.92 | 53.99 / 53.47 | 0.586 / 0.395 | 0.517 / 0.355 | 611 / 416 | 3.4 | 0 |
 | `skr_dor8_ftd` | `PRE=0.88x3` | 29.03 | 0.062 | 102.2 | 122.1 | 49.59 | 51.87 / 51.46 | 0.58 / 0.392 | 0.517 / 0.355 | 611 / 416 | 3.7 | 0 |
 | `skr_dor8_ftd` | `FOOT=0.96x1` | 30.84 | 0.082 | 126.4 | 110.8 | 51.54 | 54.3 / 53.97 | 0.614 / 0.417 | 0.533 / 0.37 | 626 / 431 | 3.9 | 0 |
@@ -96,16 +97,16 @@ cores (`taskset -c 2,3,4`, `SKERRO_JOBS=3`).
 | `skr_dor8_lck` | `M6=0.88l0.3,M7=0.88` | 48.99 | 0.073 | 818.3 | 396.7 | 126.81 | 59.57 / 137.25 | 0.97 / 0.808 | 0.695 / 0.586 | 648 / 537 | 16.5 | 0 |
 | `skr_dor8_lck` | `M3=0.15l2.0` | 54.43 | 0.050 | 775.9 | 507.7 | 122.3 | 41.77 / 132.35 | 0.958 / 0.802 | 0.692 / 0.583 | 648 / 537 | 12.8 | 0.001 |
 | `skr_dor8_lck` | `M1=0.15l2.0` | 48.99 | 0.050 | 774.5 | 499.6 | 122.67 | 44.36 / 130.04 | 0.958 / 0.798 | 0.692 / 0.58 | 648 / 537 | 12.8 | 0 |
-| `skr_dor8_sfld` | `base` | 19.96 | 0.041 | 82.2 | 117.8 | 48.19 | 49.27 / 48.85 | 0.555 / 0.367 | 0.505 / 0.342 | 594 / 400 | 6.1 | -0 |
-| `skr_dor8_sfld` | `PRE=0.88` | 19.96 | 0.041 | 82.2 | 117.8 | 48.19 | 49.27 / 48.85 | 0.555 / 0.367 | 0.505 / 0.342 | 594 / 400 | 6.1 | -0 |
+| `skr_dor8_sfld` | `base` | 19.96 | 0.041 | 79.9 | 156.9 | 46.65 | 47.19 / 46.82 | 0.552 / 0.367 | 0.505 / 0.342 | 594 / 400 | 4.7 | -0 |
+| `skr_dor8_sfld` | `PRE=0.88` | 19.96 | 0.041 | 79.9 | 156.9 | 46.65 | 47.19 / 46.82 | 0.552 / 0.367 | 0.505 / 0.342 | 594 / 400 | 4.7 | -0 |
 | `skr_dor8_sfld` | `PRE=0.88x3` | 21.77 | 0.041 | 83.4 | 105 | 48.99 | 50.69 / 50.32 | 0.558 / 0.37 | 0.505 / 0.342 | 594 / 400 | 5.7 | -0 |
-| `skr_dor8_sfld` | `INVN=0.58x2` | 21.77 | 0.041 | 86.7 | 96.4 | 51.09 | 52.23 / 52.14 | 0.567 / 0.373 | 0.511 / 0.348 | 604 / 406 | 5 | -0 |
-| `skr_dor8_sfld` | `INVP=0.7x3` | 19.96 | 0.041 | 84.8 | 112.9 | 46.1 | 47.15 / 46.81 | 0.558 / 0.37 | 0.508 / 0.345 | 598 / 403 | 5.7 | -0 |
-| `skr_dor8_sfld` | `INVP=0.88x4` | 21.77 | 0.041 | 81.5 | 126.8 | 52.27 | 53.4 / 52.82 | 0.555 / 0.367 | 0.502 / 0.342 | 591 / 398 | 6.7 | -0 |
-| `skr_dor8_sfld` | `KEEP=0.3` | 19.96 | 0.082 | 85 | 118.9 | 49.77 | 51.01 / 50.63 | 0.586 / 0.383 | 0.545 / 0.364 | 642 / 425 | 6.1 | -0 |
-| `skr_dor8_sfld` | `KEEP=0.51` | 19.96 | 0.140 | 92.2 | 120.7 | 53.55 | 54.76 / 54.39 | 0.642 / 0.411 | 0.611 / 0.395 | 722 / 464 | 6 | -0 |
-| `skr_dor8_sfld` | `IN=0.7` | 19.96 | 0.056 | 93.7 | 112.6 | 46.24 | 47.34 / 47.13 | 0.598 / 0.392 | 0.545 / 0.367 | 644 / 428 | 6.5 | -0 |
-| `skr_dor8_sfld` | `IN=0.3` | 19.96 | 0.132 | 157.6 | 104.2 | 44.37 | 45.32 / 44.64 | 0.742 / 0.461 | 0.67 / 0.433 | 794 / 507 | 7.3 | -0 |
+| `skr_dor8_sfld` | `INVN=0.58x2` | 21.77 | 0.041 | 84.3 | 135.4 | 49.54 | 50.23 / 49.91 | 0.561 / 0.373 | 0.511 / 0.348 | 604 / 406 | 3.7 | -0 |
+| `skr_dor8_sfld` | `INVP=0.7x3` | 19.96 | 0.041 | 82.4 | 149.4 | 44.58 | 45.1 / 44.71 | 0.552 / 0.367 | 0.508 / 0.345 | 598 / 403 | 4.4 | -0 |
+| `skr_dor8_sfld` | `INVP=0.88x4` | 19.96 | 0.041 | 79.3 | 170.8 | 50.71 | 51.31 / 51.15 | 0.552 / 0.367 | 0.502 / 0.342 | 591 / 398 | 5.1 | -0 |
+| `skr_dor8_sfld` | `KEEP=0.3` | 19.96 | 0.082 | 82.7 | 158.3 | 48.2 | 48.9 / 48.56 | 0.58 / 0.383 | 0.545 / 0.364 | 642 / 425 | 4.6 | -0 |
+| `skr_dor8_sfld` | `KEEP=0.51` | 19.96 | 0.140 | 89.7 | 160.7 | 51.94 | 52.57 / 52.03 | 0.639 / 0.411 | 0.611 / 0.395 | 722 / 464 | 4.4 | -0 |
+| `skr_dor8_sfld` | `IN=0.7` | 19.96 | 0.056 | 90.5 | 147 | 44.66 | 45.2 / 44.78 | 0.592 / 0.389 | 0.545 / 0.367 | 644 / 428 | 5.1 | -0 |
+| `skr_dor8_sfld` | `IN=0.3` | 19.96 | 0.132 | 149.2 | 130.6 | 42.62 | 43.04 / 42.71 | 0.73 / 0.455 | 0.67 / 0.433 | 794 / 507 | 5.9 | -0 |
 | `skr_dor8_sfld` | `IN=0.15` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
 | `skr_dor8_sfld` | `IN=0.15,KEEP=0.51` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
 <!-- SWEEP END -->
@@ -124,23 +125,23 @@ A_n), the first paper's eq. (11), with ANI_n of A0 alone.
 <!-- EQUAL BEGIN (skerro sweep --write) -->
 | cell | A→X ps (t_n) | sfld reference | ANI one / all (ANI_n) | energy/cycle 1 GHz fJ (P_n) | energy/cycle column clock fJ (/ sfld) | area µm² (A_n) | GPC eq. (11) | first paper (normalised to SFLD) |
 |---|---|---|---|---|---|---|---|---|
-| `skr_dor8_sfld` | 82.2 (1.00) | sfld between INVP=0.88x4 and base | 0.56 / 0.37 (1.00 / 1.00) | 49.3 (1.00) | 48.9 (1.00) | 20.0 (1.00) | 1.00 | 1 (reference) |
-| `skr_dor8_ftd` | 105.5 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.59 / 0.40 (0.94 / 0.98) | 54.0 (1.15) | 53.5 (1.15) | 30.8 (1.55) | 0.53 | – |
-| `skr_dor8_ck` | 94.1 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.60 / 0.39 (1.00 / 1.00) | 50.7 (1.07) | 50.2 (1.07) | 27.2 (1.36) | 0.68 | – |
-| `skr_dor8_df` | 619.7 (3.93) | slowest sfld point (IN=0.3, 157.6 ps) | >1.00 / 0.91 (>1.35 / 1.97) | 48.8 (1.08) | 60.1 (1.35) | 34.5 (1.73) | >0.05 | – |
-| `skr_dor8_lck` | 774.3 (4.91) | slowest sfld point (IN=0.3, 157.6 ps) | 0.96 / 0.80 (1.29 / 1.73) | 45.0 (0.99) | 136.6 (3.06) | 49.0 (2.45) | 0.02 | Table 1 ANI_n 1.53; Table 2 P_n 0.94; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
-| `skr_dor16_sfld` | 103.2 (1.00) | sfld between INVP=0.88x4 and base | 0.59 / 0.34 (1.00 / 1.00) | 62.7 (1.00) | 62.0 (1.00) | 36.3 (1.00) | 1.00 | 1 (reference) |
-| `skr_dor16_df` | 605.8 (3.12) | slowest sfld point (IN=0.3, 194.4 ps) | 0.94 / 0.78 (1.19 / 1.88) | 59.0 † (1.10) | 78.3 (1.47) | 54.4 (1.50) | 0.07 | – |
-| `skr_dor16_lck` | 810.8 (4.17) | slowest sfld point (IN=0.3, 194.4 ps) | 0.98 / 0.76 (1.24 / 1.82) | 39.2 † (0.73) | 150.2 (2.82) | 69.0 (1.90) | 0.05 | Table 1 ANI_n 1.64; Table 2 P_n 0.78; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
+| `skr_dor8_sfld` | 79.9 (1.00) | sfld between INVP=0.88x4 and base | 0.55 / 0.37 (1.00 / 1.00) | 47.2 (1.00) | 46.8 (1.00) | 20.0 (1.00) | 1.00 | 1 (reference) |
+| `skr_dor8_ftd` | 105.5 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.59 / 0.40 (0.93 / 0.97) | 54.0 (1.21) | 53.5 (1.21) | 30.8 (1.55) | 0.50 | – |
+| `skr_dor8_ck` | 114.4 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.60 / 0.40 (0.93 / 0.95) | 45.8 (1.03) | 45.6 (1.04) | 25.4 (1.27) | 0.71 | – |
+| `skr_dor8_df` | 777.4 (5.21) | slowest sfld point (IN=0.3, 149.2 ps) | 0.99 / 0.86 (1.36 / 1.89) | 29.6 † (0.69) | 49.1 (1.15) | 30.8 (1.55) | 0.05 | – |
+| `skr_dor8_lck` | 774.3 (5.19) | slowest sfld point (IN=0.3, 149.2 ps) | 0.96 / 0.80 (1.31 / 1.75) | 45.0 (1.05) | 136.6 (3.20) | 49.0 (2.45) | 0.02 | Table 1 ANI_n 1.53; Table 2 P_n 0.94; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
+| `skr_dor16_sfld` | 99.8 (1.00) | sfld between INVP=0.88x4 and base | 0.58 / 0.34 (1.00 / 1.00) | 59.2 (1.00) | 58.6 (1.00) | 36.3 (1.00) | 1.00 | 1 (reference) |
+| `skr_dor16_df` | 539.8 (2.95) | slowest sfld point (IN=0.3, 183 ps) | 0.93 / 0.73 (1.21 / 1.76) | 60.4 (1.21) | 69.9 (1.41) | 47.2 (1.30) | 0.09 | – |
+| `skr_dor16_lck` | 810.8 (4.43) | slowest sfld point (IN=0.3, 183 ps) | 0.98 / 0.76 (1.27 / 1.83) | 39.2 † (0.78) | 150.2 (3.03) | 69.0 (1.90) | 0.04 | Table 1 ANI_n 1.64; Table 2 P_n 0.78; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
 
 '>': no pulse up to VDD failed the cell (ANI counted as 1: a lower bound). †: X does not reach VDD/2 within the 0.5 ns evaluate window at 1 GHz (no output event): that energy is not a switching figure, and P_n and GPC of the row say nothing.
 
 Directions of the papers' claimed gains, at equal delay where the sweep reaches it:
 
-- `skr_dor8_ftd`, at equal delay: ANI 0.94x sfld (no claim in the papers; its foot lets inputs be high in precharge); GPC 0.53.
-- `skr_dor8_ck`, at equal delay: ANI 1.00x sfld (second paper, 2.1: the conditional keeper raises noise tolerance at little delay): REFUTED; GPC 0.68.
-- `skr_dor8_df`, at 3.93x sfld's delay (sfld reaches no slower point): ANI >1.35x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC >0.05.
-- `skr_dor8_lck` (OLDA), at 4.91x sfld's delay (sfld reaches no slower point): ANI 1.29x sfld (paper 1.53x): not decided at equal delay (holds against sfld's slowest point); power 0.99x (paper 0.94x, lower): not decided at equal delay (holds against sfld's slowest point); GPC 0.02 (paper, fan-in 32: 1.55, above 1): REFUTED (at equal delay it would be at most ANI_n / (P_n x A_n) = 0.53).
-- `skr_dor16_df`, at 3.12x sfld's delay (sfld reaches no slower point): ANI 1.19x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.07.
-- `skr_dor16_lck` (OLDA), at 4.17x sfld's delay (sfld reaches no slower point): ANI 1.24x sfld (paper 1.64x): not decided at equal delay (holds against sfld's slowest point); power: not comparable at 1 GHz (the cell does not evaluate within 0.5 ns; at the column clock 2.82x sfld: not decided at equal delay (fails against sfld's slowest point)); GPC 0.05 (paper, fan-in 32: 1.55, above 1): not decided (no output event at 1 GHz, so no power figure there).
+- `skr_dor8_ftd`, at equal delay: ANI 0.93x sfld (no claim in the papers; its foot lets inputs be high in precharge); GPC 0.50.
+- `skr_dor8_ck`, at equal delay: ANI 0.93x sfld (second paper, 2.1: the conditional keeper raises noise tolerance at little delay): REFUTED; GPC 0.71.
+- `skr_dor8_df`, at 5.21x sfld's delay (sfld reaches no slower point): ANI 1.36x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.05.
+- `skr_dor8_lck` (OLDA), at 5.19x sfld's delay (sfld reaches no slower point): ANI 1.31x sfld (paper 1.53x): not decided at equal delay (holds against sfld's slowest point); power 1.05x (paper 0.94x, lower): not decided at equal delay (fails against sfld's slowest point); GPC 0.02 (paper, fan-in 32: 1.55, above 1): REFUTED (at equal delay it would be at most ANI_n / (P_n x A_n) = 0.51).
+- `skr_dor16_df`, at 2.95x sfld's delay (sfld reaches no slower point): ANI 1.21x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.09.
+- `skr_dor16_lck` (OLDA), at 4.43x sfld's delay (sfld reaches no slower point): ANI 1.27x sfld (paper 1.64x): not decided at equal delay (holds against sfld's slowest point); power: not comparable at 1 GHz (the cell does not evaluate within 0.5 ns; at the column clock 3.03x sfld: not decided at equal delay (fails against sfld's slowest point)); GPC 0.04 (paper, fan-in 32: 1.55, above 1): not decided (no output event at 1 GHz, so no power figure there).
 <!-- EQUAL END -->

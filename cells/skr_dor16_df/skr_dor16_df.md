@@ -4,7 +4,7 @@ Domino OR16, diode-footed with current mirror: every A input must be low while C
 
 CLK low precharges D high (X = 0); CLK high evaluates: X = A0 | ... | A15. The inputs' sources join at F, held one diode drop up by DIO (gate = drain = F): an input that is off sees a negative gate-source voltage, so the inputs leak less and need a larger noise to turn on. MIR (gate F) mirrors the evaluation current into D to make up for the slower pull-down; FB (gate X) shorts F once X has risen, which turns the mirror off and lets the input finish pulling D to 0. A long-channel feedback keeper (gate X) holds D, weak enough for the mirrored current to win.
 
-Area 14.40 x 3.78 um = 54.43 um^2 (30 sites of the kit's CoreSite).
+Area 12.48 x 3.78 um = 47.17 um^2 (26 sites of the kit's CoreSite).
 
 ## Function
 
@@ -27,23 +27,23 @@ Area 14.40 x 3.78 um = 54.43 um^2 (30 sites of the kit's CoreSite).
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
 | X | output | - |
-| A0 | input | 2.20 / 2.10 / 2.30 |
-| A1 | input | 2.22 / 2.12 / 2.33 |
-| A2 | input | 2.24 / 2.14 / 2.34 |
-| A3 | input | 2.24 / 2.14 / 2.34 |
-| A4 | input | 2.24 / 2.14 / 2.34 |
-| A5 | input | 2.24 / 2.14 / 2.34 |
-| A6 | input | 2.23 / 2.13 / 2.33 |
-| A7 | input | 2.23 / 2.13 / 2.33 |
-| A8 | input | 2.23 / 2.13 / 2.33 |
-| A9 | input | 2.23 / 2.13 / 2.33 |
-| A10 | input | 2.23 / 2.13 / 2.33 |
-| A11 | input | 2.23 / 2.13 / 2.33 |
-| A12 | input | 2.23 / 2.13 / 2.33 |
-| A13 | input | 2.23 / 2.13 / 2.33 |
-| A14 | input | 2.23 / 2.13 / 2.33 |
-| A15 | input | 2.17 / 2.07 / 2.28 |
-| CLK | input | 5.87 / 5.56 / 6.21 |
+| A0 | input | 2.17 / 2.07 / 2.27 |
+| A1 | input | 2.22 / 2.12 / 2.32 |
+| A2 | input | 2.23 / 2.12 / 2.33 |
+| A3 | input | 2.22 / 2.12 / 2.33 |
+| A4 | input | 2.22 / 2.12 / 2.33 |
+| A5 | input | 2.22 / 2.12 / 2.33 |
+| A6 | input | 2.22 / 2.12 / 2.33 |
+| A7 | input | 2.22 / 2.11 / 2.32 |
+| A8 | input | 2.21 / 2.11 / 2.32 |
+| A9 | input | 2.21 / 2.11 / 2.32 |
+| A10 | input | 2.21 / 2.11 / 2.32 |
+| A11 | input | 2.21 / 2.11 / 2.32 |
+| A12 | input | 2.21 / 2.11 / 2.32 |
+| A13 | input | 2.21 / 2.11 / 2.32 |
+| A14 | input | 2.21 / 2.11 / 2.32 |
+| A15 | input | 2.15 / 2.05 / 2.26 |
+| CLK | input | 1.64 / 1.56 / 1.72 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -65,23 +65,23 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1096 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 654 (280) / 2472 (826) |
-| A1 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A2 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A3 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A4 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A5 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A6 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A7 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A8 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A9 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A10 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A11 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A12 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A13 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A14 -> X rise | 550 (166) / 1180 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5947 (2983) | 255 (79) / 653 (280) / 2472 (826) |
-| A15 -> X rise | 550 (166) / 1179 (570) / 3882 (1635) | 1095 (322) / 2128 (1075) / 5946 (2983) | 255 (79) / 653 (280) / 2471 (826) |
-| CLK -> X fall | 77 (26) / 298 (177) / 763 (737) | 120 (42) / 448 (292) / 1392 (1228) | 52 (18) / 195 (122) / 282 (504) |
+| A0 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5795 (2925) | 219 (74) / 618 (272) / 2418 (813) |
+| A1 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 219 (74) / 618 (272) / 2418 (813) |
+| A2 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A3 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A4 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1968 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A5 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1968 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A6 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A7 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A8 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A9 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A10 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A11 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A12 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A13 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A14 -> X rise | 466 (153) / 1100 (553) / 3805 (1605) | 934 (302) / 1969 (1042) / 5796 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| A15 -> X rise | 466 (153) / 1099 (553) / 3805 (1605) | 934 (302) / 1968 (1042) / 5795 (2925) | 218 (74) / 618 (272) / 2418 (813) |
+| CLK -> X fall | 190 (61) / 534 (297) / 1640 (1204) | 300 (95) / 789 (486) / 2588 (1999) | 122 (41) / 378 (203) / 980 (825) |
 
 ## Constraints
 
@@ -153,8 +153,8 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 | hold_rising A15 fall vs CLK | 0 | 0 | 0 |
 | setup_falling A15 rise vs CLK | 0 | 0 | 0 |
 | setup_falling A15 fall vs CLK | 0 | 0 | 0 |
-| min_pulse_width_high CLK | 628 | 1259 | 295 |
-| min_pulse_width_low CLK | 46 | 66 | 36 |
+| min_pulse_width_high CLK | 536 | 1080 | 248 |
+| min_pulse_width_low CLK | 130 | 194 | 86 |
 
 ## Energy and leakage
 
@@ -162,42 +162,42 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 22.49 / 22.95 / 29.79 | 18.09 / 18.51 / 22.72 | 27.52 / 27.90 / 38.93 |
-| A1 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A2 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A3 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A4 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A5 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A6 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A7 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A8 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A9 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A10 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A11 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A12 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A13 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A14 -> X rise | 22.48 / 22.95 / 29.80 | 18.08 / 18.51 / 22.73 | 27.52 / 27.90 / 38.95 |
-| A15 -> X rise | 22.48 / 22.94 / 29.79 | 18.07 / 18.51 / 22.73 | 27.51 / 27.89 / 38.94 |
-| CLK -> X fall | 46.48 / 47.55 / 47.74 | 37.39 / 38.38 / 38.46 | 56.67 / 58.11 / 58.80 |
-| A0 fall, no output change | 0.47 / 0.34 / 0.25 | 0.36 / 0.29 / 0.21 | 0.65 / 0.54 / 0.44 |
-| A1 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A2 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A3 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A4 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A5 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A6 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A7 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A8 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A9 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A10 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.15 | 0.54 / 0.40 / 0.31 |
-| A11 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A12 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A13 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A14 fall, no output change | 0.39 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.54 / 0.40 / 0.31 |
-| A15 fall, no output change | 0.38 / 0.25 / 0.17 | 0.29 / 0.22 / 0.14 | 0.53 / 0.40 / 0.31 |
-| CLK rise, no output change | -5.52 / -6.73 / -7.28 | -4.11 / -5.01 / -5.45 | -7.55 / -8.89 / -9.50 |
-| CLK fall, no output change | 5.52 / 6.73 / 7.28 | 4.11 / 5.02 / 5.48 | 7.55 / 8.89 / 9.50 |
-| leakage (nW) | 0.691 | 4.019 | 0.581 |
+| A0 -> X rise | 18.92 / 20.26 / 27.98 | 15.17 / 16.17 / 20.98 | 23.12 / 24.68 / 36.03 |
+| A1 -> X rise | 18.92 / 20.25 / 27.98 | 15.17 / 16.17 / 20.98 | 23.11 / 24.68 / 36.04 |
+| A2 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A3 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A4 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A5 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A6 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A7 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A8 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A9 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A10 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A11 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A12 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A13 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A14 -> X rise | 18.92 / 20.25 / 27.99 | 15.17 / 16.17 / 20.99 | 23.11 / 24.68 / 36.05 |
+| A15 -> X rise | 18.91 / 20.25 / 27.99 | 15.16 / 16.16 / 20.99 | 23.10 / 24.68 / 36.04 |
+| CLK -> X fall | 37.34 / 38.54 / 38.76 | 30.30 / 31.34 / 31.53 | 45.27 / 46.68 / 47.43 |
+| A0 fall, no output change | 0.44 / 0.31 / 0.23 | 0.34 / 0.26 / 0.19 | 0.63 / 0.51 / 0.42 |
+| A1 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.21 / 0.13 | 0.54 / 0.40 / 0.31 |
+| A2 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A3 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A4 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A5 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A6 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A7 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A8 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A9 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A10 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A11 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A12 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A13 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A14 fall, no output change | 0.37 / 0.24 / 0.16 | 0.28 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| A15 fall, no output change | 0.37 / 0.24 / 0.16 | 0.27 / 0.20 / 0.13 | 0.53 / 0.39 / 0.31 |
+| CLK rise, no output change | -1.38 / -1.71 / -1.95 | -1.04 / -1.25 / -1.44 | -1.81 / -2.29 / -2.54 |
+| CLK fall, no output change | 1.38 / 1.71 / 1.95 | 1.05 / 1.25 / 1.47 | 1.81 / 2.29 / 2.55 |
+| leakage (nW) | 0.621 | 3.626 | 0.473 |
 
 ## Domino figures
 
@@ -214,21 +214,21 @@ The cell's `skerro sim skr_dor16_df` run at typ on the extracted netlist (inputs
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0224
-- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.94* (all inputs); – / 2.35 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.94* (A0 alone), 0.78* (all inputs); 1.61 / 2.31 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1 V, clock period 10 ns: 0.77 (A0 alone), 0.58 (all inputs); 1.37 / 1.64 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.64 (A0 alone), 0.50 (all inputs); 1.27 / 1.62 of the sfld cell
-- VIL, A0 alone / all inputs (mV): 630 / 506 at 0.8 V, 650 / 526 at 0.9 V, 664 / 541 at 1 V, 675 / 552 at 1.1 V, 683 / 560 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 6 / 5 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
-- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0008 µA
+- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.89* (all inputs); – / 2.22 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1.2 V, clock period 1 ns: 0.93 (A0 alone), 0.73 (all inputs); 1.61 / 2.14 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.75 (A0 alone), 0.56 (all inputs); 1.33 / 1.59 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.63 (A0 alone), 0.49 (all inputs); 1.25 / 1.61 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 623 / 500 at 0.8 V, 643 / 519 at 0.9 V, 656 / 533 at 1 V, 666 / 543 at 1.1 V, 673 / 550 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 5 mV at tt / ff, margin 115 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0007 µA
 
 ## Monte Carlo
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 634.9 ps, mean 632.4 ps, σ 42.8 ps, worst 758.2 ps; the derate over nominal that covers 3σ / 4.5σ: 19.8 % / 30.0 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 6.2 / 5.9 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 1.5 (3σ: NO, 4.5σ: NO)
+- A0→X at typ: nominal 553.3 ps, mean 550.2 ps, σ 33.7 ps, worst 649.8 ps; the derate over nominal that covers 3σ / 4.5σ: 17.7 % / 26.8 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.1 / 5.4 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.7 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 
@@ -236,13 +236,13 @@ Beside `ref_or16`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 
 | | `skr_dor16_df` | `ref_or16` | ratio |
 |---|---|---|---|
-| area µm² | 54.4 | 72.6 | 0.75 |
-| delay rise ps | 606 | 206 | 2.94 |
-| delay fall ps | 110 | 479 | 0.23 |
-| energy / event fJ (+ clock) | 85.0 | 58.7 | 1.45 |
-| energy / idle cycle fJ (+ clock) | 7.87 | 0.01 | 1.07e+03 |
-| leakage + bias nW | 0.904 | 0.92 | 0.983 |
-| C in, worst fF | 2.53 | 3.52 | 0.718 |
+| area µm² | 47.2 | 72.6 | 0.65 |
+| delay rise ps | 540 | 206 | 2.62 |
+| delay fall ps | 233 | 479 | 0.486 |
+| energy / event fJ (+ clock) | 71.7 | 58.7 | 1.22 |
+| energy / idle cycle fJ (+ clock) | 2.20 | 0.01 | 299 |
+| leakage + bias nW | 0.871 | 0.92 | 0.947 |
+| C in, worst fF | 2.52 | 3.52 | 0.716 |
 
 ---
 Generated by `skerro datasheet` from the cell's spec, LEF and lib/skerro_*.lib; characterisation method in docs/char.md.

@@ -152,8 +152,8 @@ The cell's `skerro sim skr_dor16_lck` run at typ on the extracted netlist (input
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): M6-M7 (N4) 0.0497
-- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.92* (all inputs); – / 2.29 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.98* (A0 alone), 0.76* (all inputs); 1.67 / 2.24 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.92* (all inputs); – / 2.31 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1.2 V, clock period 1 ns: 0.98* (A0 alone), 0.76* (all inputs); 1.69 / 2.24 of the sfld cell (*no output event: the pulse fills the evaluate window)
 - ANI at 1 V, clock period 10 ns: 0.81 (A0 alone), 0.65 (all inputs); 1.45 / 1.85 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.69 (A0 alone), 0.55 (all inputs); 1.36 / 1.77 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 509 / 379 at 0.8 V, 551 / 418 at 0.9 V, 584 / 448 at 1 V, 610 / 471 at 1.1 V, 631 / 489 at 1.2 V

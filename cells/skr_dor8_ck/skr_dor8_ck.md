@@ -4,7 +4,7 @@ Domino OR8, conditional keeper: every A input must be low while CLK is low.
 
 CLK low precharges D high (X = 0); CLK high evaluates: X = A0 | ... | A7. KS, a minimum feedback keeper (gate X), is on whenever X is low. KL2 (gate X) in series with KL1 (gate CB) is a larger keeper that only turns on once CB, the clock inverted and delayed in the cell by a slow inverter (DN long channel, DP), has fallen: inputs that rise within that window after CLK see only KS; later, while D has not fallen, the larger keeper holds D.
 
-Area 7.20 x 3.78 um = 27.22 um^2 (15 sites of the kit's CoreSite).
+Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
 
 ## Function
 
@@ -28,14 +28,14 @@ Area 7.20 x 3.78 um = 27.22 um^2 (15 sites of the kit's CoreSite).
 |---|---|---|
 | X | output | - |
 | A0 | input | 2.17 / 2.07 / 2.29 |
-| A1 | input | 2.19 / 2.08 / 2.30 |
-| A2 | input | 2.17 / 2.07 / 2.29 |
-| A3 | input | 2.17 / 2.06 / 2.28 |
-| A4 | input | 2.17 / 2.06 / 2.29 |
-| A5 | input | 2.18 / 2.08 / 2.30 |
+| A1 | input | 2.18 / 2.07 / 2.30 |
+| A2 | input | 2.17 / 2.06 / 2.28 |
+| A3 | input | 2.16 / 2.05 / 2.27 |
+| A4 | input | 2.18 / 2.08 / 2.30 |
+| A5 | input | 2.18 / 2.07 / 2.29 |
 | A6 | input | 2.18 / 2.07 / 2.29 |
-| A7 | input | 2.09 / 1.98 / 2.20 |
-| CLK | input | 5.82 / 5.48 / 6.20 |
+| A7 | input | 2.09 / 1.98 / 2.21 |
+| CLK | input | 4.51 / 4.25 / 4.81 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -57,15 +57,15 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 103 (30) / 453 (279) / 1958 (1215) | 45 (14) / 249 (119) / 1105 (521) |
-| A1 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1958 (1215) | 45 (14) / 249 (119) / 1105 (521) |
-| A2 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1958 (1215) | 45 (14) / 249 (119) / 1105 (521) |
-| A3 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1957 (1214) | 45 (14) / 249 (119) / 1105 (521) |
-| A4 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1957 (1214) | 45 (14) / 249 (119) / 1105 (521) |
-| A5 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1957 (1214) | 45 (14) / 249 (119) / 1105 (521) |
-| A6 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1957 (1214) | 45 (14) / 249 (119) / 1105 (521) |
-| A7 -> X rise | 65 (20) / 334 (181) / 1490 (795) | 102 (30) / 452 (279) / 1957 (1214) | 45 (14) / 249 (119) / 1105 (521) |
-| CLK -> X fall | 75 (24) / 368 (270) / 1090 (1182) | 116 (39) / 563 (448) / 1938 (1967) | 51 (16) / 242 (185) / 501 (806) |
+| A0 -> X rise | 69 (24) / 454 (352) / 2057 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A1 -> X rise | 69 (24) / 454 (352) / 2057 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A2 -> X rise | 69 (24) / 454 (352) / 2057 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A3 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A4 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A5 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A6 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| A7 -> X rise | 69 (25) / 453 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
+| CLK -> X fall | 96 (27) / 414 (269) / 1278 (1181) | 151 (44) / 615 (445) / 2159 (1964) | 63 (18) / 282 (185) / 666 (806) |
 
 ## Constraints
 
@@ -105,8 +105,8 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 | hold_rising A7 fall vs CLK | 0 | 0 | 0 |
 | setup_falling A7 rise vs CLK | 0 | 0 | 0 |
 | setup_falling A7 fall vs CLK | 0 | 0 | 0 |
-| min_pulse_width_high CLK | 63 | 95 | 45 |
-| min_pulse_width_low CLK | 43 | 61 | 31 |
+| min_pulse_width_high CLK | 60 | 95 | 45 |
+| min_pulse_width_low CLK | 60 | 86 | 45 |
 
 ## Energy and leakage
 
@@ -114,26 +114,26 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 12.35 / 26.10 / 93.16 | 9.87 / 17.47 / 55.33 | 15.08 / 37.40 / 144.61 |
-| A1 -> X rise | 12.36 / 26.12 / 93.18 | 9.87 / 17.49 / 55.35 | 15.09 / 37.42 / 144.64 |
-| A2 -> X rise | 12.36 / 26.12 / 93.18 | 9.87 / 17.49 / 55.35 | 15.10 / 37.43 / 144.64 |
-| A3 -> X rise | 12.36 / 26.12 / 93.18 | 9.87 / 17.49 / 55.35 | 15.09 / 37.43 / 144.64 |
-| A4 -> X rise | 12.36 / 26.13 / 93.19 | 9.87 / 17.50 / 55.36 | 15.10 / 37.44 / 144.66 |
-| A5 -> X rise | 12.36 / 26.14 / 93.20 | 9.87 / 17.51 / 55.37 | 15.11 / 37.45 / 144.67 |
-| A6 -> X rise | 12.36 / 26.14 / 93.20 | 9.87 / 17.50 / 55.36 | 15.10 / 37.45 / 144.67 |
-| A7 -> X rise | 12.37 / 26.16 / 93.23 | 9.87 / 17.52 / 55.38 | 15.11 / 37.48 / 144.69 |
-| CLK -> X fall | 25.43 / 25.91 / 28.45 | 20.48 / 20.84 / 21.62 | 31.11 / 32.23 / 40.39 |
-| A0 fall, no output change | 0.40 / 0.24 / 0.19 | 0.32 / 0.20 / 0.15 | 0.48 / 0.26 / 0.20 |
-| A1 fall, no output change | 0.41 / 0.24 / 0.20 | 0.30 / 0.19 / 0.14 | 0.48 / 0.27 / 0.21 |
-| A2 fall, no output change | 0.41 / 0.24 / 0.19 | 0.30 / 0.18 / 0.14 | 0.48 / 0.27 / 0.21 |
-| A3 fall, no output change | 0.40 / 0.24 / 0.20 | 0.30 / 0.19 / 0.14 | 0.48 / 0.27 / 0.21 |
-| A4 fall, no output change | 0.40 / 0.24 / 0.19 | 0.30 / 0.18 / 0.14 | 0.48 / 0.27 / 0.21 |
-| A5 fall, no output change | 0.38 / 0.23 / 0.18 | 0.29 / 0.17 / 0.13 | 0.46 / 0.25 / 0.19 |
-| A6 fall, no output change | 0.39 / 0.23 / 0.18 | 0.29 / 0.17 / 0.13 | 0.46 / 0.25 / 0.20 |
-| A7 fall, no output change | 0.37 / 0.22 / 0.18 | 0.28 / 0.17 / 0.13 | 0.45 / 0.25 / 0.19 |
-| CLK rise, no output change | -3.40 / -3.31 / -0.95 | -2.54 / -2.59 / -1.75 | -4.51 / -3.84 / 3.78 |
-| CLK fall, no output change | 6.76 / 6.43 / 8.78 | 5.19 / 4.95 / 5.64 | 8.57 / 8.70 / 16.42 |
-| leakage (nW) | 0.316 | 1.975 | 0.287 |
+| A0 -> X rise | 10.21 / 29.44 / 117.96 | 8.15 / 19.28 / 70.95 | 12.36 / 42.07 / 179.25 |
+| A1 -> X rise | 10.23 / 29.48 / 117.99 | 8.16 / 19.31 / 70.98 | 12.38 / 42.11 / 179.29 |
+| A2 -> X rise | 10.22 / 29.47 / 117.99 | 8.16 / 19.31 / 70.98 | 12.38 / 42.11 / 179.28 |
+| A3 -> X rise | 10.23 / 29.48 / 118.00 | 8.16 / 19.31 / 70.99 | 12.38 / 42.12 / 179.29 |
+| A4 -> X rise | 10.23 / 29.49 / 118.01 | 8.16 / 19.32 / 71.00 | 12.39 / 42.13 / 179.31 |
+| A5 -> X rise | 10.23 / 29.49 / 118.01 | 8.16 / 19.32 / 70.99 | 12.39 / 42.13 / 179.31 |
+| A6 -> X rise | 10.22 / 29.49 / 118.01 | 8.15 / 19.32 / 70.99 | 12.38 / 42.13 / 179.30 |
+| A7 -> X rise | 10.23 / 29.51 / 118.03 | 8.16 / 19.34 / 71.01 | 12.39 / 42.15 / 179.33 |
+| CLK -> X fall | 21.51 / 21.81 / 24.49 | 17.37 / 17.57 / 18.47 | 26.26 / 27.17 / 35.39 |
+| A0 fall, no output change | 0.31 / 0.19 / 0.15 | 0.26 / 0.16 / 0.13 | 0.38 / 0.22 / 0.17 |
+| A1 fall, no output change | 0.30 / 0.18 / 0.14 | 0.23 / 0.14 / 0.11 | 0.34 / 0.19 / 0.15 |
+| A2 fall, no output change | 0.30 / 0.18 / 0.14 | 0.23 / 0.14 / 0.11 | 0.35 / 0.19 / 0.15 |
+| A3 fall, no output change | 0.30 / 0.18 / 0.14 | 0.23 / 0.14 / 0.11 | 0.34 / 0.19 / 0.15 |
+| A4 fall, no output change | 0.28 / 0.16 / 0.13 | 0.22 / 0.13 / 0.10 | 0.32 / 0.17 / 0.13 |
+| A5 fall, no output change | 0.29 / 0.17 / 0.13 | 0.22 / 0.13 / 0.10 | 0.33 / 0.18 / 0.14 |
+| A6 fall, no output change | 0.29 / 0.17 / 0.14 | 0.23 / 0.14 / 0.11 | 0.33 / 0.18 / 0.14 |
+| A7 fall, no output change | 0.28 / 0.17 / 0.14 | 0.22 / 0.14 / 0.11 | 0.32 / 0.18 / 0.14 |
+| CLK rise, no output change | -1.63 / -1.51 / 0.84 | -1.20 / -1.22 / -0.38 | -2.14 / -1.51 / 6.08 |
+| CLK fall, no output change | 5.03 / 4.70 / 7.04 | 3.90 / 3.65 / 4.32 | 6.35 / 6.46 / 14.17 |
+| leakage (nW) | 0.260 | 1.601 | 0.226 |
 
 ## Domino figures
 
@@ -151,21 +151,21 @@ The cell's `skerro sim skr_dor8_ck` run at typ on the extracted netlist (inputs 
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): after the delay (KS + KL1-KL2) 0.0822, evaluation window (KS) 0.0411
-- ANI at 1 V, clock period 1 ns: 0.67 (A0 alone), 0.45 (all inputs); 1.04 / 1.04 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.60 (A0 alone), 0.39 (all inputs); 1.08 / 1.07 of the sfld cell
-- ANI at 1 V, clock period 10 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.12 / 1.10 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.58 (A0 alone), 0.38 (all inputs); 1.14 / 1.11 of the sfld cell
-- VIL, A0 alone / all inputs (mV): 546 / 384 at 0.8 V, 586 / 404 at 0.9 V, 621 / 420 at 1 V, 652 / 433 at 1.1 V, 680 / 444 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
-- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0004 µA
+- ANI at 1 V, clock period 1 ns: 0.67 (A0 alone), 0.45 (all inputs); 1.06 / 1.05 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.60 (A0 alone), 0.40 (all inputs); 1.09 / 1.08 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.13 / 1.10 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.58 (A0 alone), 0.39 (all inputs); 1.15 / 1.13 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 551 / 388 at 0.8 V, 591 / 408 at 0.9 V, 627 / 424 at 1 V, 660 / 439 at 1.1 V, 690 / 451 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
 
 ## Monte Carlo
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 94.6 ps, mean 94.6 ps, σ 1.5 ps, worst 99.1 ps; the derate over nominal that covers 3σ / 4.5σ: 4.8 % / 7.1 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.3 / 5.2 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 6.3 (3σ: yes, 4.5σ: yes)
+- A0→X at typ: nominal 112.4 ps, mean 112.2 ps, σ 2.1 ps, worst 119.6 ps; the derate over nominal that covers 3σ / 4.5σ: 5.3 % / 8.1 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 2.9 / 3.8 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.6 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 
@@ -173,12 +173,12 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 
 | | `skr_dor8_ck` | `ref_or8` | ratio |
 |---|---|---|---|
-| area µm² | 27.2 | 38.1 | 0.714 |
-| delay rise ps | 94 | 184 | 0.512 |
-| delay fall ps | 117 | 362 | 0.324 |
-| energy / event fJ (+ clock) | 59.7 | 53.6 | 1.11 |
-| energy / idle cycle fJ (+ clock) | 11.43 | 0.00 | 3.06e+03 |
-| leakage + bias nW | 0.387 | 0.467 | 0.828 |
+| area µm² | 25.4 | 38.1 | 0.667 |
+| delay rise ps | 114 | 184 | 0.622 |
+| delay fall ps | 140 | 362 | 0.388 |
+| energy / event fJ (+ clock) | 54.3 | 53.6 | 1.01 |
+| energy / idle cycle fJ (+ clock) | 9.82 | 0.00 | 2.63e+03 |
+| leakage + bias nW | 0.333 | 0.467 | 0.713 |
 | C in, worst fF | 2.51 | 3.52 | 0.713 |
 
 ---

@@ -120,7 +120,7 @@ The cell's `skerro sim skr_dor8_ftd` run at typ on the extracted netlist (inputs
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0616
-- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.46 (all inputs); 1.06 / 1.07 of the sfld cell
+- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.46 (all inputs); 1.07 / 1.08 of the sfld cell
 - ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.40 (all inputs); 1.06 / 1.08 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.57 (A0 alone), 0.40 (all inputs); 1.03 / 1.03 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.52 (A0 alone), 0.35 (all inputs); 1.02 / 1.04 of the sfld cell

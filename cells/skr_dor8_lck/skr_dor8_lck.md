@@ -120,8 +120,8 @@ The cell's `skerro sim skr_dor8_lck` run at typ on the extracted netlist (inputs
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): M6-M7 (N4) 0.0497
-- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.97* (all inputs); – / 2.24 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.96 (A0 alone), 0.80 (all inputs); 1.73 / 2.17 of the sfld cell
+- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.97* (all inputs); – / 2.26 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1.2 V, clock period 1 ns: 0.96 (A0 alone), 0.80 (all inputs); 1.74 / 2.17 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.82 (A0 alone), 0.69 (all inputs); 1.48 / 1.78 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.69 (A0 alone), 0.58 (all inputs); 1.37 / 1.69 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 527 / 427 at 0.8 V, 568 / 466 at 0.9 V, 601 / 496 at 1 V, 627 / 519 at 1.1 V, 648 / 537 at 1.2 V

@@ -27,15 +27,15 @@ Area 5.28 x 3.78 um = 19.96 um^2 (11 sites of the kit's CoreSite).
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
 | X | output | - |
-| A0 | input | 2.18 / 2.07 / 2.29 |
-| A1 | input | 2.19 / 2.08 / 2.31 |
+| A0 | input | 2.17 / 2.07 / 2.29 |
+| A1 | input | 2.18 / 2.08 / 2.30 |
 | A2 | input | 2.18 / 2.07 / 2.30 |
 | A3 | input | 2.19 / 2.08 / 2.30 |
-| A4 | input | 2.18 / 2.08 / 2.30 |
-| A5 | input | 2.19 / 2.09 / 2.31 |
-| A6 | input | 2.17 / 2.06 / 2.28 |
-| A7 | input | 2.07 / 1.97 / 2.19 |
-| CLK | input | 3.03 / 2.87 / 3.19 |
+| A4 | input | 2.18 / 2.07 / 2.30 |
+| A5 | input | 2.19 / 2.08 / 2.31 |
+| A6 | input | 2.16 / 2.05 / 2.28 |
+| A7 | input | 2.07 / 1.96 / 2.19 |
+| CLK | input | 1.55 / 1.47 / 1.64 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -57,15 +57,15 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 60 (16) / 276 (123) / 1084 (532) | 94 (25) / 372 (187) / 1454 (810) | 41 (11) / 202 (83) / 734 (352) |
-| A1 -> X rise | 60 (16) / 276 (123) / 1084 (532) | 94 (25) / 372 (187) / 1454 (810) | 41 (11) / 201 (83) / 734 (352) |
-| A2 -> X rise | 60 (16) / 276 (123) / 1084 (532) | 94 (25) / 372 (187) / 1454 (810) | 41 (11) / 201 (83) / 734 (352) |
-| A3 -> X rise | 60 (16) / 276 (123) / 1084 (532) | 94 (25) / 372 (187) / 1454 (810) | 41 (11) / 201 (83) / 734 (352) |
-| A4 -> X rise | 60 (16) / 275 (123) / 1084 (532) | 94 (25) / 372 (187) / 1453 (810) | 41 (11) / 201 (83) / 734 (352) |
-| A5 -> X rise | 60 (16) / 275 (123) / 1084 (532) | 94 (25) / 372 (187) / 1453 (810) | 41 (11) / 201 (83) / 734 (352) |
-| A6 -> X rise | 60 (16) / 275 (123) / 1084 (532) | 94 (25) / 372 (187) / 1453 (810) | 41 (11) / 201 (83) / 734 (352) |
-| A7 -> X rise | 59 (16) / 275 (123) / 1084 (532) | 93 (25) / 372 (187) / 1453 (810) | 41 (11) / 201 (83) / 733 (352) |
-| CLK -> X fall | 81 (25) / 380 (268) / 1129 (1182) | 125 (40) / 576 (448) / 1984 (1966) | 54 (17) / 252 (184) / 536 (806) |
+| A0 -> X rise | 58 (16) / 271 (123) / 1073 (531) | 90 (24) / 367 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A1 -> X rise | 58 (16) / 271 (123) / 1073 (531) | 90 (25) / 367 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A2 -> X rise | 58 (16) / 271 (123) / 1073 (531) | 90 (25) / 367 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A3 -> X rise | 58 (16) / 271 (123) / 1073 (531) | 90 (25) / 367 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A4 -> X rise | 57 (16) / 271 (123) / 1073 (531) | 90 (25) / 367 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A5 -> X rise | 57 (16) / 271 (123) / 1073 (531) | 90 (25) / 366 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A6 -> X rise | 57 (16) / 271 (123) / 1073 (531) | 90 (25) / 366 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| A7 -> X rise | 57 (16) / 271 (123) / 1073 (531) | 90 (25) / 366 (187) / 1438 (810) | 40 (11) / 198 (83) / 725 (353) |
+| CLK -> X fall | 118 (34) / 445 (273) / 1374 (1185) | 184 (54) / 656 (452) / 2267 (1971) | 78 (22) / 309 (186) / 752 (809) |
 
 ## Constraints
 
@@ -105,8 +105,8 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 | hold_rising A7 fall vs CLK | 0 | 0 | 0 |
 | setup_falling A7 rise vs CLK | 0 | 0 | 0 |
 | setup_falling A7 fall vs CLK | 0 | 0 | 0 |
-| min_pulse_width_high CLK | 60 | 95 | 45 |
-| min_pulse_width_low CLK | 48 | 66 | 36 |
+| min_pulse_width_high CLK | 57 | 86 | 40 |
+| min_pulse_width_low CLK | 77 | 115 | 54 |
 
 ## Energy and leakage
 
@@ -114,26 +114,26 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 12.69 / 19.47 / 52.33 | 10.08 / 13.57 / 30.99 | 15.54 / 26.43 / 77.08 |
-| A1 -> X rise | 12.69 / 19.49 / 52.36 | 10.08 / 13.59 / 31.01 | 15.55 / 26.46 / 77.11 |
-| A2 -> X rise | 12.69 / 19.49 / 52.35 | 10.08 / 13.58 / 31.01 | 15.54 / 26.45 / 77.10 |
-| A3 -> X rise | 12.69 / 19.49 / 52.35 | 10.08 / 13.58 / 31.01 | 15.55 / 26.46 / 77.10 |
-| A4 -> X rise | 12.69 / 19.49 / 52.36 | 10.08 / 13.59 / 31.01 | 15.54 / 26.46 / 77.11 |
-| A5 -> X rise | 12.70 / 19.51 / 52.38 | 10.09 / 13.60 / 31.03 | 15.56 / 26.49 / 77.13 |
-| A6 -> X rise | 12.69 / 19.50 / 52.37 | 10.08 / 13.59 / 31.02 | 15.55 / 26.48 / 77.12 |
-| A7 -> X rise | 12.69 / 19.52 / 52.39 | 10.08 / 13.60 / 31.04 | 15.55 / 26.49 / 77.14 |
-| CLK -> X fall | 22.79 / 23.82 / 23.91 | 18.38 / 19.23 / 19.31 | 27.81 / 28.97 / 29.36 |
-| A0 fall, no output change | 0.50 / 0.30 / 0.23 | 0.39 / 0.24 / 0.18 | 0.60 / 0.33 / 0.25 |
-| A1 fall, no output change | 0.46 / 0.27 / 0.20 | 0.38 / 0.24 / 0.18 | 0.61 / 0.34 / 0.27 |
-| A2 fall, no output change | 0.47 / 0.27 / 0.21 | 0.38 / 0.24 / 0.19 | 0.58 / 0.32 / 0.24 |
-| A3 fall, no output change | 0.47 / 0.27 / 0.21 | 0.38 / 0.24 / 0.18 | 0.58 / 0.31 / 0.24 |
-| A4 fall, no output change | 0.46 / 0.27 / 0.20 | 0.38 / 0.24 / 0.18 | 0.57 / 0.37 / 0.24 |
-| A5 fall, no output change | 0.44 / 0.25 / 0.19 | 0.36 / 0.23 / 0.17 | 0.55 / 0.29 / 0.22 |
-| A6 fall, no output change | 0.45 / 0.26 / 0.20 | 0.37 / 0.23 / 0.18 | 0.56 / 0.30 / 0.23 |
-| A7 fall, no output change | 0.44 / 0.26 / 0.20 | 0.36 / 0.23 / 0.18 | 0.55 / 0.30 / 0.23 |
-| CLK rise, no output change | -3.82 / -3.91 / -3.93 | -2.91 / -2.99 / -3.00 | -4.98 / -5.04 / -5.05 |
-| CLK fall, no output change | 3.82 / 3.92 / 3.94 | 2.92 / 2.99 / 3.02 | 4.98 / 5.04 / 5.05 |
-| leakage (nW) | 0.311 | 2.001 | 0.278 |
+| A0 -> X rise | 12.13 / 18.96 / 51.68 | 9.57 / 13.10 / 30.46 | 14.92 / 25.82 / 76.23 |
+| A1 -> X rise | 12.13 / 18.98 / 51.71 | 9.58 / 13.12 / 30.48 | 14.93 / 25.85 / 76.27 |
+| A2 -> X rise | 12.13 / 18.97 / 51.71 | 9.57 / 13.12 / 30.48 | 14.92 / 25.84 / 76.26 |
+| A3 -> X rise | 12.13 / 18.98 / 51.71 | 9.57 / 13.12 / 30.48 | 14.93 / 25.84 / 76.26 |
+| A4 -> X rise | 12.13 / 18.98 / 51.71 | 9.57 / 13.12 / 30.48 | 14.93 / 25.85 / 76.27 |
+| A5 -> X rise | 12.14 / 19.00 / 51.74 | 9.58 / 13.14 / 30.50 | 14.94 / 25.87 / 76.29 |
+| A6 -> X rise | 12.12 / 18.98 / 51.72 | 9.57 / 13.12 / 30.48 | 14.92 / 25.85 / 76.27 |
+| A7 -> X rise | 12.12 / 19.00 / 51.74 | 9.56 / 13.13 / 30.50 | 14.92 / 25.87 / 76.29 |
+| CLK -> X fall | 20.07 / 21.05 / 21.25 | 16.26 / 17.15 / 17.25 | 24.46 / 25.55 / 26.09 |
+| A0 fall, no output change | 0.49 / 0.29 / 0.23 | 0.38 / 0.23 / 0.18 | 0.59 / 0.32 / 0.25 |
+| A1 fall, no output change | 0.44 / 0.25 / 0.18 | 0.38 / 0.24 / 0.18 | 0.60 / 0.34 / 0.27 |
+| A2 fall, no output change | 0.45 / 0.25 / 0.19 | 0.39 / 0.25 / 0.19 | 0.60 / 0.34 / 0.27 |
+| A3 fall, no output change | 0.45 / 0.25 / 0.19 | 0.39 / 0.25 / 0.19 | 0.60 / 0.34 / 0.27 |
+| A4 fall, no output change | 0.44 / 0.25 / 0.19 | 0.38 / 0.24 / 0.19 | 0.59 / 0.34 / 0.27 |
+| A5 fall, no output change | 0.42 / 0.23 / 0.17 | 0.37 / 0.23 / 0.18 | 0.57 / 0.32 / 0.25 |
+| A6 fall, no output change | 0.44 / 0.25 / 0.19 | 0.38 / 0.25 / 0.19 | 0.60 / 0.34 / 0.27 |
+| A7 fall, no output change | 0.43 / 0.25 / 0.19 | 0.37 / 0.24 / 0.19 | 0.58 / 0.34 / 0.27 |
+| CLK rise, no output change | -1.95 / -1.99 / -2.00 | -1.47 / -1.51 / -1.51 | -2.50 / -2.53 / -2.53 |
+| CLK fall, no output change | 1.94 / 1.98 / 1.99 | 1.48 / 1.52 / 1.53 | 2.52 / 2.55 / 2.55 |
+| leakage (nW) | 0.291 | 1.876 | 0.252 |
 
 ## Domino figures
 
@@ -150,21 +150,21 @@ The cell's `skerro sim skr_dor8_sfld` run at typ on the extracted netlist (input
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0411
-- ANI at 1 V, clock period 1 ns: 0.64 (A0 alone), 0.43 (all inputs); 1.00 / 1.00 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.56 (A0 alone), 0.37 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1 V, clock period 1 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.00 / 1.00 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.55 (A0 alone), 0.37 (all inputs); 1.00 / 1.00 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.56 (A0 alone), 0.39 (all inputs); 1.00 / 1.00 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.51 (A0 alone), 0.34 (all inputs); 1.00 / 1.00 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 493 / 353 at 0.8 V, 524 / 369 at 0.9 V, 551 / 382 at 1 V, 574 / 392 at 1.1 V, 594 / 400 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 6 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 5 mV at tt / ff, margin 115 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
 
 ## Monte Carlo
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 86.6 ps, mean 86.6 ps, σ 1.5 ps, worst 90.2 ps; the derate over nominal that covers 3σ / 4.5σ: 5.4 % / 8.0 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.9 / 6.7 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 5.6 (3σ: yes, 4.5σ: yes)
+- A0→X at typ: nominal 82.5 ps, mean 82.6 ps, σ 1.5 ps, worst 86.3 ps; the derate over nominal that covers 3σ / 4.5σ: 5.7 % / 8.4 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.2 / 4.8 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.4 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 
@@ -173,11 +173,11 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor8_sfld` | `ref_or8` | ratio |
 |---|---|---|---|
 | area µm² | 20.0 | 38.1 | 0.524 |
-| delay rise ps | 82 | 184 | 0.447 |
-| delay fall ps | 118 | 362 | 0.325 |
-| energy / event fJ (+ clock) | 52.2 | 53.6 | 0.974 |
-| energy / idle cycle fJ (+ clock) | 4.03 | 0.00 | 1.08e+03 |
-| leakage + bias nW | 0.389 | 0.467 | 0.833 |
+| delay rise ps | 80 | 184 | 0.435 |
+| delay fall ps | 157 | 362 | 0.433 |
+| energy / event fJ (+ clock) | 48.7 | 53.6 | 0.909 |
+| energy / idle cycle fJ (+ clock) | 2.09 | 0.00 | 560 |
+| leakage + bias nW | 0.381 | 0.467 | 0.816 |
 | C in, worst fF | 2.51 | 3.52 | 0.712 |
 
 ---
