@@ -34,6 +34,16 @@ then `.ci/run`, 16 December 2026): `make` 132 s; `.ci/run` 2,600 s (43.3
 min); 4,937 CPU-s over the stages, so the two cores were busy 95 % of the
 run.
 
+Measured again on 16 December 2026, 19:28, `.ci/run` alone (as CI runs it,
+no `make` first) on a clean clone pinned to two cores, on the tree before
+the last regeneration (its routed-block tests stopped at once on a stale
+block netlist, so test_block is missing from it): 1,787 s (29.8 min),
+3,419 CPU-s over the stages: test_char 2,295, test_sim 491, test_noise
+127, test_drc_lvs 101, test_abut_xor 86, test_pixel 69, test_mc 45,
+test_compare 42, the rest 165. With the routed check block (about 600
+CPU-s) the run is about 34 minutes on two cores; the closing note of that
+landing has the final measurement.
+
 | stage | budget CPU-s | measured CPU-s | wall s (sum of its tests) |
 |---|---|---|---|
 | `make` (views, block Verilog, datasheets, release set) | 300 | ~250 | 132 |
