@@ -376,19 +376,34 @@ def test_sta_reports_input_rising_in_precharge(tmp_path):
     assert window_slack(p, kit, tmp_path / "bad", 7.0) >= 0
 
 
-def test_hit_latch_reads_in_yosys(tmp_path):
-    """The set/reset latch form loads in Yosys (read_liberty -lib, then a
-    netlist using it through hierarchy and abc onto the kit) without a warning."""
+def _yosys_hit_latch(liberty: Path, tmp_path: Path):
+    """Yosys on a netlist using the hit latch, reading the Liberty both as ORFS's
+    synthesis does (blackbox, then whitebox: -wb -unit_delay) and through abc
+    onto the kit."""
     import shutil
     v = tmp_path / "t.v"
     v.write_text("module t (input h, r, output q);\n  skr_hitlat_x1 u (.HIT(h), .RD(r), .Q(q));\nendmodule\n")
     kit = kit_liberty_path(CORNERS["typ"])
-    cmd = (f"read_liberty -lib {LIBS['typ']}; read_liberty -lib {kit}; read_verilog {v}; "
+    cmd = (f"read_liberty -overwrite -setattr liberty_cell -lib {liberty}; "
+           f"read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses "
+           f"{liberty}; read_liberty -lib {kit}; read_verilog {v}; "
            f"hierarchy -top t; synth -top t; abc -liberty {kit}; stat")
-    p = subprocess.run([shutil.which("yosys") or "yosys", "-q", "-p", cmd], capture_output=True, text=True,
-                       timeout=120)
+    return subprocess.run([shutil.which("yosys") or "yosys", "-q", "-p", cmd], capture_output=True, text=True,
+                          timeout=120)
+
+
+def test_hit_latch_reads_in_yosys(tmp_path):
+    """The set/reset latch form loads in Yosys as ORFS reads it (a whitebox
+    needs enable and data_in besides clear and preset) without a warning; the
+    clear/preset-only form is refused."""
+    p = _yosys_hit_latch(LIBS["typ"], tmp_path)
     assert p.returncode == 0, p.stderr[-2000:]
     assert "warning" not in (p.stdout + p.stderr).lower(), (p.stdout + p.stderr)[-2000:]
+    bad = _damage(_committed("typ"), "skr_hitlat_x1", '      data_in : "HIT";\n      enable : "HIT";\n', "")
+    lib_bad = tmp_path / "bad.lib"
+    lib_bad.write_text(bad)
+    p = _yosys_hit_latch(lib_bad, tmp_path)
+    assert p.returncode != 0 and "no data_in and/or enable" in p.stdout + p.stderr
 
 
 def test_export_keeps_the_libs_revision(tmp_path):

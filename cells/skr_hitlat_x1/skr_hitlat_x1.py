@@ -139,9 +139,12 @@ def arcs(spec):
     # RD clears, and with both high Q = 1 (set-dominant: clear_preset_var1 H).
     # No clock: HIT -> Q is a preset arc, RD -> Q a clear arc, and the race of
     # the two falling edges a non_seq_hold_falling constraint (the kit's
-    # non_seq_* between SET_B and RESET_B).
-    group = ('latch (IQ,IQN) {\n  clear : "RD";\n  preset : "HIT";\n  clear_preset_var1 : H;\n'
-             '  clear_preset_var2 : L;\n}',)
+    # non_seq_* between SET_B and RESET_B).  `enable` and `data_in` both HIT
+    # state the same set once more (while HIT is high the latch is open to a 1):
+    # Yosys reads a Liberty latch as a whitebox (ORFS synthesis: read_liberty -wb)
+    # only with both, and refuses clear and preset alone.
+    group = ('latch (IQ,IQN) {\n  clear : "RD";\n  data_in : "HIT";\n  enable : "HIT";\n  preset : "HIT";\n'
+             '  clear_preset_var1 : H;\n  clear_preset_var2 : L;\n}',)
     # the shortest HIT pulse that sets Q, the shortest RD pulse that clears it
     pulses = [PulseStim("HIT", "high", cleared, "Q", "1"), PulseStim("RD", "high", is_set, "Q", "0")]
     # the edges that move no output: their energy and the other half of the pin capacitances

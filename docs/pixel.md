@@ -33,10 +33,16 @@ while it is asserted: if HIT (stretched, see below) outlasts RD the hit is
 still there for the next read. When both fall within about 30 ps of each other
 the latch ends cleared (extracted, all three corners); HIT falling 30 ps or
 more after RD keeps it. The model's `$setup`/`$hold` of HIT against RD's fall
-marks that window. In the Liberty the latch is `enable : "HIT | RD"`,
-`data_in : "HIT"` (the same function; Yosys refuses a latch with only clear
-and preset), HIT→Q is the path through the open latch and RD→Q the opening
-edge, and the window's safe side is the `hold_falling` table of HIT against
+marks that window. In the Liberty the latch is a set/reset latch as the
+kit writes its set/reset cells: `preset : "HIT"`, `clear : "RD"`,
+`clear_preset_var1 : H` (HIT wins), HIT→Q a `preset` arc and RD→Q a `clear`
+arc (OpenSTA times them with `set sta_preset_clear_arcs_enabled 1`). It also
+carries `enable : "HIT"` and `data_in : "HIT"`, the same set said once more
+(while HIT is high the latch is open to a 1): ORFS's synthesis reads the
+Liberty as a Yosys whitebox (`read_liberty -wb`), which refuses a latch with
+only clear and preset (tests/test_char.py reads it both ways and keeps the
+refused form as its damaged copy). The window's safe side is the
+`non_seq_hold_falling` table of HIT against
 RD: how long HIT must stay after RD falls for the hit to be kept. The other
 side (HIT falling just before RD, where the worst case is a hit read twice)
 has no table: its pass/fail boundary jumps by up to 200 ps between
