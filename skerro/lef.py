@@ -542,6 +542,70 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
     return out
 
 
+# Vertical Metal2 track grids a cell meets in a block: the kit tech LEF's
+# (0.48, a site) and the ORFS platform's make_tracks.tcl (0.42); a cell on a
+# 0.48 site meets the 0.42 grid at seven offsets (k * 0.48 mod 0.42).
+TRACK_GRIDS = (0.42, 0.48)
+SITE_OFFSETS = 7
+
+
+def track_access_problems(name: str, lef_text: str | None = None,
+                          grids: tuple = TRACK_GRIDS) -> list[str]:
+    """Read the cell's LEF: every signal pin must offer an on-track Via1 at
+    every site offset over every grid (pitch p, cell at x = k * 0.48, tracks
+    at x = j * p): a Via1 centred on a Metal2 track with its Metal1 enclosure
+    (V1.a/2 + V1.c across, + M1.c1 along) inside the pin's Metal1, in either
+    orientation, and the Metal2 around it clear of the cell's other Metal2 by
+    Mn.b: the via pad and a Via2 on any Metal3 track (template.pin_metal2_clear's
+    length).  One line per pin, grid and offset without one."""
+    text = lef_text if lef_text is not None else lef_path(name).read_text()
+    macros = parse_lef(text)
+    if name not in macros:
+        return [f"{name}: LEF has no MACRO {name}"]
+    m = macros[name]
+    d = 0.001
+    um = lambda v: round(v / d)
+    across = rule("V1_a") / 2 + rule("V1_c")
+    along = rule("V1_a") / 2 + rule("M1_c1")
+    pad_w = rule("Mn_a") / 2
+    _, pad_l = T.pin_metal2_clear()
+    space = rule("Mn_b")
+    width = m.size[0] if m.size else 0.0
+    out = []
+    for pname, p in m.pins.items():
+        if p.use in SUPPLY_SHAPE:
+            continue
+        m1 = _rect_region(p.rects, d, "Metal1")
+        # via centres whose Metal1 enclosure lies inside the pin (either orientation)
+        centres = (m1.sized(1 - um(along), 1 - um(across), 2) + m1.sized(1 - um(across), 1 - um(along), 2)).merged()
+        foreign = _rect_region(m.obs, d, "Metal2")
+        for other, op in m.pins.items():
+            if other != pname:
+                foreign += _rect_region(op.rects, d, "Metal2")
+        if not foreign.is_empty():
+            # centres whose Metal2 pad and Via2 room keep Mn.b from foreign Metal2
+            centres -= foreign.merged().sized(um(pad_w + space) - 1, um(pad_l + space) - 1, 2)
+        ys = centres.bbox()
+        for pitch in grids:
+            seen = set()
+            for k in range(SITE_OFFSETS):
+                off = round((k * T.SITE_WIDTH) % pitch, 3)
+                if off in seen:
+                    continue
+                seen.add(off)
+                ok = False
+                j = math.ceil(off / pitch)
+                while not ok and j * pitch - off <= width:
+                    x = um(j * pitch - off)
+                    line = db.Region(db.Box(x, ys.bottom - 1, x + 1, ys.top + 1))
+                    ok = not centres.is_empty() and not (centres & line).is_empty()
+                    j += 1
+                if not ok:
+                    out.append(f"{name}: pin {pname} has no on-track Via1 on the {pitch} um Metal2 grid "
+                               f"at site offset {k} (tracks at x = {off:.2f} mod {pitch} from the cell edge)")
+    return out
+
+
 def main(argv=None):  # python -m skerro.lef [cells...]
     import sys
     from .cellspec import cell_names, select

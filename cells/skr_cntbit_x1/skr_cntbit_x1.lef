@@ -6,7 +6,7 @@ MACRO skr_cntbit_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN skr_cntbit_x1 0 0 ;
-  SIZE 24.000 BY 3.780 ;
+  SIZE 24.960 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN T
@@ -16,11 +16,11 @@ MACRO skr_cntbit_x1
       ANTENNAGATEAREA 0.3016 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.665 1.640 3.960 1.800 ;
-        RECT 4.140 1.640 4.435 1.800 ;
-        RECT 3.800 1.800 3.960 2.020 ;
-        RECT 4.140 1.800 4.300 2.020 ;
-        RECT 3.800 2.020 4.300 2.180 ;
+        RECT 2.975 0.735 3.825 0.945 ;
+      LAYER Metal2 ;
+        RECT 3.535 0.740 4.290 0.940 ;
+        RECT 4.090 0.940 4.290 1.580 ;
+        RECT 4.090 1.580 4.845 1.780 ;
     END
   END T
   PIN RST
@@ -30,7 +30,9 @@ MACRO skr_cntbit_x1
       ANTENNAGATEAREA 0.1352 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.460 1.640 1.040 1.800 ;
+        RECT 0.520 1.640 0.780 1.800 ;
+        RECT 0.570 1.800 0.730 1.995 ;
+        RECT 0.095 1.995 0.865 2.205 ;
     END
   END RST
   PIN LD
@@ -40,7 +42,8 @@ MACRO skr_cntbit_x1
       ANTENNAGATEAREA 0.2704 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.910 1.160 11.490 1.320 ;
+        RECT 12.575 1.615 13.345 1.825 ;
+        RECT 12.120 1.640 12.575 1.800 ;
     END
   END LD
   PIN SI
@@ -50,9 +53,7 @@ MACRO skr_cntbit_x1
       ANTENNAGATEAREA 0.1352 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.355 1.640 13.615 1.800 ;
-        RECT 13.405 1.800 13.565 2.020 ;
-        RECT 13.360 2.020 13.565 2.180 ;
+        RECT 14.015 1.615 14.785 1.825 ;
     END
   END SI
   PIN SCK
@@ -62,15 +63,8 @@ MACRO skr_cntbit_x1
       ANTENNAGATEAREA 0.2860 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 20.225 0.735 20.515 0.945 ;
-        RECT 20.080 0.760 20.225 0.920 ;
-        RECT 20.515 0.760 20.620 0.945 ;
-        RECT 20.460 0.945 20.620 1.160 ;
-        RECT 20.410 1.160 20.670 1.320 ;
-      LAYER Metal2 ;
-        RECT 20.225 0.740 23.160 0.940 ;
-        RECT 23.160 0.740 23.360 1.160 ;
-        RECT 23.115 1.160 23.405 1.360 ;
+        RECT 24.095 1.615 24.865 1.825 ;
+        RECT 24.090 1.640 24.095 1.800 ;
     END
   END SCK
   PIN Q
@@ -78,19 +72,19 @@ MACRO skr_cntbit_x1
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.2860 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.3784 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4792 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.580 0.620 9.740 1.160 ;
-        RECT 9.520 1.160 9.740 1.320 ;
-        RECT 9.520 1.320 9.680 2.020 ;
-        RECT 8.765 1.640 9.520 1.800 ;
-        RECT 10.805 1.640 11.065 1.800 ;
-        RECT 10.855 1.800 11.015 2.180 ;
-        RECT 9.520 2.020 10.160 2.180 ;
-        RECT 10.160 2.020 10.250 2.340 ;
-        RECT 10.250 2.020 10.855 2.180 ;
-        RECT 10.000 2.180 10.160 3.020 ;
+        RECT 10.060 0.620 10.160 1.995 ;
+        RECT 10.160 0.620 10.220 1.800 ;
+        RECT 9.330 1.640 9.590 1.800 ;
+        RECT 10.000 1.640 10.060 1.815 ;
+        RECT 9.380 1.800 9.540 1.995 ;
+        RECT 9.985 1.815 10.060 2.205 ;
+        RECT 9.215 1.995 9.985 2.205 ;
+        RECT 10.060 1.995 10.285 2.205 ;
+      LAYER Metal2 ;
+        RECT 9.995 2.000 11.185 2.200 ;
     END
   END Q
   PIN SO
@@ -101,13 +95,21 @@ MACRO skr_cntbit_x1
     ANTENNADIFFAREA 0.3784 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 17.165 0.735 17.455 0.945 ;
-        RECT 17.200 0.945 17.360 1.160 ;
-        RECT 17.010 1.160 17.360 1.320 ;
+        RECT 16.895 1.995 17.665 2.205 ;
       LAYER Metal2 ;
-        RECT 17.165 0.740 18.865 0.940 ;
-        RECT 17.660 0.940 17.860 1.580 ;
-        RECT 17.660 1.580 18.865 1.780 ;
+        RECT 16.865 1.160 17.155 1.360 ;
+        RECT 19.415 1.160 19.705 1.360 ;
+        RECT 16.910 1.360 17.110 1.580 ;
+        RECT 19.460 1.360 19.660 1.780 ;
+        RECT 16.910 1.580 17.380 1.780 ;
+        RECT 19.205 1.580 19.460 1.780 ;
+        RECT 17.180 1.780 17.380 2.000 ;
+        RECT 19.205 1.780 19.405 2.200 ;
+        RECT 17.135 2.000 17.590 2.200 ;
+        RECT 17.590 2.000 17.790 2.420 ;
+        RECT 18.950 2.000 19.205 2.200 ;
+        RECT 18.950 2.200 19.150 2.420 ;
+        RECT 17.590 2.420 19.195 2.620 ;
     END
   END SO
   PIN VDD
@@ -118,29 +120,29 @@ MACRO skr_cntbit_x1
       LAYER Metal1 ;
         RECT 0.910 2.400 1.070 3.560 ;
         RECT 1.930 2.400 2.090 3.560 ;
-        RECT 2.950 2.400 3.110 3.560 ;
-        RECT 3.970 2.400 4.130 3.560 ;
-        RECT 4.990 2.400 5.150 3.560 ;
-        RECT 6.520 2.400 6.680 3.560 ;
-        RECT 7.540 2.400 7.700 3.560 ;
-        RECT 8.560 2.400 8.720 3.560 ;
-        RECT 9.580 2.400 9.740 3.560 ;
-        RECT 10.600 2.400 10.760 3.560 ;
-        RECT 11.620 2.400 11.780 3.560 ;
-        RECT 12.640 2.400 12.800 3.560 ;
-        RECT 13.660 2.400 13.820 3.560 ;
-        RECT 14.170 2.400 14.330 3.560 ;
-        RECT 15.190 2.400 15.350 3.560 ;
-        RECT 16.210 2.400 16.370 3.560 ;
-        RECT 16.720 2.400 16.880 3.560 ;
-        RECT 17.740 2.400 17.900 3.560 ;
-        RECT 18.760 2.400 18.920 3.560 ;
-        RECT 19.780 2.400 19.940 3.560 ;
-        RECT 20.800 2.400 20.960 3.560 ;
-        RECT 21.820 2.400 21.980 3.560 ;
-        RECT 22.330 2.400 22.490 3.560 ;
-        RECT 23.350 2.400 23.510 3.560 ;
-        RECT 0.000 3.560 24.000 4.000 ;
+        RECT 3.430 2.400 3.590 3.560 ;
+        RECT 4.450 2.400 4.610 3.560 ;
+        RECT 5.470 2.400 5.630 3.560 ;
+        RECT 7.000 2.400 7.160 3.560 ;
+        RECT 8.020 2.400 8.180 3.560 ;
+        RECT 9.040 2.400 9.200 3.560 ;
+        RECT 10.060 2.400 10.220 3.560 ;
+        RECT 11.320 2.400 11.480 3.560 ;
+        RECT 12.340 2.400 12.500 3.560 ;
+        RECT 13.360 2.400 13.520 3.560 ;
+        RECT 14.380 2.400 14.540 3.560 ;
+        RECT 14.890 2.400 15.050 3.560 ;
+        RECT 15.910 2.400 16.070 3.560 ;
+        RECT 16.930 2.400 17.090 3.560 ;
+        RECT 17.440 2.400 17.600 3.560 ;
+        RECT 18.460 2.400 18.620 3.560 ;
+        RECT 19.480 2.400 19.640 3.560 ;
+        RECT 20.500 2.400 20.660 3.560 ;
+        RECT 21.520 2.400 21.680 3.560 ;
+        RECT 22.780 2.400 22.940 3.560 ;
+        RECT 23.290 2.400 23.450 3.560 ;
+        RECT 24.310 2.400 24.470 3.560 ;
+        RECT 0.000 3.560 24.960 4.000 ;
     END
   END VDD
   PIN VSS
@@ -149,251 +151,276 @@ MACRO skr_cntbit_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 24.000 0.220 ;
+        RECT 0.000 -0.220 24.960 0.220 ;
         RECT 0.910 0.220 1.070 0.760 ;
-        RECT 3.970 0.220 4.130 0.760 ;
-        RECT 7.540 0.220 7.700 0.760 ;
-        RECT 10.600 0.220 10.760 0.760 ;
-        RECT 12.640 0.220 12.800 0.760 ;
-        RECT 15.190 0.220 15.350 0.760 ;
-        RECT 17.740 0.220 17.900 0.760 ;
-        RECT 20.800 0.220 20.960 0.760 ;
-        RECT 23.350 0.220 23.510 0.760 ;
+        RECT 4.450 0.220 4.610 0.760 ;
+        RECT 8.020 0.220 8.180 0.760 ;
+        RECT 11.320 0.220 11.480 0.760 ;
+        RECT 13.360 0.220 13.520 0.760 ;
+        RECT 15.910 0.220 16.070 0.760 ;
+        RECT 18.460 0.220 18.620 0.760 ;
+        RECT 21.520 0.220 21.680 0.760 ;
+        RECT 24.310 0.220 24.470 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.400 0.620 0.560 1.100 ;
-      RECT 1.930 0.620 2.090 1.100 ;
-      RECT 11.565 0.620 11.835 0.735 ;
-      RECT 12.130 0.620 12.290 1.160 ;
-      RECT 13.660 0.620 13.820 1.160 ;
-      RECT 14.170 0.620 14.330 0.920 ;
-      RECT 16.210 0.620 16.370 1.100 ;
-      RECT 16.665 0.620 16.935 0.735 ;
-      RECT 18.760 0.620 18.865 0.945 ;
-      RECT 18.865 0.620 18.920 0.940 ;
-      RECT 21.820 0.620 21.980 1.160 ;
-      RECT 22.330 0.620 22.490 0.920 ;
-      RECT 1.355 0.735 1.410 1.160 ;
-      RECT 1.410 0.735 1.645 0.945 ;
-      RECT 4.585 0.735 4.875 0.945 ;
-      RECT 5.285 0.735 5.725 0.945 ;
-      RECT 6.455 0.735 6.510 1.800 ;
-      RECT 6.510 0.735 6.745 0.945 ;
+      RECT 1.930 0.620 2.065 0.945 ;
+      RECT 2.065 0.620 2.090 0.920 ;
+      RECT 12.340 0.620 12.500 0.920 ;
+      RECT 12.850 0.620 13.010 1.320 ;
+      RECT 14.380 0.620 14.540 0.735 ;
+      RECT 14.835 0.620 15.105 0.735 ;
+      RECT 16.930 0.620 17.090 0.920 ;
+      RECT 17.385 0.620 17.655 0.735 ;
+      RECT 19.480 0.620 19.640 1.100 ;
+      RECT 22.780 0.620 22.940 1.995 ;
+      RECT 23.290 0.620 23.450 1.100 ;
+      RECT 1.775 0.685 1.930 0.945 ;
+      RECT 2.300 0.735 2.740 0.945 ;
+      RECT 5.235 0.735 5.525 0.945 ;
       RECT 7.055 0.735 7.345 0.945 ;
-      RECT 8.855 0.735 9.295 0.945 ;
-      RECT 10.025 0.735 10.260 0.945 ;
-      RECT 10.260 0.735 10.315 1.320 ;
-      RECT 11.555 0.735 11.845 0.945 ;
-      RECT 16.655 0.735 16.945 0.945 ;
-      RECT 18.575 0.735 18.760 0.945 ;
-      RECT 6.010 0.740 6.170 1.320 ;
-      RECT 1.250 0.760 1.355 1.160 ;
-      RECT 2.320 0.760 2.650 0.920 ;
-      RECT 6.350 0.760 6.455 1.640 ;
-      RECT 10.315 0.760 10.420 1.160 ;
-      RECT 14.330 0.760 14.960 0.920 ;
-      RECT 19.120 0.760 19.480 0.920 ;
-      RECT 22.490 0.760 22.640 1.100 ;
-      RECT 2.320 0.920 2.480 2.440 ;
-      RECT 14.800 0.920 14.960 1.320 ;
-      RECT 19.120 0.920 19.280 1.995 ;
-      RECT 22.480 0.920 22.490 1.420 ;
-      RECT 4.650 0.945 4.810 1.160 ;
-      RECT 7.120 0.945 7.280 1.320 ;
+      RECT 8.465 0.735 8.755 0.945 ;
+      RECT 10.405 0.735 10.695 0.945 ;
+      RECT 14.315 0.735 14.605 0.945 ;
+      RECT 14.825 0.735 15.115 0.945 ;
+      RECT 17.375 0.735 17.665 0.945 ;
+      RECT 18.905 0.735 19.195 0.945 ;
+      RECT 19.925 0.735 20.365 0.945 ;
+      RECT 22.305 0.735 22.595 0.945 ;
+      RECT 23.735 0.735 24.025 0.945 ;
+      RECT 6.490 0.740 6.650 1.320 ;
+      RECT 9.550 0.740 9.710 1.100 ;
+      RECT 5.525 0.760 6.190 0.920 ;
+      RECT 8.755 0.760 8.860 0.945 ;
+      RECT 11.920 0.760 12.080 1.100 ;
+      RECT 12.080 0.760 12.340 0.920 ;
+      RECT 16.420 0.760 16.580 1.100 ;
+      RECT 16.580 0.760 16.930 0.920 ;
+      RECT 22.030 0.760 22.305 1.085 ;
+      RECT 24.025 0.760 24.080 0.945 ;
+      RECT 7.120 0.945 7.280 1.160 ;
+      RECT 8.700 0.945 8.860 1.160 ;
+      RECT 10.470 0.945 10.630 1.160 ;
+      RECT 14.380 0.945 14.540 1.320 ;
+      RECT 18.970 0.945 19.130 1.320 ;
+      RECT 23.920 0.945 24.080 1.160 ;
+      RECT 22.030 1.085 22.190 1.320 ;
       RECT 0.335 1.100 0.625 1.420 ;
-      RECT 1.775 1.100 2.090 1.320 ;
-      RECT 4.160 1.100 4.450 1.420 ;
-      RECT 8.240 1.100 8.530 1.420 ;
-      RECT 16.145 1.100 16.435 1.420 ;
-      RECT 18.095 1.100 18.385 1.420 ;
-      RECT 19.460 1.100 19.750 1.420 ;
-      RECT 20.905 1.100 21.195 1.420 ;
-      RECT 22.415 1.100 22.480 1.420 ;
-      RECT 22.490 1.100 22.705 1.420 ;
-      RECT 23.115 1.100 23.405 1.420 ;
-      RECT 1.200 1.160 1.460 1.320 ;
-      RECT 3.155 1.160 4.160 1.320 ;
-      RECT 4.650 1.160 6.010 1.320 ;
-      RECT 6.860 1.160 7.120 1.320 ;
-      RECT 10.315 1.160 10.555 1.320 ;
-      RECT 11.920 1.160 12.290 1.320 ;
-      RECT 13.660 1.160 14.000 1.320 ;
-      RECT 14.960 1.160 15.570 1.320 ;
-      RECT 18.385 1.160 18.630 1.320 ;
-      RECT 19.750 1.160 20.160 1.320 ;
-      RECT 21.820 1.160 22.160 1.320 ;
-      RECT 1.775 1.320 2.065 1.420 ;
-      RECT 3.205 1.320 3.365 1.995 ;
-      RECT 5.680 1.320 5.840 2.180 ;
-      RECT 6.860 1.320 7.020 2.180 ;
-      RECT 11.920 1.320 12.080 2.020 ;
-      RECT 13.840 1.320 14.000 1.995 ;
-      RECT 15.280 1.320 15.440 2.020 ;
-      RECT 22.000 1.320 22.160 2.180 ;
-      RECT 20.970 1.420 21.130 1.640 ;
-      RECT 2.735 1.520 3.025 1.840 ;
-      RECT 5.095 1.520 5.385 1.840 ;
-      RECT 7.220 1.520 7.510 1.840 ;
-      RECT 7.730 1.520 8.020 1.840 ;
-      RECT 9.935 1.520 10.225 1.840 ;
-      RECT 11.385 1.520 11.675 1.840 ;
-      RECT 12.320 1.520 12.610 1.840 ;
-      RECT 14.785 1.520 15.075 1.840 ;
-      RECT 18.575 1.520 18.865 1.840 ;
-      RECT 21.500 1.520 21.790 1.840 ;
-      RECT 1.625 1.640 1.885 1.800 ;
-      RECT 2.730 1.640 2.735 1.800 ;
-      RECT 6.215 1.640 6.455 1.800 ;
-      RECT 6.725 1.640 6.860 1.800 ;
-      RECT 9.870 1.640 9.935 1.800 ;
-      RECT 12.810 1.640 13.105 1.800 ;
-      RECT 14.000 1.640 14.550 1.800 ;
-      RECT 15.905 1.640 16.200 1.800 ;
-      RECT 16.975 1.640 17.135 1.995 ;
-      RECT 17.135 1.640 17.610 1.800 ;
-      RECT 17.860 1.640 18.120 1.800 ;
-      RECT 19.560 1.640 19.820 1.800 ;
-      RECT 20.070 1.640 21.265 1.800 ;
-      RECT 22.160 1.640 22.795 1.800 ;
-      RECT 1.675 1.800 1.835 2.020 ;
-      RECT 12.810 1.800 12.970 2.180 ;
-      RECT 16.040 1.800 16.200 2.020 ;
-      RECT 17.910 1.800 18.070 2.180 ;
-      RECT 19.610 1.800 19.770 1.995 ;
-      RECT 18.640 1.840 18.800 2.180 ;
-      RECT 0.335 1.995 0.625 2.205 ;
-      RECT 3.140 1.995 3.430 2.205 ;
-      RECT 13.775 1.995 14.065 2.205 ;
-      RECT 16.910 1.995 17.200 2.205 ;
-      RECT 19.055 1.995 19.345 2.205 ;
-      RECT 19.610 1.995 19.715 2.180 ;
-      RECT 19.715 1.995 20.005 2.205 ;
-      RECT 22.775 1.995 23.065 2.205 ;
-      RECT 1.675 2.020 2.320 2.180 ;
-      RECT 4.650 2.020 5.330 2.180 ;
-      RECT 5.330 2.020 5.490 2.440 ;
-      RECT 5.840 2.020 6.170 2.180 ;
-      RECT 7.020 2.020 9.070 2.180 ;
-      RECT 9.070 2.020 9.230 2.340 ;
-      RECT 11.920 2.020 12.810 2.180 ;
-      RECT 14.850 2.020 15.010 2.440 ;
-      RECT 15.010 2.020 15.440 2.180 ;
-      RECT 16.040 2.020 16.910 2.180 ;
-      RECT 17.400 2.020 17.560 2.220 ;
-      RECT 17.560 2.020 17.910 2.180 ;
-      RECT 18.250 2.020 18.410 2.340 ;
-      RECT 18.410 2.020 18.640 2.180 ;
-      RECT 21.310 2.020 21.470 2.340 ;
-      RECT 21.470 2.020 22.000 2.180 ;
-      RECT 4.650 2.180 4.810 2.440 ;
-      RECT 6.010 2.180 6.170 2.360 ;
-      RECT 8.050 2.180 8.210 2.340 ;
-      RECT 12.130 2.180 12.290 2.340 ;
-      RECT 0.400 2.205 0.560 2.780 ;
-      RECT 19.120 2.205 19.280 2.440 ;
-      RECT 22.805 2.205 23.035 2.340 ;
-      RECT 17.390 2.220 17.560 2.600 ;
-      RECT 1.355 2.360 1.645 2.680 ;
-      RECT 5.945 2.360 6.235 2.680 ;
-      RECT 6.965 2.360 7.255 2.680 ;
-      RECT 11.045 2.360 11.335 2.680 ;
-      RECT 15.695 2.360 15.985 2.680 ;
-      RECT 3.460 2.400 3.620 2.780 ;
-      RECT 13.150 2.400 13.310 2.780 ;
-      RECT 17.230 2.400 17.390 2.780 ;
-      RECT 20.290 2.400 20.450 2.780 ;
-      RECT 2.320 2.440 2.650 2.600 ;
-      RECT 4.430 2.440 4.810 2.600 ;
-      RECT 5.330 2.440 5.710 2.600 ;
-      RECT 14.630 2.440 15.010 2.600 ;
-      RECT 15.650 2.440 15.695 2.600 ;
-      RECT 19.120 2.440 19.480 2.600 ;
-      RECT 2.440 2.600 2.600 2.780 ;
-      RECT 5.500 2.600 5.660 2.780 ;
-      RECT 19.270 2.600 19.430 2.780 ;
+      RECT 5.660 1.100 5.950 1.420 ;
+      RECT 9.485 1.100 9.775 1.420 ;
+      RECT 11.855 1.100 12.145 1.420 ;
+      RECT 16.355 1.100 16.645 1.420 ;
+      RECT 16.865 1.100 17.155 1.420 ;
+      RECT 19.415 1.100 19.705 1.420 ;
+      RECT 23.225 1.100 23.515 1.420 ;
+      RECT 1.200 1.160 5.340 1.320 ;
+      RECT 6.160 1.160 6.490 1.320 ;
+      RECT 6.830 1.160 6.990 1.520 ;
+      RECT 6.990 1.160 7.280 1.320 ;
+      RECT 7.800 1.160 8.400 1.320 ;
+      RECT 8.650 1.160 8.910 1.320 ;
+      RECT 10.420 1.160 10.680 1.320 ;
+      RECT 13.010 1.160 13.740 1.320 ;
+      RECT 14.540 1.160 15.270 1.320 ;
+      RECT 17.155 1.160 17.820 1.320 ;
+      RECT 18.240 1.160 18.970 1.320 ;
+      RECT 20.560 1.160 20.880 1.320 ;
+      RECT 21.300 1.160 22.030 1.320 ;
+      RECT 23.920 1.160 24.180 1.320 ;
+      RECT 6.160 1.320 6.320 2.180 ;
+      RECT 8.080 1.320 8.240 1.995 ;
+      RECT 13.530 1.320 13.690 2.180 ;
+      RECT 20.560 1.320 20.720 1.995 ;
+      RECT 2.255 1.520 2.545 1.640 ;
+      RECT 3.025 1.520 3.315 1.840 ;
+      RECT 4.555 1.520 4.845 1.840 ;
+      RECT 6.680 1.520 6.990 1.800 ;
+      RECT 7.190 1.520 7.480 1.840 ;
+      RECT 8.465 1.520 8.755 1.840 ;
+      RECT 10.405 1.520 10.695 1.840 ;
+      RECT 15.165 1.520 15.455 1.840 ;
+      RECT 15.675 1.520 15.965 1.840 ;
+      RECT 18.565 1.520 18.855 1.840 ;
+      RECT 20.015 1.520 20.305 1.840 ;
+      RECT 20.945 1.520 21.235 1.840 ;
+      RECT 21.625 1.520 21.915 1.840 ;
+      RECT 1.625 1.640 2.255 1.800 ;
+      RECT 2.255 1.640 2.600 1.840 ;
+      RECT 3.600 1.640 3.895 1.800 ;
+      RECT 4.230 1.640 4.555 1.800 ;
+      RECT 4.845 1.640 4.915 1.800 ;
+      RECT 5.250 1.640 6.160 1.800 ;
+      RECT 10.695 1.640 11.190 1.800 ;
+      RECT 11.490 1.640 11.785 1.800 ;
+      RECT 16.165 1.640 16.460 1.800 ;
+      RECT 16.710 1.640 18.330 1.800 ;
+      RECT 19.175 1.640 19.435 1.800 ;
+      RECT 20.305 1.640 20.370 1.800 ;
+      RECT 22.150 1.640 22.410 1.800 ;
+      RECT 22.940 1.640 23.670 1.800 ;
+      RECT 3.600 1.800 3.760 1.995 ;
+      RECT 6.680 1.800 6.970 1.840 ;
+      RECT 11.490 1.800 11.650 2.180 ;
+      RECT 16.165 1.800 16.325 2.180 ;
+      RECT 19.225 1.800 19.385 2.020 ;
+      RECT 22.200 1.800 22.360 1.995 ;
+      RECT 2.440 1.840 2.600 2.660 ;
+      RECT 8.530 1.840 8.690 2.780 ;
+      RECT 10.470 1.840 10.630 2.780 ;
+      RECT 15.280 1.840 15.440 2.020 ;
+      RECT 21.010 1.840 21.170 2.780 ;
+      RECT 21.530 1.840 21.850 1.995 ;
+      RECT 1.525 1.995 1.580 2.340 ;
+      RECT 1.580 1.995 1.815 2.205 ;
+      RECT 3.535 1.995 3.825 2.205 ;
+      RECT 4.045 1.995 4.100 2.220 ;
+      RECT 4.100 1.995 4.165 3.100 ;
+      RECT 4.165 1.995 4.335 2.205 ;
+      RECT 8.015 1.995 8.305 2.205 ;
+      RECT 10.895 1.995 11.185 2.020 ;
+      RECT 11.855 1.995 12.145 2.020 ;
+      RECT 18.055 1.995 18.110 2.340 ;
+      RECT 18.110 1.995 18.345 2.205 ;
+      RECT 20.495 1.995 20.785 2.205 ;
+      RECT 21.455 1.995 21.745 2.205 ;
+      RECT 21.745 1.995 21.850 2.180 ;
+      RECT 22.135 1.995 22.425 2.205 ;
+      RECT 22.715 1.995 23.005 2.205 ;
+      RECT 1.420 2.020 1.525 2.340 ;
+      RECT 4.960 2.020 5.810 2.180 ;
+      RECT 5.810 2.020 5.970 2.360 ;
+      RECT 6.320 2.020 7.510 2.180 ;
+      RECT 7.510 2.020 7.670 2.340 ;
+      RECT 10.810 2.020 10.970 2.340 ;
+      RECT 10.970 2.020 11.185 2.205 ;
+      RECT 11.185 2.020 11.490 2.180 ;
+      RECT 11.830 2.020 12.145 2.205 ;
+      RECT 12.850 2.020 13.010 2.340 ;
+      RECT 13.010 2.020 13.530 2.180 ;
+      RECT 15.280 2.020 16.165 2.180 ;
+      RECT 17.950 2.020 18.055 2.340 ;
+      RECT 19.225 2.020 20.495 2.180 ;
+      RECT 4.960 2.180 5.120 2.340 ;
+      RECT 6.490 2.180 6.650 2.340 ;
+      RECT 15.400 2.180 15.560 2.340 ;
+      RECT 4.165 2.205 4.270 3.020 ;
+      RECT 11.830 2.205 12.080 2.340 ;
+      RECT 11.920 2.340 12.080 2.780 ;
+      RECT 5.810 2.360 5.915 2.600 ;
+      RECT 5.915 2.360 6.205 2.680 ;
+      RECT 13.775 2.360 14.065 2.680 ;
+      RECT 16.355 2.360 16.645 2.680 ;
+      RECT 18.905 2.360 19.195 2.680 ;
+      RECT 23.735 2.360 24.025 2.680 ;
+      RECT 0.400 2.400 0.560 2.780 ;
+      RECT 3.940 2.400 4.100 2.780 ;
+      RECT 9.550 2.400 9.710 2.780 ;
+      RECT 19.990 2.400 20.150 2.780 ;
+      RECT 22.030 2.400 22.190 2.780 ;
+      RECT 14.065 2.440 14.080 2.600 ;
+      RECT 2.440 2.660 2.735 3.020 ;
       RECT 0.335 2.780 0.625 3.100 ;
-      RECT 2.375 2.780 2.665 3.100 ;
-      RECT 3.395 2.780 3.685 3.100 ;
-      RECT 5.435 2.780 5.725 3.100 ;
-      RECT 13.085 2.780 13.375 3.100 ;
-      RECT 17.135 2.780 17.425 3.100 ;
-      RECT 19.205 2.780 19.495 3.100 ;
-      RECT 20.225 2.780 20.515 3.100 ;
+      RECT 2.735 2.780 3.025 3.100 ;
+      RECT 3.875 2.780 4.100 3.100 ;
+      RECT 8.465 2.780 8.755 3.100 ;
+      RECT 9.455 2.780 9.745 3.100 ;
+      RECT 10.405 2.780 10.695 3.100 ;
+      RECT 11.855 2.780 12.145 3.100 ;
+      RECT 19.990 2.780 20.305 3.020 ;
+      RECT 20.945 2.780 21.235 3.100 ;
+      RECT 21.965 2.780 22.255 3.100 ;
+      RECT 20.015 3.020 20.305 3.100 ;
     LAYER Metal2 ;
-      RECT 1.355 0.740 4.875 0.940 ;
-      RECT 5.435 0.740 6.820 0.940 ;
-      RECT 7.055 0.740 10.315 0.940 ;
-      RECT 11.555 0.740 12.100 0.940 ;
-      RECT 15.425 0.740 15.540 2.000 ;
-      RECT 15.540 0.740 15.625 1.360 ;
-      RECT 15.625 0.740 16.945 0.940 ;
-      RECT 6.620 0.940 6.820 1.360 ;
-      RECT 11.900 0.940 12.100 1.360 ;
-      RECT 0.335 1.160 0.625 1.360 ;
-      RECT 1.740 1.160 2.065 1.360 ;
-      RECT 4.160 1.160 6.360 1.360 ;
-      RECT 6.820 1.160 10.460 1.360 ;
-      RECT 10.460 1.160 10.660 2.000 ;
-      RECT 12.100 1.160 14.830 1.360 ;
-      RECT 14.830 1.160 15.030 1.580 ;
-      RECT 15.340 1.160 15.425 2.000 ;
-      RECT 15.935 1.160 16.435 1.360 ;
-      RECT 18.095 1.160 19.750 1.360 ;
-      RECT 20.905 1.160 22.650 1.360 ;
-      RECT 22.650 1.160 22.850 1.580 ;
-      RECT 0.380 1.360 0.580 2.000 ;
-      RECT 1.740 1.360 1.940 1.580 ;
-      RECT 6.160 1.360 6.360 1.780 ;
-      RECT 12.875 1.360 13.075 2.000 ;
-      RECT 15.935 1.360 16.135 2.000 ;
-      RECT 1.400 1.580 1.600 2.420 ;
-      RECT 1.600 1.580 3.025 1.780 ;
-      RECT 4.970 1.580 5.385 1.780 ;
-      RECT 6.360 1.580 8.020 1.780 ;
-      RECT 8.285 1.580 8.485 2.200 ;
-      RECT 8.485 1.580 10.225 1.780 ;
-      RECT 11.385 1.580 12.610 1.780 ;
-      RECT 14.785 1.580 15.075 1.780 ;
-      RECT 21.500 1.580 21.790 1.780 ;
-      RECT 22.650 1.580 23.020 1.780 ;
-      RECT 4.970 1.780 5.170 2.000 ;
-      RECT 21.545 1.780 21.745 2.200 ;
-      RECT 22.820 1.780 23.020 2.000 ;
-      RECT 0.335 2.000 0.625 2.200 ;
-      RECT 3.140 2.000 3.430 2.200 ;
-      RECT 4.205 2.000 4.405 2.420 ;
-      RECT 4.405 2.000 8.285 2.200 ;
-      RECT 9.560 2.000 9.760 3.040 ;
-      RECT 9.760 2.000 10.660 2.200 ;
-      RECT 12.620 2.000 13.075 2.200 ;
-      RECT 13.775 2.000 14.065 2.200 ;
-      RECT 15.260 2.000 15.540 2.200 ;
-      RECT 15.850 2.000 16.135 2.200 ;
-      RECT 16.910 2.000 19.345 2.200 ;
-      RECT 19.715 2.000 21.545 2.200 ;
-      RECT 22.775 2.000 23.065 2.200 ;
-      RECT 3.185 2.200 3.385 2.620 ;
-      RECT 12.620 2.200 12.820 2.620 ;
-      RECT 13.820 2.200 14.020 3.040 ;
-      RECT 15.260 2.200 15.460 3.040 ;
-      RECT 15.850 2.200 16.050 2.420 ;
-      RECT 19.760 2.200 19.960 2.620 ;
-      RECT 1.355 2.420 1.645 2.620 ;
-      RECT 1.910 2.420 2.110 2.840 ;
-      RECT 2.110 2.420 3.185 2.620 ;
-      RECT 4.120 2.420 4.405 2.620 ;
-      RECT 5.945 2.420 7.255 2.620 ;
-      RECT 11.045 2.420 12.620 2.620 ;
-      RECT 15.695 2.420 19.760 2.620 ;
-      RECT 4.120 2.620 4.320 3.040 ;
-      RECT 0.335 2.840 2.110 3.040 ;
-      RECT 2.375 2.840 4.120 3.040 ;
-      RECT 5.435 2.840 9.560 3.040 ;
-      RECT 13.085 2.840 13.820 3.040 ;
-      RECT 15.460 2.840 17.425 3.040 ;
-      RECT 19.205 2.840 20.515 3.040 ;
+      RECT 1.570 0.740 2.065 0.940 ;
+      RECT 2.375 0.740 2.665 0.940 ;
+      RECT 5.235 0.740 8.755 0.940 ;
+      RECT 9.020 0.740 9.220 1.360 ;
+      RECT 9.220 0.740 10.695 0.940 ;
+      RECT 13.510 0.740 14.605 0.940 ;
+      RECT 14.825 0.740 15.410 0.940 ;
+      RECT 17.375 0.740 18.300 0.940 ;
+      RECT 18.905 0.740 20.260 0.940 ;
+      RECT 22.305 0.740 24.025 0.940 ;
+      RECT 1.570 0.940 1.770 2.000 ;
+      RECT 2.420 0.940 2.620 1.160 ;
+      RECT 13.510 0.940 13.710 2.000 ;
+      RECT 15.210 0.940 15.410 1.580 ;
+      RECT 18.100 0.940 18.300 2.000 ;
+      RECT 20.060 0.940 20.260 1.360 ;
+      RECT 0.335 1.160 1.260 1.360 ;
+      RECT 2.300 1.160 2.620 1.360 ;
+      RECT 5.450 1.160 5.650 2.200 ;
+      RECT 5.650 1.160 9.020 1.360 ;
+      RECT 9.485 1.160 10.450 1.360 ;
+      RECT 10.450 1.160 10.650 1.580 ;
+      RECT 11.855 1.160 12.145 1.360 ;
+      RECT 16.355 1.160 16.645 1.360 ;
+      RECT 20.260 1.160 20.735 1.360 ;
+      RECT 20.735 1.160 20.935 1.580 ;
+      RECT 23.225 1.160 23.515 1.360 ;
+      RECT 1.060 1.360 1.260 2.840 ;
+      RECT 2.300 1.360 2.500 1.580 ;
+      RECT 11.900 1.360 12.100 2.000 ;
+      RECT 16.400 1.360 16.600 2.420 ;
+      RECT 23.270 1.360 23.470 1.580 ;
+      RECT 2.255 1.580 2.545 1.780 ;
+      RECT 2.780 1.580 3.315 1.780 ;
+      RECT 6.680 1.580 6.840 1.780 ;
+      RECT 6.840 1.580 6.970 1.780 ;
+      RECT 7.190 1.580 8.755 1.780 ;
+      RECT 10.405 1.580 10.695 1.780 ;
+      RECT 15.165 1.580 15.455 1.780 ;
+      RECT 15.675 1.580 15.965 1.780 ;
+      RECT 18.300 1.580 18.855 1.780 ;
+      RECT 20.015 1.580 20.305 1.780 ;
+      RECT 20.735 1.580 21.235 1.780 ;
+      RECT 21.625 1.580 23.610 1.780 ;
+      RECT 23.610 1.580 23.810 2.420 ;
+      RECT 2.780 1.780 2.980 2.200 ;
+      RECT 6.725 1.780 6.840 2.620 ;
+      RECT 6.840 1.780 6.925 2.200 ;
+      RECT 15.720 1.780 15.920 3.040 ;
+      RECT 20.060 1.780 20.260 2.000 ;
+      RECT 1.525 2.000 2.780 2.200 ;
+      RECT 3.240 2.000 3.825 2.200 ;
+      RECT 4.045 2.000 5.450 2.200 ;
+      RECT 6.640 2.000 6.725 2.620 ;
+      RECT 7.320 2.000 7.520 2.420 ;
+      RECT 7.520 2.000 8.305 2.200 ;
+      RECT 11.855 2.000 12.145 2.200 ;
+      RECT 13.510 2.000 13.795 2.200 ;
+      RECT 18.055 2.000 18.345 2.200 ;
+      RECT 19.970 2.000 20.260 2.200 ;
+      RECT 20.495 2.000 21.745 2.200 ;
+      RECT 22.135 2.000 22.425 2.200 ;
+      RECT 22.715 2.000 23.005 2.200 ;
+      RECT 3.240 2.200 3.780 2.420 ;
+      RECT 13.595 2.200 13.795 2.420 ;
+      RECT 19.970 2.200 20.170 2.420 ;
+      RECT 22.180 2.200 22.380 2.620 ;
+      RECT 22.760 2.200 22.960 3.040 ;
+      RECT 1.910 2.420 5.195 2.620 ;
+      RECT 5.195 2.420 5.395 2.840 ;
+      RECT 5.915 2.420 6.640 2.620 ;
+      RECT 7.100 2.420 7.520 2.620 ;
+      RECT 13.595 2.420 14.065 2.620 ;
+      RECT 16.355 2.420 16.645 2.620 ;
+      RECT 19.580 2.420 19.780 3.040 ;
+      RECT 19.780 2.420 22.180 2.620 ;
+      RECT 23.610 2.420 24.025 2.620 ;
+      RECT 1.910 2.620 2.110 3.040 ;
+      RECT 7.100 2.620 7.300 3.040 ;
+      RECT 16.400 2.620 16.600 2.840 ;
+      RECT 0.335 2.840 1.910 3.040 ;
+      RECT 2.735 2.840 4.165 3.040 ;
+      RECT 5.195 2.840 7.100 3.040 ;
+      RECT 8.465 2.840 10.695 3.040 ;
+      RECT 11.855 2.840 15.720 3.040 ;
+      RECT 16.400 2.840 19.580 3.040 ;
+      RECT 20.015 2.840 21.235 3.040 ;
+      RECT 21.965 2.840 22.760 3.040 ;
   END
 END skr_cntbit_x1
 

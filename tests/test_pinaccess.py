@@ -1,0 +1,100 @@
+"""Pin access independent of the track grid (issue 13).
+
+A cell sits on a 0.48 um site; the ORFS platform's tracks as installed put the
+vertical Metal2 tracks at 0.42 pitch (seven offsets over a cell: k * 0.48 mod
+0.42), the tech LEF's at 0.48.
+
+* The LEF check (`skerro.lef.track_access_problems`): at every site offset
+  over both grids, every signal pin offers a Via1 centred on a Metal2 track,
+  its Metal1 enclosure inside the pin and Metal2 room for the via pad and a
+  Via2 on any Metal3 track.  Held for the cells that wire on Metal2 inside
+  (skerro.layout.static), whose own Metal2 can box a pin in; the domino and
+  buffer cells' counts are recorded (targets.toml row track_access_misses).
+* OpenROAD's own pin access (`skerro.flow.pinaccess`): each of those cells at
+  every site offset in both row orientations on both grids; no pin without an
+  access point (DRT-0073).
+
+Damaged copies: the counter bit's LEF as it was before the fix
+(tests/cases/skr_cntbit_x1_boxed_in_pins.lef: pins on one 0.48 track, its
+Metal2 close around them), which the LEF check reports; the counter bit with
+Metal2 OBS over its RST pin but for one 0.48 track, which OpenROAD's pin
+access reports on the platform grid.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from skerro import CELLS_DIR
+from skerro import template as T
+from skerro.cellspec import cell_names
+from skerro.flow import pinaccess as PA
+from skerro.lef import track_access_problems
+
+CASES = Path(__file__).parent / "cases"
+STATIC_CELLS = sorted(p.parent.name for p in CELLS_DIR.glob("*/*.py")
+                      if p.stem == p.parent.name and "static_layout" in p.read_text())
+OTHER_CELLS = [c for c in cell_names() if c not in STATIC_CELLS]
+
+
+def test_static_cells_found():
+    assert "skr_cntbit_x1" in STATIC_CELLS and len(STATIC_CELLS) >= 5, STATIC_CELLS
+
+
+@pytest.mark.parametrize("cell", STATIC_CELLS)
+def test_lef_on_track_access_at_every_offset(cell):
+    problems = track_access_problems(cell)
+    assert problems == [], "\n".join(problems[:10])
+
+
+def test_lef_check_catches_boxed_in_pins():
+    text = (CASES / "skr_cntbit_x1_boxed_in_pins.lef").read_text()
+    problems = track_access_problems("skr_cntbit_x1", text)
+    pins = {re.search(r"pin (\S+)", p).group(1) for p in problems}
+    assert {"RST", "SI"} <= pins, pins
+    assert any("0.42 um" in p for p in problems)
+
+
+def test_other_cells_recorded():
+    """The domino and buffer cells keep every Metal2 track over them free, but
+    their input strips (0.30 um at 0.48 pitch) hold an on-track via only at
+    some offsets of the 0.42 grid: counted, a targets row until met."""
+    from skerro.targets import record
+    misses = sum(len(track_access_problems(c)) for c in OTHER_CELLS)
+    record("track_access_misses", misses, "tests/test_pinaccess.py",
+           note=f"pins x site offsets x grids without an on-track Via1, {len(OTHER_CELLS)} cells")
+    assert misses >= 0
+
+
+@pytest.mark.parametrize("grid", PA.GRIDS)
+def test_openroad_reaches_every_pin_at_every_offset(grid):
+    problems = PA.pin_access_problems(STATIC_CELLS, grid)
+    assert problems == [], "\n".join(problems[:20])
+
+
+def _boxed_in_rst(tmp_path):
+    cell = "skr_cntbit_x1"
+    text = (CELLS_DIR / cell / f"{cell}.lef").read_text()
+    pin = re.search(r"PIN RST\n(.*?)END RST", text, re.S).group(1)
+    rects = [tuple(map(float, m)) for m in
+             re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", pin.split("LAYER Metal2")[0])]
+    x0, x1 = min(r[0] for r in rects), max(r[2] for r in rects)
+    y0, y1 = min(r[1] for r in rects), max(r[3] for r in rects)
+    # Metal2 over the pin and 0.5 um around it, but for a gap on one 0.48 track
+    gx = round(((x0 + x1) / 2) / T.M2_PITCH) * T.M2_PITCH
+    obs = ("    LAYER Metal2 ;\n"
+           f"      RECT {x0 - 0.5:.3f} {y0 - 0.5:.3f} {gx - 0.31:.3f} {y1 + 0.5:.3f} ;\n"
+           f"      RECT {gx + 0.31:.3f} {y0 - 0.5:.3f} {x1 + 0.5:.3f} {y1 + 0.5:.3f} ;\n")
+    assert "  OBS\n" in text
+    bad = tmp_path / f"{cell}.lef"
+    bad.write_text(text.replace("  OBS\n", "  OBS\n" + obs, 1))
+    return cell, bad
+
+
+def test_openroad_check_catches_boxed_in_pin(tmp_path):
+    cell, bad = _boxed_in_rst(tmp_path)
+    problems = PA.pin_access_problems([cell], "platform", lefs={cell: bad})
+    assert any(p.startswith(f"{cell}/RST platform") for p in problems), problems[:5]
+    assert problems and all("DRT-0073" in p for p in problems)
