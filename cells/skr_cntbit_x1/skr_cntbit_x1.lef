@@ -332,6 +332,70 @@ MACRO skr_cntbit_x1
       RECT 20.945 2.780 21.235 3.100 ;
       RECT 21.965 2.780 22.255 3.100 ;
       RECT 20.015 3.020 20.305 3.100 ;
+    LAYER Via1 ;
+      RECT 1.825 0.745 2.015 0.935 ;
+      RECT 2.425 0.745 2.615 0.935 ;
+      RECT 3.585 0.745 3.775 0.935 ;
+      RECT 5.285 0.745 5.475 0.935 ;
+      RECT 7.105 0.745 7.295 0.935 ;
+      RECT 8.515 0.745 8.705 0.935 ;
+      RECT 10.455 0.745 10.645 0.935 ;
+      RECT 14.365 0.745 14.555 0.935 ;
+      RECT 14.875 0.745 15.065 0.935 ;
+      RECT 17.425 0.745 17.615 0.935 ;
+      RECT 18.955 0.745 19.145 0.935 ;
+      RECT 19.975 0.745 20.165 0.935 ;
+      RECT 22.355 0.745 22.545 0.935 ;
+      RECT 23.785 0.745 23.975 0.935 ;
+      RECT 0.385 1.165 0.575 1.355 ;
+      RECT 5.710 1.165 5.900 1.355 ;
+      RECT 9.535 1.165 9.725 1.355 ;
+      RECT 11.905 1.165 12.095 1.355 ;
+      RECT 16.405 1.165 16.595 1.355 ;
+      RECT 16.915 1.165 17.105 1.355 ;
+      RECT 19.465 1.165 19.655 1.355 ;
+      RECT 23.275 1.165 23.465 1.355 ;
+      RECT 2.305 1.585 2.495 1.775 ;
+      RECT 3.075 1.585 3.265 1.775 ;
+      RECT 4.605 1.585 4.795 1.775 ;
+      RECT 6.730 1.585 6.920 1.775 ;
+      RECT 7.240 1.585 7.430 1.775 ;
+      RECT 8.515 1.585 8.705 1.775 ;
+      RECT 10.455 1.585 10.645 1.775 ;
+      RECT 15.215 1.585 15.405 1.775 ;
+      RECT 15.725 1.585 15.915 1.775 ;
+      RECT 18.615 1.585 18.805 1.775 ;
+      RECT 20.065 1.585 20.255 1.775 ;
+      RECT 20.995 1.585 21.185 1.775 ;
+      RECT 21.675 1.585 21.865 1.775 ;
+      RECT 1.575 2.005 1.765 2.195 ;
+      RECT 3.585 2.005 3.775 2.195 ;
+      RECT 4.095 2.005 4.285 2.195 ;
+      RECT 8.065 2.005 8.255 2.195 ;
+      RECT 10.045 2.005 10.235 2.195 ;
+      RECT 10.945 2.005 11.135 2.195 ;
+      RECT 11.905 2.005 12.095 2.195 ;
+      RECT 17.185 2.005 17.375 2.195 ;
+      RECT 18.105 2.005 18.295 2.195 ;
+      RECT 20.545 2.005 20.735 2.195 ;
+      RECT 21.505 2.005 21.695 2.195 ;
+      RECT 22.185 2.005 22.375 2.195 ;
+      RECT 22.765 2.005 22.955 2.195 ;
+      RECT 5.965 2.425 6.155 2.615 ;
+      RECT 13.825 2.425 14.015 2.615 ;
+      RECT 16.405 2.425 16.595 2.615 ;
+      RECT 18.955 2.425 19.145 2.615 ;
+      RECT 23.785 2.425 23.975 2.615 ;
+      RECT 0.385 2.845 0.575 3.035 ;
+      RECT 2.785 2.845 2.975 3.035 ;
+      RECT 3.925 2.845 4.115 3.035 ;
+      RECT 8.515 2.845 8.705 3.035 ;
+      RECT 9.505 2.845 9.695 3.035 ;
+      RECT 10.455 2.845 10.645 3.035 ;
+      RECT 11.905 2.845 12.095 3.035 ;
+      RECT 20.065 2.845 20.255 3.035 ;
+      RECT 20.995 2.845 21.185 3.035 ;
+      RECT 22.015 2.845 22.205 3.035 ;
     LAYER Metal2 ;
       RECT 1.570 0.740 2.065 0.940 ;
       RECT 2.375 0.740 2.665 0.940 ;

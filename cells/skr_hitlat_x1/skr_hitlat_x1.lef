@@ -88,6 +88,12 @@ MACRO skr_hitlat_x1
       RECT 2.320 2.440 2.610 2.600 ;
       RECT 2.320 2.600 2.480 3.020 ;
       RECT 1.420 2.860 2.320 3.020 ;
+    LAYER Via1 ;
+      RECT 0.895 0.745 1.085 0.935 ;
+      RECT 2.680 1.165 2.870 1.355 ;
+      RECT 3.190 1.585 3.380 1.775 ;
+      RECT 1.405 2.005 1.595 2.195 ;
+      RECT 1.915 2.005 2.105 2.195 ;
     LAYER Metal2 ;
       RECT 0.845 0.740 1.260 0.940 ;
       RECT 1.060 0.940 1.260 2.000 ;

@@ -119,6 +119,17 @@ MACRO skr_mask_x1
       RECT 1.495 1.520 1.785 1.840 ;
       RECT 0.400 2.200 0.560 2.780 ;
       RECT 0.335 2.780 0.625 3.100 ;
+    LAYER Via1 ;
+      RECT 0.385 0.745 0.575 0.935 ;
+      RECT 1.545 0.745 1.735 0.935 ;
+      RECT 3.745 0.745 3.935 0.935 ;
+      RECT 4.685 0.745 4.875 0.935 ;
+      RECT 2.785 1.165 2.975 1.355 ;
+      RECT 1.545 1.585 1.735 1.775 ;
+      RECT 3.265 1.585 3.455 1.775 ;
+      RECT 4.705 1.585 4.895 1.775 ;
+      RECT 3.665 2.425 3.855 2.615 ;
+      RECT 0.385 2.845 0.575 3.035 ;
     LAYER Metal2 ;
       RECT 0.335 0.740 1.260 0.940 ;
       RECT 1.060 0.940 1.260 1.160 ;

@@ -93,6 +93,20 @@ MACRO skr_stretch_x1
       RECT 0.365 2.205 0.595 2.340 ;
       RECT 3.025 2.205 3.255 2.340 ;
       RECT 2.140 2.440 2.550 2.600 ;
+    LAYER Via1 ;
+      RECT 0.385 0.745 0.575 0.935 ;
+      RECT 1.305 0.745 1.495 0.935 ;
+      RECT 1.715 0.745 1.905 0.935 ;
+      RECT 3.045 0.745 3.235 0.935 ;
+      RECT 3.965 0.745 4.155 0.935 ;
+      RECT 4.375 0.745 4.565 0.935 ;
+      RECT 0.865 1.165 1.055 1.355 ;
+      RECT 1.715 1.585 1.905 1.775 ;
+      RECT 2.535 1.585 2.725 1.775 ;
+      RECT 4.375 1.585 4.565 1.775 ;
+      RECT 5.195 1.585 5.385 1.775 ;
+      RECT 0.385 2.005 0.575 2.195 ;
+      RECT 3.045 2.005 3.235 2.195 ;
     LAYER Metal2 ;
       RECT 0.335 0.740 1.955 0.940 ;
       RECT 2.995 0.740 4.615 0.940 ;

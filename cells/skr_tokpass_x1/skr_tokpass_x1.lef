@@ -126,6 +126,21 @@ MACRO skr_tokpass_x1
       RECT 1.420 2.180 1.580 2.340 ;
       RECT 4.895 2.360 5.185 2.680 ;
       RECT 3.465 2.780 3.755 3.100 ;
+    LAYER Via1 ;
+      RECT 1.825 0.745 2.015 0.935 ;
+      RECT 4.435 0.745 4.625 0.935 ;
+      RECT 4.945 0.745 5.135 0.935 ;
+      RECT 0.385 1.165 0.575 1.355 ;
+      RECT 1.065 1.165 1.255 1.355 ;
+      RECT 3.515 1.165 3.705 1.355 ;
+      RECT 1.915 1.585 2.105 1.775 ;
+      RECT 4.225 1.585 4.415 1.775 ;
+      RECT 4.945 1.585 5.135 1.775 ;
+      RECT 5.665 1.585 5.855 1.775 ;
+      RECT 0.385 2.005 0.575 2.195 ;
+      RECT 3.005 2.005 3.195 2.195 ;
+      RECT 4.945 2.425 5.135 2.615 ;
+      RECT 3.515 2.845 3.705 3.035 ;
     LAYER Metal2 ;
       RECT 1.775 0.740 2.065 0.940 ;
       RECT 4.895 0.740 5.185 0.940 ;
