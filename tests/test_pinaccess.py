@@ -18,8 +18,7 @@ vertical Metal2 tracks at 0.42 pitch (seven offsets over a cell: k * 0.48 mod
 Damaged copies: the counter bit's LEF as it was before the fix
 (tests/cases/skr_cntbit_x1_boxed_in_pins.lef: pins on one 0.48 track, its
 Metal2 close around them), which the LEF check reports; the counter bit with
-Metal2 OBS over its RST pin but for one 0.48 track, which OpenROAD's pin
-access reports on the platform grid.
+Metal2 OBS over its RST pin, which OpenROAD's pin access reports (DRT-0073).
 """
 from __future__ import annotations
 
@@ -29,7 +28,6 @@ from pathlib import Path
 import pytest
 
 from skerro import CELLS_DIR
-from skerro import template as T
 from skerro.cellspec import cell_names
 from skerro.flow import pinaccess as PA
 from skerro.lef import track_access_problems
@@ -94,11 +92,12 @@ def _boxed_in_rst(tmp_path):
              re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", pin.split("LAYER Metal2")[0])]
     x0, x1 = min(r[0] for r in rects), max(r[2] for r in rects)
     y0, y1 = min(r[1] for r in rects), max(r[3] for r in rects)
-    # Metal2 over the pin and 0.5 um around it, but for a gap on one 0.48 track
-    gx = round(((x0 + x1) / 2) / T.M2_PITCH) * T.M2_PITCH
+    # Metal2 over the pin (and its own Metal2) and 0.5 um around it
+    for r in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", pin):
+        x0, y0 = min(x0, float(r[0])), min(y0, float(r[1]))
+        x1, y1 = max(x1, float(r[2])), max(y1, float(r[3]))
     obs = ("    LAYER Metal2 ;\n"
-           f"      RECT {x0 - 0.5:.3f} {y0 - 0.5:.3f} {gx - 0.31:.3f} {y1 + 0.5:.3f} ;\n"
-           f"      RECT {gx + 0.31:.3f} {y0 - 0.5:.3f} {x1 + 0.5:.3f} {y1 + 0.5:.3f} ;\n")
+           f"      RECT {x0 - 0.5:.3f} {y0 - 0.5:.3f} {x1 + 0.5:.3f} {y1 + 0.5:.3f} ;\n")
     assert "  OBS\n" in text
     bad = tmp_path / f"{cell}.lef"
     bad.write_text(text.replace("  OBS\n", "  OBS\n" + obs, 1))
