@@ -7,9 +7,15 @@ the result with the kit's own decks. CI runs two of them (`tests/test_block.py`)
 
 | block | what it is | tracks in CI |
 |---|---|---|
-| `column16` | the client's 16-pixel column from Skerro cells, placed freely at 65 % core utilization | platform |
+| `column16` | the client's 16-pixel column from Skerro cells, placed freely at 65 % core utilization | techlef |
 | `column16_kit` | the same column from kit cells only (the comparison below) | — |
 | `allcells` | every Skerro cell twice among kit cells, placed freely (the every-cell check) | techlef |
+
+Neither block runs on the platform's tracks in CI yet: there the OR16
+domino's input pins find no compatible access pattern at some site offsets
+(DRT-0085, below), so whether column16 routes depends on where the placer
+puts the OR16. Issue 13 item 6 asks for one block on each set-up: not met
+(targets row `block_platform_tracks_clean`).
 
 Two track set-ups, `--tracks`:
 
@@ -94,10 +100,24 @@ Checks (`tests/test_pinaccess.py`), each with a damaged copy:
   Metal2). Damaged: the counter bit's LEF from before the fix
   (`tests/cases/skr_cntbit_x1_boxed_in_pins.lef`) → RST, SI, LD, Q, T.
 
+`skr_cntbit_x1` places its columns 0.05 µm further in than the template's
+edge margin (`edge=0.38`): with the default placement its new route made
+klayout-pex's resistance network cut net RB (880 MΩ across one Metal2
+polygon that LVS and DRC find whole), so `skerro sim` saw a counter that
+never counts; with the patched resistor the same netlist counted, and the
+moved route extracts and simulates right at typ, slow and fast.
+
 Not met yet (targets row `track_access_misses`): the domino cells' A inputs
 and `skr_pclkbuf_x2`'s X (vertical 0.30 µm strips at 0.48 µm pitch: an
 on-track via fits at some offsets of the 0.42 grid only; OpenROAD reaches
-them off the track, and the blocks route clean), and four static pins
+them off the track, but not always together: at some site offsets of the
+0.42 grid OpenROAD finds no compatible combination for the OR16's 17 pins,
+`DRT-0085 Valid access pattern combination not found for hitor_or16`
+(column16 on the platform's tracks after the counter bit's last re-route
+moved the placement; a site of padding around the domino did not help, the
+conflict is inside the cell). The fix belongs in the domino generator
+(inputs drawn as bars, `template.pin_access_bar`), outside this change),
+and four static pins
 (`skr_mask_x1` Q/QN, `skr_tokpass_x1` GNT/TO) whose own Via1 lies in their
 access span: they are reached on their own Metal2 at some offsets only. A
 Via1 keep-out in the span moved those vias but widened the counter bit to
@@ -112,7 +132,18 @@ change's pin bars: the integrator regenerates it). OpenSTA on `6_final.odb`
 with the OpenRCX parasitics ORFS wrote (`6_final.spef`); inputs and outputs
 at 20 % of the 10 ns period; power with every input toggling at 0.1 a cycle.
 
-**column16 on both track set-ups** (the test runs the platform one):
+**column16 on both track set-ups, with the counter bit's previous route**
+(same size and pin rules; its extraction was broken, see above). Those are
+the figures below. With today's route (`edge=0.38`, extraction right):
+
+- on the platform's tracks the placer puts the OR16 where DRT-0085 stops
+  global routing (the domino pins, above);
+- on the tech LEF's tracks the detailed router ends with one Metal2 spacing
+  violation at `px0_bit4` (the net on its T pin against the cell's own
+  Metal2), after 40 iterations (`tests/test_block.py` run of 16 Dec 2026,
+  19:40 UTC): `test_block.py`'s column tests fail until that is fixed in the
+  counter bit (its T pin's own Metal2, which the router may use, lies close
+  to the cell's other Metal2).
 
 | | platform tracks (0.48 / 0.42) | tech LEF tracks (0.42 / 0.48) |
 |---|---|---|
@@ -185,8 +216,10 @@ Read with care:
   fewer ways across them when its Metal2 tracks do not line up with the
   cells'; not measured further.
 
-The allcells block (every cell twice, 30 Skerro instances) routes clean on
-the tech LEF's tracks in CI but not on the platform's: there global routing stops with `DRT-0085 Valid
+The allcells block (every cell twice, 30 Skerro instances, placed freely in a
+core sized for 35 % from the synthesized area: 113.28 × 117.18 µm, 41 % after
+resizing and CTS) routes clean on the tech LEF's tracks in CI (0 violations,
+route stage 277 s, kit DRC 0, LVS match) but not on the platform's: there global routing stops with `DRT-0085 Valid
 access pattern combination not found` for a row of instances beside
 `skr_dor8_ck` and `skr_dor8_sfld`: the domino cells' input strips (0.30 µm
 at 0.48 µm pitch, no room for an on-track via at most offsets of the 0.42
@@ -216,7 +249,7 @@ bars like the static cells'), outside this change.
 
 ## What is checked (tests/test_block.py)
 
-- column16 on the platform's tracks: zero detailed-route violations, no
+- column16 on the tech LEF's tracks: zero detailed-route violations, no
   pin-access message (DRT-0068/0071/0073/0074), every instance of the Verilog
   routed and none FIXED before placement, utilization ≥ 65 %, kit DRC
   (`--no_density`, main and maximal decks) 0, kit LVS match, antenna 0 (kit
