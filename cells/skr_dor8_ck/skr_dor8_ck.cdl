@@ -6,7 +6,7 @@ MMKL2 D X KN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MMKL1 KN CB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MMDP CB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MMDN CB CLK VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
-MMINVP X D VDD VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
+MMINVP X D VDD VDD sg13_lv_pmos w=1.76u l=0.13u ng=2 m=1
 MMINVN X D VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1 m=1
 MMIN0 D A0 VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
 MMIN1 D A1 VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1

@@ -14,13 +14,14 @@ MACRO skr_dor8_ck
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.0585 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.6205 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.130 0.500 0.340 0.760 ;
-        RECT 0.130 0.760 0.290 2.490 ;
-        RECT 0.130 2.490 1.780 2.650 ;
+        RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 2.490 2.290 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
+        RECT 1.285 2.650 1.445 3.040 ;
     END
   END X
   PIN A0
@@ -121,8 +122,8 @@ MACRO skr_dor8_ck
       LAYER Metal1 ;
         RECT 5.295 2.460 5.455 3.560 ;
         RECT 0.775 2.830 0.935 3.560 ;
-        RECT 1.285 2.830 1.445 3.560 ;
-        RECT 3.405 2.830 3.565 3.560 ;
+        RECT 1.795 2.830 1.955 3.560 ;
+        RECT 3.915 2.830 4.075 3.560 ;
         RECT 0.000 3.560 6.720 4.000 ;
     END
   END VDD
@@ -148,13 +149,14 @@ MACRO skr_dor8_ck
       RECT 3.330 0.810 3.490 1.150 ;
       RECT 4.350 0.810 4.510 1.410 ;
       RECT 0.520 1.150 4.350 1.410 ;
-      RECT 0.470 2.120 2.120 2.280 ;
-      RECT 3.070 2.120 6.300 2.280 ;
-      RECT 1.960 2.280 2.120 3.070 ;
+      RECT 0.470 2.120 2.470 2.280 ;
+      RECT 2.470 2.120 2.630 2.490 ;
+      RECT 3.580 2.120 6.300 2.280 ;
       RECT 5.865 2.280 6.025 2.700 ;
-      RECT 2.120 2.490 4.125 2.650 ;
-      RECT 2.470 2.650 2.630 2.700 ;
-      RECT 3.915 2.650 4.075 3.040 ;
+      RECT 2.470 2.490 4.635 2.650 ;
+      RECT 2.470 2.650 2.630 3.070 ;
+      RECT 2.980 2.650 3.140 2.700 ;
+      RECT 4.425 2.650 4.585 3.040 ;
   END
 END skr_dor8_ck
 

@@ -23,7 +23,7 @@ CELL = spec(
         Device("KL1", "p", d="KN", g="CB", s="VDD", w=0.30),
         Device("DP", "p", d="CB", g="CLK", s="VDD", w=0.30),
         Device("DN", "n", d="CB", g="CLK", s="VSS", w=0.15, l=1.0),
-        Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=1),
+        Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=2),
         Device("INVN", "n", d="X", g="D", s="VSS", w=0.58),
     ] + inputs(FANIN, 0.96, "D", "VSS"),
     k_paths={"evaluation window (KS)": [["KS"]], "after the delay (KS + KL1-KL2)": [["KS"], ["KL1", "KL2"]]},

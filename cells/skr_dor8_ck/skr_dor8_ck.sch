@@ -158,8 +158,8 @@ C {lab_pin.sym} 1460 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 30 0 1 {name=l28 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MINVP
 l=0.13u
-w=0.88u
-ng=1
+w=1.76u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -14,15 +14,15 @@ MACRO skr_dor8_df
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.2254 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.6205 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9549 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.130 0.500 0.180 2.650 ;
-        RECT 0.180 0.500 0.340 0.760 ;
-        RECT 0.180 0.760 0.290 3.040 ;
+        RECT 0.130 0.500 0.340 0.760 ;
+        RECT 0.130 0.760 0.290 2.650 ;
         RECT 0.290 1.590 1.195 1.900 ;
-        RECT 0.290 2.490 0.340 3.040 ;
-        RECT 0.340 2.490 6.000 2.650 ;
+        RECT 0.290 2.490 6.000 2.650 ;
+        RECT 0.180 2.650 0.340 3.040 ;
+        RECT 1.285 2.650 1.445 3.040 ;
     END
   END X
   PIN A0
@@ -122,6 +122,7 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 0.775 2.830 0.935 3.560 ;
+        RECT 1.795 2.830 1.955 3.560 ;
         RECT 5.070 2.830 5.230 3.560 ;
         RECT 7.530 2.830 7.690 3.560 ;
         RECT 0.000 3.560 8.160 4.000 ;

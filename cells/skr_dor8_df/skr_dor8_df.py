@@ -21,7 +21,7 @@ CELL = spec(
     devices=[
         Device("PRE", "p", d="D", g="CLK", s="VDD", w=0.88, nf=1),
         Device("KEEP", "p", d="D", g="X", s="VDD", w=0.15, l=1.0),
-        Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=1),
+        Device("INVP", "p", d="X", g="D", s="VDD", w=0.88, nf=3),
         Device("INVN", "n", d="X", g="D", s="VSS", w=0.58),
         Device("DIO", "n", d="F", g="F", s="VSS", w=0.30),
         Device("MIR", "n", d="D", g="F", s="VSS", w=0.58, nf=2),

@@ -106,8 +106,8 @@ C {lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MINVP
 l=0.13u
-w=0.88u
-ng=1
+w=2.64u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

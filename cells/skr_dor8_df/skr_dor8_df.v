@@ -56,15 +56,15 @@ module skr_dor8_df (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (2.0203, 2.0203);
-        (A1 => X) = (2.0206, 2.0206);
-        (A2 => X) = (2.0204, 2.0204);
-        (A3 => X) = (2.0203, 2.0203);
-        (A4 => X) = (2.0203, 2.0203);
-        (A5 => X) = (2.0203, 2.0203);
-        (A6 => X) = (2.0204, 2.0204);
-        (A7 => X) = (2.0202, 2.0202);
-        (CLK => X) = (0.4391, 0.4391);
+        (A0 => X) = (1.2003, 1.2003);
+        (A1 => X) = (1.2004, 1.2004);
+        (A2 => X) = (1.2002, 1.2002);
+        (A3 => X) = (1.2002, 1.2002);
+        (A4 => X) = (1.2001, 1.2001);
+        (A5 => X) = (1.2002, 1.2002);
+        (A6 => X) = (1.2002, 1.2002);
+        (A7 => X) = (1.2000, 1.2000);
+        (CLK => X) = (0.4697, 0.4697);
         $hold(posedge CLK, posedge A0, 0.0000, notifier);
         $hold(posedge CLK, negedge A0, 0.0000, notifier);
         $setup(posedge A0, negedge CLK, 0.0000, notifier);
@@ -97,8 +97,8 @@ module skr_dor8_df (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
         $hold(posedge CLK, negedge A7, 0.0000, notifier);
         $setup(posedge A7, negedge CLK, 0.0000, notifier);
         $setup(negedge A7, negedge CLK, 0.0000, notifier);
-        $width(posedge CLK, 0.6834, 0, notifier);
-        $width(negedge CLK, 0.0716, 0, notifier);
+        $width(posedge CLK, 0.5819, 0, notifier);
+        $width(negedge CLK, 0.0919, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -100,7 +100,7 @@ sizes on extracted layouts; what changed, and why:
   refuses one). PRE is therefore sized down again in those five cells, to
   a size whose tables stay positive at every corner: one 0.88 µm finger in
   `sfld` OR8 and `ck` (two gave −0.08 / −0.12 ns), `df` OR8 (three gave
-  −0.14 ns; two not tried) and `df` OR16, whose INVN is back to one 0.58 µm
+  −0.14 ns, two −0.11 ns) and `df` OR16, whose INVN is back to one 0.58 µm
   finger (with two INVN fingers three PRE fingers gave −0.05 ns, with one
   −0.03 ns; two PRE fingers lost D in the slow corner's evaluate leakage
   state); two in `sfld` OR16 (four gave −0.17 ns; three not tried). Their precharge misses the 120 ps
@@ -161,8 +161,8 @@ Measured at typ (extracted netlists, inputs through sg13g2_buf_1, 10 fF on X; `p
 |---|---|---|---|---|---|---|---|
 | `skr_dor8_sfld` | 80 | 157 | – | 46.6 | 0.0 | 5.28 × 3.78 = 20.0 | 4 / 5 |
 | `skr_dor8_ftd` | 105 | 115 | 138 | 50.9 | 0.0 | 8.16 × 3.78 = 30.8 | 3 / 3 |
-| `skr_dor8_ck` | 114 | 140 | – | 47.9 | 3.5 | 6.72 × 3.78 = 25.4 | 2 / 3 |
-| `skr_dor8_df` | 777 | 155 | – | 49.9 | 0.0 | 8.16 × 3.78 = 30.8 | 4 / 6 |
+| `skr_dor8_ck` | 93 | 154 | – | 50.7 | 3.4 | 6.72 × 3.78 = 25.4 | 3 / 4 |
+| `skr_dor8_df` | 583 | 179 | – | 57.1 | 0.0 | 8.16 × 3.78 = 30.8 | 5 / 6 |
 | `skr_dor8_lck` | 774 | 488 | 640 | 125.5 | 0.1 | 12.96 × 3.78 = 49.0 | 12 / 13 |
 | `ref_or8` | 184 | – | – | 53.6 | – | 10.08 × 3.78 = 38.1 | – |
 | `skr_dor16_sfld` | 100 | 139 | – | 57.9 | 0.0 | 9.60 × 3.78 = 36.3 | 3 / 5 |

@@ -71,19 +71,19 @@ cores (`taskset -c 2,3,4`, `SKERRO_JOBS=3`).
 | `skr_dor16_sfld` | `IN=0.3` | 36.29 | 0.132 | 183 | 113.2 | 48.91 | 49.96 / 49.58 | 0.767 / 0.414 | 0.67 / 0.383 | 794 / 450 | 6.4 | -0 |
 | `skr_dor16_sfld` | `IN=0.15` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
 | `skr_dor16_sfld` | `IN=0.15,KEEP=0.51` | layout: no room for a contact in strip VSS at x=0.86 |||||||||||
-| `skr_dor8_ck` | `base` | 25.4 | 0.082 | 114.4 | 140.4 | 47.9 | 45.8 / 45.6 | 0.602 / 0.395 | 0.583 / 0.386 | 691 / 451 | 3.5 | -0 |
-| `skr_dor8_ck` | `PRE=0.88` | 25.4 | 0.082 | 114.4 | 140.4 | 47.9 | 45.8 / 45.6 | 0.602 / 0.395 | 0.583 / 0.386 | 691 / 451 | 3.5 | -0 |
-| `skr_dor8_ck` | `KS=0.3` | 25.4 | 0.123 | 119 | 142 | 50.04 | 48.06 / 47.92 | 0.63 / 0.408 | 0.614 / 0.398 | 728 / 469 | 3.5 | -0 |
-| `skr_dor8_ck` | `KL1=0.5,KL2=0.5` | 25.4 | 0.110 | 120.8 | 142.3 | 51.48 | 47.55 / 47.39 | 0.62 / 0.405 | 0.611 / 0.398 | 731 / 470 | 3.9 | -0 |
-| `skr_dor8_ck` | `DN=0.15l0.5` | 23.59 | 0.082 | 114.4 | 138.1 | 47.37 | 45.61 / 45.21 | 0.614 / 0.402 | 0.583 / 0.386 | 691 / 451 | 3.6 | -0 |
-| `skr_dor8_ck` | `DN=0.15l2.0` | 29.03 | 0.082 | 114.4 | 144 | 48.82 | 46.29 / 46.79 | 0.577 / 0.383 | 0.564 / 0.377 | 691 / 451 | 3.1 | -0 |
-| `skr_dor8_df` | `base` | 30.84 | 0.022 | 777.4 | 154.8 | 49.91 | 29.57 / 49.1 | 0.995 / 0.861 | 0.68 / 0.58 | 772 / 677 | 5.8 | -0 |
-| `skr_dor8_df` | `PRE=0.88x4` | 36.29 | 0.022 | 844.8 | 102.2 | 53.72 | 32.17 / 54.1 | – / 0.93 | 0.686 / 0.586 | 772 / 677 | 5.9 | -0 |
-| `skr_dor8_df` | `DIO=0.58` | 30.84 | 0.014 | 770.7 | 154.8 | 49.83 | 29.2 / 48.99 | 0.989 / 0.858 | 0.692 / 0.592 | 789 / 692 | 5.8 | -0 |
-| `skr_dor8_df` | `MIR=0.58x4` | 32.66 | 0.022 | 603.6 | 161.3 | 49.79 | 38.13 / 49.55 | 0.898 / 0.777 | 0.627 / 0.536 | 696 / 603 | 5.8 | -0 |
-| `skr_dor8_df` | `INVN=0.4` | 30.84 | 0.022 | 744.6 | 176.8 | 48.25 | 28.69 / 47.61 | 0.973 / 0.852 | 0.67 / 0.577 | 762 / 668 | 6.4 | -0 |
-| `skr_dor8_df` | `KEEP=0.3l1.0` | 30.84 | 0.045 | 966.7 | 158.9 | 57.47 | 31.71 / 54.51 | – / 0.908 | 0.745 / 0.648 | 864 / 764 | 7 | -0 |
-| `skr_dor8_df` | `KEEP=0.15l2.0` | 30.84 | 0.011 | 777.9 | 157.1 | 50.62 | 29.98 / 50.59 | – / 0.873 | 0.639 / 0.539 | 690 / 597 | 6.8 | -0 |
+| `skr_dor8_ck` | `base` | 25.4 | 0.082 | 92.8 | 154.5 | 50.73 | 49.2 / 49.02 | 0.595 / 0.389 | 0.577 / 0.38 | 680 / 444 | 3.9 | -0 |
+| `skr_dor8_ck` | `PRE=0.88` | 25.4 | 0.082 | 92.8 | 154.5 | 50.73 | 49.2 / 49.02 | 0.595 / 0.389 | 0.577 / 0.38 | 680 / 444 | 3.9 | -0 |
+| `skr_dor8_ck` | `KS=0.3` | 25.4 | 0.123 | 96.3 | 155.9 | 52.54 | 51.09 / 50.95 | 0.623 / 0.402 | 0.605 / 0.395 | 716 / 462 | 3.8 | -0 |
+| `skr_dor8_ck` | `KL1=0.5,KL2=0.5` | 25.4 | 0.110 | 97.7 | 156.3 | 53.81 | 50.87 / 50.74 | 0.614 / 0.398 | 0.605 / 0.395 | 719 / 463 | 4.3 | -0 |
+| `skr_dor8_ck` | `DN=0.15l0.5` | 23.59 | 0.082 | 92.8 | 152.2 | 50.23 | 48.76 / 48.31 | 0.605 / 0.395 | 0.577 / 0.38 | 680 / 444 | 4.1 | -0 |
+| `skr_dor8_ck` | `DN=0.15l2.0` | 29.03 | 0.082 | 92.8 | 158 | 51.64 | 49.72 / 50.32 | 0.57 / 0.377 | 0.558 / 0.373 | 680 / 444 | 3.4 | -0 |
+| `skr_dor8_df` | `base` | 30.84 | 0.022 | 582.7 | 179.3 | 57.05 | 50.98 / 56.66 | 0.958 / 0.827 | 0.664 / 0.57 | 747 / 653 | 6.3 | -0 |
+| `skr_dor8_df` | `PRE=0.88x4` | 36.29 | 0.022 | 642.7 | 114.6 | 61.4 | 47.06 / 62.19 | 0.948 / 0.845 | 0.67 / 0.577 | 747 / 653 | 6.8 | -0 |
+| `skr_dor8_df` | `DIO=0.58` | 30.84 | 0.014 | 594.5 | 179.3 | 57.23 | 50.94 / 56.71 | 0.973 / 0.833 | 0.68 / 0.583 | 766 / 669 | 6.3 | -0 |
+| `skr_dor8_df` | `MIR=0.58x4` | 32.66 | 0.022 | 437.5 | 185.8 | 56.65 | 55.93 / 56.99 | 0.864 / 0.733 | 0.614 / 0.527 | 673 / 581 | 6.3 | -0 |
+| `skr_dor8_df` | `INVN=0.4` | 30.84 | 0.022 | 562.2 | 204.4 | 55.16 | 50.63 / 54.92 | 0.93 / 0.798 | 0.658 / 0.567 | 739 / 645 | 6.9 | -0 |
+| `skr_dor8_df` | `KEEP=0.3l1.0` | 30.84 | 0.045 | 698.1 | 183.4 | 63.37 | 48.52 / 61.47 | – / 0.908 | 0.727 / 0.636 | 836 / 738 | 7.2 | -0 |
+| `skr_dor8_df` | `KEEP=0.15l2.0` | 30.84 | 0.011 | 583.4 | 181.7 | 58.21 | 51.48 / 58.41 | 0.964 / 0.842 | 0.63 / 0.536 | 667 / 575 | 7.1 | -0 |
 | `skr_dor8_ftd` | `base` | 30.84 | 0.062 | 105.5 | 114.9 | 50.92 | 53.99 / 53.47 | 0.586 / 0.395 | 0.517 / 0.355 | 611 / 416 | 3.4 | 0 |
 | `skr_dor8_ftd` | `PRE=0.88x3` | 29.03 | 0.062 | 102.2 | 122.1 | 49.59 | 51.87 / 51.46 | 0.58 / 0.392 | 0.517 / 0.355 | 611 / 416 | 3.7 | 0 |
 | `skr_dor8_ftd` | `FOOT=0.96x1` | 30.84 | 0.082 | 126.4 | 110.8 | 51.54 | 54.3 / 53.97 | 0.614 / 0.417 | 0.533 / 0.37 | 626 / 431 | 3.9 | 0 |
@@ -127,8 +127,8 @@ A_n), the first paper's eq. (11), with ANI_n of A0 alone.
 |---|---|---|---|---|---|---|---|---|
 | `skr_dor8_sfld` | 79.9 (1.00) | sfld between INVP=0.88x4 and base | 0.55 / 0.37 (1.00 / 1.00) | 47.2 (1.00) | 46.8 (1.00) | 20.0 (1.00) | 1.00 | 1 (reference) |
 | `skr_dor8_ftd` | 105.5 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.59 / 0.40 (0.93 / 0.97) | 54.0 (1.21) | 53.5 (1.21) | 30.8 (1.55) | 0.50 | – |
-| `skr_dor8_ck` | 114.4 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.60 / 0.40 (0.93 / 0.95) | 45.8 (1.03) | 45.6 (1.04) | 25.4 (1.27) | 0.71 | – |
-| `skr_dor8_df` | 777.4 (5.21) | slowest sfld point (IN=0.3, 149.2 ps) | 0.99 / 0.86 (1.36 / 1.89) | 29.6 † (0.69) | 49.1 (1.15) | 30.8 (1.55) | 0.05 | – |
+| `skr_dor8_ck` | 92.8 (1.00) | sfld between IN=0.7 and IN=0.3 | 0.59 / 0.39 (1.00 / 0.99) | 49.2 (1.09) | 49.0 (1.10) | 25.4 (1.27) | 0.72 | – |
+| `skr_dor8_df` | 582.7 (3.91) | slowest sfld point (IN=0.3, 149.2 ps) | 0.96 / 0.83 (1.31 / 1.82) | 51.0 (1.18) | 56.7 (1.33) | 30.8 (1.55) | 0.05 | – |
 | `skr_dor8_lck` | 774.3 (5.19) | slowest sfld point (IN=0.3, 149.2 ps) | 0.96 / 0.80 (1.31 / 1.75) | 45.0 (1.05) | 136.6 (3.20) | 49.0 (2.45) | 0.02 | Table 1 ANI_n 1.53; Table 2 P_n 0.94; Table 3 (fan-in 32) A_n 1.19, GPC 1.55 |
 | `skr_dor16_sfld` | 99.8 (1.00) | sfld between INVP=0.88x4 and base | 0.58 / 0.34 (1.00 / 1.00) | 59.2 (1.00) | 58.6 (1.00) | 36.3 (1.00) | 1.00 | 1 (reference) |
 | `skr_dor16_df` | 539.8 (2.95) | slowest sfld point (IN=0.3, 183 ps) | 0.93 / 0.73 (1.21 / 1.76) | 60.4 (1.21) | 69.9 (1.41) | 47.2 (1.30) | 0.09 | – |
@@ -139,8 +139,8 @@ A_n), the first paper's eq. (11), with ANI_n of A0 alone.
 Directions of the papers' claimed gains, at equal delay where the sweep reaches it:
 
 - `skr_dor8_ftd`, at equal delay: ANI 0.93x sfld (no claim in the papers; its foot lets inputs be high in precharge); GPC 0.50.
-- `skr_dor8_ck`, at equal delay: ANI 0.93x sfld (second paper, 2.1: the conditional keeper raises noise tolerance at little delay): REFUTED; GPC 0.71.
-- `skr_dor8_df`, at 5.21x sfld's delay (sfld reaches no slower point): ANI 1.36x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.05.
+- `skr_dor8_ck`, at equal delay: ANI 1.00x sfld (second paper, 2.1: the conditional keeper raises noise tolerance at little delay): REFUTED; GPC 0.72.
+- `skr_dor8_df`, at 3.91x sfld's delay (sfld reaches no slower point): ANI 1.31x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.05.
 - `skr_dor8_lck` (OLDA), at 5.19x sfld's delay (sfld reaches no slower point): ANI 1.31x sfld (paper 1.53x): not decided at equal delay (holds against sfld's slowest point); power 1.05x (paper 0.94x, lower): not decided at equal delay (fails against sfld's slowest point); GPC 0.02 (paper, fan-in 32: 1.55, above 1): REFUTED (at equal delay it would be at most ANI_n / (P_n x A_n) = 0.51).
 - `skr_dor16_df`, at 2.95x sfld's delay (sfld reaches no slower point): ANI 1.21x sfld (second paper, 2.4: the diode foot raises noise tolerance): not decided at equal delay (holds against sfld's slowest point); GPC 0.09.
 - `skr_dor16_lck` (OLDA), at 4.43x sfld's delay (sfld reaches no slower point): ANI 1.27x sfld (paper 1.64x): not decided at equal delay (holds against sfld's slowest point); power: not comparable at 1 GHz (the cell does not evaluate within 0.5 ns; at the column clock 3.03x sfld: not decided at equal delay (fails against sfld's slowest point)); GPC 0.04 (paper, fan-in 32: 1.55, above 1): not decided (no output event at 1 GHz, so no power figure there).

@@ -28,14 +28,14 @@ Area 6.72 x 3.78 um = 25.40 um^2 (14 sites of the kit's CoreSite).
 |---|---|---|
 | X | output | - |
 | A0 | input | 2.17 / 2.07 / 2.29 |
-| A1 | input | 2.18 / 2.07 / 2.30 |
-| A2 | input | 2.17 / 2.06 / 2.28 |
-| A3 | input | 2.16 / 2.05 / 2.27 |
-| A4 | input | 2.18 / 2.08 / 2.30 |
-| A5 | input | 2.18 / 2.07 / 2.29 |
+| A1 | input | 2.19 / 2.08 / 2.30 |
+| A2 | input | 2.17 / 2.07 / 2.29 |
+| A3 | input | 2.17 / 2.06 / 2.28 |
+| A4 | input | 2.17 / 2.06 / 2.29 |
+| A5 | input | 2.18 / 2.07 / 2.30 |
 | A6 | input | 2.18 / 2.07 / 2.29 |
 | A7 | input | 2.09 / 1.98 / 2.21 |
-| CLK | input | 4.51 / 4.25 / 4.81 |
+| CLK | input | 4.45 / 4.19 / 4.75 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -57,15 +57,15 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 69 (24) / 454 (352) / 2057 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A1 -> X rise | 69 (24) / 454 (352) / 2057 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A2 -> X rise | 69 (24) / 454 (352) / 2057 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A3 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2822 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A4 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A5 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A6 -> X rise | 69 (25) / 454 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| A7 -> X rise | 69 (25) / 453 (352) / 2056 (1566) | 108 (38) / 637 (540) / 2821 (2402) | 48 (17) / 325 (228) / 1479 (1019) |
-| CLK -> X fall | 96 (27) / 414 (269) / 1278 (1181) | 151 (44) / 615 (445) / 2159 (1964) | 63 (18) / 282 (185) / 666 (806) |
+| A0 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1952 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A1 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A2 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A3 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A4 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A5 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A6 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| A7 -> X rise | 64 (19) / 332 (182) / 1485 (795) | 100 (30) / 450 (279) / 1951 (1215) | 44 (13) / 248 (119) / 1101 (521) |
+| CLK -> X fall | 110 (32) / 433 (273) / 1334 (1185) | 172 (52) / 641 (453) / 2224 (1971) | 72 (21) / 298 (187) / 716 (809) |
 
 ## Constraints
 
@@ -105,8 +105,8 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 | hold_rising A7 fall vs CLK | 0 | 0 | 0 |
 | setup_falling A7 rise vs CLK | 0 | 0 | 0 |
 | setup_falling A7 fall vs CLK | 0 | 0 | 0 |
-| min_pulse_width_high CLK | 60 | 95 | 45 |
-| min_pulse_width_low CLK | 60 | 86 | 45 |
+| min_pulse_width_high CLK | 60 | 90 | 45 |
+| min_pulse_width_low CLK | 69 | 100 | 50 |
 
 ## Energy and leakage
 
@@ -114,26 +114,26 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 10.21 / 29.44 / 117.96 | 8.15 / 19.28 / 70.95 | 12.36 / 42.07 / 179.25 |
-| A1 -> X rise | 10.23 / 29.48 / 117.99 | 8.16 / 19.31 / 70.98 | 12.38 / 42.11 / 179.29 |
-| A2 -> X rise | 10.22 / 29.47 / 117.99 | 8.16 / 19.31 / 70.98 | 12.38 / 42.11 / 179.28 |
-| A3 -> X rise | 10.23 / 29.48 / 118.00 | 8.16 / 19.31 / 70.99 | 12.38 / 42.12 / 179.29 |
-| A4 -> X rise | 10.23 / 29.49 / 118.01 | 8.16 / 19.32 / 71.00 | 12.39 / 42.13 / 179.31 |
-| A5 -> X rise | 10.23 / 29.49 / 118.01 | 8.16 / 19.32 / 70.99 | 12.39 / 42.13 / 179.31 |
-| A6 -> X rise | 10.22 / 29.49 / 118.01 | 8.15 / 19.32 / 70.99 | 12.38 / 42.13 / 179.30 |
-| A7 -> X rise | 10.23 / 29.51 / 118.03 | 8.16 / 19.34 / 71.01 | 12.39 / 42.15 / 179.33 |
-| CLK -> X fall | 21.51 / 21.81 / 24.49 | 17.37 / 17.57 / 18.47 | 26.26 / 27.17 / 35.39 |
-| A0 fall, no output change | 0.31 / 0.19 / 0.15 | 0.26 / 0.16 / 0.13 | 0.38 / 0.22 / 0.17 |
-| A1 fall, no output change | 0.30 / 0.18 / 0.14 | 0.23 / 0.14 / 0.11 | 0.34 / 0.19 / 0.15 |
-| A2 fall, no output change | 0.30 / 0.18 / 0.14 | 0.23 / 0.14 / 0.11 | 0.35 / 0.19 / 0.15 |
-| A3 fall, no output change | 0.30 / 0.18 / 0.14 | 0.23 / 0.14 / 0.11 | 0.34 / 0.19 / 0.15 |
-| A4 fall, no output change | 0.28 / 0.16 / 0.13 | 0.22 / 0.13 / 0.10 | 0.32 / 0.17 / 0.13 |
-| A5 fall, no output change | 0.29 / 0.17 / 0.13 | 0.22 / 0.13 / 0.10 | 0.33 / 0.18 / 0.14 |
-| A6 fall, no output change | 0.29 / 0.17 / 0.14 | 0.23 / 0.14 / 0.11 | 0.33 / 0.18 / 0.14 |
-| A7 fall, no output change | 0.28 / 0.17 / 0.14 | 0.22 / 0.14 / 0.11 | 0.32 / 0.18 / 0.14 |
-| CLK rise, no output change | -1.63 / -1.51 / 0.84 | -1.20 / -1.22 / -0.38 | -2.14 / -1.51 / 6.08 |
-| CLK fall, no output change | 5.03 / 4.70 / 7.04 | 3.90 / 3.65 / 4.32 | 6.35 / 6.46 / 14.17 |
-| leakage (nW) | 0.260 | 1.601 | 0.226 |
+| A0 -> X rise | 12.26 / 26.02 / 92.97 | 9.78 / 17.41 / 55.20 | 14.97 / 37.28 / 144.31 |
+| A1 -> X rise | 12.26 / 26.05 / 92.99 | 9.78 / 17.43 / 55.22 | 14.98 / 37.30 / 144.34 |
+| A2 -> X rise | 12.27 / 26.05 / 93.00 | 9.78 / 17.43 / 55.22 | 14.99 / 37.31 / 144.34 |
+| A3 -> X rise | 12.26 / 26.05 / 93.00 | 9.78 / 17.43 / 55.23 | 14.98 / 37.31 / 144.34 |
+| A4 -> X rise | 12.27 / 26.06 / 93.01 | 9.79 / 17.44 / 55.23 | 14.99 / 37.32 / 144.35 |
+| A5 -> X rise | 12.27 / 26.07 / 93.02 | 9.78 / 17.44 / 55.24 | 15.00 / 37.33 / 144.37 |
+| A6 -> X rise | 12.27 / 26.07 / 93.02 | 9.78 / 17.44 / 55.24 | 14.99 / 37.33 / 144.37 |
+| A7 -> X rise | 12.27 / 26.09 / 93.04 | 9.78 / 17.46 / 55.26 | 15.00 / 37.35 / 144.39 |
+| CLK -> X fall | 22.84 / 23.38 / 25.97 | 18.47 / 18.92 / 19.72 | 27.88 / 29.05 / 37.28 |
+| A0 fall, no output change | 0.41 / 0.24 / 0.19 | 0.33 / 0.20 / 0.16 | 0.49 / 0.26 / 0.20 |
+| A1 fall, no output change | 0.41 / 0.24 / 0.19 | 0.31 / 0.19 / 0.14 | 0.49 / 0.27 / 0.21 |
+| A2 fall, no output change | 0.41 / 0.24 / 0.19 | 0.31 / 0.19 / 0.14 | 0.49 / 0.27 / 0.21 |
+| A3 fall, no output change | 0.41 / 0.24 / 0.19 | 0.31 / 0.19 / 0.15 | 0.49 / 0.27 / 0.21 |
+| A4 fall, no output change | 0.40 / 0.24 / 0.19 | 0.31 / 0.19 / 0.14 | 0.48 / 0.27 / 0.21 |
+| A5 fall, no output change | 0.38 / 0.23 / 0.17 | 0.29 / 0.17 / 0.13 | 0.46 / 0.25 / 0.19 |
+| A6 fall, no output change | 0.39 / 0.23 / 0.18 | 0.30 / 0.18 / 0.14 | 0.47 / 0.25 / 0.20 |
+| A7 fall, no output change | 0.38 / 0.23 / 0.18 | 0.29 / 0.17 / 0.13 | 0.45 / 0.25 / 0.20 |
+| CLK rise, no output change | -1.61 / -1.50 / 0.87 | -1.16 / -1.19 / -0.35 | -2.10 / -1.46 / 6.15 |
+| CLK fall, no output change | 4.93 / 4.59 / 6.94 | 3.81 / 3.55 / 4.24 | 6.21 / 6.33 / 14.05 |
+| leakage (nW) | 0.295 | 1.849 | 0.261 |
 
 ## Domino figures
 
@@ -151,21 +151,21 @@ The cell's `skerro sim skr_dor8_ck` run at typ on the extracted netlist (inputs 
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): after the delay (KS + KL1-KL2) 0.0822, evaluation window (KS) 0.0411
-- ANI at 1 V, clock period 1 ns: 0.67 (A0 alone), 0.45 (all inputs); 1.06 / 1.05 of the sfld cell
-- ANI at 1.2 V, clock period 1 ns: 0.60 (A0 alone), 0.40 (all inputs); 1.09 / 1.08 of the sfld cell
-- ANI at 1 V, clock period 10 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.13 / 1.10 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.58 (A0 alone), 0.39 (all inputs); 1.15 / 1.13 of the sfld cell
-- VIL, A0 alone / all inputs (mV): 551 / 388 at 0.8 V, 591 / 408 at 0.9 V, 627 / 424 at 1 V, 660 / 439 at 1.1 V, 690 / 451 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 2 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- ANI at 1 V, clock period 1 ns: 0.66 (A0 alone), 0.45 (all inputs); 1.05 / 1.04 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.39 (all inputs); 1.08 / 1.06 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.63 (A0 alone), 0.43 (all inputs); 1.12 / 1.10 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.58 (A0 alone), 0.38 (all inputs); 1.14 / 1.11 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 546 / 384 at 0.8 V, 586 / 404 at 0.9 V, 621 / 420 at 1 V, 652 / 433 at 1.1 V, 680 / 444 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 3 / 4 mV at tt / ff, margin 116 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
 
 ## Monte Carlo
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 112.4 ps, mean 112.2 ps, σ 2.1 ps, worst 119.6 ps; the derate over nominal that covers 3σ / 4.5σ: 5.3 % / 8.1 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 2.9 / 3.8 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 5.6 (3σ: yes, 4.5σ: yes)
+- A0→X at typ: nominal 92.0 ps, mean 92.3 ps, σ 1.5 ps, worst 96.2 ps; the derate over nominal that covers 3σ / 4.5σ: 5.2 % / 7.7 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.3 / 4.3 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.9 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 
@@ -174,11 +174,11 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor8_ck` | `ref_or8` | ratio |
 |---|---|---|---|
 | area µm² | 25.4 | 38.1 | 0.667 |
-| delay rise ps | 114 | 184 | 0.622 |
-| delay fall ps | 140 | 362 | 0.388 |
-| energy / event fJ (+ clock) | 54.3 | 53.6 | 1.01 |
-| energy / idle cycle fJ (+ clock) | 9.82 | 0.00 | 2.63e+03 |
-| leakage + bias nW | 0.333 | 0.467 | 0.713 |
+| delay rise ps | 93 | 184 | 0.505 |
+| delay fall ps | 154 | 362 | 0.427 |
+| energy / event fJ (+ clock) | 57.0 | 53.6 | 1.06 |
+| energy / idle cycle fJ (+ clock) | 9.65 | 0.00 | 2.58e+03 |
+| leakage + bias nW | 0.378 | 0.467 | 0.81 |
 | C in, worst fF | 2.51 | 3.52 | 0.713 |
 
 ---

@@ -30,12 +30,12 @@ Area 8.16 x 3.78 um = 30.84 um^2 (17 sites of the kit's CoreSite).
 | A0 | input | 2.17 / 2.06 / 2.28 |
 | A1 | input | 2.21 / 2.11 / 2.33 |
 | A2 | input | 2.22 / 2.12 / 2.34 |
-| A3 | input | 2.22 / 2.12 / 2.33 |
+| A3 | input | 2.22 / 2.12 / 2.34 |
 | A4 | input | 2.22 / 2.11 / 2.33 |
 | A5 | input | 2.22 / 2.12 / 2.33 |
 | A6 | input | 2.22 / 2.11 / 2.33 |
 | A7 | input | 2.15 / 2.05 / 2.27 |
-| CLK | input | 1.56 / 1.48 / 1.64 |
+| CLK | input | 1.55 / 1.48 / 1.64 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -57,15 +57,15 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 573 (250) / 2020 (1206) / 7381 (3961) | 1148 (480) / 3735 (2233) / 12539 (7090) | 264 (123) / 1032 (597) / 4047 (1998) |
-| A1 -> X rise | 573 (250) / 2021 (1206) / 7381 (3961) | 1148 (480) / 3736 (2233) / 12540 (7090) | 264 (123) / 1033 (597) / 4048 (1998) |
-| A2 -> X rise | 573 (250) / 2020 (1206) / 7381 (3961) | 1147 (480) / 3735 (2233) / 12540 (7090) | 264 (123) / 1033 (597) / 4048 (1998) |
-| A3 -> X rise | 573 (250) / 2020 (1206) / 7381 (3961) | 1147 (480) / 3735 (2233) / 12540 (7090) | 264 (123) / 1032 (597) / 4048 (1998) |
-| A4 -> X rise | 573 (250) / 2020 (1206) / 7381 (3961) | 1147 (480) / 3735 (2233) / 12540 (7090) | 264 (123) / 1032 (597) / 4048 (1998) |
-| A5 -> X rise | 573 (250) / 2020 (1206) / 7381 (3961) | 1147 (480) / 3735 (2233) / 12540 (7090) | 264 (123) / 1032 (597) / 4048 (1998) |
-| A6 -> X rise | 573 (250) / 2020 (1206) / 7381 (3961) | 1147 (480) / 3735 (2233) / 12540 (7090) | 264 (123) / 1033 (597) / 4048 (1998) |
-| A7 -> X rise | 573 (250) / 2020 (1206) / 7380 (3961) | 1147 (480) / 3735 (2233) / 12539 (7090) | 264 (123) / 1032 (597) / 4047 (1998) |
-| CLK -> X fall | 118 (40) / 439 (281) / 1345 (1194) | 184 (64) / 650 (464) / 2240 (1983) | 78 (28) / 302 (194) / 723 (816) |
+| A0 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A1 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1010 (352) / 2182 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A2 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A3 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A4 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A5 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A6 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
+| A7 -> X rise | 501 (180) / 1200 (581) / 4082 (1652) | 1009 (352) / 2181 (1105) / 6367 (3044) | 226 (86) / 653 (284) / 2556 (824) |
+| CLK -> X fall | 142 (49) / 470 (290) / 1439 (1201) | 221 (78) / 694 (477) / 2346 (1994) | 93 (34) / 329 (198) / 808 (822) |
 
 ## Constraints
 
@@ -105,8 +105,8 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 | hold_rising A7 fall vs CLK | 0 | 0 | 0 |
 | setup_falling A7 rise vs CLK | 0 | 0 | 0 |
 | setup_falling A7 fall vs CLK | 0 | 0 | 0 |
-| min_pulse_width_high CLK | 683 | 1358 | 318 |
-| min_pulse_width_low CLK | 72 | 105 | 50 |
+| min_pulse_width_high CLK | 582 | 1174 | 267 |
+| min_pulse_width_low CLK | 92 | 135 | 63 |
 
 ## Energy and leakage
 
@@ -114,26 +114,26 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 13.00 / 18.27 / 37.71 | 10.58 / 14.79 / 29.05 | 15.46 / 20.90 / 43.16 |
-| A1 -> X rise | 13.00 / 18.27 / 37.72 | 10.58 / 14.79 / 29.06 | 15.46 / 20.91 / 43.19 |
-| A2 -> X rise | 13.00 / 18.27 / 37.73 | 10.58 / 14.80 / 29.06 | 15.46 / 20.91 / 43.19 |
-| A3 -> X rise | 13.00 / 18.27 / 37.73 | 10.58 / 14.80 / 29.06 | 15.46 / 20.91 / 43.19 |
-| A4 -> X rise | 13.00 / 18.27 / 37.73 | 10.58 / 14.80 / 29.07 | 15.46 / 20.91 / 43.19 |
-| A5 -> X rise | 13.00 / 18.27 / 37.73 | 10.58 / 14.80 / 29.06 | 15.46 / 20.91 / 43.19 |
-| A6 -> X rise | 13.00 / 18.27 / 37.73 | 10.58 / 14.80 / 29.06 | 15.46 / 20.91 / 43.19 |
-| A7 -> X rise | 12.99 / 18.27 / 37.72 | 10.58 / 14.79 / 29.06 | 15.45 / 20.91 / 43.19 |
-| CLK -> X fall | 22.86 / 23.58 / 23.74 | 18.41 / 19.02 / 19.17 | 28.01 / 28.82 / 29.13 |
-| A0 fall, no output change | 0.42 / 0.27 / 0.22 | 0.33 / 0.23 / 0.18 | 0.52 / 0.31 / 0.25 |
-| A1 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.17 / 0.12 | 0.43 / 0.21 / 0.16 |
-| A2 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.16 / 0.12 | 0.43 / 0.21 / 0.16 |
-| A3 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.16 / 0.12 | 0.43 / 0.21 / 0.16 |
-| A4 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.16 / 0.12 | 0.43 / 0.21 / 0.16 |
-| A5 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.16 / 0.12 | 0.43 / 0.21 / 0.15 |
-| A6 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.16 / 0.12 | 0.43 / 0.21 / 0.15 |
-| A7 fall, no output change | 0.34 / 0.19 / 0.14 | 0.26 / 0.16 / 0.12 | 0.43 / 0.21 / 0.16 |
-| CLK rise, no output change | -1.43 / -1.74 / -1.91 | -1.08 / -1.29 / -1.42 | -1.89 / -2.30 / -2.48 |
-| CLK fall, no output change | 1.43 / 1.74 / 1.91 | 1.08 / 1.29 / 1.45 | 1.90 / 2.30 / 2.48 |
-| leakage (nW) | 0.259 | 1.434 | 0.250 |
+| A0 -> X rise | 18.66 / 20.19 / 28.72 | 14.99 / 16.16 / 21.79 | 22.76 / 24.32 / 36.62 |
+| A1 -> X rise | 18.65 / 20.19 / 28.72 | 14.98 / 16.16 / 21.80 | 22.75 / 24.31 / 36.63 |
+| A2 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
+| A3 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
+| A4 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
+| A5 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
+| A6 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
+| A7 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.74 / 24.31 / 36.64 |
+| CLK -> X fall | 24.93 / 25.98 / 26.24 | 20.10 / 21.08 / 21.21 | 30.57 / 31.73 / 32.33 |
+| A0 fall, no output change | 0.60 / 0.36 / 0.27 | 0.45 / 0.31 / 0.23 | 0.81 / 0.47 / 0.37 |
+| A1 fall, no output change | 0.53 / 0.29 / 0.20 | 0.40 / 0.26 / 0.17 | 0.72 / 0.37 / 0.28 |
+| A2 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
+| A3 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
+| A4 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
+| A5 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
+| A6 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
+| A7 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.71 / 0.37 / 0.28 |
+| CLK rise, no output change | -1.45 / -1.73 / -1.90 | -1.09 / -1.28 / -1.42 | -1.91 / -2.30 / -2.48 |
+| CLK fall, no output change | 1.45 / 1.74 / 1.91 | 1.10 / 1.29 / 1.45 | 1.91 / 2.30 / 2.48 |
+| leakage (nW) | 0.330 | 1.933 | 0.322 |
 
 ## Domino figures
 
@@ -150,21 +150,21 @@ The cell's `skerro sim skr_dor8_df` run at typ on the extracted netlist (inputs 
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0224
-- ANI at 1 V, clock period 1 ns: >1* (A0 alone), >1* (all inputs); – / – of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.99* (A0 alone), 0.86* (all inputs); 1.80 / 2.34 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1 V, clock period 10 ns: 0.80 (A0 alone), 0.66 (all inputs); 1.43 / 1.71 of the sfld cell
-- ANI at 1.2 V, clock period 10 ns: 0.68 (A0 alone), 0.58 (all inputs); 1.35 / 1.69 of the sfld cell
-- VIL, A0 alone / all inputs (mV): 704 / 611 at 0.8 V, 728 / 634 at 0.9 V, 746 / 652 at 1 V, 760 / 665 at 1.1 V, 772 / 677 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 6 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
-- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0003 µA
+- ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.99* (all inputs); – / 2.31 of the sfld cell (*no output event: the pulse fills the evaluate window)
+- ANI at 1.2 V, clock period 1 ns: 0.96 (A0 alone), 0.83 (all inputs); 1.74 / 2.25 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.79 (A0 alone), 0.66 (all inputs); 1.41 / 1.69 of the sfld cell
+- ANI at 1.2 V, clock period 10 ns: 0.66 (A0 alone), 0.57 (all inputs); 1.32 / 1.67 of the sfld cell
+- VIL, A0 alone / all inputs (mV): 690 / 597 at 0.8 V, 711 / 618 at 0.9 V, 727 / 633 at 1 V, 738 / 645 at 1.1 V, 747 / 653 at 1.2 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 5 / 6 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0004 µA
 
 ## Monte Carlo
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 798.4 ps, mean 807.7 ps, σ 69.0 ps, worst 985.1 ps; the derate over nominal that covers 3σ / 4.5σ: 27.1 % / 40.1 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 5.2 / 6.1 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 1.0 (3σ: NO, 4.5σ: NO)
+- A0→X at typ: nominal 602.7 ps, mean 607.9 ps, σ 52.0 ps, worst 764.3 ps; the derate over nominal that covers 3σ / 4.5σ: 26.8 % / 39.7 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 5.5 / 6.5 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.1 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 
@@ -173,11 +173,11 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor8_df` | `ref_or8` | ratio |
 |---|---|---|---|
 | area µm² | 30.8 | 38.1 | 0.809 |
-| delay rise ps | 777 | 184 | 4.23 |
-| delay fall ps | 155 | 362 | 0.428 |
-| energy / event fJ (+ clock) | 52.0 | 53.6 | 0.97 |
-| energy / idle cycle fJ (+ clock) | 2.11 | 0.00 | 564 |
-| leakage + bias nW | 0.341 | 0.467 | 0.73 |
+| delay rise ps | 583 | 184 | 3.17 |
+| delay fall ps | 179 | 362 | 0.495 |
+| energy / event fJ (+ clock) | 59.1 | 53.6 | 1.1 |
+| energy / idle cycle fJ (+ clock) | 2.11 | 0.00 | 565 |
+| leakage + bias nW | 0.432 | 0.467 | 0.925 |
 | C in, worst fF | 2.50 | 3.52 | 0.711 |
 
 ---
