@@ -71,24 +71,15 @@ def without_keeper(name: str, netlist: Path, out: Path) -> Path:
     return out
 
 
-def foot_shorted(name: str, netlist: Path, out: Path) -> Path:
+def device_shorted(name: str, netlist: Path, out: Path, dev: str) -> Path:
+    """A copy of the extracted netlist with device `dev` shorted drain to source:
+    the diode foot DIO of a df cell (F tied to VSS), or lck's M3B (the switch that
+    turns the M1-M3 branch on only while an input is high: the paper's always-on branch)."""
     spec = load(name).CELL
     lines = netlist.read_text().splitlines()
-    (i,) = extracted_lines(spec, lines, spec.device("DIO"))
+    (i,) = extracted_lines(spec, lines, spec.device(dev))
     f = lines[i].split()
-    lines[i] = f"R_dio_shorted {f[1]} {f[3]} 1m"
-    out.write_text("\n".join(lines) + "\n")
-    return out
-
-
-def switch_shorted(name: str, netlist: Path, out: Path) -> Path:
-    """lck with M3B (the switch that turns the M1-M3 branch on only while an
-    input is high) shorted drain to source: the paper's always-on branch."""
-    spec = load(name).CELL
-    lines = netlist.read_text().splitlines()
-    (i,) = extracted_lines(spec, lines, spec.device("M3B"))
-    f = lines[i].split()
-    lines[i] = f"R_m3b_shorted {f[1]} {f[3]} 1m"
+    lines[i] = f"R_{dev.lower()}_shorted {f[1]} {f[3]} 1m"
     out.write_text("\n".join(lines) + "\n")
     return out
 
@@ -113,13 +104,13 @@ def measured(tmp_path_factory):
             n, nets[n], d / f"{n}_nokeep.spice"))
         todo[("ani", n)] = lambda n=n: ani_point(n)
     lck8 = "skr_dor8_lck"
-    todo[("typ_m3b_shorted", lck8)] = lambda: M.hold(lck8, "mos_tt", d / "m3b_shorted", 1.2, 25.0, switch_shorted(
-        lck8, nets[lck8], d / "lck_m3b_shorted.spice"))
+    todo[("typ_m3b_shorted", lck8)] = lambda: M.hold(lck8, "mos_tt", d / "m3b_shorted", 1.2, 25.0, device_shorted(
+        lck8, nets[lck8], d / "lck_m3b_shorted.spice", "M3B"))
     df = "skr_dor16_df"
     for k in ("ok1", "ok2"):
         todo[("vil", k)] = lambda k=k: M.vil(df, "mos_tt", M.HOLD_TEMP, [1.2], d / f"vil_{k}", nets[df])[0]
     todo[("vil", "short")] = lambda: M.vil(df, "mos_tt", M.HOLD_TEMP, [1.2], d / "vil_short",
-                                           foot_shorted(df, nets[df], d / "df_short.spice"))[0]
+                                           device_shorted(df, nets[df], d / "df_short.spice", "DIO"))[0]
     order = sorted(todo, key=lambda k: (k[0] != "ani", "16" not in k[1]))    # the longest first
     with pool() as ex:
         futs = {k: ex.submit(todo[k]) for k in order}
