@@ -324,6 +324,8 @@ def generate(name: str) -> Path:
             raise SkerroError(f"{name}: picture {path.name} is {len(data)} bytes, over {PNG_LIMIT}")
     text = datasheet_text(name)
     for path, data in made:
+        if path == F.wave_png_path(name) and path.is_file() and F.wave_png_same(path.read_bytes(), data):
+            continue        # the same waveforms: the committed picture stays (see F.WAVE_SAME_LEVEL)
         _write_atomic(path, data)
     _write_atomic(md_path(name), text)
     return md_path(name)

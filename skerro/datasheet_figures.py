@@ -164,6 +164,36 @@ def label_layout(png: bytes, name: str, view_box) -> bytes:
 # Waveforms
 # ---------------------------------------------------------------------------
 
+# The waveform picture is drawn from an ngspice run on the extracted netlist, and
+# klayout-pex does not give one netlist for one layout: from the same GDS it
+# splits a few coupling capacitances otherwise between two nodes from one run to
+# the next (skr_cntbit_x1: 0.0002 fF of 0.037 fF), which moves ngspice's time
+# steps and with them a handful of anti-aliased pixels at the glitches of inner
+# nodes (measured: 4 pixels of 645,840 changed, by at most 26 of 255 levels).
+# A picture counts as the same when at most WAVE_SAME_PIXELS pixels differ by
+# more than WAVE_SAME_LEVEL; a trace that moves, a strip added or lost, or the
+# damaged copy in tests/test_sim.py (a ninth of the picture painted over) is
+# thousands of pixels.
+WAVE_SAME_LEVEL = 48
+WAVE_SAME_PIXELS = 200
+
+
+def wave_png_changed_pixels(a: bytes, b: bytes) -> int:
+    """Pixels of two waveform pictures that differ by more than WAVE_SAME_LEVEL
+    (every pixel when their sizes differ)."""
+    import io
+    import numpy as np
+    from PIL import Image
+    ia, ib = (np.asarray(Image.open(io.BytesIO(x)).convert("RGB")).astype(int) for x in (a, b))
+    if ia.shape != ib.shape:
+        return max(ia.shape[0] * ia.shape[1], ib.shape[0] * ib.shape[1])
+    return int((np.abs(ia - ib).max(axis=2) > WAVE_SAME_LEVEL).sum())
+
+
+def wave_png_same(a: bytes, b: bytes) -> bool:
+    return a == b or wave_png_changed_pixels(a, b) <= WAVE_SAME_PIXELS
+
+
 def wave_png(name: str) -> bytes:
     """A small copy of the waveforms `skerro sim CELL` drew (typ corner)."""
     from PIL import Image

@@ -64,7 +64,9 @@ def test_datasheet_waveforms_are_current(name, library):
     from skerro import datasheet_figures as F
     assert library[(name, "typ")].ok
     committed = F.wave_png_path(name).read_bytes()
-    assert committed == F.wave_png(name), f"{F.wave_png_path(name)} is stale: run 'skerro datasheet {name}'"
+    changed = F.wave_png_changed_pixels(committed, F.wave_png(name))
+    assert changed <= F.WAVE_SAME_PIXELS, \
+        f"{F.wave_png_path(name)} is stale ({changed} pixels changed): run 'skerro datasheet {name}'"
 
 
 def test_redrawn_sim_plot_makes_the_waveforms_stale(library, tmp_path, monkeypatch):
@@ -76,7 +78,8 @@ def test_redrawn_sim_plot_makes_the_waveforms_stale(library, tmp_path, monkeypat
     im.paste((255, 0, 0), (0, 0, im.size[0] // 3, im.size[1] // 3))
     im.save(other)
     monkeypatch.setattr(F, "sim_png_source", lambda n: other)
-    assert F.wave_png(name) != F.wave_png_path(name).read_bytes()
+    assert F.wave_png_changed_pixels(F.wave_png(name), F.wave_png_path(name).read_bytes()) > F.WAVE_SAME_PIXELS
+    assert not F.wave_png_same(F.wave_png(name), F.wave_png_path(name).read_bytes())
 
 
 @pytest.mark.parametrize("name", [c for c in CELLS if _is_domino(c)])
@@ -331,3 +334,22 @@ def test_cli_sim_prints_table(tmp_path):
     assert p.returncode == 0, p.stderr
     assert "skr_pclkbuf_x2 at fast (mos_ff, 1.32 V, -40 C), load 20 fF" in p.stdout
     assert "A↑->X↑" in p.stdout and "energy per" in p.stdout
+
+
+def test_a_few_pixels_moved_keep_the_waveforms_current():
+    """What klayout-pex's run-to-run jitter did to skr_cntbit_x1's picture (4 pixels,
+    26 levels) is the same picture; a ninth painted over is not (the test above)."""
+    import io
+
+    from PIL import Image
+    from skerro import datasheet_figures as F
+    committed = F.wave_png_path("skr_cntbit_x1").read_bytes()
+    im = Image.open(io.BytesIO(committed)).convert("RGB")
+    px = im.load()
+    for x in range(223, 227):
+        r, g, b = px[x, 722]
+        px[x, 722] = (max(r - 26, 0), max(g - 26, 0), max(b - 26, 0))
+    out = io.BytesIO()
+    im.save(out, format="PNG")
+    assert F.wave_png_changed_pixels(committed, out.getvalue()) == 0
+    assert F.wave_png_same(committed, out.getvalue())

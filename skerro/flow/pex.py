@@ -57,6 +57,7 @@ from ..fsutil import file_lock, scratch_dir, write_atomic as _write_atomic
 from ..pool import run_tool
 from .kit import kit_env
 from .lvs import read_verdict
+from .netlist_order import canonical_order
 
 PEX_DIR = BUILD_DIR / "pex"
 PEX_VENV = ROOT / ".venv-pex"
@@ -238,6 +239,19 @@ def _node_name(tok: str, rename: dict[str, str]) -> str:
     return s.replace("$", "_").replace(".", "_")
 
 
+def _node_label(tok: str, rename: dict[str, str]) -> str:
+    """The node's name with kpex's own numbers as '#' (net12 -> net#, VDD.P3.pSD ->
+    VDD_P#_pSD): what stays the same from one extraction to the next."""
+    t = tok.replace("\\", "")
+    base, dot, sub = t.partition(".")
+    base = rename.get(base, base)
+    base = "net#" if base.startswith("$") else base
+    # only kpex's own numbers ($4, P0), never a layer's (Metal1)
+    sub = ".".join(re.sub(r"^(\$|P)\d+$", r"\1#", part) for part in sub.split("."))
+    s = base + ("_" + sub if dot else "")
+    return s.replace("$", "_").replace(".", "_")
+
+
 def convert(text: str, spec: CellSpec, rename: dict[str, str]) -> str:
     """kpex netlist text -> the cell's subcircuit with spec pin order and schematic net names."""
     name, ports, body = read_subckt(text)
@@ -254,10 +268,14 @@ def convert(text: str, spec: CellSpec, rename: dict[str, str]) -> str:
     L = [f"* {spec.name}: extracted by klayout-pex ({' '.join(KPEX_ARGS)}), written by skerro.flow.pex",
          "* ports in CellSpec pin order; nets carry their schematic names (LVS cross-reference)",
          f".subckt {spec.name} {' '.join(by_upper[p.upper()] for p in pins)}"]
+    elements, labels = [], {}
     for line in body:
         ename, nodes, rest = split_element(line)
         ename = ename[0] + re.sub(r"[^A-Za-z0-9_]", "", ename[1:])
-        L.append(" ".join([ename] + [_node_name(n, rename) for n in nodes] + rest))
+        names = [_node_name(n, rename) for n in nodes]
+        labels.update(zip(names, (_node_label(n, rename) for n in nodes)))
+        elements.append((ename, names, rest))
+    L += canonical_order(elements, labels, set(ports))
     L += [f".ends {spec.name}", ""]
     return "\n".join(L)
 
@@ -326,7 +344,7 @@ def finger_netlist(cdl_text: str) -> str:
 def _fingerprint(name: str, gds: bytes, cdl: bytes, version: str) -> str:
     h = hashlib.sha256()
     for part in (gds, cdl, version.encode(), " ".join(KPEX_ARGS).encode(),
-                 Path(__file__).read_bytes()):
+                 Path(__file__).read_bytes(), (Path(__file__).parent / "netlist_order.py").read_bytes()):
         h.update(hashlib.sha256(part).digest())
     return h.hexdigest()
 
@@ -453,6 +471,10 @@ def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
            "--schematic", str(ref), "--cell", name, "--out-dir", str(run_dir)]
     env = kit_env()
     env["COLUMNS"] = "200"          # kpex formats its log to the terminal width
+    # kpex walks Python sets and dicts keyed by strings: with a random hash seed
+    # the same layout came out with its coupling capacitance split otherwise
+    # between two nodes (skr_cntbit_x1, 0.0002 fF) from one run to the next
+    env["PYTHONHASHSEED"] = "0"
     try:
         with open(log, "w") as fh:
             p = run_tool(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env,

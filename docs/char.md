@@ -28,7 +28,10 @@ arcs, function strings, OSDI models).
   the same GDS split a net's capacitance among its resistor-separated pieces
   differently (six runs on `skr_dor16_lck` gave four different netlists; a
   clean-clone CI run regenerated a different Liberty), while the totals
-  between nets agree to 1e-6 fF. Measured price on `skr_dor8_sfld` A0->X:
+  between nets agree to 1e-6 fF. (The element order and the sub-node
+  numbers kpex changes from run to run as well are made canonical when the
+  netlist is written, `skerro.flow.netlist_order`; the capacitance split is
+  the circuit kpex extracted, which no writer can undo.) Measured price on `skr_dor8_sfld` A0->X:
   delays 0.9-2.4 % shorter than with the resistors (they are 10-144 ohm).
   It also halves the time: each resistor was a matrix node at which the PSP
   devices are evaluated (`skr_dor8_sfld` A0->X 4.1 -> 2.2 s). The kit's

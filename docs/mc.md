@@ -38,7 +38,13 @@ sg13g2_buf_1 drivers too.
 (`setseed`, then `mc_source`, which reads the circuit again: equal to
 `.option seed` in the deck, measured), so a sample is the same on any
 machine, with any worker count and in any job (the samples run in ngspice
-jobs of 25 on the shared pool).
+jobs of 25 on the shared pool). A sample's mismatch is drawn device by device
+in the netlist's order, and klayout-pex lists the devices of one layout in
+another order from one run to the next: `skerro.flow.pex` writes every
+extracted netlist in one canonical order (`skerro.flow.netlist_order`: nodes
+told apart by colour refinement, elements sorted), so the committed samples
+come out again from a clean clone (before, a CI run drew other samples for
+skr_dor16_sfld).
 
 **Evaluate** (the `--corner` model section with mismatch, its supply and
 temperature; typ = mos_tt, 1.2 V, 25 °C). The skerro sim/noise bench: CLK
@@ -89,14 +95,14 @@ Evaluate (typ: mos_tt_mismatch, 1.2 V, 25 °C; A0 alone rises with CLK; limit = 
 
 | cell | nominal ps | mean ps | σ ps | max ps | limit ps | derate needed at 3σ / 4.5σ | keeper won | hold: highest X mV tt / ff | hold lost | σ level | 3σ | 4.5σ | Gaussian yield |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `skr_dor16_df` | 553.3 | 550.2 | 33.7 | 649.8 | 608.6 | 17.7 % / 26.8 % | 0 of 100 | 4.1 / 5.4 | 0 | 1.7 | NO | NO | 0.958699 |
-| `skr_dor16_lck` | 818.6 | 818.7 | 59.1 | 973.4 | 900.5 | 21.7 % / 32.5 % | 0 of 100 | 13.0 / 13.6 | 0 | 1.4 | NO | NO | 0.916741 |
-| `skr_dor16_sfld` | 104.1 | 104.3 | 2.2 | 109.5 | 114.5 | 6.6 % / 9.8 % | 0 of 100 | 3.8 / 5.2 | 0 | 4.6 | yes | yes | 0.999998 |
-| `skr_dor8_ck` | 92.0 | 92.3 | 1.5 | 96.2 | 101.2 | 5.2 % / 7.7 % | 0 of 100 | 3.3 / 4.3 | 0 | 5.9 | yes | yes | 1.000000 |
-| `skr_dor8_df` | 602.7 | 607.9 | 52.0 | 764.3 | 663.0 | 26.8 % / 39.7 % | 0 of 100 | 5.5 / 6.5 | 0 | 1.1 | NO | NO | 0.855078 |
-| `skr_dor8_ftd` | 145.5 | 145.7 | 2.8 | 152.7 | 160.1 | 5.9 % / 8.8 % | 0 of 100 | 3.7 / 3.8 | 0 | 5.1 | yes | yes | 1.000000 |
-| `skr_dor8_lck` | 781.2 | 784.4 | 57.8 | 919.1 | 859.3 | 22.6 % / 33.7 % | 0 of 100 | 12.9 / 13.8 | 0 | 1.3 | NO | NO | 0.902660 |
-| `skr_dor8_sfld` | 82.5 | 82.6 | 1.5 | 86.3 | 90.7 | 5.7 % / 8.4 % | 0 of 100 | 4.2 / 4.8 | 0 | 5.4 | yes | yes | 1.000000 |
+| `skr_dor16_df` | 553.3 | 562.4 | 35.4 | 662.1 | 608.6 | 20.8 % / 30.4 % | 0 of 100 | 4.2 / 5.3 | 0 | 1.3 | NO | NO | 0.904565 |
+| `skr_dor16_lck` | 818.6 | 817.0 | 65.2 | 1048.3 | 900.5 | 23.7 % / 35.7 % | 0 of 100 | 12.9 / 13.7 | 0 | 1.3 | NO | NO | 0.899712 |
+| `skr_dor16_sfld` | 104.1 | 104.3 | 2.3 | 111.0 | 114.5 | 6.7 % / 10.0 % | 0 of 100 | 3.9 / 5.2 | 0 | 4.5 | yes | NO | 0.999997 |
+| `skr_dor8_ck` | 92.0 | 92.2 | 1.6 | 95.6 | 101.2 | 5.5 % / 8.1 % | 0 of 100 | 3.3 / 4.3 | 0 | 5.6 | yes | yes | 1.000000 |
+| `skr_dor8_df` | 602.7 | 614.0 | 50.5 | 731.6 | 663.0 | 27.0 % / 39.6 % | 0 of 100 | 5.4 / 6.6 | 0 | 1.0 | NO | NO | 0.834099 |
+| `skr_dor8_ftd` | 145.5 | 145.5 | 2.7 | 152.0 | 160.1 | 5.5 % / 8.3 % | 0 of 100 | 3.6 / 3.8 | 0 | 5.4 | yes | yes | 1.000000 |
+| `skr_dor8_lck` | 781.2 | 805.4 | 64.6 | 1077.6 | 859.3 | 27.9 % / 40.3 % | 0 of 100 | 12.7 / 13.9 | 0 | 0.8 | NO | NO | 0.797991 |
+| `skr_dor8_sfld` | 82.5 | 82.3 | 1.8 | 86.7 | 90.7 | 6.4 % / 9.6 % | 0 of 100 | 4.2 / 4.8 | 0 | 4.7 | yes | yes | 0.999999 |
 <!-- TABLE END -->
 
 ## Findings

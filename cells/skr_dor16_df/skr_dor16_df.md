@@ -226,9 +226,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 553.3 ps, mean 550.2 ps, σ 33.7 ps, worst 649.8 ps; the derate over nominal that covers 3σ / 4.5σ: 17.7 % / 26.8 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.1 / 5.4 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 1.7 (3σ: NO, 4.5σ: NO)
+- A0→X at typ: nominal 553.3 ps, mean 562.4 ps, σ 35.4 ps, worst 662.1 ps; the derate over nominal that covers 3σ / 4.5σ: 20.8 % / 30.4 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.2 / 5.3 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.3 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

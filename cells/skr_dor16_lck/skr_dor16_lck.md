@@ -164,9 +164,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 818.6 ps, mean 818.7 ps, σ 59.1 ps, worst 973.4 ps; the derate over nominal that covers 3σ / 4.5σ: 21.7 % / 32.5 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 13.0 / 13.6 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 1.4 (3σ: NO, 4.5σ: NO)
+- A0→X at typ: nominal 818.6 ps, mean 817.0 ps, σ 65.2 ps, worst 1048.3 ps; the derate over nominal that covers 3σ / 4.5σ: 23.7 % / 35.7 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 12.9 / 13.7 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.3 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

@@ -226,9 +226,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 104.1 ps, mean 104.3 ps, σ 2.2 ps, worst 109.5 ps; the derate over nominal that covers 3σ / 4.5σ: 6.6 % / 9.8 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.8 / 5.2 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 4.6 (3σ: yes, 4.5σ: yes)
+- A0→X at typ: nominal 104.1 ps, mean 104.3 ps, σ 2.3 ps, worst 111.0 ps; the derate over nominal that covers 3σ / 4.5σ: 6.7 % / 10.0 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.9 / 5.2 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 4.5 (3σ: yes, 4.5σ: NO)
 
 ## Against the kit
 

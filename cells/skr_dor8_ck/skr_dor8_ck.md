@@ -163,9 +163,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 92.0 ps, mean 92.3 ps, σ 1.5 ps, worst 96.2 ps; the derate over nominal that covers 3σ / 4.5σ: 5.2 % / 7.7 %
+- A0→X at typ: nominal 92.0 ps, mean 92.2 ps, σ 1.6 ps, worst 95.6 ps; the derate over nominal that covers 3σ / 4.5σ: 5.5 % / 8.1 %
 - the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.3 / 4.3 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 5.9 (3σ: yes, 4.5σ: yes)
+- sigma level against nominal + 10 % and the hold: 5.6 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 

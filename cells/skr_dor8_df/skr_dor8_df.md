@@ -162,9 +162,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 602.7 ps, mean 607.9 ps, σ 52.0 ps, worst 764.3 ps; the derate over nominal that covers 3σ / 4.5σ: 26.8 % / 39.7 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 5.5 / 6.5 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 1.1 (3σ: NO, 4.5σ: NO)
+- A0→X at typ: nominal 602.7 ps, mean 614.0 ps, σ 50.5 ps, worst 731.6 ps; the derate over nominal that covers 3σ / 4.5σ: 27.0 % / 39.6 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 5.4 / 6.6 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 1.0 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

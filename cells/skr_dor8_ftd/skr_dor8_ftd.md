@@ -132,9 +132,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 145.5 ps, mean 145.7 ps, σ 2.8 ps, worst 152.7 ps; the derate over nominal that covers 3σ / 4.5σ: 5.9 % / 8.8 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.7 / 3.8 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 5.1 (3σ: yes, 4.5σ: yes)
+- A0→X at typ: nominal 145.5 ps, mean 145.5 ps, σ 2.7 ps, worst 152.0 ps; the derate over nominal that covers 3σ / 4.5σ: 5.5 % / 8.3 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.6 / 3.8 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.4 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 

@@ -132,9 +132,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 781.2 ps, mean 784.4 ps, σ 57.8 ps, worst 919.1 ps; the derate over nominal that covers 3σ / 4.5σ: 22.6 % / 33.7 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 12.9 / 13.8 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 1.3 (3σ: NO, 4.5σ: NO)
+- A0→X at typ: nominal 781.2 ps, mean 805.4 ps, σ 64.6 ps, worst 1077.6 ps; the derate over nominal that covers 3σ / 4.5σ: 27.9 % / 40.3 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 12.7 / 13.9 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 0.8 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
 

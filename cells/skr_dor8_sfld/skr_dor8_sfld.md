@@ -162,9 +162,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 82.5 ps, mean 82.6 ps, σ 1.5 ps, worst 86.3 ps; the derate over nominal that covers 3σ / 4.5σ: 5.7 % / 8.4 %
+- A0→X at typ: nominal 82.5 ps, mean 82.3 ps, σ 1.8 ps, worst 86.7 ps; the derate over nominal that covers 3σ / 4.5σ: 6.4 % / 9.6 %
 - the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 4.2 / 4.8 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 5.4 (3σ: yes, 4.5σ: yes)
+- sigma level against nominal + 10 % and the hold: 4.7 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 
