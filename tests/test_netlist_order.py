@@ -25,19 +25,20 @@ def body():
 
 
 def _label(node: str) -> str:
-    """kpex's numbers in a written node name as '#' (D_P3_pSD, VSS__2_Metal1, net4)."""
-    return re.sub(r"^net\d+", "net#", re.sub(r"__\d+_", "__#_", re.sub(r"_P\d+_", "_P#_", node)))
+    """The net of a written node (NET, NET__3, net__4 -> NET, NET, net#)."""
+    base = re.sub(r"__\d+$", "", node)
+    return "net#" if base == "net" else base
 
 
 def _as_kpex_might(ports, lines, seed):
     """The same circuit shuffled: elements in another order and renamed, the
-    numbered nodes of each name pattern renumbered among themselves."""
+    nodes of each net renamed among themselves (the bare net name included)."""
     rng = random.Random(seed)
     elements = [pex.split_element(ln) for ln in lines]
     nodes = sorted({n for _, ns, _ in elements for n in ns})
     by_label: dict[str, list[str]] = {}
     for n in nodes:
-        if n not in ports and "#" in _label(n):
+        if n not in ports:
             by_label.setdefault(_label(n), []).append(n)
     renumber = {}
     for group in by_label.values():

@@ -40,7 +40,7 @@ KEEPERS = {"sfld": ["KEEP"], "ftd": ["KEEP"], "df": ["KEEP"], "ck": ["KS", "KL2"
 ANI_COND = B.Cond("mos_tt", 1.2, M.HOLD_TEMP)    # the CI ANI point: column clock, A0 alone
 ANI_TOL = 0.01                                   # ANI search resolution is VDD/320 (0.003)
 VIL_FLOOR = 0.010        # V: above the quasi-static ramp's error (2 mV) and the 1 mV grid
-_BASE = re.compile(r"(_P\d+_\w+|__\d+_\w+)$")
+_BASE = re.compile(r"__\d+$")          # a net's other nodes: NET__1, NET__2 (skerro.flow.netlist_order)
 
 
 def extracted_lines(spec, lines: list[str], dev) -> list[int]:

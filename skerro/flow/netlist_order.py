@@ -10,15 +10,18 @@ came out different from a clean clone.  So the writer puts every netlist into
 one order that depends on the circuit alone:
 
 * nodes are told apart by colour refinement (Weisfeiler-Lehman): a node's
-  colour starts from its name with kpex's numbers taken out (`VDD_P#_pSD`,
-  `D__#_Metal1`; ports and nets without a number keep their names) and is
-  refined from the elements on it and the colours of their other terminals
-  until no class splits; nodes still alike are symmetric, and one of them is
-  singled out and the refinement repeated until every node has a colour of
-  its own;
-* each numbered node is renamed in its name's pattern by the rank of its
-  colour; elements are sorted on their renamed lines and numbered in that
-  order under their own prefix (`X`, `Rext_`, `Cext_`).
+  colour starts from its net (ports by their own name) and is refined from
+  the elements on it and the colours of their other terminals until no class
+  splits; nodes still alike are symmetric, and one of them is singled out and
+  the refinement repeated until every node has a colour of its own;
+* a net's nodes are named by the rank of their colour: the first carries the
+  net's own name (what a probe of the net reads; a port's net leaves it to
+  the port), the others `NET__1`, `NET__2`, ...; the nets the schematic does not name are `net__0`,
+  `net__1`, ...; elements are sorted on their renamed lines and numbered in
+  that order under their own prefix (`X`, `Rext_`, `Cext_`); devices first
+  by their nets and sizes, so that their order (the order in which a Monte
+  Carlo sample draws mismatch) holds even where kpex's capacitance split
+  (which no writer can undo) moves the colours.
 """
 from __future__ import annotations
 
@@ -58,9 +61,9 @@ def canonical_order(elements: list[tuple[str, list[str], list[str]]],
                     labels: dict[str, str], fixed: set[str]) -> list[str]:
     """Element lines of a subcircuit body in canonical order with canonical node names.
 
-    elements: (name, nodes, rest) as written; labels: node -> its name with
-    kpex's numbers as '#' (a node whose label has no '#' keeps its name);
-    fixed: nodes whose names never change (the ports)."""
+    elements: (name, nodes, rest) as written; labels: node -> its net
+    (`net#` for the nets without a schematic name); fixed: nodes whose names
+    never change (the ports)."""
     prefix = [re.sub(r"\d+$", "", name) for name, _, _ in elements]
     body = []
     for (name, nodes, rest), pre in zip(elements, prefix):
@@ -83,28 +86,37 @@ def canonical_order(elements: list[tuple[str, list[str], list[str]]],
         one = sorted(classes[tied[0]])[0]
         colour[one] = _h(colour[one] + "#individual")
         colour = _refine(colour, body, incident)
-    # rename the numbered nodes by the rank of their colour within their pattern
+    # name each net's nodes by the rank of their colour
     groups: dict[str, list[str]] = {}
     for n in incident:
-        lab = labels.get(n, n)
-        if n not in fixed and "#" in lab:
-            groups.setdefault(lab, []).append(n)
+        if n not in fixed:
+            groups.setdefault(labels.get(n, n), []).append(n)
     rename = {}
     for lab, members in groups.items():
         for i, n in enumerate(sorted(members, key=lambda m: colour[m])):
-            rename[n] = lab.replace("#", str(i))
-    kept = {n for n in incident if n not in rename}
+            if lab.endswith("#"):
+                rename[n] = f"{lab[:-1]}__{i}"
+            elif lab in fixed:          # a port's net: the port node keeps the bare name
+                rename[n] = f"{lab}__{i + 1}"
+            else:
+                rename[n] = lab if i == 0 else f"{lab}__{i}"
     new_names = list(rename.values())
-    if len(set(new_names)) != len(new_names) or kept & set(new_names):
+    if len(set(new_names)) != len(new_names) or set(new_names) & fixed:
         raise SkerroError("extracted netlist: canonical node names collide")
+    kind_rank = {"X": 0, "M": 0, "R": 1, "L": 2, "C": 3}
     lines = []
     for (_, nodes, rest), pre in zip(elements, prefix):
-        lines.append((pre, [rename.get(n, n) for n in nodes], rest))
-    kind_rank = {"X": 0, "M": 0, "R": 1, "L": 2, "C": 3}
-    lines.sort(key=lambda t: (kind_rank.get(t[0][0].upper(), 9), t[0], t[1], t[2]))
+        device = kind_rank.get(pre[0].upper()) == 0
+        # devices first by their nets and sizes alone: a Monte Carlo sample draws
+        # mismatch device by device in this order, and the colours (from the RC
+        # values) move when kpex splits a capacitance otherwise
+        nets = [n if n in fixed else labels.get(n, n) for n in nodes] if device else []
+        renamed = [rename.get(n, n) for n in nodes]
+        lines.append(((kind_rank.get(pre[0].upper(), 9), pre, nets, rest, renamed), pre, renamed, rest))
+    lines.sort(key=lambda t: t[0])
     count: dict[str, int] = {}
     out = []
-    for pre, nodes, rest in lines:
+    for _, pre, nodes, rest in lines:
         count[pre] = count.get(pre, 0) + 1
         out.append(" ".join([f"{pre}{count[pre]}"] + nodes + rest))
     return out

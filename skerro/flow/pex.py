@@ -20,8 +20,10 @@ The netlist kpex writes is post-processed into the form the benches need:
   order (kpex orders them by layout);
 * nets take their schematic names from the LVS cross-reference (kpex names
   inner nets `$12`; the dynamic node becomes `D` again), so a bench can probe
-  an inner node by its schematic name, and RC sub-nodes become `D_P0_GatPoly`;
-  `$` and `.` are replaced since ngspice reads `.` as a hierarchy separator;
+  an inner node by its schematic name; the net's other RC nodes become
+  `D__1`, `D__2`, ... in one canonical order of nodes and elements
+  (skerro.flow.netlist_order: kpex's own order and numbers change from run to
+  run);
 * devices stay `X` instances of `sg13_lv_nmos` / `sg13_lv_pmos`, as the kit's
   ngspice models are subcircuits.
 
@@ -240,16 +242,14 @@ def _node_name(tok: str, rename: dict[str, str]) -> str:
 
 
 def _node_label(tok: str, rename: dict[str, str]) -> str:
-    """The node's name with kpex's own numbers as '#' (net12 -> net#, VDD.P3.pSD ->
-    VDD_P#_pSD): what stays the same from one extraction to the next."""
-    t = tok.replace("\\", "")
-    base, dot, sub = t.partition(".")
+    """The net a node belongs to (its schematic name, or `net#` for a net the
+    schematic does not name): what stays the same from one extraction to the
+    next.  kpex's sub-node numbers and even which of a net's nodes carries the
+    bare net name change from run to run (skr_dor8_lck: N1 on a diffusion node
+    in one run, on a poly node in the next)."""
+    base = tok.replace("\\", "").partition(".")[0]
     base = rename.get(base, base)
-    base = "net#" if base.startswith("$") else base
-    # only kpex's own numbers ($4, P0), never a layer's (Metal1)
-    sub = ".".join(re.sub(r"^(\$|P)\d+$", r"\1#", part) for part in sub.split("."))
-    s = base + ("_" + sub if dot else "")
-    return s.replace("$", "_").replace(".", "_")
+    return "net#" if base.startswith("$") else base.replace("$", "_").replace(".", "_")
 
 
 def convert(text: str, spec: CellSpec, rename: dict[str, str]) -> str:
