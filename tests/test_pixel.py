@@ -369,6 +369,25 @@ def test_route_cache_matches_fresh_route(tmp_path):
     assert k1 != k2
 
 
+def test_route_cache_key_covers_every_generator_module(monkeypatch):
+    """The generator is split over skerro/layout/static*.py: an edit of any of
+    them (seen here as a changed source) must move the cache key, else a router
+    change would silently reuse stale routes."""
+    import inspect
+    import pathlib
+    mod = load("skr_hitlat_x1")
+    base = S._cache_key(CellLayout(mod.CELL), mod.COLUMNS, None, 200)
+    files = sorted(pathlib.Path(S.__file__).parent.glob("static*.py"))
+    assert len(files) >= 4
+    real = inspect.getsource
+    for f in files:
+        edited = f.resolve()
+        monkeypatch.setattr(inspect, "getsource", lambda o, _f=edited: real(o) + (
+            "# edited\n" if getattr(o, "__file__", None) and pathlib.Path(o.__file__).resolve() == _f else ""))
+        assert S._cache_key(CellLayout(mod.CELL), mod.COLUMNS, None, 200) != base, f.name
+        monkeypatch.setattr(inspect, "getsource", real)
+
+
 def test_lef_metal2_obs_checked(tmp_path):
     """Metal2 wiring is obstruction in the LEF (a pin's own Metal2 is in its PORT);
     a LEF that leaves the obstruction out, or moves a pin's Metal2 into it, is caught."""

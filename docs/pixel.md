@@ -2,8 +2,9 @@
 
 Five static CMOS cells every pixel of a column uses, drawn by
 `skerro/layout/static.py` (a column placer and gridded two-layer router for
-static gates, transmission gates and latches) from each cell's device table
-and column list. sg13_lv devices only, row height 3.78 µm, widths on the
+static gates, transmission gates and latches; the router is in
+`static_route.py`, the drawing and clean-up in `static_emit.py`, the column
+types in `static_columns.py`) from each cell's device table and column list. sg13_lv devices only, row height 3.78 µm, widths on the
 0.48 µm site. Unlike the domino and buffer cells they wire on **Metal2 as well
 as Metal1** inside the cell; their Metal2 is OBS in the LEF except where it
 belongs to a pin's own net (then it is part of the pin's PORT), and every
