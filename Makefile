@@ -37,7 +37,9 @@ setup: $(VENV)/.installed $(PEX_VENV)/.installed-$(KPEX_VERSION)
 # Every cell: GDS under build/gds, and the committed CDL, LEF and Verilog views regenerated.
 library: setup
 	$(SKERRO) build all
+	$(SKERRO) block allcells --verilog-only
 	$(SKERRO) block column16 --verilog-only
+	$(SKERRO) block column16_kit --verilog-only
 	$(SKERRO) datasheet all
 	$(SKERRO) export build/release
 
@@ -62,7 +64,7 @@ results: setup
 # then two short ones (each worker holds a second file while it runs its
 # first), then the rest longest first; tests/ adds every file not named here.
 TEST_ORDER := tests/test_char.py tests/test_block.py tests/test_tech.py tests/test_targets.py \
-	tests/test_sim.py tests/test_noise.py tests/test_pixel.py tests/test_compare.py \
+	tests/test_sim.py tests/test_noise.py tests/test_pinaccess.py tests/test_pixel.py tests/test_compare.py \
 	tests/test_abut_xor.py tests/test_drc_lvs.py tests/test_datasheet.py tests/test_domino.py
 TEST_JOBS = $(shell $(PY) -c 'from skerro.pool import jobs; print(jobs())' 2>/dev/null || echo 1)
 

@@ -103,24 +103,29 @@ def abut(cells):
 @main.command()
 @click.argument("name", required=False)
 @click.option("--verilog-only", is_flag=True, help="Only regenerate the block's committed Verilog.")
-def block(name, verilog_only):
-    """Route the check block NAME (every Skerro cell among kit cells) and check it:
-    router violations, pin access, kit DRC and kit LVS of the merged GDS.
+@click.option("--tracks", default=None, metavar="platform|techlef",
+              help="Routing tracks: the ORFS platform's make_tracks.tcl as installed, or the kit tech "
+                   "LEF's (default: the block's own, see `skerro block`).")
+def block(name, verilog_only, tracks):
+    """Route block NAME with ORFS and check it: router violations, pin access,
+    placement, kit DRC and kit LVS of the merged GDS, timing and shuttle reports.
     Without NAME: list the blocks."""
-    from .flow.block import BLOCKS, BLOCKS_DIR, run_block, write_verilog
+    from .flow.block import BLOCKS, DEFAULT_TRACKS, TRACKS, run_block, write_verilog
     if name is None:
         if verilog_only:
             raise SkerroError("block --verilog-only: name the block (skerro block lists them)")
-        for b in BLOCKS:
-            click.echo(f"{b:<12} {BLOCKS_DIR / b}")
+        for b, what in BLOCKS.items():
+            click.echo(f"{b:<13} {DEFAULT_TRACKS[b]:<9} {what}")
         return
     if name not in BLOCKS:
         raise SkerroError(f"unknown block '{name}' (known: {', '.join(BLOCKS)})")
+    if tracks is not None and tracks not in TRACKS:
+        raise SkerroError(f"unknown track set-up '{tracks}' (known: {', '.join(TRACKS)})")
     if verilog_only:
         net = write_verilog(name)
-        click.echo(f"blocks/{name}/{name}.v: {len(net.instances)} Skerro instances")
+        click.echo(f"blocks/{name}/{name}.v: {len(net.instances)} instances named in the Verilog")
         return
-    r = run_block(name, progress=lambda m: click.echo(m, err=True))
+    r = run_block(name, progress=lambda m: click.echo(m, err=True), tracks=tracks)
     click.echo(r.report())
     if not r.clean:
         raise SkerroError(f"block {name}: {'; '.join(r.problems())}")

@@ -8,6 +8,8 @@ describes what is drawn there:
   polygons that hold a Metal1.text (8/25) label of the pin's name,
   decomposed into rectangles; DIRECTION and USE come from the CellSpec;
   VDD/VSS get SHAPE ABUTMENT;
+* OBS on Via1: every Via1 (19/0) cut of the cell, so a block router keeps its
+  own vias at Via1 spacing from them;
 * OBS on Metal1: all Metal1 (8/0) outside the pin shapes.  The domino and
   buffer cells wire on Metal1 only, so Metal2 and up stay free over them; the
   pixel cells (skerro.layout.static) also wire on Metal2, and all their Metal2
@@ -270,9 +272,13 @@ def macro_lines(name: str, gds: Path | str | None = None) -> list[str]:
     obs2 = g.layer_region("Metal2")
     for p in spec.signal_pins:
         obs2 -= pin_metal2(g, p.name)
-    if not obs.is_empty() or not obs2.is_empty():
+    # the cell's Via1 cuts, so a block router keeps its own Via1 clear of them
+    # (V1.b): a router via beside or half over a cell via failed V1.a, V1.b and
+    # M2.c1 in the column block on the platform's tracks
+    obs_v1 = g.layer_region("Via1")
+    if not obs.is_empty() or not obs2.is_empty() or not obs_v1.is_empty():
         L += ["  OBS"]
-        for lname, reg in (("Metal1", obs), ("Metal2", obs2)):
+        for lname, reg in (("Metal1", obs), ("Via1", obs_v1), ("Metal2", obs2)):
             if reg.is_empty():
                 continue
             L.append(f"    LAYER {lname} ;")
@@ -477,8 +483,12 @@ def check_lef_against_gds(lef_text: str, gds_path: Path | str, name: str) -> lis
     if not diff.is_empty():
         out.append(f"{name}: LEF pins + OBS differ from the GDS Metal1 "
                    f"(xor area {diff.area()*d*d:.4f} um2 at {_box_um(diff.bbox(), d)})")
-    if any(r[0] not in ("Metal1", "Metal2") for r in m.obs):
-        out.append(f"{name}: OBS on layers other than Metal1 and Metal2")
+    if any(r[0] not in ("Metal1", "Via1", "Metal2") for r in m.obs):
+        out.append(f"{name}: OBS on layers other than Metal1, Via1 and Metal2")
+    diff_v1 = _rect_region(m.obs, d, "Via1") ^ g.layer_region("Via1").merged()
+    if not diff_v1.is_empty():
+        out.append(f"{name}: LEF Via1 OBS differs from the GDS Via1 "
+                   f"(xor area {diff_v1.area()*d*d:.4f} um2 at {_box_um(diff_v1.bbox(), d)})")
     lef_m2 = _rect_region(m.obs, d, "Metal2")
     for lp in m.pins.values():
         lef_m2 += _rect_region(lp.rects, d, "Metal2")
@@ -539,6 +549,81 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
             out.append(f"{name}: pin {p.name} holds no Metal1/Metal2 track crossing "
                        f"{PIN_MARGIN} um inside with Metal2 room around it "
                        f"(pin bbox {_box_um(reg.bbox(), d)})")
+    return out
+
+
+# Vertical Metal2 track grids a cell meets in a block: the kit tech LEF's
+# (0.48, a site) and the ORFS platform's make_tracks.tcl (0.42); a cell on a
+# 0.48 site meets the 0.42 grid at seven offsets (k * 0.48 mod 0.42).
+TRACK_GRIDS = (0.42, 0.48)
+SITE_OFFSETS = 7
+
+
+def track_access_problems(name: str, lef_text: str | None = None,
+                          grids: tuple = TRACK_GRIDS) -> list[str]:
+    """Read the cell's LEF: every signal pin must offer an on-track Via1 at
+    every site offset over every grid (pitch p, cell at x = k * 0.48, tracks
+    at x = j * p): a Via1 centred on a Metal2 track with its Metal1 enclosure
+    (V1.a/2 + V1.c across, + M1.c1 along) inside the pin's Metal1, in either
+    orientation, V1.b from the cell's own Via1 cuts (LEF OBS), and the Metal2
+    around it clear of the cell's other Metal2 by Mn.b: the via pad and a Via2
+    on any Metal3 track (template.pin_metal2_clear's length).  One line per pin, grid and offset without one."""
+    text = lef_text if lef_text is not None else lef_path(name).read_text()
+    macros = parse_lef(text)
+    if name not in macros:
+        return [f"{name}: LEF has no MACRO {name}"]
+    m = macros[name]
+    d = 0.001
+    um = lambda v: round(v / d)
+    across = rule("V1_a") / 2 + rule("V1_c")
+    along = rule("V1_a") / 2 + rule("M1_c1")
+    pad_w = rule("Mn_a") / 2
+    _, pad_l = T.pin_metal2_clear()
+    space = rule("Mn_b")
+    width = m.size[0] if m.size else 0.0
+    out = []
+    for pname, p in m.pins.items():
+        if p.use in SUPPLY_SHAPE:
+            continue
+        m1 = _rect_region(p.rects, d, "Metal1")
+        # via centres whose Metal1 enclosure lies inside the pin (either orientation)
+        centres = (m1.sized(1 - um(along), 1 - um(across), 2) + m1.sized(1 - um(across), 1 - um(along), 2)).merged()
+        foreign = _rect_region(m.obs, d, "Metal2")
+        for other, op in m.pins.items():
+            if other != pname:
+                foreign += _rect_region(op.rects, d, "Metal2")
+        if not foreign.is_empty():
+            # centres whose Metal2 pad and Via2 room keep Mn.b from foreign Metal2
+            centres -= foreign.merged().sized(um(pad_w + space) - 1, um(pad_l + space) - 1, 2)
+        cuts = _rect_region(m.obs, d, "Via1")
+        if not cuts.is_empty():
+            # and Via1 spacing (V1.b) from the cell's own cuts
+            r = um(rule("V1_a") / 2 + rule("V1_b")) - 1
+            centres -= cuts.sized(r, r, 2)
+        # a pin with Metal2 of its own is reached on that Metal2 as well: a Via2
+        # (or a Metal2 wire) anywhere its Metal2 holds one
+        m2 = _rect_region(p.rects, d, "Metal2")
+        if not m2.is_empty():
+            a2, c2 = um(rule("Vn_a") / 2 + rule("Vn_c1")), um(rule("Vn_a") / 2 + rule("Vn_c"))
+            centres = (centres + m2.sized(1 - a2, 1 - c2, 2) + m2.sized(1 - c2, 1 - a2, 2)).merged()
+        ys = centres.bbox()
+        for pitch in grids:
+            seen = set()
+            for k in range(SITE_OFFSETS):
+                off = round((k * T.SITE_WIDTH) % pitch, 3)
+                if off in seen:
+                    continue
+                seen.add(off)
+                ok = False
+                j = math.ceil(off / pitch)
+                while not ok and j * pitch - off <= width:
+                    x = um(j * pitch - off)
+                    line = db.Region(db.Box(x, ys.bottom - 1, x + 1, ys.top + 1))
+                    ok = not centres.is_empty() and not (centres & line).is_empty()
+                    j += 1
+                if not ok:
+                    out.append(f"{name}: pin {pname} has no on-track Via1 on the {pitch} um Metal2 grid "
+                               f"at site offset {k} (tracks at x = {off:.2f} mod {pitch} from the cell edge)")
     return out
 
 

@@ -80,13 +80,39 @@ def cell_width(min_width: float) -> float:
 
 
 # --- pin access -----------------------------------------------------------------
-def pin_metal2_clear() -> tuple[float, float]:
-    """(half width, half length) in um of the Metal2 kept free on the Metal2
-    track at a pin's track crossing, so the block router can drop a Via1 there
-    and grow its Metal2 pad to the minimum area: one Metal2 width (Mn.a) wide,
-    and long enough for the via with its Metal1 end cap (V1.a/2 + M1.c1) and
-    for the Metal2 minimum area (Mn.d / Mn.a).  With only the via's room, the
-    check block found no access point on pins boxed in by cell Metal2."""
+# A block router reaches a Metal1 pin with a Via1 centred on one of its vertical
+# Metal2 tracks.  Where those tracks lie over a cell depends on the flow: the
+# kit tech LEF has them at 0.48 pitch (one a site), the ORFS platform
+# ihp-sg13g2 as installed at 0.42 (its make_tracks.tcl), so a cell on a 0.48
+# site meets seven different offsets.  Every signal pin therefore offers a via
+# anywhere along one whole site of its Metal1 level: any vertical track grid of
+# pitch 0.48 or finer, at any offset, has a track there.
+PIN_ACCESS_SPAN = SITE_WIDTH
+
+
+def pin_access_bar() -> tuple[float, float]:
+    """(half length, half height) in um of the Metal1 bar a pin holds along its
+    level around its access point: a via centre anywhere within
+    PIN_ACCESS_SPAN, with the via's Metal1 end cap (V1.a/2 + M1.c1) past the
+    outermost one, and as tall as the via with its Metal1 enclosure
+    (V1.a + 2 V1.c), so the router's via lies inside the pin wherever it lands."""
     from .tech import rule
-    half_len = max(rule("V1_a") / 2 + rule("M1_c1"), rule("Mn_d") / rule("Mn_a") / 2)
-    return rule("Mn_a") / 2, half_len
+    return (PIN_ACCESS_SPAN / 2 + rule("V1_a") / 2 + rule("M1_c1"),
+            rule("V1_a") / 2 + rule("V1_c"))
+
+
+def pin_metal2_clear() -> tuple[float, float]:
+    """(half width, half length) in um of the Metal2 kept free around a pin's
+    access point, so the block router can drop a Via1 on whichever vertical
+    Metal2 track crosses the access span, and go on up through a Via2 on
+    whichever horizontal Metal3 track crosses it: the span plus one Metal2
+    width (Mn.a) wide, and the span plus a Via2 with its Metal2 end cap
+    (Vn.a/2 + Vn.c1) long, at least the Metal2 minimum area (Mn.d / Mn.a).
+    With only the via's room on one 0.48 track, a block on the platform's 0.42
+    grid found no access point on pins boxed in by cell Metal2 (DRT-0073 on
+    skr_cntbit_x1 RST and SI); with the Metal2 minimum area as the only length,
+    its detailed router left shorts where no Metal3 track (0.48 pitch on the
+    platform) crossed the kept room."""
+    from .tech import rule
+    half_len = max(PIN_ACCESS_SPAN / 2 + rule("Vn_a") / 2 + rule("Vn_c1"), rule("Mn_d") / rule("Mn_a") / 2)
+    return PIN_ACCESS_SPAN / 2 + rule("Mn_a") / 2, half_len

@@ -241,7 +241,11 @@ if len(GATES) % 2:
 
 
 def layout(cl):
-    static_layout(cl, COLUMNS)
+    # columns 0.05 um further in than the template's edge margin: the route the
+    # default placement gives (with the grid-independent pin bars) made
+    # klayout-pex's resistance network cut net RB (880 MOhm across one Metal2
+    # polygon), so the extracted netlist did not count
+    static_layout(cl, COLUMNS, edge=0.38)
 
 
 def arcs(spec):

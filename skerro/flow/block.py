@@ -1,40 +1,38 @@
-"""The routed check block: every Skerro cell placed and routed among kit cells.
+"""The routed blocks: ORFS on platform ihp-sg13g2, then the kit's own checks.
 
-`skerro block column16` takes `blocks/column16/` (Verilog, SDC, ORFS
-config.mk) through OpenROAD-flow-scripts on platform ihp-sg13g2 (Yosys,
+`skerro block NAME [--tracks platform|techlef]` takes `blocks/NAME/`
+(Verilog, SDC, ORFS config.mk) through OpenROAD-flow-scripts (Yosys,
 floorplan, placement, CTS, global and detailed routing, fill, GDS), then checks
-the result with the kit's own decks:
+the result:
 
 * the detailed router leaves zero violations and reports no pin-access error
   (a Skerro pin the router cannot reach is a template defect, not a flow
   setting to tune);
-* every Skerro instance of the Verilog is in the routed netlist;
+* every instance of the Verilog is in the routed netlist, none of its Skerro
+  instances FIXED (the placer places them all);
 * the merged GDS (6_final.gds) is clean in the kit's `run_drc.py --no_density`
   (main and maximal decks);
 * the kit's LVS (deep) matches it against a CDL written by OpenROAD's
-  `write_cdl -include_fillers` from the kit's stdcell CDL and the Skerro CDLs.
+  `write_cdl -include_fillers` from the kit's stdcell CDL and the Skerro CDLs;
+* for the columns, the shuttle reports (skerro.flow.shuttle): antenna (kit deck
+  and OpenROAD), density per layer, timing at typ and slow, power, a PNG.
 
-The block "column16" models the read-out of one 16-pixel detector column: the
-hits are registered in kit flops and drive the A inputs of the wide domino ORs,
-whose CLK comes from the precharge clock through the Skerro clock buffers; the
-clock inputs of sequential cells (SCK, CK) take the block clock, HIT inputs the
-registered hits; every other Skerro input comes from a kit-flop configuration
-shift register, and every
-Skerro output that no other Skerro cell uses is captured in a kit flop (an XOR
-of the captures and an OR of the domino captures leave the block, so Yosys
-removes nothing).  The Verilog is generated from `cell_names()`, so a new cell
-is in the block once it exists; the generated file is committed and a test
-checks it is current.
+Blocks: `column16`, the client's 16-pixel column from Skerro cells, and
+`column16_kit`, the same column from kit cells only (skerro.flow.column;
+CORE_UTILIZATION 65 %, the platform's margin and power grid); `allcells`,
+every Skerro cell twice among kit cells (`generate_verilog()` below, from
+`cell_names()`, so a new cell is in it once it exists), the every-cell check,
+placed freely in a core sized from the synthesized area.  The generated
+Verilog files are committed and a test checks they are current.
 
 Views: the kit's own tech LEF, stdcell LEF, Liberty, GDS and CDL
 ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell), not the platform's older copies,
-so the block is checked against the same kit cells as the abutment and XOR
-checks.  Routing tracks follow the kit tech LEF (Metal1 0.42 horizontal,
-Metal2 0.48 vertical, as skerro.template has them), not the platform's
-make_tracks.tcl (0.48 / 0.42), and the core is placed on that track grid, so the
-Metal1/Metal2 track crossings that every Skerro pin holds are router tracks.
-Skerro Liberty: lib/skerro_<corner>.lib when present; until then a provisional
-one (pins, function, area, placeholder delays) is written into build/.
+so the blocks meet the same kit cells as the abutment and XOR checks.  Routing
+tracks: the platform's make_tracks.tcl as installed (Metal1 0.48 / Metal2
+0.42) or the kit tech LEF's (0.42 / 0.48); the Skerro pins are reached on both
+(template.pin_access_bar, tests/test_pinaccess.py).  Skerro Liberty:
+lib/skerro_<corner>.lib when present; until then a provisional one (pins,
+function, area, placeholder delays) is written into build/.
 """
 from __future__ import annotations
 
@@ -57,12 +55,23 @@ from ..sim.corners import CORNERS
 from ..tech import kit_path
 
 BLOCKS_DIR = ROOT / "blocks"
-BLOCKS = ("column16",)
+# name -> what it is (`skerro block` lists them)
+BLOCKS = {
+    "allcells": "every Skerro cell twice among kit cells, placed freely (the every-cell check)",
+    "column16": "the client's 16-pixel column from Skerro cells, 65 % utilization",
+    "column16_kit": "the same column from kit cells only (the comparison)",
+}
+# The routing tracks a block is routed on: the ORFS platform's make_tracks.tcl as
+# installed (Metal1 0.48 / Metal2 0.42) or the kit tech LEF's (0.42 / 0.48).
+TRACKS = ("platform", "techlef")
+DEFAULT_TRACKS = {"allcells": "techlef", "column16": "platform", "column16_kit": "platform"}
+COLUMN_UTILIZATION = 0.65      # the columns' core utilization (issue 13: at least 65 %)
+COLUMN_PLACE_DENSITY = 0.72
 
 HITS = 16          # pixels in the column
 COPIES = 2         # each Skerro cell is placed this many times (two half-columns)
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-UTILIZATION = 0.35     # core utilization the floorplan is sized for
+UTILIZATION = 0.35     # core utilization the allcells floorplan is sized for
 # TopMetal1 power straps (pdn.tcl reads them): few, because every strap drops
 # a via stack to each row whose Metal2-Metal5 pads block routing.  A VDD and a
 # VSS strap in each pitch, the VSS one half a pitch on; the grid needs a core
@@ -108,7 +117,7 @@ class BlockNetlist:
 
 
 def generate_verilog(cells: list[str] | None = None, copies: int = COPIES) -> BlockNetlist:
-    """The column16 Verilog for the given cells (default: every Skerro cell)."""
+    """The allcells Verilog for the given cells (default: every Skerro cell)."""
     cells = list(cells or cell_names())
     specs = [load(c).CELL for c in cells]
     buffers = [s for s in specs if _is_clock_buffer(s)]
@@ -171,9 +180,9 @@ def generate_verilog(cells: list[str] | None = None, copies: int = COPIES) -> Bl
     ncfg = len(cfg_uses) + 1          # one more bit: the chain's output
     ncap = max(1, len(captures))
     lines = [
-        "// column16: the Skerro routed check block, the read-out of a 16-pixel column.",
+        "// allcells: the every-cell check block, each Skerro cell twice among kit cells.",
         "// Generated by skerro.flow.block.generate_verilog() from every cell in cells/;",
-        "// do not edit: `skerro block column16` regenerates it and a test checks it is current.",
+        "// do not edit: `skerro block allcells --verilog-only` regenerates it and a test checks it is current.",
         "// Hits are registered in kit flops and drive the wide domino ORs, whose CLK comes",
         "// from PCLK through the Skerro clock buffers; clock inputs of sequential cells take",
         "// CLK, HIT inputs the registered hits; every other Skerro input is a bit of",
@@ -182,7 +191,7 @@ def generate_verilog(cells: list[str] | None = None, copies: int = COPIES) -> Bl
         "// case, as the CDL reader of the LVS spells them.",
         f"// {len(instances)} Skerro instances ({copies} of each of {len(cells)} cells), "
         f"{ncfg} configuration bits, {len(captures)} captures.",
-        "module column16 (CLK, RST_N, PCLK, HIT, CFG_IN, CFG_OUT, OBS, HITOR);",
+        "module allcells (CLK, RST_N, PCLK, HIT, CFG_IN, CFG_OUT, OBS, HITOR);",
         "    input CLK;",
         "    input RST_N;",
         "    input PCLK;",
@@ -222,12 +231,26 @@ def generate_verilog(cells: list[str] | None = None, copies: int = COPIES) -> Bl
     return BlockNetlist("\n".join(lines), instances, ncfg, len(captures))
 
 
-def verilog_path(block: str = "column16") -> Path:
+def verilog_path(block: str = "allcells") -> Path:
     return BLOCKS_DIR / block / f"{block}.v"
 
 
-def write_verilog(block: str = "column16") -> BlockNetlist:
-    net = generate_verilog()
+def block_verilog(block: str, style: str | None = None) -> BlockNetlist:
+    """The Verilog of a block (its instances: the cells it names, Skerro or kit)."""
+    from . import column
+    if block == "allcells":
+        return generate_verilog()
+    if block == "column16":
+        text, inst = column.column_verilog(style or column.DEFAULT_STYLE)
+    elif block == "column16_kit":
+        text, inst = column.column_kit_verilog()
+    else:
+        raise SkerroError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
+    return BlockNetlist(text, inst, 0, 0)
+
+
+def write_verilog(block: str = "allcells") -> BlockNetlist:
+    net = block_verilog(block)
     _write_atomic(verilog_path(block), net.text)
     return net
 
@@ -332,6 +355,15 @@ class BlockResult:
     orientations: dict = field(default_factory=dict)    # cell -> set of orientations
     std_cells: int = 0
     core_area: str = ""
+    tracks: str = ""
+    instances: dict = field(default_factory=dict)
+    skerro_expected: int = 0
+    placement: dict = field(default_factory=dict)   # FIRM/fixed Skerro instances, utilization
+    antenna: dict | None = None                     # kit antenna deck: rule -> count
+    antenna_openroad: int | None = None
+    density: list = field(default_factory=list)
+    timing: dict = field(default_factory=dict)      # corner -> shuttle.Timing
+    png: Path | None = None
     drc: object = None
     lvs: object = None
     liberty_committed: bool = False
@@ -341,11 +373,18 @@ class BlockResult:
     def clean(self) -> bool:
         return (self.route_violations == 0 and not self.pin_access_errors
                 and not self.missing_instances and not self.extra_instances and self.drc is not None and self.drc.clean
-                and self.lvs is not None and self.lvs.match)
+                and self.lvs is not None and self.lvs.match and not self.placement.get("fixed")
+                and not self.antenna and not self.antenna_openroad)
 
     def report(self) -> str:
-        lines = [f"block {self.block}: {self.skerro_instances} Skerro instances, "
-                 f"{self.std_cells} placed cells (fill included), core {self.core_area} um",
+        util = self.placement.get("utilization")
+        core = self.placement.get("core")
+        core = f"{core[0]} x {core[1]}" if core else self.core_area
+        lines = [f"block {self.block} ({self.tracks} tracks): {self.skerro_instances} instances of its Verilog, "
+                 f"{self.std_cells} placed cells (fill included), core {core} um, die {self.placement.get('die')} um, "
+                 f"design area {self.placement.get('design_area')} um2, utilization "
+                 + (f"{util * 100:.0f} %" if util is not None else "?")
+                 + f", Skerro instances fixed before placement: {len(self.placement.get('fixed', []))}",
                  f"Liberty: {'lib/ (committed)' if self.liberty_committed else 'provisional (build/)'}",
                  "stage times: " + ", ".join(f"{k} {v:.0f} s" for k, v in self.stage_seconds.items()),
                  f"routing violations: {self.route_violations}, pin-access errors: {len(self.pin_access_errors)}",
@@ -355,6 +394,22 @@ class BlockResult:
         if self.lvs is not None:
             lines.append(f"kit LVS deep: {'match' if self.lvs.match else 'MISMATCH'} "
                          f"({self.lvs.devices} devices, {self.lvs.nets} nets)")
+        if self.antenna is not None:
+            lines.append(f"antenna: kit deck {sum(self.antenna.values())} {self.antenna or ''}, "
+                         f"OpenROAD {self.antenna_openroad}")
+        for d in self.density:
+            lim = (f"{d['min']:.0f}" if d['min'] is not None else "-") + ".." + \
+                (f"{d['max']:.0f}" if d['max'] is not None else "-") + " %"
+            lines.append(f"density {d['layer']:<9} {d['pct']:5.1f} % (kit {d['rules']} {lim}) "
+                         f"{'ok' if d['ok'] else 'OUT'}")
+        for c, tm in self.timing.items():
+            f = lambda v, u="ns": "?" if v is None else f"{v:.3f} {u}"
+            lines.append(f"timing {c}: setup WNS {f(tm.setup_wns)}, hold WNS {f(tm.hold_wns)}, "
+                         f"hit latch to HITOR {f(tm.hitor_ns)}, HIT to HITOR {f(tm.hit_full_ns)} "
+                         f"({tm.hitor_pixel}), token chain {f(tm.token_ns)}, "
+                         f"power {f(tm.power_mw, 'mW')}")
+        if self.png:
+            lines.append(f"picture: {self.png}")
         return "\n".join(lines)
 
     def problems(self) -> list[str]:
@@ -368,6 +423,12 @@ class BlockResult:
             out.append(f"Skerro cells added by the flow: {', '.join(self.extra_instances[:5])}")
         if self.drc is not None and not self.drc.clean:
             out.append(f"DRC: {self.drc.violations}")
+        if self.placement.get("fixed"):
+            out.append(f"Skerro instances fixed, not placed: {', '.join(self.placement['fixed'][:5])}")
+        if self.antenna:
+            out.append(f"antenna (kit deck): {self.antenna}")
+        if self.antenna_openroad:
+            out.append(f"antenna (OpenROAD): {self.antenna_openroad} nets")
         if self.lvs is not None and not self.lvs.match:
             out.append(f"LVS: {'; '.join(self.lvs.problems[:4])}")
         return out
@@ -416,49 +477,64 @@ def _synth_area(work: Path, block: str) -> float:
     return float(m.group(1))
 
 
-def run_block(block: str = "column16", jobs: int | None = None, progress=print,
+def run_block(block: str = "allcells", jobs: int | None = None, progress=print,
               work: Path | None = None, check: bool = True,
-              lefs: dict | None = None, cells: list[str] | None = None) -> BlockResult:
+              lefs: dict | None = None, cells: list[str] | None = None,
+              tracks: str | None = None, shuttle: bool = True) -> BlockResult:
     """Route the block and check it.  `lefs` replaces some cells' LEF (cell ->
     path), for the tests' damaged copies; `check=False` stops after the flow;
-    `cells` routes a subset (its Verilog goes into the work directory, not into
-    blocks/)."""
+    `cells` routes a subset of allcells (its Verilog goes into the work
+    directory, not into blocks/); `tracks` picks the routing tracks (TRACKS;
+    default DEFAULT_TRACKS[block])."""
     if block not in BLOCKS:
         raise SkerroError(f"unknown block '{block}' (known: {', '.join(BLOCKS)})")
+    tracks = tracks or DEFAULT_TRACKS[block]
+    if tracks not in TRACKS:
+        raise SkerroError(f"unknown track set-up '{tracks}' (known: {', '.join(TRACKS)})")
     from ..build import build_gds, gds_path
     from ..pool import parallel_map
     src = BLOCKS_DIR / block
     subset = cells is not None
-    cells = list(cells) if subset else cell_names()
+    if subset and block != "allcells":
+        raise SkerroError("a subset of cells routes only in the allcells block")
     res = BlockResult(block)
+    res.tracks = tracks
     t0 = time.time()
+    if subset:
+        net = generate_verilog(cells)
+    else:
+        net = block_verilog(block)
+        vpath = verilog_path(block)
+        if work is None:
+            _write_atomic(vpath, net.text)
+        elif not vpath.is_file() or vpath.read_text() != net.text:
+            # a test run reads the committed Verilog as it is; it must be current
+            raise SkerroError(f"{vpath.relative_to(ROOT)} is not current: run 'skerro block {block} --verilog-only'")
+    skerro_cells = sorted({c for c in net.instances.values() if c.startswith("skr_")})
+    cells = skerro_cells
     # Views of every cell: GDS into build/, LEF and CDL are committed.
     for c in cells:
         for ext in ("lef", "cdl"):
             if not (CELLS_DIR / c / f"{c}.{ext}").is_file():
                 raise SkerroError(f"{c}: no {ext.upper()} view: run 'skerro build {c}'")
-    parallel_map(build_gds, cells, "gds", progress=progress)
-    if subset:
-        net = generate_verilog(cells)
-    elif work is None:
-        net = write_verilog(block)
-    else:
-        # a test run reads the committed Verilog as it is; it must be current
-        net = generate_verilog()
-        vpath = verilog_path(block)
-        if not vpath.is_file() or vpath.read_text() != net.text:
-            raise SkerroError(f"{vpath.relative_to(ROOT)} is not current: run 'skerro block {block} --verilog-only'")
+    if cells:
+        parallel_map(build_gds, cells, "gds", progress=progress)
     res.stage_seconds["views"] = time.time() - t0
 
     work = Path(work or BUILD_DIR / "block" / block).resolve()
     if work.exists():
         shutil.rmtree(work)
     (work / "skerro").mkdir(parents=True)
-    libs, res.liberty_committed = liberty_files(cells, work / "skerro")
-    if not res.liberty_committed:
-        progress("block: lib/skerro_*.lib not there yet: using a provisional Liberty (build/ only)")
-    tracks = work / "skerro" / "make_tracks.tcl"
-    _tracks_tcl(tracks)
+    if cells:
+        libs, res.liberty_committed = liberty_files(cells, work / "skerro")
+        if not res.liberty_committed:
+            progress("block: lib/skerro_*.lib not there yet: using a provisional Liberty (build/ only)")
+    else:
+        libs, res.liberty_committed = {c: "" for c in CORNERS}, True
+    track_file = ""
+    if tracks == "techlef":
+        track_file = work / "skerro" / "make_tracks.tcl"
+        _tracks_tcl(track_file)
     res.work = work
     vfile = verilog_path(block)
     if subset:
@@ -466,6 +542,11 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
         _write_atomic(vfile, net.text)
     from ..pool import jobs as default_jobs
     jobs = jobs or default_jobs()
+    column = block != "allcells"
+    hold = [c for c in cells if _is_clock_buffer(load(c).CELL)]
+    if block == "column16_kit":
+        from .column import KIT_DELAY_CELL
+        hold.append(KIT_DELAY_CELL)
     env = dict(os.environ)
     env.update({
         "PDK": "ihp-sg13g2",
@@ -474,6 +555,7 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
         "FLOW_HOME": str(flow_home()),
         "WORK_HOME": str(work),
         "DESIGN_CONFIG": str(src / "config.mk"),
+        "SKERRO_DESIGN": block,
         "SKERRO_BLOCK_DIR": str(src),
         "SKERRO_VERILOG": str(vfile),
         "SKERRO_KIT_STDCELL": str(kit_stdcell()),
@@ -482,17 +564,20 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
         "SKERRO_TYP_LIBS": str(libs["typ"]),
         "SKERRO_SLOW_LIBS": str(libs["slow"]),
         "SKERRO_FAST_LIBS": str(libs["fast"]),
-        "SKERRO_MAKE_TRACKS": str(tracks),
+        "SKERRO_MAKE_TRACKS": str(track_file),
         "SKERRO_FILL_CELLS": " ".join(FILL_CELLS),
         "SKERRO_STRAP": f"{STRAP_WIDTH} {STRAP_PITCH} {STRAP_OFFSET}",
         # followpins: the template's rail width, every two rows (rows alternate)
         "SKERRO_RAIL": f"{T.RAIL_WIDTH:.3f} {2 * T.HEIGHT:.3f}",
         # cells whose function is a plain buffer: the resizer would remove them
-        "SKERRO_HOLD_CELLS": " ".join(c for c in cells if _is_clock_buffer(load(c).CELL)),
+        "SKERRO_HOLD_CELLS": " ".join(hold),
+        "SKERRO_UTILIZATION": f"{COLUMN_UTILIZATION * 100:.0f}",
+        "SKERRO_PLACE_DENSITY": f"{COLUMN_PLACE_DENSITY:.2f}",
         "NUM_CORES": str(jobs),
     })
+    res.instances = dict(net.instances)
     for stage in STAGES:
-        if stage == "floorplan":
+        if stage == "floorplan" and not column:
             env["SKERRO_DIE_AREA"], env["SKERRO_CORE_AREA"] = _floorplan(_synth_area(work, block))
             res.core_area = env["SKERRO_CORE_AREA"]
         t = time.time()
@@ -523,6 +608,8 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
     res.missing_instances = sorted(i for i in net.instances if i not in found)
     res.extra_instances = sorted(i for i, (m, _) in found.items()
                                  if m.startswith("skr_") and i not in net.instances)
+    res.skerro_expected = sum(1 for c in net.instances.values() if c.startswith("skr_"))
+    res.placement = placement_report(work, block)
     for inst, cell in net.instances.items():
         if inst in found:
             res.orientations.setdefault(cell, set()).add(found[inst][1])
@@ -540,7 +627,29 @@ def run_block(block: str = "column16", jobs: int | None = None, progress=print,
     cdl = write_block_cdl(results / "6_final.odb", cells, work / "lvs_ref" / f"{block}.cdl", env)
     res.lvs = lvs(results / "6_final.gds", cdl, block, work / "lvs")
     res.stage_seconds["lvs"] = time.time() - t
+    if shuttle and column:
+        shuttle_reports(res, results, logs, env, progress)
     return res
+
+
+def shuttle_reports(res: BlockResult, results: Path, logs: Path, env: dict, progress=print):
+    """Antenna (kit deck and OpenROAD), density, timing at typ and slow, power, PNG."""
+    from . import shuttle as S
+    block = res.block
+    t = time.time()
+    progress(f"block {block}: antenna, density, timing ...")
+    res.antenna = S.antenna_drc(results / "6_final.gds", block, res.work / "antenna")
+    res.antenna_openroad = S.openroad_antenna(logs)
+    res.density = S.density(results / "6_final.gds", block)
+    kit_lib = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+    for corner, lib in kit_lib.items():
+        libs = [kit_stdcell("lib", lib)]
+        own = env.get(f"SKERRO_{corner.upper()}_LIBS", "")
+        if own:
+            libs.append(Path(own))
+        res.timing[corner] = S.timing(res.work, block, corner, libs, env)
+    res.png = S.png(results / "6_final.gds", block, res.work / f"{block}.png")
+    res.stage_seconds["shuttle"] = time.time() - t
 
 
 def _error_line(log: Path) -> str:
@@ -584,6 +693,42 @@ def unreachable_pins(logs: Path) -> list[str]:
         if m:
             out.add(f"{m.group(2)}/{m.group(1)}")
     return sorted(out)
+
+
+def placement_report(work: Path, block: str) -> dict:
+    """How the placer left the Skerro instances and the core: the placement
+    status of each Skerro instance in the placed DEF (none may be FIXED: the
+    placer places them), and the utilization OpenROAD reports at the end."""
+    logs = work / "logs" / "ihp-sg13g2" / block / "base"
+    out = {"fixed": [], "utilization": None, "design_area": None}
+    d = work / "results" / "ihp-sg13g2" / block / "base" / "6_final.def"
+    if d.is_file():
+        text = d.read_text(errors="replace")
+        m = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M)
+        for comp in re.finditer(r"-\s+(\S+)\s+(skr_\S+)(.*?);", m.group(1) if m else "", re.S):
+            if re.search(r"\+\s+(FIXED|COVER)", comp.group(3)):
+                out["fixed"].append(comp.group(1))
+        units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
+        u = float(units.group(1)) if units else 1000.0
+        rows = re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+)", text, re.M)
+        if rows:
+            x0 = min(int(r[0]) for r in rows) / u
+            x1 = max(int(r[0]) + int(r[2]) * int(r[3]) for r in rows) / u
+            y0 = min(int(r[1]) for r in rows) / u
+            y1 = y0 + len(rows) * T.HEIGHT
+            out["core"] = (round(x1 - x0, 2), round(y1 - y0, 2))
+        die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", text, re.M)
+        if die:
+            out["die"] = (round((int(die.group(3)) - int(die.group(1))) / u, 2),
+                          round((int(die.group(4)) - int(die.group(2))) / u, 2))
+    for name in ("6_report.log", "5_3_fillcell.log", "3_4_place_resized.log"):
+        log = logs / name
+        if log.is_file():
+            m = re.findall(r"Design area ([\d.]+) \S+ ([\d.]+)% utilization", log.read_text(errors="replace"))
+            if m:
+                out["design_area"], out["utilization"] = float(m[-1][0]), float(m[-1][1]) / 100
+                break
+    return out
 
 
 def placed_instances(def_file: Path) -> dict:

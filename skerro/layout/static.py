@@ -36,8 +36,11 @@ the upper one (PMOS half), centred or shifted beside the gate line so that
 gates of a series stack can both be contacted.
 
 Each signal pin's net must reach a Metal1 node on a Metal1 track (y = k*0.42)
-and a Metal2 track (x = k*0.48); Metal2 around that crossing is kept free for
-the block router.  After routing, same-net gaps below the spacing rule are
+and a Metal2 track (x = k*0.48), and holds there a Metal1 bar along its level
+that offers a via anywhere within one site, with the Metal2 over it kept free
+(`template.pin_access_bar`, `template.pin_metal2_clear`): the block router
+reaches the pin on any vertical track grid of pitch 0.48 or finer, at any
+offset (the platform's 0.42 grid as well as the tech LEF's 0.48).  After routing, same-net gaps below the spacing rule are
 filled and small Metal1/Metal2 islands grown to the kit's minimum area; a
 final check repeats the spacing, width and area rules on the drawn layers.
 Where routing or that clean-up fails, half a site is added at the trouble
@@ -630,8 +633,10 @@ class StaticCell:
                                          net=net, info={"strip": ci, "row": row}))
         # pins
         pitch, track = nm(T.M2_PITCH), nm(T.TRACK_PITCH)
-        # Metal2 kept free at each pin crossing (the template's pin-access rule)
+        # the template's pin-access rule: a Metal1 bar along the level that offers
+        # a via anywhere within one site, and the Metal2 kept free over it
         w2, keep = (nm(v) for v in T.pin_metal2_clear())
+        bar, bar_h = (nm(v) for v in T.pin_access_bar())
         for p in self.spec.signal_pins:
             if p.name not in self.terms:
                 self.err(f"pin {p.name} reaches no device")
@@ -643,9 +648,9 @@ class StaticCell:
                 if abs(ty - y) > w1 - 20:
                     continue
                 for ix, x in enumerate(self.xs):
-                    if x % pitch or x < pitch or x > self.width - pitch:
+                    if x % pitch or x - bar < R("M1_b") // 2 or x + bar > self.width - R("M1_b") // 2:
                         continue
-                    boxes = [("Metal1", x - w1, y - w1, x + w1, y + w1),
+                    boxes = [("Metal1", x - bar, y - bar_h, x + bar, y + bar_h),
                              ("M2K", x - w2, ty - keep, x + w2, ty + keep)]
                     self.add_res(Res("pin", node, ("M1", ix, iy), boxes, 0.1, net=p.name,
                                      info={"x": x, "y": ty}))

@@ -1,4 +1,4 @@
-# column16 power grid: Metal1 followpins on the rows and TopMetal1 straps,
+# allcells power grid: Metal1 followpins on the rows and TopMetal1 straps,
 # connected by via stacks.  The platform's grid adds a TopMetal ring that
 # wants a core of 100 um or more; this block is smaller.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power

@@ -86,9 +86,10 @@ skerro sim CELL|all [--corner typ,slow[,fast]|all] [--load 10f]
 skerro char [CELLS] --corner typ|slow|fast|all
                            # Liberty lib/skerro_<corner>.lib from ngspice on the extracted netlists
 skerro datasheet [CELLS]   # cells/CELL/CELL.md with schematic and layout pictures (also run by make)
-skerro block column16 [--verilog-only]
-                           # the routed check block (ORFS): violations, pin access, kit DRC and LVS
-skerro block               # lists the check blocks
+skerro block column16|column16_kit|allcells [--tracks platform|techlef] [--verilog-only]
+                           # a routed block (ORFS): violations, pin access, placement, kit DRC and
+                           # LVS, antenna, density, timing at typ/slow (docs/block.md)
+skerro block               # lists the blocks
 skerro --version, -h       # the package version (pyproject), help (also `skerro CMD -h`)
 skerro targets [--unmet]   # the promised figures (targets.toml) beside what was measured
 skerro noise CELLS|all [--corner typ] [--temp 110] [--vdd 0.8,...,1.2]
@@ -146,7 +147,7 @@ precharge clock buffers as data buffers, and `report_equiv_cells` groups
 `skr_stretch_x1` (a pulse stretcher) with the clock buffers. The three cells
 whose function is a plain buffer, `skr_pclkbuf_x2`, `skr_pclkbuf_x4` and
 `skr_stretch_x1`, must also be held with `set_dont_touch` on their instances
-before floorplan (as `blocks/column16/dont_touch.tcl` does), or
+before floorplan (as `blocks/allcells/dont_touch.tcl` does), or
 `remove_buffers` deletes them; the other Skerro instances stay free so the
 resizer can buffer their inputs and CTS can reconnect the counter bit's SCK.
 The Liberty files protect the same cells without the flow's help:

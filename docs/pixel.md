@@ -8,19 +8,23 @@ and column list. sg13_lv devices only, row height 3.78 µm, widths on the
 as Metal1** inside the cell; their Metal2 is OBS in the LEF except where it
 belongs to a pin's own net (then it is part of the pin's PORT), and every
 signal pin is one Metal1 island holding a Metal1-track × Metal2-track
-crossing, with 0.72 µm of the Metal2 track kept clear around it (room for
-the router's via pad to reach the Metal2 minimum area; see docs/block.md).
+crossing with a Metal1 bar along its level that takes a Via1 anywhere within
+one site (0.77 × 0.21 µm), and 0.68 × 0.77 µm of Metal2 kept clear over it:
+room for the router's via pad and a Via2 on any Metal3 track, so the pin is
+reached on the platform's 0.42 µm Metal2 grid at every site offset as well as
+on the tech LEF's 0.48 µm grid (`template.pin_access_bar`,
+`template.pin_metal2_clear`; docs/block.md).
 
 | cell | function | W × H µm | area µm² | nearest kit cells | kit µm² |
 |---|---|---|---|---|---|
 | `skr_hitlat_x1` | HIT sets, RD clears, HIT wins | 4.32 × 3.78 | 16.33 | 2× nor2_1 + inv_1 | 19.96 |
-| `skr_mask_x1` | Q = D while EN high; QN | 4.32 × 3.78 | 16.33 | dlhq_1 (+ inv_1 for QN) | 30.84 (36.28) |
-| `skr_cntbit_x1` | toggle bit, async reset, load + shift | 24.00 × 3.78 | 90.72 | 2× dfrbp_1 + mux2_1 | 123.4 |
+| `skr_mask_x1` | Q = D while EN high; QN | 5.28 × 3.78 | 19.96 | dlhq_1 (+ inv_1 for QN) | 30.84 (36.28) |
+| `skr_cntbit_x1` | toggle bit, async reset, load + shift | 24.96 × 3.78 | 94.35 | 2× dfrbp_1 + mux2_1 | 123.4 |
 | `skr_tokpass_x1` | TO = TI & !REQ, GNT = TI & REQ | 6.24 × 3.78 | 23.59 | and2_1 + nor2b_1 | 18.14 |
 | `skr_stretch_x1` | X = A, falls late | 6.24 × 3.78 | 23.59 | none (delay gates filter a short pulse) | — |
-| total | | | 170.56 | | |
+| total | | | 177.82 | | |
 
-The counter bit is 74 % of what the kit needs for the same job (a count
+The counter bit is 76 % of what the kit needs for the same job (a count
 flip-flop with reset, a shift flip-flop, a load mux), under the 99 µm² target.
 The token pass is larger than the kit pair because its TO stage is sized for
 the chain (1.2 µm PMOS).
@@ -59,7 +63,7 @@ two inverters; no transmission gates, no clock inverters, every gate a joined
 NMOS/PMOS pair). A transmission-gate version (56 devices) was tried first and
 did not route in one row: its cut gates alternate the two clock phases, and
 too many nets crossed each column for the row's tracks; the NAND version,
-ordered for the fewest nets crossing any gap (five), routes in 24.0 µm. Count: clocked by T, D = QN, so Q toggles on
+ordered for the fewest nets crossing any gap (five), routes in 24.0 µm (24.96 µm with the grid-independent pin access). Count: clocked by T, D = QN, so Q toggles on
 each rising edge of T; RST high forces Q = 0 at once and leaves the input
 latch at rest, so RST may fall while T is high with no toggle. Shift: clocked
 by SCK, D = LD ? Q : SI, output SO. Timing points: Q from T↑ and RST↑; RST

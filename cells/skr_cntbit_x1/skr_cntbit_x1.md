@@ -4,7 +4,7 @@ Toggle counter bit (rising T) with async reset, parallel load into a shift stage
 
 Count stage: the six-NAND edge-triggered flip-flop (three NAND latches), clocked by T with D = QN, so the bit toggles on every rising edge of T; RST high forces Q = 0 at once whatever T does, and leaves the input latch at rest so that RST may fall while T is high without a toggle. Shift stage: the same flip-flop clocked by SCK, without reset, whose D is Q while LD is high (load) and SI while LD is low (shift); SO is its output. Only NAND gates and two inverters, every gate a joined NMOS/PMOS pair: no clock inverters, no transmission gates.
 
-Area 24.00 x 3.78 um = 90.72 um^2 (50 sites of the kit's CoreSite).
+Area 24.96 x 3.78 um = 94.35 um^2 (52 sites of the kit's CoreSite).
 
 ## State table
 

@@ -4,7 +4,7 @@ Mask latch: Q = D while EN is high, holds while EN is low; QN = !Q.
 
 D enters through a tristate inverter enabled by EN (so D only sees gates), M = !D; Q = !M; QN = !Q. While EN is low a transmission gate closes the loop from QN back to M, so the value holds through any number of hits and reads (nothing else in the pixel reaches M). QN is the stage the loop needs anyway, so the pixel gets the inverted mask without an inverter of its own.
 
-Area 4.32 x 3.78 um = 16.33 um^2 (9 sites of the kit's CoreSite).
+Area 5.28 x 3.78 um = 19.96 um^2 (11 sites of the kit's CoreSite).
 
 ## State table
 
