@@ -10,10 +10,11 @@ describes what is drawn there:
   VDD/VSS get SHAPE ABUTMENT;
 * OBS on Via1: every Via1 (19/0) cut of the cell, so a block router keeps its
   own vias at Via1 spacing from them;
-* OBS on Metal1: all Metal1 (8/0) outside the pin shapes.  The domino and
-  buffer cells wire on Metal1 only, so Metal2 and up stay free over them; the
-  pixel cells (skerro.layout.static) also wire on Metal2, and all their Metal2
-  (10/0) is OBS on Metal2 (its Via1 lies under that Metal2);
+* OBS on Metal1: all Metal1 (8/0) outside the pin shapes.  The buffer cells
+  wire on Metal1 only, so Metal2 and up stay free over them; the domino cells'
+  only Metal2 is their pins' own access bars (PORT, below); the pixel cells
+  (skerro.layout.static) also wire on Metal2, and all their Metal2 (10/0) but
+  the pins' own is OBS on Metal2 (its Via1 lies under that Metal2);
 * ANTENNAGATEAREA / ANTENNADIFFAREA per signal pin, from a small connectivity
   trace in the layout: Metal1 - Cont - GatPoly / source-drain Activ (and
   Metal1 - Via1 - Metal2 where a cell has Metal2).
@@ -508,7 +509,8 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
     """Signal pins that hold no Metal1-track x Metal2-track crossing at least
     PIN_MARGIN inside the pin shape (tracks: y = k*TRACK_PITCH, x = k*M2_PITCH)
     with the template's Metal2 room around it (`template.pin_metal2_clear`: no
-    Metal2 of another net within Mn.b of it)."""
+    Metal2 of another net within Mn.b of it), and whose own Metal2 holds no
+    Via2 on a Metal2 track either (`own_metal2_on_track`)."""
     spec = _spec(name)
     try:
         g = read_gds(gds if gds is not None else gds_file(name), name)
@@ -545,11 +547,36 @@ def pin_grid_problems(name: str, gds: Path | str | None = None) -> list[str]:
                     break
             if hit:
                 break
+        if hit is None and own_metal2_on_track(g, p.name):
+            continue
         if hit is None:
             out.append(f"{name}: pin {p.name} holds no Metal1/Metal2 track crossing "
                        f"{PIN_MARGIN} um inside with Metal2 room around it "
                        f"(pin bbox {_box_um(reg.bbox(), d)})")
     return out
+
+
+def own_metal2_on_track(g: GdsView, pin: str) -> bool:
+    """The pin's own Metal2 (joined to it through Via1) holds a Via2 with its
+    Metal2 enclosure (Vn.c, and Vn.c1 on two opposite sides) centred on a
+    Metal2 track (x = k*M2_PITCH): the router reaches the pin there, on its
+    Metal2 or from Metal3, whatever Metal2 lies around (as
+    track_access_problems counts a pin's own Metal2)."""
+    own = pin_metal2(g, pin)
+    if own.is_empty():
+        return False
+    d = g.dbu
+    a2 = round((rule("Vn_a") / 2 + rule("Vn_c1")) / d)
+    c2 = round((rule("Vn_a") / 2 + rule("Vn_c")) / d)
+    centres = (own.sized(1 - a2, 1 - c2, 2) + own.sized(1 - c2, 1 - a2, 2)).merged()   # 1 dbu short: a Metal2-wide bar keeps its line of centres
+    if centres.is_empty():
+        return False
+    b = centres.bbox()
+    px = round(T.M2_PITCH / d)
+    for kx in range(math.ceil(b.left / px), math.floor(b.right / px) + 1):
+        if not (centres & db.Region(db.Box(kx * px, b.bottom - 1, kx * px + 1, b.top + 1))).is_empty():
+            return True
+    return False
 
 
 # Vertical Metal2 track grids a cell meets in a block: the kit tech LEF's

@@ -100,14 +100,16 @@ def _layers(path, name):
     return ly, top
 
 
-def metal2_shapes(path, name) -> int:
-    ly, top = _layers(path, name)
-    n = 0
-    for lname in ("Metal2", "Via1"):
-        li = ly.find_layer(*LAYERS[lname])
-        if li is not None:
-            n += top.shapes(li).size()
-    return n
+def metal2_off_pins(path, name) -> int:
+    """Metal2 polygons (merged) that are not a signal pin's own Metal2 (joined to
+    its Metal1 through Via1), and Via1 cuts outside that Metal2."""
+    from skerro.lef import pin_metal2, read_gds
+    g = read_gds(path, name)
+    own = db.Region()
+    for p in spec(name).signal_pins:
+        own += pin_metal2(g, p.name)
+    m2 = g.layer_region("Metal2")
+    return (m2 - own).merged().count() + g.layer_region("Via1").not_inside(own.merged()).count()
 
 
 @pytest.fixture(scope="module")
@@ -122,17 +124,18 @@ def gds(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", FAMILY)
-def test_metal1_only(name, gds):
-    """Metal2 over the cell stays free for the router (LEF has no Metal2 OBS)."""
-    assert metal2_shapes(gds[name], name) == 0
+def test_metal2_only_pin_bars(name, gds):
+    """The cells wire on Metal1; their only Metal2 is the pins' own access bars
+    (skerro.layout.domino_pins), so the LEF has no Metal2 OBS."""
+    assert metal2_off_pins(gds[name], name) == 0
 
 
 def test_metal2_check_can_fail(gds, tmp_path):
     ly, top = _layers(gds["skr_dor8_sfld"], "skr_dor8_sfld")
-    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(0, 0, 200, 200))
+    top.shapes(ly.layer(*LAYERS["Metal2"])).insert(db.Box(2000, 2800, 2400, 3000))
     bad = tmp_path / "m2.gds"
     ly.write(str(bad))
-    assert metal2_shapes(bad, "skr_dor8_sfld") == 1
+    assert metal2_off_pins(bad, "skr_dor8_sfld") == 1
 
 
 @pytest.mark.parametrize("name", FAMILY)
@@ -160,6 +163,20 @@ def test_pmos_over_the_input_array(name):
     x1 = max(c.x for c in ins)
     assert not pgates.is_empty()
     assert pgates.bbox().right * ly.dbu <= x1
+
+
+def test_metal2_bars_impossible_is_one_line_error():
+    """Two pins in a cell narrower than one Metal2 bar (0.77 um) plus its edge room."""
+    from skerro.layout.cell import CellLayout
+    from skerro.layout.domino_pins import metal2_pins
+    cl = CellLayout(spec("skr_dor8_sfld"))
+    for k in range(2):
+        x = 0.2 + 0.51 * k
+        cl.pin(f"A{k}", x, T.PAD_LEVEL[0], x + 0.295, T.PAD_LEVEL[1])
+    cl.width = 0.96
+    with pytest.raises(SkerroError) as e:
+        metal2_pins(cl)
+    assert "no room for the Metal2 bars" in str(e.value) and "\n" not in str(e.value)
 
 
 def test_track_pads_impossible_is_one_line_error():

@@ -15,10 +15,17 @@ vertical Metal2 tracks at 0.42 pitch (seven offsets over a cell: k * 0.48 mod
   every site offset in both row orientations on both grids; no pin without an
   access point (DRT-0073).
 
+The domino cells (skerro.layout.domino_pins: every signal pin lifted to a
+Metal2 bar a site long) are held to no miss at all, in both checks.
+
 Damaged copies: the counter bit's LEF as it was before the fix
 (tests/cases/skr_cntbit_x1_boxed_in_pins.lef: pins on one 0.48 track, its
 Metal2 close around them), which the LEF check reports; the counter bit with
-Metal2 OBS over its RST pin, which OpenROAD's pin access reports (DRT-0073).
+Metal2 OBS over its RST pin, which OpenROAD's pin access reports (DRT-0073);
+the footless OR8's LEF as it was before its pins had Metal2
+(tests/cases/skr_dor8_sfld_short_pads.lef: one 0.30 um Metal1 pad per input,
+one 0.48-grid track each), which both checks report (OpenROAD: no valid
+access pattern, DRT-0085).
 """
 from __future__ import annotations
 
@@ -35,6 +42,10 @@ from skerro.lef import track_access_problems
 CASES = Path(__file__).parent / "cases"
 STATIC_CELLS = sorted(p.parent.name for p in CELLS_DIR.glob("*/*.py")
                       if p.stem == p.parent.name and "static_layout" in p.read_text())
+
+DOMINO_CELLS = sorted(p.parent.name for p in CELLS_DIR.glob("*/*.py")
+                      if p.stem == p.parent.name and "domino_layout" in p.read_text())
+SHORT_PADS = CASES / "skr_dor8_sfld_short_pads.lef"
 
 
 def test_static_cells_found():
@@ -58,6 +69,23 @@ def test_lef_on_track_access_at_every_offset(cell):
     assert pins <= _own_metal2_pins(cell), "\n".join(problems[:10])
 
 
+def test_domino_cells_found():
+    assert "skr_dor8_sfld" in DOMINO_CELLS and len(DOMINO_CELLS) == 8, DOMINO_CELLS
+
+
+@pytest.mark.parametrize("cell", DOMINO_CELLS)
+def test_domino_lef_on_track_access_at_every_offset(cell):
+    """Every pin of a domino cell, X and CLK included, at every offset of both grids."""
+    problems = track_access_problems(cell)
+    assert problems == [], "\n".join(problems[:10])
+
+
+def test_lef_check_catches_short_pads():
+    problems = track_access_problems("skr_dor8_sfld", SHORT_PADS.read_text())
+    pins = {re.search(r"pin (\S+)", p).group(1) for p in problems}
+    assert {f"A{k}" for k in range(8)} | {"CLK", "X"} <= pins, pins
+
+
 def test_lef_check_catches_boxed_in_pins():
     text = (CASES / "skr_cntbit_x1_boxed_in_pins.lef").read_text()
     problems = track_access_problems("skr_cntbit_x1", text)
@@ -67,10 +95,10 @@ def test_lef_check_catches_boxed_in_pins():
 
 
 def test_misses_recorded():
-    """The domino and buffer cells keep every Metal2 track over them free, but
-    their input strips (0.30 um at 0.48 pitch) hold an on-track via only at
-    some offsets of the 0.42 grid; a few static-cell pins have their own Via1
-    in the span: all counted, a targets row until met."""
+    """The buffer cells keep every Metal2 track over them free, but their input
+    strips (0.30 um at 0.48 pitch) hold an on-track via only at some offsets of
+    the 0.42 grid; a few static-cell pins have their own Via1 in the span: all
+    counted, a targets row until met (the domino cells have none left)."""
     from skerro.targets import record
     misses = sum(len(track_access_problems(c)) for c in cell_names())
     record("track_access_misses", misses, "tests/test_pinaccess.py",
@@ -80,8 +108,16 @@ def test_misses_recorded():
 
 @pytest.mark.parametrize("grid", PA.GRIDS)
 def test_openroad_reaches_every_pin_at_every_offset(grid):
-    problems = PA.pin_access_problems(STATIC_CELLS, grid)
+    problems = PA.pin_access_problems(STATIC_CELLS + DOMINO_CELLS, grid)
     assert problems == [], "\n".join(problems[:20])
+
+
+def test_openroad_check_catches_short_pads():
+    """The OR8 with one short Metal1 pad per input: on the platform's 0.42 grid
+    OpenROAD finds no conflict-free access pattern at some site offsets."""
+    cell = "skr_dor8_sfld"
+    problems = PA.pin_access_problems([cell], "platform", lefs={cell: SHORT_PADS})
+    assert problems and any("DRT-0085" in p or "DRT-0073" in p for p in problems), problems[:5]
 
 
 def _boxed_in_rst(tmp_path):

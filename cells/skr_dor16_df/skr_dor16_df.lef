@@ -23,6 +23,10 @@ MACRO skr_dor16_df
         RECT 0.290 2.490 10.080 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
+      LAYER Metal2 ;
+        RECT 0.515 1.645 0.805 1.845 ;
+        RECT 0.560 1.845 0.760 2.100 ;
+        RECT 0.105 2.100 0.875 2.300 ;
     END
   END X
   PIN A0
@@ -33,6 +37,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 1.430 1.590 1.735 1.900 ;
+      LAYER Metal2 ;
+        RECT 0.910 1.190 1.480 1.390 ;
+        RECT 1.480 1.190 1.680 1.645 ;
+        RECT 1.435 1.645 1.725 1.845 ;
     END
   END A0
   PIN A1
@@ -43,6 +51,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 2.085 1.590 2.410 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.100 1.645 2.390 1.845 ;
+        RECT 2.145 1.845 2.345 2.300 ;
+        RECT 1.575 2.100 2.145 2.300 ;
     END
   END A1
   PIN A2
@@ -53,6 +65,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 2.595 1.590 2.890 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.075 1.190 2.645 1.390 ;
+        RECT 2.645 1.190 2.845 1.645 ;
+        RECT 2.600 1.645 2.890 1.845 ;
     END
   END A2
   PIN A3
@@ -63,6 +79,9 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 3.075 1.590 3.370 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.120 1.600 3.320 2.100 ;
+        RECT 2.555 2.100 3.325 2.300 ;
     END
   END A3
   PIN A4
@@ -73,6 +92,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.055 1.190 3.825 1.390 ;
+        RECT 3.600 1.390 3.800 1.645 ;
+        RECT 3.555 1.645 3.845 1.845 ;
     END
   END A4
   PIN A5
@@ -83,6 +106,9 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.080 1.600 4.280 2.100 ;
+        RECT 3.535 2.100 4.305 2.300 ;
     END
   END A5
   PIN A6
@@ -93,6 +119,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.035 1.190 4.805 1.390 ;
+        RECT 4.560 1.390 4.760 1.645 ;
+        RECT 4.515 1.645 4.805 1.845 ;
     END
   END A6
   PIN A7
@@ -103,6 +133,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 5.010 1.590 5.305 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.015 1.645 5.305 1.845 ;
+        RECT 5.060 1.845 5.260 2.100 ;
+        RECT 4.515 2.100 5.285 2.300 ;
     END
   END A7
   PIN A8
@@ -113,6 +147,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 5.520 1.590 5.815 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.015 1.190 5.785 1.390 ;
+        RECT 5.565 1.390 5.765 1.645 ;
+        RECT 5.520 1.645 5.810 1.845 ;
     END
   END A8
   PIN A9
@@ -123,6 +161,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 6.030 1.590 6.325 1.900 ;
+      LAYER Metal2 ;
+        RECT 6.030 1.645 6.320 1.845 ;
+        RECT 6.075 1.845 6.275 2.300 ;
+        RECT 5.505 2.100 6.075 2.300 ;
     END
   END A9
   PIN A10
@@ -133,6 +175,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 6.540 1.590 6.835 1.900 ;
+      LAYER Metal2 ;
+        RECT 6.015 1.190 6.585 1.390 ;
+        RECT 6.585 1.190 6.785 1.645 ;
+        RECT 6.540 1.645 6.830 1.845 ;
     END
   END A10
   PIN A11
@@ -143,6 +189,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 7.050 1.590 7.345 1.900 ;
+      LAYER Metal2 ;
+        RECT 7.050 1.645 7.340 1.845 ;
+        RECT 7.095 1.845 7.295 2.300 ;
+        RECT 6.525 2.100 7.095 2.300 ;
     END
   END A11
   PIN A12
@@ -153,6 +203,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 7.560 1.590 7.855 1.900 ;
+      LAYER Metal2 ;
+        RECT 7.035 1.190 7.605 1.390 ;
+        RECT 7.605 1.190 7.805 1.645 ;
+        RECT 7.560 1.645 7.850 1.845 ;
     END
   END A12
   PIN A13
@@ -163,6 +217,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 8.070 1.590 8.365 1.900 ;
+      LAYER Metal2 ;
+        RECT 8.070 1.645 8.360 1.845 ;
+        RECT 8.115 1.845 8.315 2.300 ;
+        RECT 7.545 2.100 8.115 2.300 ;
     END
   END A13
   PIN A14
@@ -173,6 +231,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 8.580 1.590 8.875 1.900 ;
+      LAYER Metal2 ;
+        RECT 8.055 1.190 8.625 1.390 ;
+        RECT 8.625 1.190 8.825 1.645 ;
+        RECT 8.580 1.645 8.870 1.845 ;
     END
   END A14
   PIN A15
@@ -183,6 +245,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 9.090 1.590 9.385 1.900 ;
+      LAYER Metal2 ;
+        RECT 9.090 1.645 9.380 1.845 ;
+        RECT 9.135 1.845 9.335 2.300 ;
+        RECT 8.565 2.100 9.135 2.300 ;
     END
   END A15
   PIN CLK
@@ -193,6 +259,10 @@ MACRO skr_dor16_df
     PORT
       LAYER Metal1 ;
         RECT 11.030 1.590 11.515 1.900 ;
+      LAYER Metal2 ;
+        RECT 10.600 1.190 11.170 1.390 ;
+        RECT 11.170 1.190 11.370 1.645 ;
+        RECT 11.125 1.645 11.415 1.845 ;
     END
   END CLK
   PIN VDD
@@ -242,6 +312,25 @@ MACRO skr_dor16_df
       RECT 10.590 2.490 11.310 2.650 ;
       RECT 10.590 2.650 10.750 3.070 ;
       RECT 11.100 2.650 11.260 3.040 ;
+    LAYER Via1 ;
+      RECT 0.565 1.650 0.755 1.840 ;
+      RECT 1.485 1.650 1.675 1.840 ;
+      RECT 2.150 1.650 2.340 1.840 ;
+      RECT 2.650 1.650 2.840 1.840 ;
+      RECT 3.125 1.650 3.315 1.840 ;
+      RECT 3.605 1.650 3.795 1.840 ;
+      RECT 4.085 1.650 4.275 1.840 ;
+      RECT 4.565 1.650 4.755 1.840 ;
+      RECT 5.065 1.650 5.255 1.840 ;
+      RECT 5.570 1.650 5.760 1.840 ;
+      RECT 6.080 1.650 6.270 1.840 ;
+      RECT 6.590 1.650 6.780 1.840 ;
+      RECT 7.100 1.650 7.290 1.840 ;
+      RECT 7.610 1.650 7.800 1.840 ;
+      RECT 8.120 1.650 8.310 1.840 ;
+      RECT 8.630 1.650 8.820 1.840 ;
+      RECT 9.140 1.650 9.330 1.840 ;
+      RECT 11.175 1.650 11.365 1.840 ;
   END
 END skr_dor16_df
 

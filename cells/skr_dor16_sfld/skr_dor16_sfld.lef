@@ -19,9 +19,13 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 0.130 0.500 0.340 0.760 ;
         RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 1.590 0.340 1.900 ;
         RECT 0.290 2.490 2.800 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
+      LAYER Metal2 ;
+        RECT 0.135 1.600 0.335 2.100 ;
+        RECT 0.105 2.100 0.875 2.300 ;
     END
   END X
   PIN A0
@@ -32,6 +36,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 0.900 1.590 1.195 1.900 ;
+      LAYER Metal2 ;
+        RECT 0.375 1.190 0.945 1.390 ;
+        RECT 0.945 1.190 1.145 1.645 ;
+        RECT 0.900 1.645 1.190 1.845 ;
     END
   END A0
   PIN A1
@@ -42,6 +50,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 1.410 1.590 1.705 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.410 1.645 1.700 1.845 ;
+        RECT 1.455 1.845 1.655 2.100 ;
+        RECT 1.085 2.100 1.855 2.300 ;
     END
   END A1
   PIN A2
@@ -52,6 +64,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 1.910 1.590 2.215 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.390 1.190 1.960 1.390 ;
+        RECT 1.960 1.190 2.160 1.645 ;
+        RECT 1.915 1.645 2.205 1.845 ;
     END
   END A2
   PIN A3
@@ -62,6 +78,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 2.565 1.590 2.890 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.580 1.645 2.870 1.845 ;
+        RECT 2.625 1.845 2.825 2.100 ;
+        RECT 2.065 2.100 2.835 2.300 ;
     END
   END A3
   PIN A4
@@ -72,6 +92,9 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 3.075 1.590 3.370 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.550 1.190 3.120 1.390 ;
+        RECT 3.120 1.190 3.320 1.890 ;
     END
   END A4
   PIN A5
@@ -82,6 +105,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.530 1.190 4.300 1.390 ;
+        RECT 3.600 1.390 3.800 1.645 ;
+        RECT 3.555 1.645 3.845 1.845 ;
     END
   END A5
   PIN A6
@@ -92,6 +119,9 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.080 1.600 4.280 2.100 ;
+        RECT 4.060 2.100 4.830 2.300 ;
     END
   END A6
   PIN A7
@@ -102,6 +132,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.510 1.190 5.280 1.390 ;
+        RECT 4.560 1.390 4.760 1.645 ;
+        RECT 4.515 1.645 4.805 1.845 ;
     END
   END A7
   PIN A8
@@ -112,6 +146,9 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 4.995 1.590 5.290 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.040 1.600 5.240 2.300 ;
+        RECT 5.240 2.100 5.810 2.300 ;
     END
   END A8
   PIN A9
@@ -122,6 +159,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 5.490 1.590 5.785 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.490 1.190 6.260 1.390 ;
+        RECT 5.535 1.390 5.735 1.645 ;
+        RECT 5.490 1.645 5.780 1.845 ;
     END
   END A9
   PIN A10
@@ -132,6 +173,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 6.000 1.590 6.295 1.900 ;
+      LAYER Metal2 ;
+        RECT 6.000 1.645 6.290 1.845 ;
+        RECT 6.045 1.845 6.245 2.100 ;
+        RECT 6.020 2.100 6.790 2.300 ;
     END
   END A10
   PIN A11
@@ -142,6 +187,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 6.510 1.590 6.805 1.900 ;
+      LAYER Metal2 ;
+        RECT 6.470 1.190 7.240 1.390 ;
+        RECT 6.555 1.390 6.755 1.645 ;
+        RECT 6.510 1.645 6.800 1.845 ;
     END
   END A11
   PIN A12
@@ -152,6 +201,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 7.020 1.590 7.315 1.900 ;
+      LAYER Metal2 ;
+        RECT 7.020 1.645 7.310 1.845 ;
+        RECT 7.065 1.845 7.265 2.100 ;
+        RECT 7.000 2.100 7.770 2.300 ;
     END
   END A12
   PIN A13
@@ -162,6 +215,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 7.530 1.590 7.825 1.900 ;
+      LAYER Metal2 ;
+        RECT 7.450 1.190 8.220 1.390 ;
+        RECT 7.575 1.390 7.775 1.645 ;
+        RECT 7.530 1.645 7.820 1.845 ;
     END
   END A13
   PIN A14
@@ -172,6 +229,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 8.040 1.590 8.335 1.900 ;
+      LAYER Metal2 ;
+        RECT 8.040 1.645 8.330 1.845 ;
+        RECT 8.085 1.845 8.285 2.100 ;
+        RECT 7.980 2.100 8.750 2.300 ;
     END
   END A14
   PIN A15
@@ -182,6 +243,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 8.550 1.590 8.845 1.900 ;
+      LAYER Metal2 ;
+        RECT 8.430 1.190 9.200 1.390 ;
+        RECT 8.595 1.390 8.795 1.645 ;
+        RECT 8.550 1.645 8.840 1.845 ;
     END
   END A15
   PIN CLK
@@ -192,6 +257,10 @@ MACRO skr_dor16_sfld
     PORT
       LAYER Metal1 ;
         RECT 3.560 2.080 3.955 2.310 ;
+      LAYER Metal2 ;
+        RECT 3.560 2.095 3.815 2.300 ;
+        RECT 3.815 2.095 3.850 2.295 ;
+        RECT 3.045 2.100 3.560 2.300 ;
     END
   END CLK
   PIN VDD
@@ -241,6 +310,25 @@ MACRO skr_dor16_sfld
       RECT 3.140 2.490 4.720 2.650 ;
       RECT 3.490 2.650 3.650 3.040 ;
       RECT 4.510 2.650 4.670 3.040 ;
+    LAYER Via1 ;
+      RECT 0.140 1.650 0.330 1.840 ;
+      RECT 0.950 1.650 1.140 1.840 ;
+      RECT 1.460 1.650 1.650 1.840 ;
+      RECT 1.965 1.650 2.155 1.840 ;
+      RECT 2.630 1.650 2.820 1.840 ;
+      RECT 3.125 1.650 3.315 1.840 ;
+      RECT 3.605 1.650 3.795 1.840 ;
+      RECT 4.085 1.650 4.275 1.840 ;
+      RECT 4.565 1.650 4.755 1.840 ;
+      RECT 5.045 1.650 5.235 1.840 ;
+      RECT 5.540 1.650 5.730 1.840 ;
+      RECT 6.050 1.650 6.240 1.840 ;
+      RECT 6.560 1.650 6.750 1.840 ;
+      RECT 7.070 1.650 7.260 1.840 ;
+      RECT 7.580 1.650 7.770 1.840 ;
+      RECT 8.090 1.650 8.280 1.840 ;
+      RECT 8.600 1.650 8.790 1.840 ;
+      RECT 3.610 2.100 3.800 2.290 ;
   END
 END skr_dor16_sfld
 

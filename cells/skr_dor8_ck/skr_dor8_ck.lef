@@ -19,9 +19,13 @@ MACRO skr_dor8_ck
       LAYER Metal1 ;
         RECT 0.130 0.500 0.340 0.760 ;
         RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 1.590 0.340 1.900 ;
         RECT 0.290 2.490 2.290 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
+      LAYER Metal2 ;
+        RECT 0.135 1.600 0.335 2.100 ;
+        RECT 0.105 2.100 0.875 2.300 ;
     END
   END X
   PIN A0
@@ -32,6 +36,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 0.900 1.590 1.195 1.900 ;
+      LAYER Metal2 ;
+        RECT 0.375 1.190 0.945 1.390 ;
+        RECT 0.945 1.190 1.145 1.645 ;
+        RECT 0.900 1.645 1.190 1.845 ;
     END
   END A0
   PIN A1
@@ -42,6 +50,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 1.410 1.590 1.705 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.410 1.645 1.700 1.845 ;
+        RECT 1.455 1.845 1.655 2.100 ;
+        RECT 1.085 2.100 1.855 2.300 ;
     END
   END A1
   PIN A2
@@ -52,6 +64,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 1.910 1.590 2.215 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.390 1.190 1.960 1.390 ;
+        RECT 1.960 1.190 2.160 1.645 ;
+        RECT 1.915 1.645 2.205 1.845 ;
     END
   END A2
   PIN A3
@@ -62,6 +78,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 2.565 1.590 2.890 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.580 1.645 2.870 1.845 ;
+        RECT 2.625 1.845 2.825 2.100 ;
+        RECT 2.065 2.100 2.835 2.300 ;
     END
   END A3
   PIN A4
@@ -72,6 +92,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 3.075 1.590 3.370 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.555 1.190 3.125 1.390 ;
+        RECT 3.125 1.190 3.325 1.645 ;
+        RECT 3.080 1.645 3.370 1.845 ;
     END
   END A4
   PIN A5
@@ -82,6 +106,9 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.600 1.600 3.800 2.100 ;
+        RECT 3.045 2.100 3.815 2.300 ;
     END
   END A5
   PIN A6
@@ -92,6 +119,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.535 1.190 4.305 1.390 ;
+        RECT 4.080 1.390 4.280 1.645 ;
+        RECT 4.035 1.645 4.325 1.845 ;
     END
   END A6
   PIN A7
@@ -102,6 +133,9 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.560 1.600 4.760 2.100 ;
+        RECT 4.025 2.100 4.795 2.300 ;
     END
   END A7
   PIN CLK
@@ -112,6 +146,10 @@ MACRO skr_dor8_ck
     PORT
       LAYER Metal1 ;
         RECT 5.270 1.590 5.740 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.835 1.190 5.405 1.390 ;
+        RECT 5.405 1.190 5.605 1.645 ;
+        RECT 5.360 1.645 5.650 1.845 ;
     END
   END CLK
   PIN VDD
@@ -157,6 +195,17 @@ MACRO skr_dor8_ck
       RECT 2.470 2.650 2.630 3.070 ;
       RECT 2.980 2.650 3.140 2.700 ;
       RECT 4.425 2.650 4.585 3.040 ;
+    LAYER Via1 ;
+      RECT 0.140 1.650 0.330 1.840 ;
+      RECT 0.950 1.650 1.140 1.840 ;
+      RECT 1.460 1.650 1.650 1.840 ;
+      RECT 1.965 1.650 2.155 1.840 ;
+      RECT 2.630 1.650 2.820 1.840 ;
+      RECT 3.130 1.650 3.320 1.840 ;
+      RECT 3.605 1.650 3.795 1.840 ;
+      RECT 4.085 1.650 4.275 1.840 ;
+      RECT 4.565 1.650 4.755 1.840 ;
+      RECT 5.410 1.650 5.600 1.840 ;
   END
 END skr_dor8_ck
 

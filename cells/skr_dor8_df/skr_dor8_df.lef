@@ -23,6 +23,10 @@ MACRO skr_dor8_df
         RECT 0.290 2.490 6.000 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
+      LAYER Metal2 ;
+        RECT 0.515 1.645 0.805 1.845 ;
+        RECT 0.560 1.845 0.760 2.100 ;
+        RECT 0.105 2.100 0.875 2.300 ;
     END
   END X
   PIN A0
@@ -33,6 +37,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 1.430 1.590 1.735 1.900 ;
+      LAYER Metal2 ;
+        RECT 0.910 1.190 1.480 1.390 ;
+        RECT 1.480 1.190 1.680 1.645 ;
+        RECT 1.435 1.645 1.725 1.845 ;
     END
   END A0
   PIN A1
@@ -43,6 +51,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 2.085 1.590 2.410 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.100 1.645 2.390 1.845 ;
+        RECT 2.145 1.845 2.345 2.300 ;
+        RECT 1.575 2.100 2.145 2.300 ;
     END
   END A1
   PIN A2
@@ -53,6 +65,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 2.595 1.590 2.890 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.075 1.190 2.645 1.390 ;
+        RECT 2.645 1.190 2.845 1.645 ;
+        RECT 2.600 1.645 2.890 1.845 ;
     END
   END A2
   PIN A3
@@ -63,6 +79,9 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 3.075 1.590 3.370 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.120 1.600 3.320 2.100 ;
+        RECT 2.555 2.100 3.325 2.300 ;
     END
   END A3
   PIN A4
@@ -73,6 +92,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.055 1.190 3.825 1.390 ;
+        RECT 3.600 1.390 3.800 1.645 ;
+        RECT 3.555 1.645 3.845 1.845 ;
     END
   END A4
   PIN A5
@@ -83,6 +106,9 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.080 1.600 4.280 2.100 ;
+        RECT 3.535 2.100 4.305 2.300 ;
     END
   END A5
   PIN A6
@@ -93,6 +119,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.035 1.190 4.805 1.390 ;
+        RECT 4.560 1.390 4.760 1.645 ;
+        RECT 4.515 1.645 4.805 1.845 ;
     END
   END A6
   PIN A7
@@ -103,6 +133,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 5.010 1.590 5.305 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.015 1.645 5.305 1.845 ;
+        RECT 5.060 1.845 5.260 2.100 ;
+        RECT 4.515 2.100 5.285 2.300 ;
     END
   END A7
   PIN CLK
@@ -113,6 +147,10 @@ MACRO skr_dor8_df
     PORT
       LAYER Metal1 ;
         RECT 7.140 1.590 7.435 1.900 ;
+      LAYER Metal2 ;
+        RECT 6.615 1.190 7.185 1.390 ;
+        RECT 7.185 1.190 7.385 1.645 ;
+        RECT 7.140 1.645 7.430 1.845 ;
     END
   END CLK
   PIN VDD
@@ -155,6 +193,17 @@ MACRO skr_dor8_df
       RECT 6.510 2.490 7.230 2.650 ;
       RECT 6.510 2.650 6.670 3.070 ;
       RECT 7.020 2.650 7.180 3.040 ;
+    LAYER Via1 ;
+      RECT 0.565 1.650 0.755 1.840 ;
+      RECT 1.485 1.650 1.675 1.840 ;
+      RECT 2.150 1.650 2.340 1.840 ;
+      RECT 2.650 1.650 2.840 1.840 ;
+      RECT 3.125 1.650 3.315 1.840 ;
+      RECT 3.605 1.650 3.795 1.840 ;
+      RECT 4.085 1.650 4.275 1.840 ;
+      RECT 4.565 1.650 4.755 1.840 ;
+      RECT 5.065 1.650 5.255 1.840 ;
+      RECT 7.190 1.650 7.380 1.840 ;
   END
 END skr_dor8_df
 

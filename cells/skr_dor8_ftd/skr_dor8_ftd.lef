@@ -19,9 +19,13 @@ MACRO skr_dor8_ftd
       LAYER Metal1 ;
         RECT 0.130 0.500 0.340 0.760 ;
         RECT 0.130 0.760 0.290 2.650 ;
+        RECT 0.290 1.590 0.340 1.900 ;
         RECT 0.290 2.490 2.800 2.650 ;
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
+      LAYER Metal2 ;
+        RECT 0.135 1.600 0.335 2.100 ;
+        RECT 0.105 2.100 0.875 2.300 ;
     END
   END X
   PIN A0
@@ -32,6 +36,10 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 1.405 1.590 1.700 1.900 ;
+      LAYER Metal2 ;
+        RECT 0.880 1.190 1.450 1.390 ;
+        RECT 1.450 1.190 1.650 1.645 ;
+        RECT 1.405 1.645 1.695 1.845 ;
     END
   END A0
   PIN A1
@@ -42,6 +50,10 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 1.910 1.590 2.210 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.915 1.645 2.205 1.845 ;
+        RECT 1.960 1.845 2.160 2.300 ;
+        RECT 1.390 2.100 1.960 2.300 ;
     END
   END A1
   PIN A2
@@ -52,6 +64,10 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 2.390 1.590 2.720 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.905 1.190 2.475 1.390 ;
+        RECT 2.475 1.190 2.675 1.645 ;
+        RECT 2.430 1.645 2.720 1.845 ;
     END
   END A2
   PIN A3
@@ -62,6 +78,10 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 3.070 1.590 3.370 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.075 1.645 3.365 1.845 ;
+        RECT 3.120 1.845 3.320 2.300 ;
+        RECT 2.550 2.100 3.120 2.300 ;
     END
   END A3
   PIN A4
@@ -72,6 +92,9 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.030 1.190 3.600 1.390 ;
+        RECT 3.600 1.190 3.800 1.890 ;
     END
   END A4
   PIN A5
@@ -82,6 +105,10 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.035 1.645 4.325 1.845 ;
+        RECT 4.080 1.845 4.280 2.100 ;
+        RECT 3.530 2.100 4.300 2.300 ;
     END
   END A5
   PIN A6
@@ -92,6 +119,9 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.010 1.190 4.780 1.390 ;
+        RECT 4.560 1.390 4.760 1.890 ;
     END
   END A6
   PIN A7
@@ -102,6 +132,10 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 4.995 1.590 5.290 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.995 1.645 5.285 1.845 ;
+        RECT 5.040 1.845 5.240 2.100 ;
+        RECT 4.510 2.100 5.280 2.300 ;
     END
   END A7
   PIN CLK
@@ -112,6 +146,9 @@ MACRO skr_dor8_ftd
     PORT
       LAYER Metal1 ;
         RECT 5.485 1.590 5.780 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.990 1.190 5.760 1.390 ;
+        RECT 5.530 1.390 5.730 1.890 ;
     END
   END CLK
   PIN VDD
@@ -156,6 +193,17 @@ MACRO skr_dor8_ftd
       RECT 5.365 2.650 5.525 3.040 ;
       RECT 6.385 2.650 6.545 3.040 ;
       RECT 7.405 2.650 7.565 3.040 ;
+    LAYER Via1 ;
+      RECT 0.140 1.650 0.330 1.840 ;
+      RECT 1.455 1.650 1.645 1.840 ;
+      RECT 1.965 1.650 2.155 1.840 ;
+      RECT 2.480 1.650 2.670 1.840 ;
+      RECT 3.125 1.650 3.315 1.840 ;
+      RECT 3.605 1.650 3.795 1.840 ;
+      RECT 4.085 1.650 4.275 1.840 ;
+      RECT 4.565 1.650 4.755 1.840 ;
+      RECT 5.045 1.650 5.235 1.840 ;
+      RECT 5.535 1.650 5.725 1.840 ;
   END
 END skr_dor8_ftd
 

@@ -19,9 +19,14 @@ MACRO skr_dor8_lck
       LAYER Metal1 ;
         RECT 12.335 0.810 12.595 0.970 ;
         RECT 12.385 0.970 12.545 2.650 ;
+        RECT 12.545 1.590 12.595 1.900 ;
         RECT 0.520 2.490 12.385 2.650 ;
         RECT 1.975 2.650 2.135 3.040 ;
         RECT 2.995 2.650 3.155 3.040 ;
+      LAYER Metal2 ;
+        RECT 11.820 1.190 12.390 1.390 ;
+        RECT 12.390 1.190 12.590 1.645 ;
+        RECT 12.345 1.645 12.635 1.845 ;
     END
   END X
   PIN A0
@@ -32,6 +37,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 1.910 1.590 2.375 1.900 ;
+      LAYER Metal2 ;
+        RECT 1.995 1.645 2.285 1.845 ;
+        RECT 2.040 1.845 2.240 2.300 ;
+        RECT 1.470 2.100 2.040 2.300 ;
     END
   END A0
   PIN A1
@@ -42,6 +51,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 2.595 1.590 2.890 1.900 ;
+      LAYER Metal2 ;
+        RECT 2.070 1.190 2.640 1.390 ;
+        RECT 2.640 1.190 2.840 1.645 ;
+        RECT 2.595 1.645 2.885 1.845 ;
     END
   END A1
   PIN A2
@@ -52,6 +65,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 3.100 1.590 3.395 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.100 1.645 3.390 1.845 ;
+        RECT 3.145 1.845 3.345 2.300 ;
+        RECT 2.575 2.100 3.145 2.300 ;
     END
   END A2
   PIN A3
@@ -62,6 +79,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 3.610 1.590 3.905 1.900 ;
+      LAYER Metal2 ;
+        RECT 3.085 1.190 3.655 1.390 ;
+        RECT 3.655 1.190 3.855 1.645 ;
+        RECT 3.610 1.645 3.900 1.845 ;
     END
   END A3
   PIN A4
@@ -72,6 +93,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 4.120 1.590 4.415 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.120 1.645 4.410 1.845 ;
+        RECT 4.165 1.845 4.365 2.300 ;
+        RECT 3.595 2.100 4.165 2.300 ;
     END
   END A4
   PIN A5
@@ -82,6 +107,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 4.630 1.590 4.925 1.900 ;
+      LAYER Metal2 ;
+        RECT 4.105 1.190 4.675 1.390 ;
+        RECT 4.675 1.190 4.875 1.645 ;
+        RECT 4.630 1.645 4.920 1.845 ;
     END
   END A5
   PIN A6
@@ -92,6 +121,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 5.140 1.590 5.435 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.140 1.645 5.430 1.845 ;
+        RECT 5.185 1.845 5.385 2.300 ;
+        RECT 4.615 2.100 5.185 2.300 ;
     END
   END A6
   PIN A7
@@ -102,6 +135,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 5.650 1.590 5.945 1.900 ;
+      LAYER Metal2 ;
+        RECT 5.125 1.190 5.695 1.390 ;
+        RECT 5.695 1.190 5.895 1.645 ;
+        RECT 5.650 1.645 5.940 1.845 ;
     END
   END A7
   PIN CLK
@@ -112,6 +149,10 @@ MACRO skr_dor8_lck
     PORT
       LAYER Metal1 ;
         RECT 11.030 1.590 11.400 1.900 ;
+      LAYER Metal2 ;
+        RECT 11.070 1.645 11.360 1.845 ;
+        RECT 11.115 1.845 11.315 2.300 ;
+        RECT 10.545 2.100 11.115 2.300 ;
     END
   END CLK
   PIN VDD
@@ -164,6 +205,17 @@ MACRO skr_dor8_lck
       RECT 11.525 2.830 11.685 3.090 ;
       RECT 6.380 2.880 7.150 3.040 ;
       RECT 11.685 2.880 12.205 3.040 ;
+    LAYER Via1 ;
+      RECT 2.045 1.650 2.235 1.840 ;
+      RECT 2.645 1.650 2.835 1.840 ;
+      RECT 3.150 1.650 3.340 1.840 ;
+      RECT 3.660 1.650 3.850 1.840 ;
+      RECT 4.170 1.650 4.360 1.840 ;
+      RECT 4.680 1.650 4.870 1.840 ;
+      RECT 5.190 1.650 5.380 1.840 ;
+      RECT 5.700 1.650 5.890 1.840 ;
+      RECT 11.120 1.650 11.310 1.840 ;
+      RECT 12.395 1.650 12.585 1.840 ;
   END
 END skr_dor8_lck
 

@@ -185,7 +185,11 @@ def _run(cells: list[str], lefs: dict, grid: str, tracks: str, po: tuple, work: 
             off_grid.append(f"{where}: preferred access point off the Metal2 tracks "
                             f"(x {', '.join(f'{x / DBU:.3f}' for x, _ in pts) or '-'} in the cell)")
     if failed and not no_ap:
-        problems.append(f"{grid} grid: pin_access failed without a DRT-0073 line")
+        # no access pattern for a whole instance (DRT-0085 .. 0087: every pin has
+        # points, but no combination of them is free of conflicts)
+        patterns = sorted({l.strip() for l in log.splitlines() if re.search(r"DRT-008[5-7]", l)})
+        problems.append(f"{grid} grid: pin_access failed without a DRT-0073 line"
+                        + (f" ({'; '.join(patterns[:4])})" if patterns else ""))
     return problems
 
 
@@ -205,7 +209,7 @@ def pin_access_problems(cells: list[str], grid: str, lefs: dict | None = None,
         if c.startswith("sg13g2_"):
             paths[c] = None
             continue
-        p = Path((lefs or {}).get(c, CELLS_DIR / c / f"{c}.lef"))
+        p = Path((lefs or {}).get(c, CELLS_DIR / c / f"{c}.lef")).resolve()
         if not p.is_file():
             raise SkerroError(f"{c}: no LEF {p}: run 'skerro build {c}'")
         paths[c] = p

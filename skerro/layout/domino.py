@@ -14,7 +14,7 @@ Horizontal wiring runs on Metal1 in fixed bands between and around the rows
   node    the template's node level, just above the NMOS contacts: the
           dynamic node D (or the style's top net) along the array
   pad     the template's pad level: one input pin per input gate, each a
-          short pad that holds a Metal2 track (track y = 1.68)
+          short Metal1 pad with the Via1 of the pin's Metal2 bar
   b1      first band above the pads, below the PMOS Activ: poly contacts and
           one line (D from the inverter column to the PMOS drains)
   b2      the lowest contact row of the PMOS Activ: a second line (X to the
@@ -27,7 +27,11 @@ X on a Metal1 strap at the left edge, D up the poly of the inverter column,
 and the style's own nets at the right end.  Gates are joined across strips
 by poly (bars above the PMOS Activ, or a gate line running up through the
 bands), which is how a line on one band crosses a line on another.  All
-wiring is Metal1: every Metal2 track over the cell stays free for the router.
+wiring is Metal1.  The only Metal2 is each signal pin's own: a Via1 on the
+pin's Metal1 and a horizontal Metal2 bar a site long above or below the pad
+level, which a router reaches on any vertical Metal2 track at any site offset
+(skerro.layout.domino_pins, run by domino_layout after the style; X takes its
+via on a widening of its strap on the pad level, x_via_spot).
 
 `Island` describes one Activ island as a list of strips (`S`) and gates
 (`G`); `place` gives every item its x from the kit's spacing rules;
@@ -557,9 +561,21 @@ def left_column(cl: CellLayout, xs: S, inv: G, d_bus_to: float):
     if x - w < m1_edge() - 1e-9:
         raise SkerroError(f"{cl.spec.name}: no room for the X strap at the cell edge")
     vline(cl, x, xs.conts[0] - rule("M1_c1"), L.b2[1])
+    x_via_spot(cl, x - w, x - w + via_spot_width())
     poly_contact(cl, inv, L.node_cont, m1=False)
     hband(cl, inv.x, d_bus_to, L.node, ends=(False, True))
     poly_contact(cl, inv, L.b1_cont)
+
+
+def via_spot_width() -> float:
+    """Width of a Metal1 spot that holds a Via1 with its end caps along y."""
+    return rule("V1_a") + 2 * rule("V1_c")
+
+
+def x_via_spot(cl: CellLayout, x0: float, x1: float):
+    """The X strap widened on the pad level, where the pads leave it room, to
+    hold the Via1 of X's Metal2 bar (skerro.layout.domino_pins)."""
+    cl.pin("X", x0, T.PAD_LEVEL[0], x1, T.PAD_LEVEL[1])
 
 
 def inverter_pmos(cl: CellLayout, xs: S, inv: G, n_fingers: int) -> Island:
@@ -631,6 +647,8 @@ def domino_layout(cl: CellLayout, fanin: int | None = None, footed: bool | None 
     if fn is None:
         raise SkerroError(f"{cl.spec.name}: unknown domino style {style!r}")
     fn(cl, n)
+    from .domino_pins import metal2_pins
+    metal2_pins(cl)
 
 
 def _n_invp(cl) -> int:

@@ -12,7 +12,7 @@ from ..tech import rule
 from .cell import CellLayout
 from .domino import (G, Island, S, _island, compat_cols, draw_island, edge_x, endcap_x, gap_strip_gate, half_strip,
                      levels, m1_edge, place, poly_bar, poly_contact, right_edge, snap, snap_up, strap,
-                     track_pads, vline, Array)
+                     track_pads, via_spot_width, vline, x_via_spot, Array)
 
 
 def _hpad(cl, x, y, half=None):
@@ -239,6 +239,7 @@ def lck(cl: CellLayout, n: int):
     # X: NMOS drain up to b2; b2 from T1's gate to the X strap; INVP's X strips on it
     _hpad(cl, xs.x, row1)
     vline(cl, xs.x, row1, L.b2[1])
+    x_via_spot(cl, xs.x - w, xs.x - w + via_spot_width())
     for st in iitems:
         if isinstance(st, S) and st.net == "X":
             strap(cl, st, flush_bottom=True)

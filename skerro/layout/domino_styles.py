@@ -312,7 +312,7 @@ def df(cl: CellLayout, n: int):
     xline(cl, xs, keep)
     lw = rule("Gat_a") / 2
     poly_contact(cl, fb, L.pad_cont, m1=False)
-    cl.m1(xs.x - w - 0.05, L.pad[0], fb.x + cw / 2, L.pad[1])
+    cl.pin("X", xs.x - w - 0.05, L.pad[0], fb.x + cw / 2, L.pad[1])
     # D: b1 from the inverter column to the riser, which runs from MIR's drain
     # straight up to the keeper island's D strip
     hband(cl, inv.x, dr.x, L.b1, ends=(True, False))
