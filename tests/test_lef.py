@@ -95,7 +95,9 @@ def test_lef_other_damage_is_caught(name, fresh_gds):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_shrunk_pin_is_caught(name, fresh_gds, tmp_path):
-    """Replace one signal pin's Metal1.pin shapes by a small box between tracks."""
+    """Replace one signal pin's Metal1.pin shapes by a small box between tracks,
+    and cut the Via1 that lifts it to a Metal2 bar of its own (a domino pin,
+    which the router would otherwise still reach there)."""
     pin = _signal_pin(name)
     ly = db.Layout()
     ly.read(str(fresh_gds[name]))
@@ -107,6 +109,11 @@ def test_shrunk_pin_is_caught(name, fresh_gds, tmp_path):
     for sh in list(top.shapes(li_pin).each()):
         if not (db.Region(sh.polygon) & region).is_empty():
             top.shapes(li_pin).erase(sh)
+    li_v1 = ly.find_layer(*LAYERS["Via1"])
+    if li_v1 is not None:
+        for sh in list(top.shapes(li_v1).each()):
+            if not (db.Region(sh.polygon) & region).is_empty():
+                top.shapes(li_v1).erase(sh)
     for sh in list(top.shapes(li_txt).each()):
         if sh.is_text() and sh.text.string == pin:
             top.shapes(li_txt).erase(sh)
