@@ -573,8 +573,10 @@ def via_spot_width() -> float:
 
 
 def x_via_spot(cl: CellLayout, x0: float, x1: float):
-    """The X strap widened on the pad level, where the pads leave it room, to
-    hold the Via1 of X's Metal2 bar (skerro.layout.domino_pins)."""
+    """The X strap widened on the pad level to hold the Via1 of X's Metal2 bar
+    (skerro.layout.domino_pins): the input pads start beyond the inverter
+    column, and the inverter's node and b1 lines end short of the strap, so
+    the pad level beside it is free (the kit DRC of every style holds it)."""
     cl.pin("X", x0, T.PAD_LEVEL[0], x1, T.PAD_LEVEL[1])
 
 

@@ -79,25 +79,43 @@ read by the static-cell router, the LEF writer and the tests):
 
 Changed layouts: `skr_cntbit_x1` 24.00 → 24.96 µm wide, `skr_mask_x1` 4.32 →
 5.28 µm; `skr_hitlat_x1`, `skr_stretch_x1`, `skr_tokpass_x1` keep their
-width, their pins changed. The domino and buffer cells are unchanged.
+width, their pins changed. The buffer cells are unchanged.
+
+The domino cells keep their width, devices and Metal1; each signal pin (A*,
+CLK, X) now also has a Via1 on its Metal1 pad and a Metal2 bar of its own,
+0.77 µm long (a site plus a Via2 with its Metal2 end caps), on a row above
+or below the pad level, neighbours alternating (`skerro.layout.domino_pins`;
+X takes its via on a pad-level widening of its strap). A Via2 or a Metal2
+wire on any vertical track at any site offset lands inside the pin's own
+Metal2 (LEF PORT on Metal1 and Metal2). Metal1-only bars (even inputs on the
+pad level, odd ones on b1) were weighed and left: b1 carries each style's
+D line and clock pad, and X has no Metal1 room for a bar. Cost: the bars
+take Metal2 over the cell (0.2 µm rows, two to three of them), and each pin
+about 0.15 fF more wiring capacitance (klayout-pex 2.5D: A0 0.24 → 0.40 fF,
+X 0.82 → 0.96 fF in `skr_dor8_sfld`; A↑→X↑ 80.6 → 82.2 ps at typ with 10 fF).
 
 Checks (`tests/test_pinaccess.py`), each with a damaged copy:
 
-- OpenROAD's own pin access: each static cell at every site offset
-  (k × 0.48, k = 0..6) in both row orientations over both grids: no pin
-  without an access point. Damaged: the counter bit with Metal2 over its RST
-  pin but for one 0.48 track → DRT-0073 on RST.
+- OpenROAD's own pin access: each static and domino cell at every site
+  offset (k × 0.48, k = 0..6) in both row orientations over both grids: no
+  pin without an access point and no instance without a valid access
+  pattern. Damaged: the counter bit with Metal2 over its RST pin but for one
+  0.48 track → DRT-0073 on RST; the footless OR8's LEF from before its pins
+  had Metal2 (`tests/cases/skr_dor8_sfld_short_pads.lef`) → DRT-0085 on the
+  platform's grid.
 - A LEF check (`skerro.lef.track_access_problems`): at every offset over both
   grids each pin offers a Via1 centred on a Metal2 track, its Metal1 enclosure
   inside the pin, V1.b from the cell's cuts, Metal2 room clear of the cell's
   other Metal2 (or, for a pin with Metal2 of its own, a Via2 on that
   Metal2). Damaged: the counter bit's LEF from before the fix
-  (`tests/cases/skr_cntbit_x1_boxed_in_pins.lef`) → RST, SI, LD, Q, T.
+  (`tests/cases/skr_cntbit_x1_boxed_in_pins.lef`) → RST, SI, LD, Q, T; the
+  short-pad OR8 LEF → every A input, CLK and X. The domino cells are held to
+  no miss (they had 55 to 112 each).
 
-Not met yet (targets row `track_access_misses`): the domino cells' A inputs
-and `skr_pclkbuf_x2`'s X (vertical 0.30 µm strips at 0.48 µm pitch: an
-on-track via fits at some offsets of the 0.42 grid only; OpenROAD reaches
-them off the track, and the blocks route clean), and four static pins
+Not met yet (targets row `track_access_misses`, 19): `skr_pclkbuf_x2`'s X
+(a vertical 0.30 µm strip: an on-track via fits at some offsets of the 0.42
+grid only; OpenROAD reaches it off the track, and the blocks route clean),
+and four static pins
 (`skr_mask_x1` Q/QN, `skr_tokpass_x1` GNT/TO) whose own Via1 lies in their
 access span: they are reached on their own Metal2 at some offsets only. A
 Via1 keep-out in the span moved those vias but widened the counter bit to
@@ -186,13 +204,12 @@ Read with care:
   cells'; not measured further.
 
 The allcells block (every cell twice, 30 Skerro instances) routes clean on
-the tech LEF's tracks in CI but not on the platform's: there global routing stops with `DRT-0085 Valid
-access pattern combination not found` for a row of instances beside
-`skr_dor8_ck` and `skr_dor8_sfld`: the domino cells' input strips (0.30 µm
-at 0.48 µm pitch, no room for an on-track via at most offsets of the 0.42
-grid, the `track_access_misses` row) leave no compatible access points
-among neighbours. The fix belongs in the domino generator (input pins as
-bars like the static cells'), outside this change.
+the tech LEF's tracks in CI. On the platform's tracks it stopped in global
+routing with `DRT-0085 Valid access pattern combination not found` beside
+`skr_dor8_ck` and `skr_dor8_sfld` while the domino inputs were 0.30 µm
+Metal1 pads; with the domino pins' Metal2 bars it routes clean there too
+(`skerro block allcells --tracks platform`, two cores: route 170 s, 0
+violations, no pin-access error, kit DRC 0, kit LVS match, 355 devices).
 
 
 ## What a shuttle submission would still need
