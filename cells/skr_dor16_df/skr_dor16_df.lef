@@ -81,7 +81,7 @@ MACRO skr_dor16_df
         RECT 3.075 1.590 3.370 1.900 ;
       LAYER Metal2 ;
         RECT 3.120 1.600 3.320 2.100 ;
-        RECT 2.555 2.100 3.325 2.300 ;
+        RECT 2.600 2.100 3.370 2.300 ;
     END
   END A3
   PIN A4
@@ -93,7 +93,7 @@ MACRO skr_dor16_df
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
       LAYER Metal2 ;
-        RECT 3.055 1.190 3.825 1.390 ;
+        RECT 3.080 1.190 3.850 1.390 ;
         RECT 3.600 1.390 3.800 1.645 ;
         RECT 3.555 1.645 3.845 1.845 ;
     END
@@ -108,7 +108,7 @@ MACRO skr_dor16_df
         RECT 4.035 1.590 4.330 1.900 ;
       LAYER Metal2 ;
         RECT 4.080 1.600 4.280 2.100 ;
-        RECT 3.535 2.100 4.305 2.300 ;
+        RECT 3.580 2.100 4.350 2.300 ;
     END
   END A5
   PIN A6
@@ -120,7 +120,7 @@ MACRO skr_dor16_df
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
       LAYER Metal2 ;
-        RECT 4.035 1.190 4.805 1.390 ;
+        RECT 4.060 1.190 4.830 1.390 ;
         RECT 4.560 1.390 4.760 1.645 ;
         RECT 4.515 1.645 4.805 1.845 ;
     END
@@ -136,7 +136,7 @@ MACRO skr_dor16_df
       LAYER Metal2 ;
         RECT 5.015 1.645 5.305 1.845 ;
         RECT 5.060 1.845 5.260 2.100 ;
-        RECT 4.515 2.100 5.285 2.300 ;
+        RECT 4.560 2.100 5.330 2.300 ;
     END
   END A7
   PIN A8
@@ -148,7 +148,7 @@ MACRO skr_dor16_df
       LAYER Metal1 ;
         RECT 5.520 1.590 5.815 1.900 ;
       LAYER Metal2 ;
-        RECT 5.015 1.190 5.785 1.390 ;
+        RECT 5.045 1.190 5.815 1.390 ;
         RECT 5.565 1.390 5.765 1.645 ;
         RECT 5.520 1.645 5.810 1.845 ;
     END
@@ -163,8 +163,8 @@ MACRO skr_dor16_df
         RECT 6.030 1.590 6.325 1.900 ;
       LAYER Metal2 ;
         RECT 6.030 1.645 6.320 1.845 ;
-        RECT 6.075 1.845 6.275 2.300 ;
-        RECT 5.505 2.100 6.075 2.300 ;
+        RECT 6.075 1.845 6.275 2.100 ;
+        RECT 5.555 2.100 6.325 2.300 ;
     END
   END A9
   PIN A10
@@ -176,8 +176,8 @@ MACRO skr_dor16_df
       LAYER Metal1 ;
         RECT 6.540 1.590 6.835 1.900 ;
       LAYER Metal2 ;
-        RECT 6.015 1.190 6.585 1.390 ;
-        RECT 6.585 1.190 6.785 1.645 ;
+        RECT 6.065 1.190 6.835 1.390 ;
+        RECT 6.585 1.390 6.785 1.645 ;
         RECT 6.540 1.645 6.830 1.845 ;
     END
   END A10
@@ -191,8 +191,8 @@ MACRO skr_dor16_df
         RECT 7.050 1.590 7.345 1.900 ;
       LAYER Metal2 ;
         RECT 7.050 1.645 7.340 1.845 ;
-        RECT 7.095 1.845 7.295 2.300 ;
-        RECT 6.525 2.100 7.095 2.300 ;
+        RECT 7.095 1.845 7.295 2.100 ;
+        RECT 6.575 2.100 7.345 2.300 ;
     END
   END A11
   PIN A12
@@ -204,8 +204,8 @@ MACRO skr_dor16_df
       LAYER Metal1 ;
         RECT 7.560 1.590 7.855 1.900 ;
       LAYER Metal2 ;
-        RECT 7.035 1.190 7.605 1.390 ;
-        RECT 7.605 1.190 7.805 1.645 ;
+        RECT 7.085 1.190 7.855 1.390 ;
+        RECT 7.605 1.390 7.805 1.645 ;
         RECT 7.560 1.645 7.850 1.845 ;
     END
   END A12
@@ -219,8 +219,8 @@ MACRO skr_dor16_df
         RECT 8.070 1.590 8.365 1.900 ;
       LAYER Metal2 ;
         RECT 8.070 1.645 8.360 1.845 ;
-        RECT 8.115 1.845 8.315 2.300 ;
-        RECT 7.545 2.100 8.115 2.300 ;
+        RECT 8.115 1.845 8.315 2.100 ;
+        RECT 7.595 2.100 8.365 2.300 ;
     END
   END A13
   PIN A14
@@ -232,8 +232,8 @@ MACRO skr_dor16_df
       LAYER Metal1 ;
         RECT 8.580 1.590 8.875 1.900 ;
       LAYER Metal2 ;
-        RECT 8.055 1.190 8.625 1.390 ;
-        RECT 8.625 1.190 8.825 1.645 ;
+        RECT 8.105 1.190 8.875 1.390 ;
+        RECT 8.625 1.390 8.825 1.645 ;
         RECT 8.580 1.645 8.870 1.845 ;
     END
   END A14
@@ -247,8 +247,8 @@ MACRO skr_dor16_df
         RECT 9.090 1.590 9.385 1.900 ;
       LAYER Metal2 ;
         RECT 9.090 1.645 9.380 1.845 ;
-        RECT 9.135 1.845 9.335 2.300 ;
-        RECT 8.565 2.100 9.135 2.300 ;
+        RECT 9.135 1.845 9.335 2.100 ;
+        RECT 8.615 2.100 9.385 2.300 ;
     END
   END A15
   PIN CLK

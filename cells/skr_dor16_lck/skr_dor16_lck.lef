@@ -235,7 +235,7 @@ MACRO skr_dor16_lck
       LAYER Metal2 ;
         RECT 9.315 1.645 9.605 1.845 ;
         RECT 9.360 1.845 9.560 2.100 ;
-        RECT 8.800 2.100 9.570 2.300 ;
+        RECT 8.840 2.100 9.610 2.300 ;
     END
   END A14
   PIN A15
@@ -247,7 +247,7 @@ MACRO skr_dor16_lck
       LAYER Metal1 ;
         RECT 9.795 1.590 10.090 1.900 ;
       LAYER Metal2 ;
-        RECT 9.290 1.190 10.060 1.390 ;
+        RECT 9.320 1.190 10.090 1.390 ;
         RECT 9.840 1.390 10.040 1.890 ;
     END
   END A15

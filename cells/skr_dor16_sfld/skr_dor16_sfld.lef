@@ -24,8 +24,8 @@ MACRO skr_dor16_sfld
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
       LAYER Metal2 ;
-        RECT 0.135 1.600 0.335 2.100 ;
-        RECT 0.105 2.100 0.875 2.300 ;
+        RECT 0.135 1.600 0.335 2.300 ;
+        RECT 0.335 2.100 0.905 2.300 ;
     END
   END X
   PIN A0
@@ -53,7 +53,7 @@ MACRO skr_dor16_sfld
       LAYER Metal2 ;
         RECT 1.410 1.645 1.700 1.845 ;
         RECT 1.455 1.845 1.655 2.100 ;
-        RECT 1.085 2.100 1.855 2.300 ;
+        RECT 1.115 2.100 1.885 2.300 ;
     END
   END A1
   PIN A2
@@ -81,7 +81,7 @@ MACRO skr_dor16_sfld
       LAYER Metal2 ;
         RECT 2.580 1.645 2.870 1.845 ;
         RECT 2.625 1.845 2.825 2.100 ;
-        RECT 2.065 2.100 2.835 2.300 ;
+        RECT 2.105 2.100 2.875 2.300 ;
     END
   END A3
   PIN A4
@@ -120,8 +120,8 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
       LAYER Metal2 ;
-        RECT 4.080 1.600 4.280 2.100 ;
-        RECT 4.060 2.100 4.830 2.300 ;
+        RECT 4.080 1.600 4.280 2.300 ;
+        RECT 4.280 2.100 4.850 2.300 ;
     END
   END A6
   PIN A7
@@ -133,8 +133,8 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
       LAYER Metal2 ;
-        RECT 4.510 1.190 5.280 1.390 ;
-        RECT 4.560 1.390 4.760 1.645 ;
+        RECT 3.990 0.780 4.760 0.980 ;
+        RECT 4.560 0.980 4.760 1.645 ;
         RECT 4.515 1.645 4.805 1.845 ;
     END
   END A7
@@ -147,8 +147,8 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 4.995 1.590 5.290 1.900 ;
       LAYER Metal2 ;
-        RECT 5.040 1.600 5.240 2.300 ;
-        RECT 5.240 2.100 5.810 2.300 ;
+        RECT 4.970 1.190 5.740 1.390 ;
+        RECT 5.040 1.390 5.240 1.890 ;
     END
   END A8
   PIN A9
@@ -160,9 +160,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 5.490 1.590 5.785 1.900 ;
       LAYER Metal2 ;
-        RECT 5.490 1.190 6.260 1.390 ;
-        RECT 5.535 1.390 5.735 1.645 ;
         RECT 5.490 1.645 5.780 1.845 ;
+        RECT 5.535 1.845 5.735 2.100 ;
+        RECT 5.060 2.100 5.830 2.300 ;
     END
   END A9
   PIN A10
@@ -174,9 +174,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 6.000 1.590 6.295 1.900 ;
       LAYER Metal2 ;
+        RECT 5.950 1.190 6.720 1.390 ;
+        RECT 6.045 1.390 6.245 1.645 ;
         RECT 6.000 1.645 6.290 1.845 ;
-        RECT 6.045 1.845 6.245 2.100 ;
-        RECT 6.020 2.100 6.790 2.300 ;
     END
   END A10
   PIN A11
@@ -188,9 +188,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 6.510 1.590 6.805 1.900 ;
       LAYER Metal2 ;
-        RECT 6.470 1.190 7.240 1.390 ;
-        RECT 6.555 1.390 6.755 1.645 ;
         RECT 6.510 1.645 6.800 1.845 ;
+        RECT 6.555 1.845 6.755 2.100 ;
+        RECT 6.040 2.100 6.810 2.300 ;
     END
   END A11
   PIN A12
@@ -202,9 +202,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 7.020 1.590 7.315 1.900 ;
       LAYER Metal2 ;
+        RECT 6.930 1.190 7.700 1.390 ;
+        RECT 7.065 1.390 7.265 1.645 ;
         RECT 7.020 1.645 7.310 1.845 ;
-        RECT 7.065 1.845 7.265 2.100 ;
-        RECT 7.000 2.100 7.770 2.300 ;
     END
   END A12
   PIN A13
@@ -216,9 +216,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 7.530 1.590 7.825 1.900 ;
       LAYER Metal2 ;
-        RECT 7.450 1.190 8.220 1.390 ;
-        RECT 7.575 1.390 7.775 1.645 ;
         RECT 7.530 1.645 7.820 1.845 ;
+        RECT 7.575 1.845 7.775 2.100 ;
+        RECT 7.055 2.100 7.825 2.300 ;
     END
   END A13
   PIN A14
@@ -230,9 +230,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 8.040 1.590 8.335 1.900 ;
       LAYER Metal2 ;
+        RECT 7.910 1.190 8.680 1.390 ;
+        RECT 8.085 1.390 8.285 1.645 ;
         RECT 8.040 1.645 8.330 1.845 ;
-        RECT 8.085 1.845 8.285 2.100 ;
-        RECT 7.980 2.100 8.750 2.300 ;
     END
   END A14
   PIN A15
@@ -244,9 +244,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 8.550 1.590 8.845 1.900 ;
       LAYER Metal2 ;
-        RECT 8.430 1.190 9.200 1.390 ;
-        RECT 8.595 1.390 8.795 1.645 ;
         RECT 8.550 1.645 8.840 1.845 ;
+        RECT 8.595 1.845 8.795 2.100 ;
+        RECT 8.075 2.100 8.845 2.300 ;
     END
   END A15
   PIN CLK
@@ -258,9 +258,9 @@ MACRO skr_dor16_sfld
       LAYER Metal1 ;
         RECT 3.560 2.080 3.955 2.310 ;
       LAYER Metal2 ;
-        RECT 3.560 2.095 3.815 2.300 ;
-        RECT 3.815 2.095 3.850 2.295 ;
-        RECT 3.045 2.100 3.560 2.300 ;
+        RECT 3.560 2.095 3.850 2.295 ;
+        RECT 3.605 2.295 3.805 2.710 ;
+        RECT 3.035 2.510 3.605 2.710 ;
     END
   END CLK
   PIN VDD

@@ -24,8 +24,8 @@ MACRO skr_dor8_ck
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
       LAYER Metal2 ;
-        RECT 0.135 1.600 0.335 2.100 ;
-        RECT 0.105 2.100 0.875 2.300 ;
+        RECT 0.135 1.600 0.335 2.300 ;
+        RECT 0.335 2.100 0.905 2.300 ;
     END
   END X
   PIN A0
@@ -53,7 +53,7 @@ MACRO skr_dor8_ck
       LAYER Metal2 ;
         RECT 1.410 1.645 1.700 1.845 ;
         RECT 1.455 1.845 1.655 2.100 ;
-        RECT 1.085 2.100 1.855 2.300 ;
+        RECT 1.115 2.100 1.885 2.300 ;
     END
   END A1
   PIN A2
@@ -81,7 +81,7 @@ MACRO skr_dor8_ck
       LAYER Metal2 ;
         RECT 2.580 1.645 2.870 1.845 ;
         RECT 2.625 1.845 2.825 2.100 ;
-        RECT 2.065 2.100 2.835 2.300 ;
+        RECT 2.105 2.100 2.875 2.300 ;
     END
   END A3
   PIN A4
@@ -108,7 +108,7 @@ MACRO skr_dor8_ck
         RECT 3.555 1.590 3.850 1.900 ;
       LAYER Metal2 ;
         RECT 3.600 1.600 3.800 2.100 ;
-        RECT 3.045 2.100 3.815 2.300 ;
+        RECT 3.085 2.100 3.855 2.300 ;
     END
   END A5
   PIN A6
@@ -120,7 +120,7 @@ MACRO skr_dor8_ck
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
       LAYER Metal2 ;
-        RECT 3.535 1.190 4.305 1.390 ;
+        RECT 3.560 1.190 4.330 1.390 ;
         RECT 4.080 1.390 4.280 1.645 ;
         RECT 4.035 1.645 4.325 1.845 ;
     END
@@ -135,7 +135,7 @@ MACRO skr_dor8_ck
         RECT 4.515 1.590 4.810 1.900 ;
       LAYER Metal2 ;
         RECT 4.560 1.600 4.760 2.100 ;
-        RECT 4.025 2.100 4.795 2.300 ;
+        RECT 4.065 2.100 4.835 2.300 ;
     END
   END A7
   PIN CLK

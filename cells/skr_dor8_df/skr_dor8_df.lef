@@ -81,7 +81,7 @@ MACRO skr_dor8_df
         RECT 3.075 1.590 3.370 1.900 ;
       LAYER Metal2 ;
         RECT 3.120 1.600 3.320 2.100 ;
-        RECT 2.555 2.100 3.325 2.300 ;
+        RECT 2.600 2.100 3.370 2.300 ;
     END
   END A3
   PIN A4
@@ -93,7 +93,7 @@ MACRO skr_dor8_df
       LAYER Metal1 ;
         RECT 3.555 1.590 3.850 1.900 ;
       LAYER Metal2 ;
-        RECT 3.055 1.190 3.825 1.390 ;
+        RECT 3.080 1.190 3.850 1.390 ;
         RECT 3.600 1.390 3.800 1.645 ;
         RECT 3.555 1.645 3.845 1.845 ;
     END
@@ -108,7 +108,7 @@ MACRO skr_dor8_df
         RECT 4.035 1.590 4.330 1.900 ;
       LAYER Metal2 ;
         RECT 4.080 1.600 4.280 2.100 ;
-        RECT 3.535 2.100 4.305 2.300 ;
+        RECT 3.580 2.100 4.350 2.300 ;
     END
   END A5
   PIN A6
@@ -120,7 +120,7 @@ MACRO skr_dor8_df
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
       LAYER Metal2 ;
-        RECT 4.035 1.190 4.805 1.390 ;
+        RECT 4.060 1.190 4.830 1.390 ;
         RECT 4.560 1.390 4.760 1.645 ;
         RECT 4.515 1.645 4.805 1.845 ;
     END
@@ -136,7 +136,7 @@ MACRO skr_dor8_df
       LAYER Metal2 ;
         RECT 5.015 1.645 5.305 1.845 ;
         RECT 5.060 1.845 5.260 2.100 ;
-        RECT 4.515 2.100 5.285 2.300 ;
+        RECT 4.560 2.100 5.330 2.300 ;
     END
   END A7
   PIN CLK

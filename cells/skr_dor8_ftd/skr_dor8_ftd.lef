@@ -24,8 +24,8 @@ MACRO skr_dor8_ftd
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
       LAYER Metal2 ;
-        RECT 0.135 1.600 0.335 2.100 ;
-        RECT 0.105 2.100 0.875 2.300 ;
+        RECT 0.135 1.600 0.335 2.300 ;
+        RECT 0.335 2.100 0.905 2.300 ;
     END
   END X
   PIN A0
@@ -108,7 +108,7 @@ MACRO skr_dor8_ftd
       LAYER Metal2 ;
         RECT 4.035 1.645 4.325 1.845 ;
         RECT 4.080 1.845 4.280 2.100 ;
-        RECT 3.530 2.100 4.300 2.300 ;
+        RECT 3.560 2.100 4.330 2.300 ;
     END
   END A5
   PIN A6
@@ -120,7 +120,7 @@ MACRO skr_dor8_ftd
       LAYER Metal1 ;
         RECT 4.515 1.590 4.810 1.900 ;
       LAYER Metal2 ;
-        RECT 4.010 1.190 4.780 1.390 ;
+        RECT 4.040 1.190 4.810 1.390 ;
         RECT 4.560 1.390 4.760 1.890 ;
     END
   END A6
@@ -135,7 +135,7 @@ MACRO skr_dor8_ftd
       LAYER Metal2 ;
         RECT 4.995 1.645 5.285 1.845 ;
         RECT 5.040 1.845 5.240 2.100 ;
-        RECT 4.510 2.100 5.280 2.300 ;
+        RECT 4.540 2.100 5.310 2.300 ;
     END
   END A7
   PIN CLK
@@ -147,7 +147,7 @@ MACRO skr_dor8_ftd
       LAYER Metal1 ;
         RECT 5.485 1.590 5.780 1.900 ;
       LAYER Metal2 ;
-        RECT 4.990 1.190 5.760 1.390 ;
+        RECT 5.020 1.190 5.790 1.390 ;
         RECT 5.530 1.390 5.730 1.890 ;
     END
   END CLK

@@ -24,8 +24,8 @@ MACRO skr_dor8_sfld
         RECT 0.180 2.650 0.340 3.040 ;
         RECT 1.285 2.650 1.445 3.040 ;
       LAYER Metal2 ;
-        RECT 0.135 1.600 0.335 2.100 ;
-        RECT 0.105 2.100 0.875 2.300 ;
+        RECT 0.135 1.600 0.335 2.300 ;
+        RECT 0.335 2.100 0.905 2.300 ;
     END
   END X
   PIN A0
@@ -53,7 +53,7 @@ MACRO skr_dor8_sfld
       LAYER Metal2 ;
         RECT 1.410 1.645 1.700 1.845 ;
         RECT 1.455 1.845 1.655 2.100 ;
-        RECT 1.085 2.100 1.855 2.300 ;
+        RECT 1.115 2.100 1.885 2.300 ;
     END
   END A1
   PIN A2
@@ -81,7 +81,7 @@ MACRO skr_dor8_sfld
       LAYER Metal2 ;
         RECT 2.580 1.645 2.870 1.845 ;
         RECT 2.625 1.845 2.825 2.100 ;
-        RECT 2.065 2.100 2.835 2.300 ;
+        RECT 2.105 2.100 2.875 2.300 ;
     END
   END A3
   PIN A4
@@ -120,8 +120,8 @@ MACRO skr_dor8_sfld
       LAYER Metal1 ;
         RECT 4.035 1.590 4.330 1.900 ;
       LAYER Metal2 ;
-        RECT 4.080 1.600 4.280 2.100 ;
-        RECT 4.060 2.100 4.830 2.300 ;
+        RECT 4.080 1.600 4.280 2.300 ;
+        RECT 4.280 2.100 4.850 2.300 ;
     END
   END A6
   PIN A7
@@ -147,9 +147,9 @@ MACRO skr_dor8_sfld
       LAYER Metal1 ;
         RECT 3.560 2.080 3.955 2.310 ;
       LAYER Metal2 ;
-        RECT 3.560 2.095 3.815 2.300 ;
-        RECT 3.815 2.095 3.850 2.295 ;
-        RECT 3.045 2.100 3.560 2.300 ;
+        RECT 3.560 2.095 3.850 2.295 ;
+        RECT 3.605 2.295 3.805 2.710 ;
+        RECT 3.035 2.510 3.605 2.710 ;
     END
   END CLK
   PIN VDD

@@ -145,6 +145,15 @@ class _Placer:
             return False
         return r.separation_check(placed, self.space).is_empty()
 
+    def clean_join(self, pad: db.Box, by: int) -> bool:
+        """The via's Metal2 pad and a bar at by meet without a jog shorter than
+        an end cap (M2.c1): the bar holds the pad, the pad the bar, or a leg
+        at least that long joins them."""
+        b0, b1, p0, p1 = by, by + 2 * self.w2, pad.bottom, pad.top
+        if (b0 <= p0 and p1 <= b1) or (p0 <= b0 and b1 <= p1):
+            return True
+        return b0 - p1 >= self.m2e or p0 - b1 >= self.m2e
+
     def inside(self, r: db.Region) -> bool:
         b = r.bbox()
         return b.left >= self.edge and b.right <= self.W - self.edge
@@ -163,12 +172,21 @@ class _Placer:
                     mid = (x0 + x1) // 10 * 5
                     for vx in dict.fromkeys([mid, x0, x1]):
                         base = self.shapes(vx, vy, orient, ry)
+                        by = ry if ry is not None else vy - self.w2
+                        pad = self.shapes(vx, vy, orient, None).bbox()
+                        if not self.clean_join(pad, by):
+                            continue
                         if not self.inside(base) or not self.ok(base, placed):
                             continue
-                        by = ry if ry is not None else vy - self.w2
                         bb = base.bbox()
                         leg_lo, leg_hi = (vx - self.w2, vx + self.w2) if ry is not None else (bb.left, bb.right)
+                        # x of the edges a bar end should meet or clear by an end cap
+                        edges = [leg_lo, leg_hi] if ry is not None else []
+                        if by <= pad.top and pad.bottom <= by + 2 * self.w2:
+                            edges += [pad.left, pad.right]
                         for a in self.bar_starts(leg_lo, leg_hi):
+                            if any(0 < abs(e - p) < self.m2e for e in (a, a + self.L) for p in edges):
+                                continue    # a bar end that misses an edge by a sliver
                             r = (base + db.Region(db.Box(a, by, a + self.L, by + 2 * self.w2))).merged()
                             if self.ok(r, placed):
                                 if not any((r ^ q).is_empty() for q in seen):
