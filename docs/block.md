@@ -92,7 +92,7 @@ pad level, odd ones on b1) were weighed and left: b1 carries each style's
 D line and clock pad, and X has no Metal1 room for a bar. Cost: the bars
 take Metal2 over the cell (0.2 µm rows, two to three of them), and each pin
 about 0.15 fF more wiring capacitance (klayout-pex 2.5D: A0 0.24 → 0.40 fF,
-X 0.82 → 0.96 fF in `skr_dor8_sfld`; A↑→X↑ 80.6 → 82.2 ps at typ with 10 fF).
+X 0.82 → 0.97 fF in `skr_dor8_sfld`; A↑→X↑ 80.6 → 82.2 ps at typ with 10 fF).
 
 Checks (`tests/test_pinaccess.py`), each with a damaged copy:
 
@@ -208,7 +208,7 @@ the tech LEF's tracks in CI. On the platform's tracks it stopped in global
 routing with `DRT-0085 Valid access pattern combination not found` beside
 `skr_dor8_ck` and `skr_dor8_sfld` while the domino inputs were 0.30 µm
 Metal1 pads; with the domino pins' Metal2 bars it routes clean there too
-(`skerro block allcells --tracks platform`, two cores: route 170 s, 0
+(`skerro block allcells --tracks platform`, two cores: route 211 s, 0
 violations, no pin-access error, kit DRC 0, kit LVS match, 355 devices).
 
 
