@@ -56,15 +56,15 @@ module skr_dor8_ck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.3322, 0.3322);
-        (A1 => X) = (0.3321, 0.3321);
-        (A2 => X) = (0.3321, 0.3321);
-        (A3 => X) = (0.3321, 0.3321);
-        (A4 => X) = (0.3321, 0.3321);
-        (A5 => X) = (0.3320, 0.3320);
-        (A6 => X) = (0.3320, 0.3320);
-        (A7 => X) = (0.3319, 0.3319);
-        (CLK => X) = (0.4331, 0.4331);
+        (A0 => X) = (0.3330, 0.3330);
+        (A1 => X) = (0.3330, 0.3330);
+        (A2 => X) = (0.3331, 0.3331);
+        (A3 => X) = (0.3330, 0.3330);
+        (A4 => X) = (0.3330, 0.3330);
+        (A5 => X) = (0.3329, 0.3329);
+        (A6 => X) = (0.3330, 0.3330);
+        (A7 => X) = (0.3328, 0.3328);
+        (CLK => X) = (0.4351, 0.4351);
         $hold(posedge CLK, posedge A0, 0.0000, notifier);
         $hold(posedge CLK, negedge A0, 0.0000, notifier);
         $setup(posedge A0, negedge CLK, 0.0000, notifier);
@@ -98,7 +98,7 @@ module skr_dor8_ck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
         $setup(posedge A7, negedge CLK, 0.0000, notifier);
         $setup(negedge A7, negedge CLK, 0.0000, notifier);
         $width(posedge CLK, 0.0600, 0, notifier);
-        $width(negedge CLK, 0.0687, 0, notifier);
+        $width(negedge CLK, 0.0716, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -56,15 +56,15 @@ module skr_dor8_df (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (1.2003, 1.2003);
-        (A1 => X) = (1.2004, 1.2004);
-        (A2 => X) = (1.2002, 1.2002);
-        (A3 => X) = (1.2002, 1.2002);
-        (A4 => X) = (1.2001, 1.2001);
-        (A5 => X) = (1.2002, 1.2002);
-        (A6 => X) = (1.2002, 1.2002);
-        (A7 => X) = (1.2000, 1.2000);
-        (CLK => X) = (0.4697, 0.4697);
+        (A0 => X) = (1.2081, 1.2081);
+        (A1 => X) = (1.2080, 1.2080);
+        (A2 => X) = (1.2080, 1.2080);
+        (A3 => X) = (1.2076, 1.2076);
+        (A4 => X) = (1.2079, 1.2079);
+        (A5 => X) = (1.2076, 1.2076);
+        (A6 => X) = (1.2080, 1.2080);
+        (A7 => X) = (1.2077, 1.2077);
+        (CLK => X) = (0.4719, 0.4719);
         $hold(posedge CLK, posedge A0, 0.0000, notifier);
         $hold(posedge CLK, negedge A0, 0.0000, notifier);
         $setup(posedge A0, negedge CLK, 0.0000, notifier);
@@ -97,7 +97,7 @@ module skr_dor8_df (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
         $hold(posedge CLK, negedge A7, 0.0000, notifier);
         $setup(posedge A7, negedge CLK, 0.0000, notifier);
         $setup(negedge A7, negedge CLK, 0.0000, notifier);
-        $width(posedge CLK, 0.5819, 0, notifier);
+        $width(posedge CLK, 0.5906, 0, notifier);
         $width(negedge CLK, 0.0919, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */

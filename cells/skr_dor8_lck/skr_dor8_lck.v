@@ -56,17 +56,17 @@ module skr_dor8_lck (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (1.1148, 1.1148);
-        (A1 => X) = (1.1121, 1.1121);
-        (A2 => X) = (1.1112, 1.1112);
-        (A3 => X) = (1.1112, 1.1112);
-        (A4 => X) = (1.1112, 1.1112);
-        (A5 => X) = (1.1112, 1.1112);
-        (A6 => X) = (1.1112, 1.1112);
-        (A7 => X) = (1.1114, 1.1114);
-        (CLK => X) = (0.8430, 0.8694);
-        $width(posedge CLK, 0.7153, 0, notifier);
-        $width(negedge CLK, 0.4891, 0, notifier);
+        (A0 => X) = (1.1235, 1.1235);
+        (A1 => X) = (1.1192, 1.1192);
+        (A2 => X) = (1.1196, 1.1196);
+        (A3 => X) = (1.1183, 1.1183);
+        (A4 => X) = (1.1194, 1.1194);
+        (A5 => X) = (1.1183, 1.1183);
+        (A6 => X) = (1.1199, 1.1199);
+        (A7 => X) = (1.1186, 1.1186);
+        (CLK => X) = (0.8495, 0.8739);
+        $width(posedge CLK, 0.7211, 0, notifier);
+        $width(negedge CLK, 0.4920, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -55,15 +55,15 @@ module skr_dor8_sfld (X, A0, A1, A2, A3, A4, A5, A6, A7, CLK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A0 => X) = (0.2714, 0.2714);
-        (A1 => X) = (0.2714, 0.2714);
-        (A2 => X) = (0.2714, 0.2714);
-        (A3 => X) = (0.2714, 0.2714);
-        (A4 => X) = (0.2713, 0.2713);
-        (A5 => X) = (0.2713, 0.2713);
-        (A6 => X) = (0.2713, 0.2713);
-        (A7 => X) = (0.2712, 0.2712);
-        (CLK => X) = (0.4453, 0.4453);
+        (A0 => X) = (0.2726, 0.2726);
+        (A1 => X) = (0.2725, 0.2725);
+        (A2 => X) = (0.2725, 0.2725);
+        (A3 => X) = (0.2725, 0.2725);
+        (A4 => X) = (0.2725, 0.2725);
+        (A5 => X) = (0.2724, 0.2724);
+        (A6 => X) = (0.2724, 0.2724);
+        (A7 => X) = (0.2723, 0.2723);
+        (CLK => X) = (0.4477, 0.4477);
         $hold(posedge CLK, posedge A0, 0.0000, notifier);
         $hold(posedge CLK, negedge A0, 0.0000, notifier);
         $setup(posedge A0, negedge CLK, 0.0000, notifier);

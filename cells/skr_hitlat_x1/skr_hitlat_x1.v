@@ -39,10 +39,10 @@ module skr_hitlat_x1 (Q, HIT, RD
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (negedge HIT => (Q : 1'b1)) = (0.5174, 0.5174);
-        (posedge RD => (Q : 1'b0)) = (0.6671, 0.6671);
+        (negedge HIT => (Q : 1'b1)) = (0.5190, 0.5190);
+        (posedge RD => (Q : 1'b0)) = (0.6696, 0.6696);
         // HIT non_seq_hold_falling against RD: in the Liberty (a timer checks it), no Verilog check
-        $width(posedge HIT, 0.0716, 0, notifier);
+        $width(posedge HIT, 0.0745, 0, notifier);
         $width(posedge RD, 0.0658, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */

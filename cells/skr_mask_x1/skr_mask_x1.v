@@ -40,12 +40,12 @@ module skr_mask_x1 (Q, QN, D, EN
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (D => Q) = (0.5626, 0.6301);
-        (posedge EN => (Q : EN)) = (0.5454, 0.6520);
-        (D => QN) = (0.6308, 0.6227);
-        (posedge EN => (QN : EN)) = (0.6549, 0.6047);
-        $setuphold(negedge EN, posedge D, 0.8253, -0.5360, notifier);
-        $setuphold(negedge EN, negedge D, 0.2454, -0.2021, notifier);
+        (D => Q) = (0.5630, 0.6308);
+        (posedge EN => (Q : EN)) = (0.5444, 0.6567);
+        (D => QN) = (0.6335, 0.6260);
+        (posedge EN => (QN : EN)) = (0.6620, 0.6071);
+        $setuphold(negedge EN, posedge D, 0.8329, -0.5416, notifier);
+        $setuphold(negedge EN, negedge D, 0.2407, -0.1968, notifier);
         $width(posedge EN, 0.0861, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */

@@ -15,8 +15,8 @@ module skr_stretch_x1 (X, A
     inout VSS;
 `endif
 
-    // X rises with A; after A falls X stays 1 for 1.9925 ns (fast corner), is
-    // unknown until 5.5298 ns (slow corner) and is 0 from then on: the A -> X
+    // X rises with A; after A falls X stays 1 for 1.9231 ns (fast corner), is
+    // unknown until 5.3095 ns (slow corner) and is 0 from then on: the A -> X
     // cell_fall of the fast and slow Liberty at the stated lookup point.  gen counts
     // A's changes: a window event of an earlier fall is dropped.
     reg x_;
@@ -30,8 +30,8 @@ module skr_stretch_x1 (X, A
         gen = gen + 32'd1;
         if (A === 1'b1) x_ = 1'b1;
         else if (A === 1'b0) begin
-            tmin <= #(1.9925) gen;
-            tmax <= #(5.5298) gen;
+            tmin <= #(1.9231) gen;
+            tmax <= #(5.3095) gen;
         end else x_ = 1'bx;
     end
     /* verilator lint_on ASSIGNDLY */
@@ -55,7 +55,7 @@ module skr_stretch_x1 (X, A
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        if (A) (A => X) = (0.5156, 3.1038);
+        if (A) (A => X) = (0.5073, 2.9857);
         $width(posedge A, 0.0484, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */

@@ -30,10 +30,10 @@ module skr_tokpass_x1 (TO, GNT, TI, REQ
     // for the real slew and load.
     /* verilator lint_off SPECIFYIGN */
     specify
-        (TI => TO) = (0.3418, 0.3865);
-        (REQ => TO) = (0.4219, 0.4429);
-        (TI => GNT) = (0.5122, 0.5614);
-        (REQ => GNT) = (0.5144, 0.5749);
+        (TI => TO) = (0.3410, 0.3857);
+        (REQ => TO) = (0.4226, 0.4434);
+        (TI => GNT) = (0.5214, 0.5710);
+        (REQ => GNT) = (0.5225, 0.5836);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

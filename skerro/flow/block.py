@@ -603,6 +603,11 @@ def run_block(block: str = "allcells", jobs: int | None = None, progress=print,
     logs = work / "logs" / "ihp-sg13g2" / block / "base"
     res.route_violations = route_violations(logs)
     res.pin_access_errors = pin_access_errors(logs)
+    if lefs is None and cells is None:
+        # the block as committed: its route is a promised figure on each track set-up
+        from ..targets import record
+        record(f"route_violations:{block}:{tracks}", res.route_violations + len(res.pin_access_errors),
+               f"skerro block {block} --tracks {tracks}")
     found = placed_instances(results / "6_final.def")
     res.skerro_instances = sum(1 for i in net.instances if i in found)
     res.missing_instances = sorted(i for i in net.instances if i not in found)

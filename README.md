@@ -289,7 +289,11 @@ pytest-xdist worker per usable core, a whole test file per worker, the two
 longest files first; stage times (wall and CPU) print at the end of the run
 and each stage's CPU is compared with its budget in `targets.toml`.
 
-The routed check block `column16` (`skerro block column16`, docs/block.md):
-every cell twice, in N and FS rows, among kit flops, through ORFS on
-ihp-sg13g2 with the Skerro LEF, GDS and Liberty: 0 routing violations, no
-pin-access message, kit DRC 0 and kit LVS match on the merged GDS.
+The routed blocks (`skerro block`, docs/block.md), through ORFS on
+ihp-sg13g2 with the Skerro LEF, GDS and Liberty: the client's column
+`column16` (16 pixels, OR16 hit line, placed freely at 65 %) on the
+platform's tracks as installed, and the every-cell check `allcells` on the
+tech LEF's tracks, each with 0 routing violations, no pin-access message,
+kit DRC 0, kit LVS match and antenna 0 on the merged GDS. The column on the
+tech LEF's tracks does not route clean yet (targets row
+`route_violations:column16:techlef`).

@@ -62,21 +62,21 @@ Bench: every input through the kit's sg13g2_buf_1 (own supply), 10 fF on every o
 
 | Skerro cell | kit equivalent | area µm² | delay rise ps | delay fall ps | energy / event fJ (+ clock) | energy / idle cycle fJ (+ clock) | leakage + bias nW | C in, worst fF |
 |---|---|---|---|---|---|---|---|---|
-| `skr_cntbit_x1` | `ref_cntbit` | 90.7 / 123.4 | 264 / 248 | 392 / 230 | 54.6 / 78.8 | 20.09 / 31.14 | 0.81 / 1.23 | 4.44 / 6.68 |
-| `skr_dor16_df` | `ref_or16` | 47.2 / 72.6 | 540 / 206 | 233 / 479 | 71.7 / 58.7 | 2.20 / 0.01 | 0.871 / 0.92 | 2.52 / 3.52 |
-| `skr_dor16_lck` | `ref_or16` | 69.0 / 72.6 | 811 / 206 | 552 / 479 | 143.8 / 58.7 | 6.12 / 0.01 | 3.06 / 0.92 | 1.44 / 3.52 |
-| `skr_dor16_sfld` | `ref_or16` | 36.3 / 72.6 | 100 / 206 | 139 / 479 | 61.9 / 58.7 | 4.03 / 0.01 | 0.607 / 0.92 | 2.51 / 3.52 |
-| `skr_dor8_ck` | `ref_or8` | 25.4 / 38.1 | 93 / 184 | 154 / 362 | 57.0 / 53.6 | 9.65 / 0.00 | 0.378 / 0.467 | 2.51 / 3.52 |
-| `skr_dor8_df` | `ref_or8` | 30.8 / 38.1 | 583 / 184 | 179 / 362 | 59.1 / 53.6 | 2.11 / 0.00 | 0.432 / 0.467 | 2.50 / 3.52 |
-| `skr_dor8_ftd` | `ref_or8` | 30.8 / 38.1 | 106 / 184 | 115 / 362 | 63.6 / 53.6 | 12.66 / 0.00 | 0.308 / 0.467 | 2.51 / 3.52 |
-| `skr_dor8_lck` | `ref_or8` | 49.0 / 38.1 | 774 / 184 | 488 / 362 | 131.5 / 53.6 | 5.95 / 0.00 | 2.82 / 0.467 | 1.41 / 3.52 |
-| `skr_dor8_sfld` | `ref_or8` | 20.0 / 38.1 | 80 / 184 | 157 / 362 | 48.7 / 53.6 | 2.09 / 0.00 | 0.381 / 0.467 | 2.51 / 3.52 |
-| `skr_hitlat_x1` | `sg13g2_dlhrq_1` | 16.3 / 27.2 | 124 / 198 | 268 / 93 | 31.1 / 57.0 | 0.00 / 0.00 | 0.0856 / 0.364 | 1.75 / 3.23 |
-| `skr_mask_x1` | `sg13g2_dlhr_1` | 16.3 / 32.7 | 168 / 222 | 258 / 206 | 26.9 / 53.8 | 0.00 / 0.00 | 0.0813 / 0.444 | 4.86 / 3.24 |
+| `skr_cntbit_x1` | `ref_cntbit` | 94.3 / 123.4 | 271 / 248 | 370 / 230 | 55.1 / 78.8 | 19.94 / 31.14 | 0.809 / 1.23 | 4.11 / 6.68 |
+| `skr_dor16_df` | `ref_or16` | 47.2 / 72.6 | 548 / 206 | 236 / 479 | 72.8 / 58.7 | 2.38 / 0.01 | 0.872 / 0.92 | 2.75 / 3.52 |
+| `skr_dor16_lck` | `ref_or16` | 69.0 / 72.6 | 819 / 206 | 558 / 479 | 144.5 / 58.7 | 6.29 / 0.01 | 2.95 / 0.92 | 1.64 / 3.52 |
+| `skr_dor16_sfld` | `ref_or16` | 36.3 / 72.6 | 102 / 206 | 141 / 479 | 62.9 / 58.7 | 4.27 / 0.01 | 0.607 / 0.92 | 2.79 / 3.52 |
+| `skr_dor8_ck` | `ref_or8` | 25.4 / 38.1 | 94 / 184 | 156 / 362 | 57.8 / 53.6 | 9.89 / 0.00 | 0.378 / 0.467 | 2.72 / 3.52 |
+| `skr_dor8_df` | `ref_or8` | 30.8 / 38.1 | 591 / 184 | 181 / 362 | 59.9 / 53.6 | 2.27 / 0.00 | 0.433 / 0.467 | 2.73 / 3.52 |
+| `skr_dor8_ftd` | `ref_or8` | 30.8 / 38.1 | 107 / 184 | 116 / 362 | 64.4 / 53.6 | 12.89 / 0.00 | 0.308 / 0.467 | 2.71 / 3.52 |
+| `skr_dor8_lck` | `ref_or8` | 49.0 / 38.1 | 783 / 184 | 492 / 362 | 132.2 / 53.6 | 6.12 / 0.00 | 2.74 / 0.467 | 1.61 / 3.52 |
+| `skr_dor8_sfld` | `ref_or8` | 20.0 / 38.1 | 81 / 184 | 159 / 362 | 49.5 / 53.6 | 2.30 / 0.00 | 0.381 / 0.467 | 2.76 / 3.52 |
+| `skr_hitlat_x1` | `sg13g2_dlhrq_1` | 16.3 / 27.2 | 126 / 198 | 271 / 93 | 31.4 / 57.0 | 0.00 / 0.00 | 0.0856 / 0.364 | 1.79 / 3.23 |
+| `skr_mask_x1` | `sg13g2_dlhr_1` | 20.0 / 32.7 | 166 / 222 | 261 / 206 | 27.3 / 53.8 | 0.00 / 0.00 | 0.0813 / 0.443 | 5.27 / 3.24 |
 | `skr_pclkbuf_x2` | `sg13g2_buf_2` | 10.9 / 9.1 | 94 / 71 | 94 / 73 | 35.3 / 32.7 | 0.00 / 0.00 | 0.147 / 0.162 | 3.12 / 3.30 |
 | `skr_pclkbuf_x4` | `sg13g2_buf_4` | 14.5 / 14.5 | 102 / 79 | 100 / 67 | 52.5 / 45.9 | 0.00 / 0.00 | 0.273 / 0.308 | 4.19 / 4.52 |
-| `skr_stretch_x1` | `ref_stretch` | 23.6 / 25.4 | 205 / 100 | 2652 / 549 | 48.4 / 80.7 | 0.00 / 0.00 | 0.221 / 0.484 | 3.53 / 5.78 |
-| `skr_tokpass_x1` | `ref_tokpass` | 23.6 / 18.1 | 137 / 144 | 144 / 96 | 25.3 / 34.4 | 0.00 / 0.00 | 0.175 / 0.231 | 3.71 / 7.32 |
+| `skr_stretch_x1` | `ref_stretch` | 23.6 / 25.4 | 198 / 100 | 2552 / 549 | 46.4 / 80.7 | 0.00 / 0.00 | 0.221 / 0.484 | 3.89 / 5.78 |
+| `skr_tokpass_x1` | `ref_tokpass` | 23.6 / 18.1 | 143 / 144 | 150 / 96 | 25.5 / 34.4 | 0.00 / 0.00 | 0.175 / 0.231 | 4.06 / 7.32 |
 
 What each figure is, per kind of implementation:
 
@@ -98,21 +98,21 @@ Break-even hit rate: the domino costs less above it (hits per second on the colu
 
 | domino | chain | A→X ps, domino / chain | energy per hit fJ, domino extra / chain | idle per clock cycle fJ | break-even at 40 MHz | break-even at 160 MHz | break-even at 320 MHz | domino faster above | precharge fits below | area µm² |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `skr_dor16_df` | `ripple16` | 540 / 1079 | 69.5 / 172.3 | 2.20 | 0.844 MHz (0.021 per cycle) | 3.41 MHz (0.021 per cycle) | 6.82 MHz (0.021 per cycle) | 464 MHz | 1074 MHz | 47.2 / 136.1 |
-| `skr_dor16_df` | `ripple16_wire` | 540 / 1356 | 69.5 / 204.0 | 2.20 | 0.645 MHz (0.016 per cycle) | 2.6 MHz (0.016 per cycle) | 5.21 MHz (0.016 per cycle) | 306 MHz | 1074 MHz | 47.2 / 136.1 |
-| `skr_dor16_lck` | `ripple16` | 811 / 1079 | 137.7 / 172.3 | 6.12 | 7.08 MHz (0.18 per cycle) | 28.2 MHz (0.18 per cycle) | 56.4 MHz (0.18 per cycle) | 932 MHz | 453 MHz | 69.0 / 136.1 |
-| `skr_dor16_lck` | `ripple16_wire` | 811 / 1356 | 137.7 / 204.0 | 6.12 | 3.7 MHz (0.092 per cycle) | 14.7 MHz (0.092 per cycle) | 29.4 MHz (0.092 per cycle) | 459 MHz | 453 MHz | 69.0 / 136.1 |
-| `skr_dor16_sfld` | `ripple16` | 100 / 1079 | 57.9 / 172.3 | 4.03 | 1.4 MHz (0.035 per cycle) | 5.62 MHz (0.035 per cycle) | 11.3 MHz (0.035 per cycle) | 255 MHz | 1801 MHz | 36.3 / 136.1 |
-| `skr_dor16_sfld` | `ripple16_wire` | 100 / 1356 | 57.9 / 204.0 | 4.03 | 1.09 MHz (0.027 per cycle) | 4.4 MHz (0.028 per cycle) | 8.82 MHz (0.028 per cycle) | 199 MHz | 1801 MHz | 36.3 / 136.1 |
+| `skr_dor16_df` | `ripple16` | 548 / 1079 | 70.4 / 172.3 | 2.38 | 0.92 MHz (0.023 per cycle) | 3.71 MHz (0.023 per cycle) | 7.43 MHz (0.023 per cycle) | 471 MHz | 1059 MHz | 47.2 / 136.1 |
+| `skr_dor16_df` | `ripple16_wire` | 548 / 1356 | 70.4 / 204.0 | 2.38 | 0.702 MHz (0.018 per cycle) | 2.83 MHz (0.018 per cycle) | 5.67 MHz (0.018 per cycle) | 309 MHz | 1059 MHz | 47.2 / 136.1 |
+| `skr_dor16_lck` | `ripple16` | 819 / 1079 | 138.2 / 172.3 | 6.29 | 7.39 MHz (0.18 per cycle) | 29.5 MHz (0.18 per cycle) | 58.9 MHz (0.18 per cycle) | 962 MHz | 448 MHz | 69.0 / 136.1 |
+| `skr_dor16_lck` | `ripple16_wire` | 819 / 1356 | 138.2 / 204.0 | 6.29 | 3.83 MHz (0.096 per cycle) | 15.3 MHz (0.095 per cycle) | 30.5 MHz (0.095 per cycle) | 466 MHz | 448 MHz | 69.0 / 136.1 |
+| `skr_dor16_sfld` | `ripple16` | 102 / 1079 | 58.6 / 172.3 | 4.27 | 1.49 MHz (0.037 per cycle) | 5.99 MHz (0.037 per cycle) | 12 MHz (0.037 per cycle) | 256 MHz | 1778 MHz | 36.3 / 136.1 |
+| `skr_dor16_sfld` | `ripple16_wire` | 102 / 1356 | 58.6 / 204.0 | 4.27 | 1.16 MHz (0.029 per cycle) | 4.68 MHz (0.029 per cycle) | 9.37 MHz (0.029 per cycle) | 199 MHz | 1778 MHz | 36.3 / 136.1 |
 
 Who wins:
 
-- `skr_dor16_df` against `ripple16`: `skr_dor16_df` costs less energy once more than 0.021 / 0.021 / 0.021 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_df` has the shorter worst latency with a clock between 464 and 1074 MHz, `ripple16` below 464 MHz; areas 47 / 136 µm².
-- `skr_dor16_df` against `ripple16_wire`: `skr_dor16_df` costs less energy once more than 0.016 / 0.016 / 0.016 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_df` has the shorter worst latency with a clock between 306 and 1074 MHz, `ripple16_wire` below 306 MHz; areas 47 / 136 µm².
+- `skr_dor16_df` against `ripple16`: `skr_dor16_df` costs less energy once more than 0.023 / 0.023 / 0.023 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_df` has the shorter worst latency with a clock between 471 and 1059 MHz, `ripple16` below 471 MHz; areas 47 / 136 µm².
+- `skr_dor16_df` against `ripple16_wire`: `skr_dor16_df` costs less energy once more than 0.018 / 0.018 / 0.018 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_df` has the shorter worst latency with a clock between 309 and 1059 MHz, `ripple16_wire` below 309 MHz; areas 47 / 136 µm².
 - `skr_dor16_lck` against `ripple16`: `skr_dor16_lck` costs less energy once more than 0.18 / 0.18 / 0.18 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `ripple16` has the shorter worst latency at every clock the domino's precharge allows; areas 69 / 136 µm².
-- `skr_dor16_lck` against `ripple16_wire`: `skr_dor16_lck` costs less energy once more than 0.092 / 0.092 / 0.092 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `ripple16_wire` has the shorter worst latency at every clock the domino's precharge allows; areas 69 / 136 µm².
-- `skr_dor16_sfld` against `ripple16`: `skr_dor16_sfld` costs less energy once more than 0.035 / 0.035 / 0.035 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 255 and 1801 MHz, `ripple16` below 255 MHz; areas 36 / 136 µm².
-- `skr_dor16_sfld` against `ripple16_wire`: `skr_dor16_sfld` costs less energy once more than 0.027 / 0.028 / 0.028 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 199 and 1801 MHz, `ripple16_wire` below 199 MHz; areas 36 / 136 µm².
+- `skr_dor16_lck` against `ripple16_wire`: `skr_dor16_lck` costs less energy once more than 0.096 / 0.095 / 0.095 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `ripple16_wire` has the shorter worst latency at every clock the domino's precharge allows; areas 69 / 136 µm².
+- `skr_dor16_sfld` against `ripple16`: `skr_dor16_sfld` costs less energy once more than 0.037 / 0.037 / 0.037 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 256 and 1778 MHz, `ripple16` below 256 MHz; areas 36 / 136 µm².
+- `skr_dor16_sfld` against `ripple16_wire`: `skr_dor16_sfld` costs less energy once more than 0.029 / 0.029 / 0.029 of the clock cycles carry a hit at 40/160/320 MHz, `ripple16_wire` below; `skr_dor16_sfld` has the shorter worst latency with a clock between 199 and 1778 MHz, `ripple16_wire` below 199 MHz; areas 36 / 136 µm².
 
 The ripple chain pays nothing while no hit comes (leakage only); the domino pays its clock every cycle. Latency counts a hit that arrives in precharge; "precharge fits below" is the clock at which the precharge quarter still holds CLK↓→X↓. Method: skerro/compare/ripple.py.
 <!-- TABLE END -->

@@ -159,15 +159,15 @@ Measured at typ (extracted netlists, inputs through sg13g2_buf_1, 10 fF on X; `p
 
 | cell | A→X rise ps | CLK↓→X↓ ps | CLK↑→X↑ ps | energy/cycle, 1 input rises fJ | energy/cycle, idle fJ | area µm² | X after 10 µs hold, 110 °C, tt / ff mV |
 |---|---|---|---|---|---|---|---|
-| `skr_dor8_sfld` | 80 | 157 | – | 46.6 | 0.0 | 5.28 × 3.78 = 20.0 | 4 / 5 |
-| `skr_dor8_ftd` | 105 | 115 | 138 | 50.9 | 0.0 | 8.16 × 3.78 = 30.8 | 3 / 3 |
-| `skr_dor8_ck` | 93 | 154 | – | 50.7 | 3.4 | 6.72 × 3.78 = 25.4 | 3 / 4 |
-| `skr_dor8_df` | 583 | 179 | – | 57.1 | 0.0 | 8.16 × 3.78 = 30.8 | 5 / 6 |
-| `skr_dor8_lck` | 774 | 488 | 640 | 125.5 | 0.1 | 12.96 × 3.78 = 49.0 | 12 / 13 |
+| `skr_dor8_sfld` | 81 | 159 | – | 47.2 | 0.0 | 5.28 × 3.78 = 20.0 | 4 / 5 |
+| `skr_dor8_ftd` | 107 | 116 | 139 | 51.4 | 0.0 | 8.16 × 3.78 = 30.8 | 3 / 3 |
+| `skr_dor8_ck` | 94 | 156 | – | 51.3 | 3.4 | 6.72 × 3.78 = 25.4 | 3 / 4 |
+| `skr_dor8_df` | 591 | 181 | – | 57.6 | 0.0 | 8.16 × 3.78 = 30.8 | 5 / 6 |
+| `skr_dor8_lck` | 783 | 492 | 647 | 126.0 | 0.1 | 12.96 × 3.78 = 49.0 | 13 / 13 |
 | `ref_or8` | 184 | – | – | 53.6 | – | 10.08 × 3.78 = 38.1 | – |
-| `skr_dor16_sfld` | 100 | 139 | – | 57.9 | 0.0 | 9.60 × 3.78 = 36.3 | 3 / 5 |
-| `skr_dor16_df` | 540 | 233 | – | 69.5 | 0.0 | 12.48 × 3.78 = 47.2 | 4 / 5 |
-| `skr_dor16_lck` | 811 | 552 | 630 | 137.8 | 0.3 | 18.24 × 3.78 = 69.0 | 12 / 13 |
+| `skr_dor16_sfld` | 102 | 141 | – | 58.6 | 0.0 | 9.60 × 3.78 = 36.3 | 3 / 5 |
+| `skr_dor16_df` | 548 | 236 | – | 70.4 | 0.0 | 12.48 × 3.78 = 47.2 | 4 / 5 |
+| `skr_dor16_lck` | 819 | 558 | 638 | 138.3 | 0.3 | 18.24 × 3.78 = 69.0 | 13 / 13 |
 | `ref_or16` | 206 | – | – | 58.7 | – | 19.20 × 3.78 = 72.6 | – |
 
 Static references: rows of kit cells, wired and extracted like the cells (skerro.compare); energy of one input's rise and fall; no clock.  A clock cycle is 8 ns (2 ns precharge, 6 ns evaluate).  Hold: the highest X over 10 µs of evaluate with every input low (a keeper that fails lets X rise to VDD).

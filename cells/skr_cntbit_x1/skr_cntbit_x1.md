@@ -30,11 +30,11 @@ Folded from the model's own check walk (47 steps): ↑/↓ an input's edge in th
 |---|---|---|
 | Q | output | - |
 | SO | output | - |
-| T | input | 4.69 / 4.45 / 4.95 |
-| RST | input | 2.45 / 2.34 / 2.56 |
-| LD | input | 4.39 / 4.22 / 4.57 |
-| SI | input | 2.51 / 2.40 / 2.62 |
-| SCK | input | 5.01 / 4.78 / 5.30 |
+| T | input | 4.76 / 4.52 / 5.02 |
+| RST | input | 2.49 / 2.38 / 2.61 |
+| LD | input | 4.06 / 3.90 / 4.24 |
+| SI | input | 2.67 / 2.57 / 2.79 |
+| SCK | input | 4.92 / 4.70 / 5.23 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -56,11 +56,11 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| T -> Q rise | 198 (72) / 621 (498) / 2119 (1831) | 319 (111) / 948 (781) / 3250 (2884) | 135 (50) / 419 (318) / 1389 (1167) |
-| T -> Q fall | 306 (73) / 888 (706) / 2947 (3053) | 496 (118) / 1430 (1183) / 4853 (5127) | 206 (52) / 604 (488) / 1985 (2102) |
-| RST -> Q fall | 224 (71) / 837 (706) / 2947 (3052) | 358 (115) / 1325 (1182) / 4824 (5126) | 151 (50) / 585 (487) / 1996 (2102) |
-| SCK -> SO rise | 164 (53) / 587 (466) / 2140 (1767) | 270 (83) / 880 (737) / 3248 (2787) | 105 (37) / 402 (295) / 1418 (1122) |
-| SCK -> SO fall | 236 (54) / 805 (690) / 2833 (3036) | 382 (89) / 1304 (1156) / 4684 (5101) | 158 (38) / 549 (475) / 1903 (2089) |
+| T -> Q rise | 204 (74) / 628 (499) / 2132 (1832) | 329 (115) / 960 (782) / 3270 (2885) | 139 (51) / 423 (319) / 1396 (1167) |
+| T -> Q fall | 285 (73) / 864 (708) / 2902 (3054) | 460 (118) / 1393 (1185) / 4788 (5129) | 193 (52) / 589 (489) / 1951 (2103) |
+| RST -> Q fall | 224 (72) / 838 (707) / 2944 (3053) | 359 (117) / 1326 (1183) / 4820 (5127) | 151 (51) / 586 (488) / 1994 (2102) |
+| SCK -> SO rise | 162 (53) / 580 (460) / 2126 (1754) | 267 (83) / 867 (728) / 3228 (2764) | 100 (37) / 396 (292) / 1410 (1115) |
+| SCK -> SO fall | 235 (54) / 804 (690) / 2832 (3036) | 381 (89) / 1303 (1157) / 4682 (5101) | 157 (38) / 549 (476) / 1902 (2089) |
 
 ## Constraints
 
@@ -68,20 +68,20 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 
 | constraint | typ | slow | fast |
 |---|---|---|---|
-| min_pulse_width_high T | 202 | 333 | 137 |
-| min_pulse_width_low T | 101 | 155 | 68 |
+| min_pulse_width_high T | 211 | 343 | 142 |
+| min_pulse_width_low T | 106 | 160 | 73 |
 | min_pulse_width_high RST | 121 | 194 | 82 |
-| recovery_rising RST fall vs T | 418 | 544 | 338 |
-| removal_rising RST fall vs T | -238 | -289 | -191 |
-| setup_rising LD rise vs SCK | 394 | 542 | 297 |
-| setup_rising LD fall vs SCK | 264 | 350 | 196 |
-| hold_rising LD rise vs SCK | -212 | -288 | -169 |
-| hold_rising LD fall vs SCK | -105 | -190 | -43 |
-| setup_rising SI rise vs SCK | 373 | 510 | 279 |
-| setup_rising SI fall vs SCK | 243 | 313 | 186 |
-| hold_rising SI rise vs SCK | -190 | -259 | -151 |
-| hold_rising SI fall vs SCK | -93 | -170 | -33 |
-| min_pulse_width_high SCK | 147 | 239 | 100 |
+| recovery_rising RST fall vs T | 420 | 557 | 338 |
+| removal_rising RST fall vs T | -273 | -334 | -215 |
+| setup_rising LD rise vs SCK | 413 | 576 | 307 |
+| setup_rising LD fall vs SCK | 266 | 359 | 198 |
+| hold_rising LD rise vs SCK | -219 | -300 | -174 |
+| hold_rising LD fall vs SCK | -123 | -214 | -55 |
+| setup_rising SI rise vs SCK | 394 | 546 | 295 |
+| setup_rising SI fall vs SCK | 248 | 326 | 185 |
+| hold_rising SI rise vs SCK | -201 | -271 | -159 |
+| hold_rising SI fall vs SCK | -112 | -201 | -47 |
+| min_pulse_width_high SCK | 141 | 234 | 96 |
 | min_pulse_width_low SCK | 86 | 130 | 59 |
 
 ## Energy and leakage
@@ -90,19 +90,19 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| T -> Q rise | 31.59 / 26.10 / 31.60 | 20.34 / 20.58 / 23.10 | 32.11 / 33.43 / 50.85 |
-| T -> Q fall | 20.80 / 21.48 / 24.43 | 16.44 / 16.98 / 17.73 | 25.97 / 27.41 / 40.31 |
-| RST -> Q fall | 17.94 / 18.49 / 22.26 | 14.22 / 14.56 / 15.87 | 22.26 / 24.02 / 37.73 |
-| SCK -> SO rise | 14.89 / 15.76 / 21.78 | 11.64 / 11.75 / 14.60 | 15.16 / 17.26 / 34.36 |
-| SCK -> SO fall | 15.78 / 16.68 / 19.72 | 12.08 / 12.35 / 13.21 | 17.68 / 19.14 / 32.13 |
-| T fall, no output change | 13.90 / 13.55 / 17.61 | 11.06 / 10.82 / 11.92 | 17.11 / 17.50 / 32.90 |
-| RST fall, no output change | 19.88 / 20.06 / 23.82 | 15.76 / 15.58 / 16.73 | 25.38 / 26.24 / 40.06 |
-| LD rise, no output change | -0.73 / -0.58 / 3.73 | -0.39 / -0.54 / 1.05 | -1.10 / 0.06 / 14.37 |
-| LD fall, no output change | 6.42 / 6.55 / 10.82 | 5.07 / 4.96 / 6.44 | 7.98 / 9.33 / 23.61 |
-| SI rise, no output change | 11.02 / 15.01 / 19.17 | 9.46 / 11.67 / 13.22 | 17.07 / 19.10 / 33.18 |
-| SI fall, no output change | 17.22 / 15.52 / 19.37 | 13.58 / 12.12 / 13.40 | 19.07 / 21.05 / 33.76 |
-| SCK fall, no output change | 7.45 / 7.64 / 11.56 | 5.92 / 5.90 / 7.20 | 9.28 / 10.18 / 23.93 |
-| leakage (nW) | 0.819 | 3.680 | 1.633 |
+| T -> Q rise | 33.40 / 26.71 / 32.16 | 20.80 / 21.10 / 23.60 | 32.75 / 34.08 / 51.43 |
+| T -> Q fall | 18.72 / 19.54 / 22.60 | 14.75 / 15.31 / 16.16 | 23.44 / 25.00 / 38.17 |
+| RST -> Q fall | 17.46 / 18.02 / 21.81 | 13.82 / 14.18 / 15.50 | 21.67 / 23.48 / 37.19 |
+| SCK -> SO rise | 14.85 / 15.39 / 21.41 | 11.62 / 11.53 / 14.39 | 14.73 / 16.77 / 33.83 |
+| SCK -> SO fall | 16.58 / 17.31 / 20.38 | 12.72 / 12.94 / 13.81 | 18.29 / 19.76 / 32.76 |
+| T fall, no output change | 14.95 / 14.61 / 18.63 | 11.92 / 11.68 / 12.74 | 18.31 / 18.76 / 34.04 |
+| RST fall, no output change | 21.09 / 21.17 / 24.91 | 16.74 / 16.59 / 17.75 | 26.95 / 27.75 / 41.56 |
+| LD rise, no output change | -0.33 / -0.23 / 4.08 | -0.09 / -0.22 / 1.36 | -0.64 / 0.53 / 14.81 |
+| LD fall, no output change | 6.15 / 6.29 / 10.54 | 4.85 / 4.75 / 6.22 | 7.66 / 9.01 / 23.27 |
+| SI rise, no output change | 10.62 / 14.58 / 18.74 | 9.03 / 11.41 / 12.90 | 16.64 / 18.68 / 32.83 |
+| SI fall, no output change | 17.94 / 16.69 / 20.55 | 14.39 / 13.10 / 14.35 | 20.27 / 22.19 / 35.31 |
+| SCK fall, no output change | 7.35 / 7.52 / 11.45 | 5.84 / 5.81 / 7.11 | 9.16 / 10.04 / 23.81 |
+| leakage (nW) | 0.819 | 3.681 | 1.633 |
 
 ## Waveforms
 
@@ -116,13 +116,13 @@ Beside `ref_cntbit`, both extracted, at typ with 10 fF (docs/compare.md: rise = 
 
 | | `skr_cntbit_x1` | `ref_cntbit` | ratio |
 |---|---|---|---|
-| area µm² | 90.7 | 123.4 | 0.735 |
-| delay rise ps | 264 | 248 | 1.07 |
-| delay fall ps | 392 | 230 | 1.7 |
-| energy / event fJ (+ clock) | 54.6 | 78.8 | 0.693 |
-| energy / idle cycle fJ (+ clock) | 20.09 | 31.14 | 0.645 |
-| leakage + bias nW | 0.81 | 1.23 | 0.66 |
-| C in, worst fF | 4.44 | 6.68 | 0.664 |
+| area µm² | 94.3 | 123.4 | 0.765 |
+| delay rise ps | 271 | 248 | 1.09 |
+| delay fall ps | 370 | 230 | 1.61 |
+| energy / event fJ (+ clock) | 55.1 | 78.8 | 0.699 |
+| energy / idle cycle fJ (+ clock) | 19.94 | 31.14 | 0.64 |
+| leakage + bias nW | 0.809 | 1.23 | 0.659 |
+| C in, worst fF | 4.11 | 6.68 | 0.615 |
 
 ---
 Generated by `skerro datasheet` from the cell's spec, LEF and lib/skerro_*.lib; characterisation method in docs/char.md.

@@ -27,15 +27,15 @@ Area 8.16 x 3.78 um = 30.84 um^2 (17 sites of the kit's CoreSite).
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
 | X | output | - |
-| A0 | input | 2.17 / 2.06 / 2.28 |
-| A1 | input | 2.21 / 2.11 / 2.33 |
-| A2 | input | 2.22 / 2.12 / 2.34 |
-| A3 | input | 2.22 / 2.12 / 2.34 |
-| A4 | input | 2.22 / 2.11 / 2.33 |
-| A5 | input | 2.22 / 2.12 / 2.33 |
-| A6 | input | 2.22 / 2.11 / 2.33 |
-| A7 | input | 2.15 / 2.05 / 2.27 |
-| CLK | input | 1.55 / 1.48 / 1.64 |
+| A0 | input | 2.31 / 2.21 / 2.43 |
+| A1 | input | 2.40 / 2.30 / 2.52 |
+| A2 | input | 2.44 / 2.34 / 2.56 |
+| A3 | input | 2.44 / 2.34 / 2.56 |
+| A4 | input | 2.44 / 2.34 / 2.55 |
+| A5 | input | 2.45 / 2.34 / 2.56 |
+| A6 | input | 2.42 / 2.32 / 2.54 |
+| A7 | input | 2.33 / 2.22 / 2.44 |
+| CLK | input | 1.67 / 1.59 / 1.76 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -57,15 +57,15 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A1 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1010 (352) / 2182 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A2 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A3 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A4 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A5 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A6 -> X rise | 501 (180) / 1200 (581) / 4083 (1652) | 1009 (352) / 2181 (1105) / 6368 (3044) | 227 (86) / 654 (284) / 2556 (824) |
-| A7 -> X rise | 501 (180) / 1200 (581) / 4082 (1652) | 1009 (352) / 2181 (1105) / 6367 (3044) | 226 (86) / 653 (284) / 2556 (824) |
-| CLK -> X fall | 142 (49) / 470 (290) / 1439 (1201) | 221 (78) / 694 (477) / 2346 (1994) | 93 (34) / 329 (198) / 808 (822) |
+| A0 -> X rise | 509 (182) / 1208 (583) / 4091 (1655) | 1025 (358) / 2198 (1110) / 6385 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A1 -> X rise | 508 (182) / 1208 (583) / 4092 (1655) | 1024 (358) / 2197 (1110) / 6385 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A2 -> X rise | 508 (182) / 1208 (583) / 4091 (1655) | 1024 (358) / 2197 (1110) / 6385 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A3 -> X rise | 508 (182) / 1208 (583) / 4091 (1655) | 1024 (358) / 2196 (1110) / 6384 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A4 -> X rise | 508 (182) / 1208 (583) / 4091 (1655) | 1024 (358) / 2197 (1110) / 6385 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A5 -> X rise | 508 (182) / 1208 (583) / 4091 (1655) | 1024 (358) / 2196 (1110) / 6384 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A6 -> X rise | 509 (182) / 1208 (583) / 4091 (1655) | 1025 (358) / 2197 (1110) / 6385 (3052) | 230 (87) / 657 (285) / 2562 (826) |
+| A7 -> X rise | 508 (182) / 1208 (583) / 4091 (1655) | 1024 (358) / 2197 (1110) / 6384 (3052) | 230 (87) / 657 (285) / 2561 (826) |
+| CLK -> X fall | 144 (49) / 472 (291) / 1445 (1202) | 224 (79) / 697 (478) / 2354 (1995) | 95 (34) / 331 (199) / 813 (823) |
 
 ## Constraints
 
@@ -105,8 +105,8 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 | hold_rising A7 fall vs CLK | 0 | 0 | 0 |
 | setup_falling A7 rise vs CLK | 0 | 0 | 0 |
 | setup_falling A7 fall vs CLK | 0 | 0 | 0 |
-| min_pulse_width_high CLK | 582 | 1174 | 267 |
-| min_pulse_width_low CLK | 92 | 135 | 63 |
+| min_pulse_width_high CLK | 591 | 1194 | 272 |
+| min_pulse_width_low CLK | 92 | 140 | 63 |
 
 ## Energy and leakage
 
@@ -114,25 +114,25 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 18.66 / 20.19 / 28.72 | 14.99 / 16.16 / 21.79 | 22.76 / 24.32 / 36.62 |
-| A1 -> X rise | 18.65 / 20.19 / 28.72 | 14.98 / 16.16 / 21.80 | 22.75 / 24.31 / 36.63 |
-| A2 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
-| A3 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
-| A4 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
-| A5 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
-| A6 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.75 / 24.32 / 36.64 |
-| A7 -> X rise | 18.65 / 20.19 / 28.73 | 14.98 / 16.16 / 21.80 | 22.74 / 24.31 / 36.64 |
-| CLK -> X fall | 24.93 / 25.98 / 26.24 | 20.10 / 21.08 / 21.21 | 30.57 / 31.73 / 32.33 |
-| A0 fall, no output change | 0.60 / 0.36 / 0.27 | 0.45 / 0.31 / 0.23 | 0.81 / 0.47 / 0.37 |
-| A1 fall, no output change | 0.53 / 0.29 / 0.20 | 0.40 / 0.26 / 0.17 | 0.72 / 0.37 / 0.28 |
-| A2 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
-| A3 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
-| A4 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
-| A5 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
-| A6 fall, no output change | 0.52 / 0.29 / 0.20 | 0.40 / 0.25 / 0.17 | 0.72 / 0.37 / 0.27 |
-| A7 fall, no output change | 0.52 / 0.28 / 0.20 | 0.39 / 0.25 / 0.17 | 0.71 / 0.37 / 0.28 |
-| CLK rise, no output change | -1.45 / -1.73 / -1.90 | -1.09 / -1.28 / -1.42 | -1.91 / -2.30 / -2.48 |
-| CLK fall, no output change | 1.45 / 1.74 / 1.91 | 1.10 / 1.29 / 1.45 | 1.91 / 2.30 / 2.48 |
+| A0 -> X rise | 18.89 / 20.41 / 28.89 | 15.18 / 16.35 / 21.95 | 23.03 / 24.56 / 36.82 |
+| A1 -> X rise | 18.86 / 20.38 / 28.88 | 15.15 / 16.33 / 21.94 | 22.99 / 24.53 / 36.82 |
+| A2 -> X rise | 18.88 / 20.41 / 28.90 | 15.17 / 16.35 / 21.96 | 23.02 / 24.57 / 36.85 |
+| A3 -> X rise | 18.86 / 20.39 / 28.89 | 15.16 / 16.33 / 21.95 | 23.00 / 24.54 / 36.84 |
+| A4 -> X rise | 18.88 / 20.41 / 28.91 | 15.17 / 16.35 / 21.96 | 23.02 / 24.57 / 36.86 |
+| A5 -> X rise | 18.86 / 20.39 / 28.89 | 15.16 / 16.33 / 21.95 | 23.00 / 24.54 / 36.84 |
+| A6 -> X rise | 18.88 / 20.41 / 28.90 | 15.17 / 16.35 / 21.96 | 23.02 / 24.57 / 36.85 |
+| A7 -> X rise | 18.85 / 20.37 / 28.87 | 15.14 / 16.32 / 21.94 | 22.97 / 24.52 / 36.81 |
+| CLK -> X fall | 25.30 / 26.35 / 26.62 | 20.40 / 21.39 / 21.52 | 31.02 / 32.20 / 32.80 |
+| A0 fall, no output change | 0.64 / 0.40 / 0.31 | 0.49 / 0.35 / 0.26 | 0.84 / 0.50 / 0.40 |
+| A1 fall, no output change | 0.59 / 0.35 / 0.26 | 0.45 / 0.30 / 0.21 | 0.77 / 0.43 / 0.33 |
+| A2 fall, no output change | 0.54 / 0.30 / 0.21 | 0.41 / 0.26 / 0.18 | 0.71 / 0.37 / 0.27 |
+| A3 fall, no output change | 0.56 / 0.32 / 0.23 | 0.42 / 0.28 / 0.20 | 0.73 / 0.40 / 0.30 |
+| A4 fall, no output change | 0.54 / 0.30 / 0.21 | 0.40 / 0.26 / 0.17 | 0.71 / 0.37 / 0.27 |
+| A5 fall, no output change | 0.56 / 0.32 / 0.23 | 0.42 / 0.28 / 0.20 | 0.73 / 0.40 / 0.30 |
+| A6 fall, no output change | 0.54 / 0.30 / 0.21 | 0.41 / 0.26 / 0.17 | 0.71 / 0.37 / 0.27 |
+| A7 fall, no output change | 0.57 / 0.33 / 0.25 | 0.43 / 0.29 / 0.21 | 0.74 / 0.41 / 0.32 |
+| CLK rise, no output change | -1.46 / -1.76 / -1.94 | -1.11 / -1.30 / -1.44 | -1.95 / -2.33 / -2.52 |
+| CLK fall, no output change | 1.46 / 1.76 / 1.94 | 1.11 / 1.31 / 1.47 | 1.95 / 2.33 / 2.52 |
 | leakage (nW) | 0.330 | 1.933 | 0.322 |
 
 ## Domino figures
@@ -151,19 +151,19 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0224
 - ANI at 1 V, clock period 1 ns: >1* (A0 alone), 0.99* (all inputs); – / 2.31 of the sfld cell (*no output event: the pulse fills the evaluate window)
-- ANI at 1.2 V, clock period 1 ns: 0.96 (A0 alone), 0.83 (all inputs); 1.74 / 2.25 of the sfld cell
-- ANI at 1 V, clock period 10 ns: 0.79 (A0 alone), 0.66 (all inputs); 1.41 / 1.69 of the sfld cell
+- ANI at 1.2 V, clock period 1 ns: 0.96 (A0 alone), 0.83 (all inputs); 1.75 / 2.27 of the sfld cell
+- ANI at 1 V, clock period 10 ns: 0.79 (A0 alone), 0.66 (all inputs); 1.41 / 1.68 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.66 (A0 alone), 0.57 (all inputs); 1.32 / 1.67 of the sfld cell
 - VIL, A0 alone / all inputs (mV): 690 / 597 at 0.8 V, 711 / 618 at 0.9 V, 727 / 633 at 1 V, 738 / 645 at 1.1 V, 747 / 653 at 1.2 V
-- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 5 / 6 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
+- hold, 110 °C, 10 µs, inputs low: holds at 1.2 V (highest X 4 / 6 mV at tt / ff, margin 114 mV to 10 % VDD), holds at 0.8 V; lowest supply that holds: 0.8 V
 - supply current in evaluate, inputs low, typ (1.2 V, 25 °C): bias -0.000 µA (beyond leakage), leakage 0.0004 µA
 
 ## Monte Carlo
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 602.7 ps, mean 614.0 ps, σ 50.5 ps, worst 731.6 ps; the derate over nominal that covers 3σ / 4.5σ: 27.0 % / 39.6 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 5.4 / 6.6 mV at tt / ff)
+- A0→X at typ: nominal 611.0 ps, mean 620.2 ps, σ 52.3 ps, worst 728.7 ps; the derate over nominal that covers 3σ / 4.5σ: 27.2 % / 40.0 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 5.3 / 6.5 mV at tt / ff)
 - sigma level against nominal + 10 % and the hold: 1.0 (3σ: NO, 4.5σ: NO)
 
 ## Against the kit
@@ -173,12 +173,12 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor8_df` | `ref_or8` | ratio |
 |---|---|---|---|
 | area µm² | 30.8 | 38.1 | 0.809 |
-| delay rise ps | 583 | 184 | 3.17 |
-| delay fall ps | 179 | 362 | 0.495 |
-| energy / event fJ (+ clock) | 59.1 | 53.6 | 1.1 |
-| energy / idle cycle fJ (+ clock) | 2.11 | 0.00 | 565 |
-| leakage + bias nW | 0.432 | 0.467 | 0.925 |
-| C in, worst fF | 2.50 | 3.52 | 0.711 |
+| delay rise ps | 591 | 184 | 3.21 |
+| delay fall ps | 181 | 362 | 0.501 |
+| energy / event fJ (+ clock) | 59.9 | 53.6 | 1.12 |
+| energy / idle cycle fJ (+ clock) | 2.27 | 0.00 | 607 |
+| leakage + bias nW | 0.433 | 0.467 | 0.927 |
+| C in, worst fF | 2.73 | 3.52 | 0.776 |
 
 ---
 Generated by `skerro datasheet` from the cell's spec, LEF and lib/skerro_*.lib; characterisation method in docs/char.md.

@@ -27,15 +27,15 @@ Area 8.16 x 3.78 um = 30.84 um^2 (17 sites of the kit's CoreSite).
 | pin | direction | capacitance fF (typ, slow, fast) |
 |---|---|---|
 | X | output | - |
-| A0 | input | 2.16 / 2.05 / 2.27 |
-| A1 | input | 2.20 / 2.09 / 2.31 |
-| A2 | input | 2.19 / 2.08 / 2.30 |
-| A3 | input | 2.16 / 2.05 / 2.28 |
-| A4 | input | 2.17 / 2.06 / 2.29 |
-| A5 | input | 2.17 / 2.06 / 2.28 |
-| A6 | input | 2.17 / 2.06 / 2.28 |
-| A7 | input | 2.13 / 2.02 / 2.24 |
-| CLK | input | 10.07 / 9.52 / 10.66 |
+| A0 | input | 2.33 / 2.22 / 2.45 |
+| A1 | input | 2.40 / 2.29 / 2.51 |
+| A2 | input | 2.38 / 2.27 / 2.50 |
+| A3 | input | 2.36 / 2.25 / 2.48 |
+| A4 | input | 2.39 / 2.28 / 2.50 |
+| A5 | input | 2.39 / 2.28 / 2.51 |
+| A6 | input | 2.39 / 2.28 / 2.51 |
+| A7 | input | 2.33 / 2.22 / 2.45 |
+| CLK | input | 10.24 / 9.70 / 10.84 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -57,16 +57,16 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 79 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 231 (86) / 841 (359) |
-| A1 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 231 (86) / 841 (359) |
-| A2 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 231 (86) / 841 (359) |
-| A3 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 230 (86) / 841 (359) |
-| A4 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 230 (86) / 841 (359) |
-| A5 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 230 (86) / 841 (359) |
-| A6 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 126 (33) / 416 (194) / 1576 (816) | 53 (15) / 230 (86) / 841 (359) |
-| A7 -> X rise | 78 (21) / 309 (127) / 1194 (536) | 125 (33) / 416 (194) / 1575 (816) | 53 (15) / 230 (86) / 841 (359) |
-| CLK -> X rise | 96 (21) / 286 (128) / 979 (535) | 154 (33) / 413 (194) / 1356 (816) | 65 (15) / 201 (86) / 724 (360) |
-| CLK -> X fall | 67 (22) / 350 (268) / 1196 (1182) | 102 (36) / 540 (445) / 1950 (1965) | 45 (14) / 236 (183) / 777 (812) |
+| A0 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 128 (34) / 418 (194) / 1580 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A1 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 128 (34) / 418 (194) / 1579 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A2 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 128 (34) / 418 (194) / 1579 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A3 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 127 (34) / 418 (194) / 1579 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A4 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 127 (34) / 418 (194) / 1579 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A5 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 127 (34) / 418 (194) / 1579 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A6 -> X rise | 80 (21) / 310 (128) / 1197 (537) | 127 (34) / 418 (194) / 1579 (816) | 54 (15) / 232 (86) / 843 (359) |
+| A7 -> X rise | 79 (21) / 310 (128) / 1196 (537) | 127 (34) / 418 (194) / 1579 (816) | 54 (15) / 231 (86) / 843 (359) |
+| CLK -> X rise | 97 (21) / 288 (128) / 981 (535) | 156 (34) / 415 (194) / 1359 (816) | 66 (15) / 202 (86) / 726 (360) |
+| CLK -> X fall | 68 (22) / 351 (268) / 1198 (1182) | 104 (36) / 542 (446) / 1954 (1966) | 46 (15) / 237 (183) / 778 (812) |
 
 ## Constraints
 
@@ -83,26 +83,26 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| A0 -> X rise | 13.87 / 20.95 / 55.92 | 11.07 / 14.67 / 33.04 | 16.96 / 28.52 / 82.91 |
-| A1 -> X rise | 13.87 / 20.96 / 55.93 | 11.07 / 14.67 / 33.05 | 16.97 / 28.53 / 82.92 |
-| A2 -> X rise | 13.88 / 20.96 / 55.93 | 11.07 / 14.67 / 33.04 | 16.97 / 28.53 / 82.92 |
-| A3 -> X rise | 13.87 / 20.97 / 55.94 | 11.07 / 14.68 / 33.05 | 16.97 / 28.54 / 82.93 |
-| A4 -> X rise | 13.87 / 20.97 / 55.94 | 11.06 / 14.68 / 33.05 | 16.97 / 28.54 / 82.94 |
-| A5 -> X rise | 13.87 / 20.97 / 55.94 | 11.06 / 14.68 / 33.05 | 16.97 / 28.54 / 82.94 |
-| A6 -> X rise | 13.87 / 20.97 / 55.94 | 11.07 / 14.68 / 33.05 | 16.97 / 28.54 / 82.94 |
-| A7 -> X rise | 13.88 / 20.99 / 55.97 | 11.07 / 14.70 / 33.08 | 16.98 / 28.57 / 82.97 |
-| CLK -> X rise | 8.37 / 12.98 / 49.77 | 7.03 / 9.26 / 25.74 | 9.55 / 18.78 / 107.74 |
-| CLK -> X fall | 36.27 / 37.88 / 59.52 | 28.88 / 29.68 / 37.53 | 44.96 / 51.28 / 120.14 |
-| A0 fall, no output change | 0.49 / 0.25 / 0.18 | 0.38 / 0.21 / 0.15 | 0.66 / 0.33 / 0.25 |
-| A1 fall, no output change | 0.59 / 0.35 / 0.28 | 0.36 / 0.20 / 0.14 | 0.64 / 0.31 / 0.23 |
-| A2 fall, no output change | 0.59 / 0.35 / 0.28 | 0.37 / 0.21 / 0.14 | 0.64 / 0.32 / 0.23 |
-| A3 fall, no output change | 0.58 / 0.35 / 0.28 | 0.36 / 0.20 / 0.14 | 0.64 / 0.31 / 0.23 |
-| A4 fall, no output change | 0.58 / 0.35 / 0.28 | 0.36 / 0.20 / 0.14 | 0.64 / 0.31 / 0.23 |
-| A5 fall, no output change | 0.58 / 0.35 / 0.28 | 0.36 / 0.20 / 0.14 | 0.64 / 0.31 / 0.23 |
-| A6 fall, no output change | 0.58 / 0.35 / 0.28 | 0.36 / 0.20 / 0.14 | 0.64 / 0.31 / 0.23 |
-| A7 fall, no output change | 0.56 / 0.34 / 0.27 | 0.34 / 0.19 / 0.13 | 0.61 / 0.30 / 0.22 |
-| CLK rise, no output change | -7.51 / -7.70 / -7.73 | -5.72 / -5.87 / -5.90 | -9.81 / -9.94 / -9.96 |
-| CLK fall, no output change | 7.52 / 7.69 / 7.73 | 5.74 / 5.87 / 5.92 | 9.81 / 9.92 / 9.94 |
+| A0 -> X rise | 14.06 / 21.11 / 56.11 | 11.22 / 14.79 / 33.18 | 17.19 / 28.72 / 83.17 |
+| A1 -> X rise | 14.04 / 21.10 / 56.10 | 11.20 / 14.78 / 33.16 | 17.17 / 28.70 / 83.15 |
+| A2 -> X rise | 14.07 / 21.13 / 56.13 | 11.23 / 14.81 / 33.19 | 17.20 / 28.74 / 83.19 |
+| A3 -> X rise | 14.04 / 21.11 / 56.12 | 11.21 / 14.80 / 33.18 | 17.17 / 28.73 / 83.17 |
+| A4 -> X rise | 14.06 / 21.14 / 56.14 | 11.22 / 14.82 / 33.20 | 17.20 / 28.75 / 83.20 |
+| A5 -> X rise | 14.04 / 21.12 / 56.12 | 11.20 / 14.80 / 33.19 | 17.17 / 28.73 / 83.18 |
+| A6 -> X rise | 14.06 / 21.14 / 56.14 | 11.22 / 14.82 / 33.20 | 17.20 / 28.75 / 83.20 |
+| A7 -> X rise | 14.04 / 21.13 / 56.14 | 11.20 / 14.81 / 33.20 | 17.16 / 28.75 / 83.20 |
+| CLK -> X rise | 8.57 / 13.16 / 49.91 | 7.19 / 9.40 / 25.86 | 9.78 / 18.97 / 107.88 |
+| CLK -> X fall | 36.66 / 38.24 / 59.86 | 29.19 / 29.98 / 37.81 | 45.42 / 51.70 / 120.53 |
+| A0 fall, no output change | 0.52 / 0.29 / 0.21 | 0.40 / 0.23 / 0.17 | 0.70 / 0.36 / 0.28 |
+| A1 fall, no output change | 0.65 / 0.41 / 0.34 | 0.41 / 0.25 / 0.19 | 0.70 / 0.38 / 0.29 |
+| A2 fall, no output change | 0.61 / 0.36 / 0.29 | 0.38 / 0.21 / 0.15 | 0.65 / 0.32 / 0.23 |
+| A3 fall, no output change | 0.62 / 0.38 / 0.31 | 0.39 / 0.23 / 0.16 | 0.67 / 0.34 / 0.26 |
+| A4 fall, no output change | 0.60 / 0.36 / 0.29 | 0.37 / 0.21 / 0.14 | 0.64 / 0.31 / 0.23 |
+| A5 fall, no output change | 0.62 / 0.38 / 0.31 | 0.38 / 0.23 / 0.16 | 0.66 / 0.34 / 0.26 |
+| A6 fall, no output change | 0.60 / 0.36 / 0.29 | 0.37 / 0.21 / 0.14 | 0.64 / 0.31 / 0.23 |
+| A7 fall, no output change | 0.60 / 0.38 / 0.31 | 0.38 / 0.22 / 0.16 | 0.65 / 0.34 / 0.26 |
+| CLK rise, no output change | -7.52 / -7.71 / -7.75 | -5.73 / -5.88 / -5.91 | -9.83 / -9.96 / -9.98 |
+| CLK fall, no output change | 7.54 / 7.71 / 7.75 | 5.75 / 5.88 / 5.94 | 9.83 / 9.94 / 9.96 |
 | leakage (nW) | 0.287 | 1.809 | 0.313 |
 
 ## Domino figures
@@ -120,7 +120,7 @@ The cell's `skerro sim skr_dor8_ftd` run at typ on the extracted netlist (inputs
 From `skerro noise all` on the extracted netlist (docs/noise.md has the method; mos_tt, 110 °C unless stated).
 
 - keeper ratio K (first paper, eq. 6): keeper 0.0616
-- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.46 (all inputs); 1.07 / 1.08 of the sfld cell
+- ANI at 1 V, clock period 1 ns: 0.68 (A0 alone), 0.47 (all inputs); 1.08 / 1.09 of the sfld cell
 - ANI at 1.2 V, clock period 1 ns: 0.59 (A0 alone), 0.40 (all inputs); 1.06 / 1.08 of the sfld cell
 - ANI at 1 V, clock period 10 ns: 0.57 (A0 alone), 0.40 (all inputs); 1.03 / 1.03 of the sfld cell
 - ANI at 1.2 V, clock period 10 ns: 0.52 (A0 alone), 0.35 (all inputs); 1.02 / 1.04 of the sfld cell
@@ -132,9 +132,9 @@ From `skerro noise all` on the extracted netlist (docs/noise.md has the method; 
 
 From `skerro mc all` on the extracted netlist with the kit's mismatch models (docs/mc.md; 100 samples, 20 of the hold):
 
-- A0→X at typ: nominal 145.5 ps, mean 145.5 ps, σ 2.7 ps, worst 152.0 ps; the derate over nominal that covers 3σ / 4.5σ: 5.5 % / 8.3 %
-- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.6 / 3.8 mV at tt / ff)
-- sigma level against nominal + 10 % and the hold: 5.4 (3σ: yes, 4.5σ: yes)
+- A0→X at typ: nominal 146.9 ps, mean 147.2 ps, σ 2.7 ps, worst 154.1 ps; the derate over nominal that covers 3σ / 4.5σ: 5.8 % / 8.6 %
+- the keeper won (no evaluation within 5 ns) in 0 of 100 samples; the 110 °C hold was lost in 0 of 40 (highest X 3.6 / 3.7 mV at tt / ff)
+- sigma level against nominal + 10 % and the hold: 5.2 (3σ: yes, 4.5σ: yes)
 
 ## Against the kit
 
@@ -143,12 +143,12 @@ Beside `ref_or8`, both extracted, at typ with 10 fF (docs/compare.md: rise = A�
 | | `skr_dor8_ftd` | `ref_or8` | ratio |
 |---|---|---|---|
 | area µm² | 30.8 | 38.1 | 0.809 |
-| delay rise ps | 106 | 184 | 0.574 |
-| delay fall ps | 115 | 362 | 0.317 |
-| energy / event fJ (+ clock) | 63.6 | 53.6 | 1.19 |
-| energy / idle cycle fJ (+ clock) | 12.66 | 0.00 | 3.39e+03 |
-| leakage + bias nW | 0.308 | 0.467 | 0.66 |
-| C in, worst fF | 2.51 | 3.52 | 0.713 |
+| delay rise ps | 107 | 184 | 0.581 |
+| delay fall ps | 116 | 362 | 0.32 |
+| energy / event fJ (+ clock) | 64.4 | 53.6 | 1.2 |
+| energy / idle cycle fJ (+ clock) | 12.89 | 0.00 | 3.45e+03 |
+| leakage + bias nW | 0.308 | 0.467 | 0.659 |
+| C in, worst fF | 2.71 | 3.52 | 0.77 |
 
 ---
 Generated by `skerro datasheet` from the cell's spec, LEF and lib/skerro_*.lib; characterisation method in docs/char.md.
