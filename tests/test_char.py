@@ -1,7 +1,8 @@
 """Characterisation and Liberty: reproducible, in the kit's form, trusted by a timer.
 
 * every committed lib/skerro_<corner>.lib is regenerated here (all cells, all
-  corners, all cores) and must equal the committed file byte for byte;
+  corners, all cores) and must equal the committed file, every number within
+  1e-4 (skerro.char.libdiff.first_difference: klayout-pex's run-to-run jitter);
 * OpenSTA reads each file beside the kit's and times a netlist that uses every
   cell; pins and areas agree with the LEFs;
 * one arc per cell is simulated again by an independent deck and must land
@@ -141,7 +142,7 @@ def test_every_cell_characterised():
 
 
 # ---------------------------------------------------------------------------
-# Determinism: regenerate everything, compare byte for byte
+# Determinism: regenerate everything, compare (numbers to libdiff.REPRO_REL)
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -162,13 +163,27 @@ def regenerated(tmp_path_factory):
 
 @pytest.mark.parametrize("c", list(CORNERS))
 def test_liberty_reproduces(regenerated, c):
-    new = (regenerated / LIBS[c].name).read_text()
-    old = _committed(c)
-    if new != old:
-        a, b = old.splitlines(), new.splitlines()
-        diff = next((k for k, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
-        pytest.fail(f"{LIBS[c]} differs from a fresh run at line {diff + 1}: "
-                    f"{a[diff] if diff < len(a) else 'EOF'!r} vs {b[diff] if diff < len(b) else 'EOF'!r}")
+    """Every character equal but the numbers, which agree to libdiff.REPRO_REL /
+    REPRO_ABS (klayout-pex's run-to-run capacitance split, see there)."""
+    from skerro.char.libdiff import first_difference
+    where = first_difference(_committed(c), (regenerated / LIBS[c].name).read_text())
+    if where:
+        pytest.fail(f"{LIBS[c]} differs from a fresh run at {where}")
+
+
+def test_reproduction_check_takes_jitter_and_catches_a_stale_value():
+    """kpex's jitter as seen (one sixth decimal) passes; a value 0.1 % off, a
+    changed name or a lost line does not."""
+    from skerro.char.libdiff import first_difference
+    text = _committed("fast")
+    line = next(ln for ln in text.splitlines() if re.search(r'"\d\.\d{6}, ', ln))
+    v = re.search(r"\d\.\d{6}", line).group(0)
+    jitter = f"{float(v) + 1e-6:.6f}"
+    stale = f"{float(v) * 1.001 + 2e-5:.6f}"
+    assert first_difference(text, text.replace(line, line.replace(v, jitter, 1), 1)) is None
+    assert first_difference(text, text.replace(line, line.replace(v, stale, 1), 1))
+    assert first_difference(text, text.replace("cell (skr_", "cell (skx_", 1))
+    assert first_difference(text, text.replace(line + "\n", "", 1))
 
 
 # ---------------------------------------------------------------------------

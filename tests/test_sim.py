@@ -133,14 +133,32 @@ def swap_ports(text: str, a: str, b: str) -> str:
 
 
 def cut_gate_contacts(text: str, net: str) -> tuple[str, int]:
-    """Remove the resistors joining net's gate poly to its metal: the gates on net float."""
-    gate = re.compile(rf"^{re.escape(net)}_\w*GatPoly$")
-    on_net = re.compile(rf"^{re.escape(net)}(_\w+)?$")
+    """Remove the resistors joining the gate poly on net to the rest of the net:
+    those gates float.  The canonical netlist names a net's nodes NET, NET__1,
+    ... (not by layer), so the poly is found from the devices: the nodes that
+    are a device's gate, grown by every node of the net whose resistors all
+    lead into them (poly between gates); the resistors from that cluster to
+    the rest of the net are the contacts."""
+    on_net = re.compile(rf"^{re.escape(net)}(__\d+)?$")
+    lines = [ln.split() for ln in text.splitlines()]
+    cluster = {f[2] for f in lines if len(f) > 5 and f[0].upper().startswith("X") and on_net.match(f[2])}
+    res = [(f[1], f[2]) for f in lines if f and f[0].upper().startswith("R") and len(f) >= 3
+           and on_net.match(f[1]) and on_net.match(f[2])]
+    nbrs: dict[str, set] = {}
+    for a, b in res:
+        nbrs.setdefault(a, set()).add(b)
+        nbrs.setdefault(b, set()).add(a)
+    grown = True
+    while grown:
+        grown = False
+        for n, ns in nbrs.items():
+            if n not in cluster and ns <= cluster:     # poly between gates, or a stub
+                cluster.add(n)
+                grown = True
     out, cut = [], 0
-    for ln in text.splitlines():
-        f = ln.split()
+    for ln, f in zip(text.splitlines(), lines):
         if f and f[0].upper().startswith("R") and len(f) >= 3 and on_net.match(f[1]) and on_net.match(f[2]) \
-                and bool(gate.match(f[1])) != bool(gate.match(f[2])):
+                and (f[1] in cluster) != (f[2] in cluster):
             cut += 1
             continue
         out.append(ln)

@@ -11,6 +11,7 @@ capacitance.  Used to state how far a change of method moved the library
 """
 from __future__ import annotations
 
+import re
 import sys
 from collections import defaultdict
 
@@ -46,6 +47,39 @@ def _walk(g: lib.Group, path: tuple, out: dict):
             out[key] = (kind, lib.table(sg))
         else:
             _walk(sg, key, out)
+
+
+# A fresh characterisation reproduces the committed file to these limits, number by
+# number, with every other character equal.  klayout-pex does not give one netlist
+# for one layout: now and then it splits a coupling capacitance otherwise between
+# nets (skr_dor8_lck), which moved one power value of the fast corner's 14,000 in
+# its sixth decimal (0.046127 -> 0.046128) in a clean-clone CI run.  A stale file
+# (a cell or a bench changed) moves values by per cent, not by 1e-4.
+REPRO_REL = 1e-4
+REPRO_ABS = 3e-6
+_NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
+
+
+def first_difference(old_text: str, new_text: str) -> str | None:
+    """None when new reproduces old (text equal, numbers within REPRO_REL or
+    REPRO_ABS), else where they first part: line, old line, new line."""
+    if old_text == new_text:
+        return None
+    a, b = old_text.splitlines(), new_text.splitlines()
+    for k, (x, y) in enumerate(zip(a, b)):
+        if x == y:
+            continue
+        xs, ys = _NUMBER.split(x), _NUMBER.split(y)
+        xn, yn = _NUMBER.findall(x), _NUMBER.findall(y)
+        same = xs == ys and len(xn) == len(yn) and all(
+            abs(float(p) - float(q)) <= max(REPRO_ABS, REPRO_REL * max(abs(float(p)), abs(float(q))))
+            for p, q in zip(xn, yn))
+        if not same:
+            return f"line {k + 1}: {x.strip()!r} vs {y.strip()!r}"
+    if len(a) != len(b):
+        k = min(len(a), len(b))
+        return f"line {k + 1}: {a[k] if k < len(a) else 'EOF'!r} vs {b[k] if k < len(b) else 'EOF'!r}"
+    return None
 
 
 def numbers(text: str) -> dict:

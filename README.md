@@ -274,7 +274,7 @@ layout for LVS and in a netlist for `skerro sim`; every asymmetric cell's
 inputs swapped; a stretcher device made short; a weak token driver; a pin's
 Metal2 moved into OBS), Liberty (a pin OpenSTA cannot time, a delay halved
 against a re-simulated arc, an area that disagrees with the LEF; CI
-regenerates all three files and compares them byte for byte), datasheets (a
+regenerates all three files and compares them, numbers to 1e-4), datasheets (a
 changed Liberty value makes the page stale) and the routed block (a cell
 whose pins the router cannot reach, a shifted instance for DRC, swapped
 inputs for LVS, a router log with violations, a block Verilog without a

@@ -242,7 +242,12 @@ flows back into the supply; the CLK fall returns it (rise + fall > 0).
 ## Trust checks (`tests/test_char.py`)
 
 * every committed Liberty file is regenerated (all cells, all corners, all
-  cores) and must equal the committed one byte for byte;
+  cores) and must equal the committed one: every character, and every
+  number within 1e-4 relative or 3e-6 absolute (`libdiff.first_difference`).
+  klayout-pex does not give one netlist for one layout: now and then it
+  splits a coupling capacitance otherwise between nets, and a clean-clone CI
+  run moved one power value of skr_dor8_lck at the fast corner in its sixth
+  decimal (0.046127 -> 0.046128); a stale file moves values by per cent;
 * the files' form: units, thresholds, the kit's indices, voltage_map, pg_pins,
   functions (a domino's `CLK & (A0 | ...)`), every output has arcs, every
   input a capacitance, no table value <= 0;
