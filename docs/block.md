@@ -123,31 +123,46 @@ Via1 keep-out in the span moved those vias but widened the counter bit to
 
 ## Results
 
-Measured 16 December 2026 on three cores (`taskset -c 5,6,7`, OpenROAD
-threads 2 or 3, other runs beside it), ORFS as installed, the kit's decks,
-Skerro Liberty `lib/skerro_*.lib` as committed (characterised before this
-change's pin bars: the integrator regenerates it). OpenSTA on `6_final.odb`
-with the OpenRCX parasitics ORFS wrote (`6_final.spef`); inputs and outputs
-at 20 % of the 10 ns period; power with every input toggling at 0.1 a cycle.
+Measured 17 December 2026 in a clean-clone CI run (`tests/test_block.py`,
+six cores shared with a second CI run, OpenROAD threads as the pool gives),
+ORFS as installed, the kit's decks, the Skerro Liberty `lib/skerro_*.lib` as
+committed (regenerated for the pin bars). OpenSTA on `6_final.odb` with the
+OpenRCX parasitics ORFS wrote (`6_final.spef`); inputs and outputs at 20 % of
+the 10 ns period; power with every input toggling at 0.1 a cycle.
 
-**column16 on both track set-ups** (the test runs the platform one):
+**column16** on the platform's tracks (what CI runs):
 
-| | platform tracks (0.48 / 0.42) | tech LEF tracks (0.42 / 0.48) |
-|---|---|---|
-| Skerro instances placed by the placer (FIXED) | 194 (0) | 194 (0) |
-| core | 160.32 × 158.76 µm | 160.32 × 158.76 µm |
-| design area, utilization | 18,781 µm², 74 % | 18,781 µm², 74 % |
-| detailed route violations; DRT-0068/0071/0073/0074 | 0; none | 0; none |
-| route stage (wall) | 365 s | 115 s |
-| kit DRC `--no_density`, both decks | 0 | 0 |
-| kit LVS (write_cdl + run_lvs.py deep) | match (294 devices, 933 nets) | match |
-| antenna: kit `--antenna_only`; OpenROAD | 0; 0 | 0; 0 |
-| setup WNS typ / slow | 2.552 / 2.280 ns | 2.557 / 2.287 ns |
-| hold WNS typ / slow | 0.234 / 0.365 ns | 0.235 / 0.368 ns |
-| hit latch Q → HITOR (mask gate, OR16, output buffer) typ / slow | 0.304 / 0.488 ns | 0.313 / 0.502 ns |
-| HIT → HITOR (stretcher, hit latch, mask gate, OR16) typ | 0.626 ns | |
-| token chain, token register Q → TOK_OUT through 16 pixels, typ / slow | 1.555 / 2.494 ns | 1.575 / 2.527 ns |
-| power typ / slow | 1.16 / 0.92 mW | 1.17 / 0.92 mW |
+| | platform tracks (0.48 / 0.42) |
+|---|---|
+| Skerro instances placed by the placer (FIXED) | 194 (0) |
+| core | 160.32 × 158.76 µm |
+| design area, utilization | 18,788 µm², 74 % |
+| detailed route violations; DRT-0068/0071/0073/0074/0085 | 0; none |
+| route stage (wall, CI beside another run) | 813 s (362 s alone on four cores) |
+| kit DRC `--no_density`, both decks | 0 |
+| kit LVS (write_cdl + run_lvs.py deep) | match (294 devices, 934 nets) |
+| antenna: kit `--antenna_only`; OpenROAD | 0; 0 |
+| setup WNS typ / slow | 2.627 / 2.404 ns |
+| hold WNS typ / slow | 0.236 / 0.370 ns |
+| hit latch Q → HITOR (mask gate, OR16, output buffer) typ / slow | 0.323 / 0.519 ns |
+| HIT → HITOR (stretcher, hit latch, mask gate, OR16) typ / slow | 0.657 / 1.050 ns |
+| token chain, token register Q → TOK_OUT through 16 pixels, typ / slow | 1.572 / 2.524 ns |
+| power typ / slow | 1.16 / 0.91 mW |
+
+**Not met yet: column16 on the tech LEF's tracks** (`skerro block column16
+--tracks techlef`, targets row `route_violations:column16:techlef`). Before
+the domino pins had Metal2 bars the same column stopped on the platform's
+tracks with DRT-0085 at the OR16 (`hitor_or16`); with them it routes clean
+there, but on the tech LEF's tracks detailed routing does not converge: 6
+to 10 Metal2 violations stay from the 5th to past the 10th iteration (two
+runs, 17 December 2026), all at counter bits: Metal2 spacing between the
+router's wire on net `so[k]` (the shift chain into SI) and the cell's own
+Metal2 just below the SI pin's left part (x 14.3-14.5 µm in the cell), and
+a spacing/short between net `q[k]` (into T) and the power grid's Metal2 via
+pad at the rail. The router takes the pins off their bars (the SI pin's
+Metal1 left of its bar, where the Metal2 is not kept clear); the fix belongs
+in the counter bit (the Metal2 kept clear around the whole pin, or the pin
+shape limited to its bar), not in the flow.
 
 ![column16 routed on the platform's tracks](block_column16.png)
 
@@ -156,13 +171,13 @@ no fill), against the kit's global rules:
 
 | layer | density | kit rule | |
 |---|---|---|---|
-| Activ | 22.5 % | AFil.g/g1 35–55 % | low |
+| Activ | 22.4 % | AFil.g/g1 35–55 % | low |
 | GatPoly | 13.5 % | GFil.g ≥ 15 % | low |
-| Metal1 | 20.6 % | M1.j/k 35–60 % | low |
-| Metal2 | 9.2 % | Mn.j/k 35–60 % | low |
-| Metal3 | 4.6 % | Mn.j/k 35–60 % | low |
-| Metal4 | 3.1 % | Mn.j/k 35–60 % | low |
-| Metal5 | 1.0 % | Mn.j/k 35–60 % | low |
+| Metal1 | 20.4 % | M1.j/k 35–60 % | low |
+| Metal2 | 8.9 % | Mn.j/k 35–60 % | low |
+| Metal3 | 4.7 % | Mn.j/k 35–60 % | low |
+| Metal4 | 3.3 % | Mn.j/k 35–60 % | low |
+| Metal5 | 0.9 % | Mn.j/k 35–60 % | low |
 | TopMetal1 | 14.0 % | TM1.c/d 25–70 % | low |
 | TopMetal2 | 14.1 % | TM2.c/d 25–70 % | low |
 
@@ -174,20 +189,20 @@ match, antenna 0).
 | | column16 (Skerro cells) | column16_kit (kit cells only) | Skerro / kit |
 |---|---|---|---|
 | core (65 % target) | 160.32 × 158.76 µm = 25,452 µm² | 178.56 × 173.88 µm = 31,048 µm² | 0.82 |
-| design area (cells, after resizing and CTS) | 18,781 µm² | 23,622 µm² | 0.80 |
+| design area (cells, after resizing and CTS) | 18,788 µm² | 23,622 µm² | 0.80 |
 | utilization | 74 % | 76 % | |
-| placed cells (fill included) | 1,269 | 2,107 | |
-| route stage (wall, 2–3 threads) | 365 s | 214 s | 1.7 |
-| setup WNS typ / slow | 2.552 / 2.280 ns | 4.886 / 3.241 ns | |
-| hold WNS typ / slow | 0.234 / 0.365 ns | 0.249 / 0.391 ns | |
-| hit latch → HITOR typ / slow | 0.304 / 0.488 ns | 1.037 / 1.644 ns | 0.29 |
-| token chain, register → TOK_OUT typ / slow | 1.555 / 2.494 ns | 0.689 / 1.111 ns | 2.3 |
-| power typ / slow | 1.16 / 0.92 mW | 1.75 / 1.39 mW | 0.66 |
+| placed cells (fill included) | 1,250 | 2,107 | |
+| route stage (wall; Skerro alone on four cores, kit on 2–3 threads) | 362 s | 214 s | 1.7 |
+| setup WNS typ / slow | 2.627 / 2.404 ns | 4.886 / 3.241 ns | |
+| hold WNS typ / slow | 0.236 / 0.370 ns | 0.249 / 0.391 ns | |
+| hit latch → HITOR typ / slow | 0.323 / 0.519 ns | 1.037 / 1.644 ns | 0.31 |
+| token chain, register → TOK_OUT typ / slow | 1.572 / 2.524 ns | 0.689 / 1.111 ns | 2.3 |
+| power typ / slow | 1.16 / 0.91 mW | 1.75 / 1.39 mW | 0.66 |
 
 Read with care:
 
 - The Skerro column is a fifth smaller in cell area and core, and its hit OR
-  (one OR16 domino) is 3.4 times faster than the kit's static OR tree.
+  (one OR16 domino) is 3.2 times faster than the kit's static OR tree.
 - The kit column's token chain is not a chain: Yosys maps `TOK_OUT` (the
   token leaving pixel 15: the token and no masked hit) to a tree of gates,
   while the Skerro column keeps the 16 `skr_tokpass_x1` stages in series
