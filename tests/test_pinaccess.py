@@ -145,3 +145,10 @@ def test_openroad_check_catches_boxed_in_pin(tmp_path):
     problems = PA.pin_access_problems([cell], "platform", lefs={cell: bad})
     assert any(p.startswith(f"{cell}/RST platform") for p in problems), problems[:5]
     assert problems and all("DRT-0073" in p for p in problems)
+
+
+def test_offsets_per_grid():
+    """The platform's 0.42 grid meets a 0.48 site at seven offsets, the tech
+    LEF's 0.48 grid at one: the OpenROAD check places that many."""
+    assert PA.distinct_offsets(0.42) == 7
+    assert PA.distinct_offsets(0.48) == 1

@@ -9,7 +9,8 @@ pin whose Metal1 and Metal2 room lets a via land on some offsets only is a
 template defect (DRT-0073 in a user's block).
 
 `pin_access_problems(cells)` places every cell once at each site offset
-k * 0.48 (k = 0 .. 6) and in both row orientations (one instance a row, rows
+k * 0.48 that falls differently on the grid's Metal2 pitch (k = 0 .. 6 on the
+platform's 0.42, k = 0 alone on the tech LEF's 0.48) and in both row orientations (one instance a row, rows
 alternating as in a block, so the Metal1 track offset in y varies too), gives
 every signal pin a net, makes the tracks of a grid (GRIDS) and runs OpenROAD's
 `pin_access` (the detailed router's pin access, the one ORFS runs before global
@@ -83,11 +84,18 @@ def _lef_size(lef: Path, cell: str) -> tuple[float, float]:
     return float(m.group(1)), float(m.group(2))
 
 
-def _script(cells: list[str], lefs: dict, tracks: str, out: Path) -> str:
+def distinct_offsets(pitch: float) -> int:
+    """Site offsets k * 0.48 (k = 0 .. OFFSETS-1) that fall differently on a
+    vertical track grid of this pitch: 7 on the platform's 0.42, 1 on the tech
+    LEF's 0.48 (the others would repeat the same placement)."""
+    return len({round((k * T.SITE_WIDTH) % pitch, 3) for k in range(OFFSETS)})
+
+
+def _script(cells: list[str], lefs: dict, tracks: str, out: Path, offsets: int = OFFSETS) -> str:
     kit = kit_path("libs.ref", "sg13g2_stdcell", "lef")
     width = max(_lef_size(lefs[c] or kit / "sg13g2_stdcell.lef", c)[0] for c in cells)
     step = (int(width // SPAN) + 1) * SPAN          # instance pitch, a multiple of SPAN
-    die_w = round((step + OFFSETS * T.SITE_WIDTH + 2 * SPAN) * DBU)
+    die_w = round((step + offsets * T.SITE_WIDTH + 2 * SPAN) * DBU)
     margin = round(SPAN * DBU)
     site_n = (die_w - 2 * margin) // round(T.SITE_WIDTH * DBU)
     L = [f"read_lef {{{kit / 'sg13g2_tech.lef'}}}", f"read_lef {{{kit / 'sg13g2_stdcell.lef'}}}"]
@@ -100,7 +108,7 @@ def _script(cells: list[str], lefs: dict, tracks: str, out: Path) -> str:
           ]
     r = 0
     for c in cells:
-        for k in range(OFFSETS):
+        for k in range(offsets):
             for orient in ("R0", "MX"):
                 # rows alternate R0 / MX as in a block; an MX row's cells stand on its top edge
                 row_orient = "R0" if r % 2 == 0 else "MX"
@@ -148,7 +156,7 @@ def _run(cells: list[str], lefs: dict, grid: str, tracks: str, po: tuple, work: 
         tmp = Path(tmp)
         out = tmp / "access.txt"
         script = tmp / "pa.tcl"
-        script.write_text(_script(cells, lefs, tracks, out))
+        script.write_text(_script(cells, lefs, tracks, out, distinct_offsets(po[0])))
         env = dict(os.environ, PDK="ihp-sg13g2")
         try:
             p = run_tool(["openroad", "-no_init", "-no_splash", "-threads", str(jobs()), "-exit", str(script)],
