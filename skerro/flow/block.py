@@ -603,7 +603,7 @@ def run_block(block: str = "allcells", jobs: int | None = None, progress=print,
     logs = work / "logs" / "ihp-sg13g2" / block / "base"
     res.route_violations = route_violations(logs)
     res.pin_access_errors = pin_access_errors(logs)
-    if lefs is None and cells is None:
+    if lefs is None and not subset:
         # the block as committed: its route is a promised figure on each track set-up
         from ..targets import record
         record(f"route_violations:{block}:{tracks}", res.route_violations + len(res.pin_access_errors),
