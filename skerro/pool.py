@@ -119,6 +119,26 @@ def _end(procs: list[subprocess.Popen]) -> None:
         time.sleep(0.02)
     for p in procs:
         _signal_group(p.pid, signal.SIGKILL)     # the group: grandchildren (klayout under the kit's runner) too
+    # SIGKILL is delivered when the process is next scheduled: on a loaded machine
+    # klayout under the kit's runner was still running when skerro had exited
+    deadline = time.time() + STOP_GRACE_S
+    while time.time() < deadline and _groups_alive({p.pid for p in procs}):
+        time.sleep(0.01)
+
+
+def _groups_alive(groups: set[int]) -> bool:
+    """Whether any process of these process groups still runs (zombies do not)."""
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(f"/proc/{entry}/stat") as fh:
+                fields = fh.read().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        if fields[0] != "Z" and int(fields[2]) in groups:
+            return True
+    return False
 
 
 def stop_children() -> None:

@@ -34,37 +34,39 @@ then `.ci/run`, 16 December 2026): `make` 132 s; `.ci/run` 2,600 s (43.3
 min); 4,937 CPU-s over the stages, so the two cores were busy 95 % of the
 run.
 
-Measured again on 16 December 2026, 19:28, `.ci/run` alone (as CI runs it,
-no `make` first) on a clean clone pinned to two cores, on the tree before
-the last regeneration (its routed-block tests stopped at once on a stale
-block netlist, so test_block is missing from it): 1,787 s (29.8 min),
-3,419 CPU-s over the stages: test_char 2,295, test_sim 491, test_noise
-127, test_drc_lvs 101, test_abut_xor 86, test_pixel 69, test_mc 45,
-test_compare 42, the rest 165. With the routed check block (about 600
-CPU-s) the run is about 34 minutes on two cores; the closing note of that
-landing has the final measurement.
+Measured again on 17 December 2026 with the real column (issue 13): a
+clean-clone `.ci/run` pinned to six cores (`taskset -c 2-7`, beside a
+two-core run on cores 0-1), 972 passed in 1,779 s (29.7 min), 8,226 CPU-s
+over the stages. The two-core run of the same tree: TWO_CORE_RESULT.
 
-| stage | budget CPU-s | measured CPU-s | wall s (sum of its tests) |
+| stage | budget CPU-s (targets.toml) | CPU-s, 17 Dec (six cores) | wall s, six cores |
 |---|---|---|---|
-| `make` (views, block Verilog, datasheets, release set) | 300 | ~250 | 132 |
-| test_char (three Liberty files regenerated and compared, OpenSTA, re-simulation) | 900 | 3,005 (2,675-2,741 alone) | 2,486 (1,420-1,524 alone) |
-| test_block (ORFS blocks column16 and allcells, kit DRC and LVS, antenna, timing, damaged copies; issue 13) | 1,500 | 1,409 | 1,111 |
-| test_pinaccess (OpenROAD pin access of the static cells over both grids, LEF check) | — | ~250 | 195 |
-| test_sim (every cell at typ and slow against its Verilog model) | 550 | 652 (506 alone) | 722 (296 alone) |
-| test_noise (hold and VIL faults, one ANI point per cell) | 250 | 192 | 196 |
-| test_pixel | 150 | 94 | 160 |
-| test_drc_lvs | 150 | 129 | 141 |
-| test_abut_xor | 150 | 97 | 111 |
-| test_compare | 150 | 67 | 99 |
-| test_datasheet | 100 | 19 | 36 |
-| everything else (domino, cli, verilog, export, lef, schematic, targets, tech) | 150 | 89 | 188 |
-| **today's stages** | **3,600 (30 min on two cores)** | **4,937 + make** | |
-| left in the hour for the real column block, OR32/OR64 and Monte Carlo | 3,600 | | |
+| test_char (three Liberty files regenerated and compared, OpenSTA, re-simulation) | 900 | 2,852 | 1,074 |
+| test_block (column16 on the platform's tracks, allcells on the tech LEF's, kit DRC/LVS, antenna, timing, damaged copies) | 600 | 2,585 | 1,776 |
+| test_pinaccess (OpenROAD pin access of every cell over both grids, LEF check) | — | 823 | 879 |
+| test_sim (every cell at typ and slow against its Verilog model) | 550 | 650 | 386 |
+| test_drc_lvs | 150 | 304 | 595 |
+| test_abut_xor | 150 | 231 | 306 |
+| test_compare | 150 | 196 | 223 |
+| test_noise | 250 | 181 | 49 |
+| test_datasheet | 100 | 149 | 189 |
+| test_pixel | 150 | 76 | 136 |
+| test_mc | 100 | 71 | 19 |
+| everything else | 150 | 108 | 258 |
+| **all stages** | **3,600 (30 min on two cores)** | **8,226** | 1,779 (whole run) |
 
-"alone": the one test file on its own, `SKERRO_JOBS=2 taskset -c 0,1
-pytest -p tests.stage_timer tests/test_<stage>.py` (16 December 2026, the
-machine shared with other jobs as in the CI run), test_char from a clean
-build (it extracted every cell), test_sim with the extraction cached.
+Where the hour goes now: the Liberty regeneration as before, and the two
+routed blocks (the column's placement and detailed routing on the
+platform's 0.42 grid took 492 s and 813 s of wall in the CI run beside
+another; 362 s of routing alone on four cores) with OpenROAD's pin access
+of every cell at seven site offsets in both orientations (823 CPU-s).
+The column is routed once for its test and its shuttle reports. Routing it
+on the tech LEF's grid instead (115 s there before the counter bit's
+`edge` change) is not possible while it does not route clean there.
+
+The earlier measurements "alone" (one test file on its own, `SKERRO_JOBS=2
+taskset -c 0,1`, 16 December 2026): test_char 2,675-2,741 CPU-s from a clean
+build, test_sim 506 CPU-s with the extraction cached.
 
 The Liberty regeneration is the stage that does not fit: 3,005 CPU-s in
 CI on two cores, 2,675-2,741 CPU-s on its own (regeneration 1,358-1,465 s wall, of
