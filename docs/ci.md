@@ -37,7 +37,12 @@ run.
 Measured again on 17 December 2026 with the real column (issue 13): a
 clean-clone `.ci/run` pinned to six cores (`taskset -c 2-7`, beside a
 two-core run on cores 0-1), 972 passed in 1,779 s (29.7 min), 8,226 CPU-s
-over the stages. The two-core run of the same tree: TWO_CORE_RESULT.
+over the stages. The two-core run of the same tree (`taskset -c 0,1`, `.ci/run`
+alone, beside the six-core runs on the other cores) was at 85 % of its tests
+after 63 minutes: **over the client's hour**. A second six-core run of the
+final tree: 972 passed and one Ctrl-C test that found klayout still running
+the moment skerro had returned (fixed: the stop now waits for the killed
+groups), 33.2 min, 8,503 CPU-s.
 
 | stage | budget CPU-s (targets.toml) | CPU-s, 17 Dec (six cores) | wall s, six cores |
 |---|---|---|---|
