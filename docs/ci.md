@@ -38,8 +38,11 @@ Measured again on 17 December 2026 with the real column (issue 13): a
 clean-clone `.ci/run` pinned to six cores (`taskset -c 2-7`, beside a
 two-core run on cores 0-1), 972 passed in 1,779 s (29.7 min), 8,226 CPU-s
 over the stages. The two-core run of the same tree (`taskset -c 0,1`, `.ci/run`
-alone, beside the six-core runs on the other cores) was at 85 % of its tests
-after 63 minutes: **over the client's hour**. A second six-core run of the
+alone, beside the six-core runs on the other cores): 973 passed, **67.5
+min, over the client's hour**; 7,597 CPU-s over the stages (the two cores
+97 % busy): test_char 2,754, test_block 2,622 (3,437 s of wall), test_pinaccess
+778, test_sim 623, test_abut_xor 229, test_noise 174, test_drc_lvs 104,
+test_pixel 84, test_mc 65, test_compare 58, the rest 103. A second six-core run of the
 final tree: 972 passed and one Ctrl-C test that found klayout still running
 the moment skerro had returned (fixed: the stop now waits for the killed
 groups), 33.2 min, 8,503 CPU-s.
