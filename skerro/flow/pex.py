@@ -471,10 +471,6 @@ def run_kpex(spec: CellSpec, gds: Path, cdl_text: str, work_dir: Path) -> str:
            "--schematic", str(ref), "--cell", name, "--out-dir", str(run_dir)]
     env = kit_env()
     env["COLUMNS"] = "200"          # kpex formats its log to the terminal width
-    # kpex walks Python sets and dicts keyed by strings: with a random hash seed
-    # the same layout came out with its coupling capacitance split otherwise
-    # between two nodes (skr_cntbit_x1, 0.0002 fF) from one run to the next
-    env["PYTHONHASHSEED"] = "0"
     try:
         with open(log, "w") as fh:
             p = run_tool(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env,
