@@ -114,9 +114,11 @@ def test_openroad_reaches_every_pin_at_every_offset(grid):
 
 def test_openroad_check_catches_short_pads():
     """The OR8 with one short Metal1 pad per input: on the platform's 0.42 grid
-    OpenROAD finds no conflict-free access pattern at some site offsets."""
+    OpenROAD finds no conflict-free access pattern at some site offsets (2 in
+    R0 and 5 in MX).  Placed at offset 2 alone: a failing pattern search costs
+    OpenROAD about 15 CPU-s a placement, 240 over all fourteen."""
     cell = "skr_dor8_sfld"
-    problems = PA.pin_access_problems([cell], "platform", lefs={cell: SHORT_PADS})
+    problems = PA.pin_access_problems([cell], "platform", lefs={cell: SHORT_PADS}, offsets=(2,), orients=("R0",))
     assert problems and any("DRT-0085" in p or "DRT-0073" in p for p in problems), problems[:5]
 
 
@@ -141,8 +143,10 @@ def _boxed_in_rst(tmp_path):
 
 
 def test_openroad_check_catches_boxed_in_pin(tmp_path):
+    """One placement is enough to show the damage (every offset loses RST): the
+    counter bit costs OpenROAD about 14 CPU-s a placement."""
     cell, bad = _boxed_in_rst(tmp_path)
-    problems = PA.pin_access_problems([cell], "platform", lefs={cell: bad})
+    problems = PA.pin_access_problems([cell], "platform", lefs={cell: bad}, offsets=(0,), orients=("R0",))
     assert any(p.startswith(f"{cell}/RST platform") for p in problems), problems[:5]
     assert problems and all("DRT-0073" in p for p in problems)
 

@@ -42,6 +42,7 @@ DBU = 1000
 TECHLEF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 OFFSETS = 7                     # site offsets k * 0.48 over the 0.42 grid repeat after 7
 SPAN = 3.36                     # common multiple of 0.42 and 0.48 (um)
+ORIENTS = ("R0", "MX")          # the two row orientations of a block
 
 
 def platform_tracks() -> Path:
@@ -91,11 +92,12 @@ def distinct_offsets(pitch: float) -> int:
     return len({round((k * T.SITE_WIDTH) % pitch, 3) for k in range(OFFSETS)})
 
 
-def _script(cells: list[str], lefs: dict, tracks: str, out: Path, offsets: int = OFFSETS) -> str:
+def _script(cells: list[str], lefs: dict, tracks: str, out: Path, offsets=range(OFFSETS),
+            orients: tuple = ORIENTS) -> str:
     kit = kit_path("libs.ref", "sg13g2_stdcell", "lef")
     width = max(_lef_size(lefs[c] or kit / "sg13g2_stdcell.lef", c)[0] for c in cells)
     step = (int(width // SPAN) + 1) * SPAN          # instance pitch, a multiple of SPAN
-    die_w = round((step + offsets * T.SITE_WIDTH + 2 * SPAN) * DBU)
+    die_w = round((step + max(offsets, default=0) * T.SITE_WIDTH + 2 * SPAN) * DBU)
     margin = round(SPAN * DBU)
     site_n = (die_w - 2 * margin) // round(T.SITE_WIDTH * DBU)
     L = [f"read_lef {{{kit / 'sg13g2_tech.lef'}}}", f"read_lef {{{kit / 'sg13g2_stdcell.lef'}}}"]
@@ -108,8 +110,8 @@ def _script(cells: list[str], lefs: dict, tracks: str, out: Path, offsets: int =
           ]
     r = 0
     for c in cells:
-        for k in range(offsets):
-            for orient in ("R0", "MX"):
+        for k in offsets:
+            for orient in orients:
                 # rows alternate R0 / MX as in a block; an MX row's cells stand on its top edge
                 row_orient = "R0" if r % 2 == 0 else "MX"
                 if row_orient != orient:
@@ -148,7 +150,7 @@ def _script(cells: list[str], lefs: dict, tracks: str, out: Path, offsets: int =
 
 
 def _run(cells: list[str], lefs: dict, grid: str, tracks: str, po: tuple, work: Path | None,
-         off_grid: list | None = None) -> list[str]:
+         off_grid: list | None = None, offsets=None, orients: tuple = ORIENTS) -> list[str]:
     """pin_access for the cells in one OpenROAD run (when it fails, OpenROAD
     stores no access points: the DRT-0073 lines name the pins it found none for)."""
     from ..pool import jobs
@@ -156,7 +158,9 @@ def _run(cells: list[str], lefs: dict, grid: str, tracks: str, po: tuple, work: 
         tmp = Path(tmp)
         out = tmp / "access.txt"
         script = tmp / "pa.tcl"
-        script.write_text(_script(cells, lefs, tracks, out, distinct_offsets(po[0])))
+        every = range(distinct_offsets(po[0]))
+        script.write_text(_script(cells, lefs, tracks, out, every if offsets is None else
+                                  [k for k in offsets if k in every], orients))
         env = dict(os.environ, PDK="ihp-sg13g2")
         try:
             p = run_tool(["openroad", "-no_init", "-no_splash", "-threads", str(jobs()), "-exit", str(script)],
@@ -202,7 +206,8 @@ def _run(cells: list[str], lefs: dict, grid: str, tracks: str, po: tuple, work: 
 
 
 def pin_access_problems(cells: list[str], grid: str, lefs: dict | None = None,
-                        work: Path | None = None, progress=None, off_grid: list | None = None) -> list[str]:
+                        work: Path | None = None, progress=None, off_grid: list | None = None,
+                        offsets=None, orients: tuple = ORIENTS) -> list[str]:
     """One line per cell, orientation, site offset and pin OpenROAD finds no
     access point for (DRT-0073) on the given grid (GRIDS); [] when every pin
     has one.  `off_grid`, when given, receives a line for each pin whose
@@ -225,7 +230,7 @@ def pin_access_problems(cells: list[str], grid: str, lefs: dict | None = None,
     po = metal2_pitch_offset(tracks) or (T.M2_PITCH, 0.0)
     if progress:
         progress(f"pin access on the {grid} grid: {len(cells)} cells ...")
-    return _run(cells, paths, grid, tracks, po, work, off_grid)
+    return _run(cells, paths, grid, tracks, po, work, off_grid, offsets, orients)
 
 
 def main(argv=None):    # python -m skerro.flow.pinaccess [cells...]
