@@ -594,7 +594,9 @@ def track_access_problems(name: str, lef_text: str | None = None,
     (V1.a/2 + V1.c across, + M1.c1 along) inside the pin's Metal1, in either
     orientation, V1.b from the cell's own Via1 cuts (LEF OBS), and the Metal2
     around it clear of the cell's other Metal2 by Mn.b: the via pad and a Via2
-    on any Metal3 track (template.pin_metal2_clear's length).  One line per pin, grid and offset without one."""
+    on any Metal3 track (template.pin_metal2_clear's length), on as many Metal3
+    tracks as the cell file asks for the pin (notes['metal3_tracks'], else one).
+    One line per pin, grid and offset without one."""
     text = lef_text if lef_text is not None else lef_path(name).read_text()
     macros = parse_lef(text)
     if name not in macros:
@@ -605,13 +607,14 @@ def track_access_problems(name: str, lef_text: str | None = None,
     across = rule("V1_a") / 2 + rule("V1_c")
     along = rule("V1_a") / 2 + rule("M1_c1")
     pad_w = rule("Mn_a") / 2
-    _, pad_l = T.pin_metal2_clear()
+    metal3_tracks = (_spec(name).notes or {}).get("metal3_tracks", {})
     space = rule("Mn_b")
     width = m.size[0] if m.size else 0.0
     out = []
     for pname, p in m.pins.items():
         if p.use in SUPPLY_SHAPE:
             continue
+        _, pad_l = T.pin_metal2_clear(metal3_tracks.get(pname, 1))
         m1 = _rect_region(p.rects, d, "Metal1")
         # via centres whose Metal1 enclosure lies inside the pin (either orientation)
         centres = (m1.sized(1 - um(along), 1 - um(across), 2) + m1.sized(1 - um(across), 1 - um(along), 2)).merged()

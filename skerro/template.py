@@ -101,18 +101,33 @@ def pin_access_bar() -> tuple[float, float]:
             rule("V1_a") / 2 + rule("V1_c"))
 
 
-def pin_metal2_clear() -> tuple[float, float]:
+# Horizontal Metal3 tracks a pin's Via2 can land on: one on every pin; a cell
+# file asks for more on the pins a block wires from a neighbour's output at
+# another level (notes['metal3_tracks']: every instance of a cell in a row puts
+# a pin on the same level, and a Metal3 wire passing along it takes the one
+# track there).  Two on every pin of every cell does not fit: skr_cntbit_x1 did
+# not route in twelve widenings (+2.88 um), skr_mask_x1 grew from 5.28 to 6.24 um.
+METAL3_PITCH_MAX = 0.48      # the coarsest horizontal Metal3 grid (platform 0.48, tech LEF 0.42)
+
+
+def pin_metal2_clear(metal3_tracks: int = 1) -> tuple[float, float]:
     """(half width, half length) in um of the Metal2 kept free around a pin's
     access point, so the block router can drop a Via1 on whichever vertical
     Metal2 track crosses the access span, and go on up through a Via2 on
-    whichever horizontal Metal3 track crosses it: the span plus one Metal2
-    width (Mn.a) wide, and the span plus a Via2 with its Metal2 end cap
-    (Vn.a/2 + Vn.c1) long, at least the Metal2 minimum area (Mn.d / Mn.a).
+    `metal3_tracks` horizontal Metal3 tracks of any grid up to METAL3_PITCH_MAX:
+    the span plus one Metal2 width (Mn.a) wide; as long as via centres over the
+    span (one track) or over (tracks - 1) pitches either side of the level,
+    plus a Via2's Metal2 end cap (Vn.a/2 + Vn.c1), at least the Metal2 minimum
+    area (Mn.d / Mn.a).
     With only the via's room on one 0.48 track, a block on the platform's 0.42
     grid found no access point on pins boxed in by cell Metal2 (DRT-0073 on
     skr_cntbit_x1 RST and SI); with the Metal2 minimum area as the only length,
     its detailed router left shorts where no Metal3 track (0.48 pitch on the
-    platform) crossed the kept room."""
+    platform) crossed the kept room; with one Metal3 track, the column's
+    detailed router spent most of its time on a few Metal2 spacing violations
+    and shorts at the counter bits' T and SI, whose one track another net had
+    taken (both track set-ups)."""
     from .tech import rule
-    half_len = max(PIN_ACCESS_SPAN / 2 + rule("Vn_a") / 2 + rule("Vn_c1"), rule("Mn_d") / rule("Mn_a") / 2)
+    reach = PIN_ACCESS_SPAN / 2 if metal3_tracks <= 1 else (metal3_tracks - 1) * METAL3_PITCH_MAX
+    half_len = max(reach + rule("Vn_a") / 2 + rule("Vn_c1"), rule("Mn_d") / rule("Mn_a") / 2)
     return PIN_ACCESS_SPAN / 2 + rule("Mn_a") / 2, half_len

@@ -20,7 +20,10 @@ Metal2 bar a site long) are held to no miss at all, in both checks.
 
 Damaged copies: the counter bit's LEF as it was before the fix
 (tests/cases/skr_cntbit_x1_boxed_in_pins.lef: pins on one 0.48 track, its
-Metal2 close around them), which the LEF check reports; the counter bit with
+Metal2 close around them), which the LEF check reports; the counter bit's LEF
+with Metal2 room for one Metal3 track at T and SI
+(tests/cases/skr_cntbit_x1_one_metal3_track.lef), which the LEF check reports
+against the two the cell file asks for; the counter bit with
 Metal2 OBS over its RST pin, which OpenROAD's pin access reports (DRT-0073);
 the footless OR8's LEF as it was before its pins had Metal2
 (tests/cases/skr_dor8_sfld_short_pads.lef: one 0.30 um Metal1 pad per input,
@@ -92,6 +95,18 @@ def test_lef_check_catches_boxed_in_pins():
     pins = {re.search(r"pin (\S+)", p).group(1) for p in problems}
     assert {"RST", "SI"} <= pins, pins
     assert any("0.42 um" in p for p in problems)
+
+
+def test_lef_check_holds_two_metal3_tracks_where_asked():
+    """The counter bit asks for Metal2 room reaching two Metal3 tracks on T and
+    SI (notes['metal3_tracks']); its LEF before that
+    (tests/cases/skr_cntbit_x1_one_metal3_track.lef, room for one) is caught
+    on exactly those pins, and the cell as built holds them."""
+    text = (CASES / "skr_cntbit_x1_one_metal3_track.lef").read_text()
+    pins = {re.search(r"pin (\S+)", p).group(1) for p in track_access_problems("skr_cntbit_x1", text)}
+    assert pins == {"T", "SI"}, pins
+    now = {re.search(r"pin (\S+)", p).group(1) for p in track_access_problems("skr_cntbit_x1")}
+    assert not now & {"T", "SI"}, now
 
 
 def test_misses_recorded():

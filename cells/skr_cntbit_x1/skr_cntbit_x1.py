@@ -207,7 +207,12 @@ CELL = CellSpec(
           Pin("SI", "INPUT"), Pin("SCK", "INPUT")] + SUPPLY_PINS,
     function="",
     devices=[d for g in GATES for d in _gate(*g)],
-    notes={"verilog": VERILOG, "vectors": vectors, "reference": reference},
+    notes={"verilog": VERILOG, "vectors": vectors, "reference": reference,
+           # T and SI are wired from the neighbouring bit's Q and SO at another
+           # level: Metal2 kept for two Metal3 tracks (template.pin_metal2_clear);
+           # with one, both column16 routes spent most of their time on spacing
+           # violations and shorts at exactly these pins
+           "metal3_tracks": {"T": 2, "SI": 2}},
 )
 
 

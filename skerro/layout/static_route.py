@@ -349,9 +349,13 @@ class StaticRouter:
         pitch, track = nm(T.M2_PITCH), nm(T.TRACK_PITCH)
         # the template's pin-access rule: a Metal1 bar along the level that offers
         # a via anywhere within one site, and the Metal2 kept free over it
-        w2, keep = (nm(v) for v in T.pin_metal2_clear())
+        w2, _ = (nm(v) for v in T.pin_metal2_clear())
+        # Metal3 tracks each pin's kept Metal2 reaches (template.pin_metal2_clear):
+        # one, or more where the cell file asks for them (notes['metal3_tracks'])
+        tracks_of = (self.spec.notes or {}).get("metal3_tracks", {})
         bar, bar_h = (nm(v) for v in T.pin_access_bar())
         for p in self.spec.signal_pins:
+            keep = nm(T.pin_metal2_clear(tracks_of.get(p.name, 1))[1])
             if p.name not in self.terms:
                 self.err(f"pin {p.name} reaches no device")
             node = ("P", p.name)

@@ -294,6 +294,6 @@ ihp-sg13g2 with the Skerro LEF, GDS and Liberty: the client's column
 `column16` (16 pixels, OR16 hit line, placed freely at 65 %) on the
 platform's tracks as installed, and the every-cell check `allcells` on the
 tech LEF's tracks, each with 0 routing violations, no pin-access message,
-kit DRC 0, kit LVS match and antenna 0 on the merged GDS. The column on the
-tech LEF's tracks does not route clean yet (targets row
-`route_violations:column16:techlef`).
+kit DRC 0, kit LVS match and antenna 0 on the merged GDS. The column routes
+just as clean on the tech LEF's tracks (`skerro block column16 --tracks
+techlef`, run by hand: CI routes each block on one set-up).

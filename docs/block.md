@@ -149,20 +149,33 @@ the 10 ns period; power with every input toggling at 0.1 a cycle.
 | token chain, token register Q → TOK_OUT through 16 pixels, typ / slow | 1.572 / 2.524 ns |
 | power typ / slow | 1.16 / 0.91 mW |
 
-**Not met yet: column16 on the tech LEF's tracks** (`skerro block column16
---tracks techlef`, targets row `route_violations:column16:techlef`). Before
-the domino pins had Metal2 bars the same column stopped on the platform's
-tracks with DRT-0085 at the OR16 (`hitor_or16`); with them it routes clean
-there, but on the tech LEF's tracks detailed routing does not converge: 6
-to 10 Metal2 violations stay from the 5th to past the 10th iteration (two
-runs, 17 December 2026), all at counter bits: Metal2 spacing between the
-router's wire on net `so[k]` (the shift chain into SI) and the cell's own
-Metal2 just below the SI pin's left part (x 14.3-14.5 µm in the cell), and
-a spacing/short between net `q[k]` (into T) and the power grid's Metal2 via
-pad at the rail. The router takes the pins off their bars (the SI pin's
-Metal1 left of its bar, where the Metal2 is not kept clear); the fix belongs
-in the counter bit (the Metal2 kept clear around the whole pin, or the pin
-shape limited to its bar), not in the flow.
+**column16 on the tech LEF's tracks** (`skerro block column16 --tracks
+techlef`, by hand, 17 December 2026, three cores): 0 route violations, no
+pin-access message, kit DRC 0 (both decks), kit LVS match (294 devices, 932
+nets), antenna 0 (kit deck and OpenROAD); setup WNS 2.646 / 2.069 ns and
+hold WNS 0.232 / 0.363 ns at typ / slow; hit latch → HITOR 0.336 / 0.540
+ns; route stage 126 s.
+
+It did not converge before (6 to 10 Metal2 violations from the 5th
+iteration on), and on the platform's tracks the same column reached 0 only
+through OpenROAD's "stubborn tiles" iterations, 18 of its 25 CPU-minutes of
+detailed routing. Every remaining violation was at a counter bit's T or SI
+(nets `q[k]` and `so[k]` from the neighbouring bit): the router's Via1 sat
+on the pin's bar, but its Via2 had to go to a Metal3 track above or below
+the pin's level (the one at the level was taken by a wire passing along
+the row, where every bit puts T at the same level), and that Metal2 ran out
+of the room the cell kept clear. The counter bit now keeps the Metal2 clear
+for two Metal3 tracks at T and SI (`notes['metal3_tracks']`,
+`template.pin_metal2_clear`: via centres within one 0.48 µm pitch either
+side of the level, 1.25 µm of Metal2 instead of 0.77), at the same width
+(24.96 µm). Two tracks on every pin of every cell does not fit: the counter
+bit did not route in twelve widenings and the mask grew by two sites.
+Measured after the change (three threads each, side by side): detailed
+routing on the platform's tracks 175 CPU-s instead of 1,491 (CI, two cores),
+on the tech LEF's 171 CPU-s; the LEF check holds T and SI to the two tracks
+(damaged copy: the counter bit's LEF from before, `tests/cases/`). The
+counter bit's Q, reached on its own Metal2, lost its on-track Via1 at five
+offsets of the 0.42 grid (`track_access_misses` 19 → 24).
 
 ![column16 routed on the platform's tracks](block_column16.png)
 

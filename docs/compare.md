@@ -62,7 +62,7 @@ Bench: every input through the kit's sg13g2_buf_1 (own supply), 10 fF on every o
 
 | Skerro cell | kit equivalent | area µm² | delay rise ps | delay fall ps | energy / event fJ (+ clock) | energy / idle cycle fJ (+ clock) | leakage + bias nW | C in, worst fF |
 |---|---|---|---|---|---|---|---|---|
-| `skr_cntbit_x1` | `ref_cntbit` | 94.3 / 123.4 | 271 / 248 | 370 / 230 | 55.1 / 78.8 | 19.94 / 31.14 | 0.809 / 1.23 | 4.11 / 6.68 |
+| `skr_cntbit_x1` | `ref_cntbit` | 94.3 / 123.4 | 266 / 248 | 374 / 230 | 54.3 / 78.8 | 20.08 / 31.14 | 0.822 / 1.23 | 4.31 / 6.68 |
 | `skr_dor16_df` | `ref_or16` | 47.2 / 72.6 | 548 / 206 | 236 / 479 | 72.8 / 58.7 | 2.38 / 0.01 | 0.872 / 0.92 | 2.75 / 3.52 |
 | `skr_dor16_lck` | `ref_or16` | 69.0 / 72.6 | 819 / 206 | 558 / 479 | 144.5 / 58.7 | 6.29 / 0.01 | 2.95 / 0.92 | 1.64 / 3.52 |
 | `skr_dor16_sfld` | `ref_or16` | 36.3 / 72.6 | 102 / 206 | 141 / 479 | 62.9 / 58.7 | 4.27 / 0.01 | 0.607 / 0.92 | 2.79 / 3.52 |

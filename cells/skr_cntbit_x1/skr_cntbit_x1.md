@@ -30,11 +30,11 @@ Folded from the model's own check walk (47 steps): ↑/↓ an input's edge in th
 |---|---|---|
 | Q | output | - |
 | SO | output | - |
-| T | input | 4.76 / 4.52 / 5.02 |
-| RST | input | 2.49 / 2.38 / 2.61 |
-| LD | input | 4.06 / 3.90 / 4.24 |
-| SI | input | 2.67 / 2.57 / 2.79 |
-| SCK | input | 4.92 / 4.70 / 5.23 |
+| T | input | 4.80 / 4.56 / 5.05 |
+| RST | input | 2.53 / 2.42 / 2.65 |
+| LD | input | 4.26 / 4.10 / 4.45 |
+| SI | input | 2.61 / 2.50 / 2.73 |
+| SCK | input | 5.08 / 4.84 / 5.39 |
 | VDD | power | - |
 | VSS | ground | - |
 
@@ -56,11 +56,11 @@ Delay 50 % to 50 % in ps, output transition in brackets, at three points of the 
 
 | arc | typ | slow | fast |
 |---|---|---|---|
-| T -> Q rise | 204 (74) / 628 (499) / 2132 (1832) | 329 (115) / 960 (782) / 3270 (2885) | 139 (51) / 423 (319) / 1396 (1167) |
-| T -> Q fall | 285 (73) / 864 (708) / 2902 (3054) | 460 (118) / 1393 (1185) / 4788 (5129) | 193 (52) / 589 (489) / 1951 (2103) |
-| RST -> Q fall | 224 (72) / 838 (707) / 2944 (3053) | 359 (117) / 1326 (1183) / 4820 (5127) | 151 (51) / 586 (488) / 1994 (2102) |
-| SCK -> SO rise | 162 (53) / 580 (460) / 2126 (1754) | 267 (83) / 867 (728) / 3228 (2764) | 100 (37) / 396 (292) / 1410 (1115) |
-| SCK -> SO fall | 235 (54) / 804 (690) / 2832 (3036) | 381 (89) / 1303 (1157) / 4682 (5101) | 157 (38) / 549 (476) / 1902 (2089) |
+| T -> Q rise | 199 (73) / 622 (499) / 2119 (1831) | 321 (112) / 949 (782) / 3251 (2884) | 136 (50) / 419 (318) / 1389 (1167) |
+| T -> Q fall | 288 (72) / 867 (707) / 2909 (3053) | 465 (117) / 1398 (1183) / 4798 (5128) | 194 (51) / 591 (488) / 1956 (2102) |
+| RST -> Q fall | 221 (71) / 835 (706) / 2939 (3053) | 355 (115) / 1322 (1182) / 4813 (5126) | 150 (50) / 584 (488) / 1991 (2102) |
+| SCK -> SO rise | 162 (52) / 578 (458) / 2123 (1749) | 268 (80) / 864 (724) / 3224 (2755) | 99 (36) / 395 (291) / 1408 (1112) |
+| SCK -> SO fall | 230 (52) / 798 (689) / 2819 (3035) | 371 (86) / 1293 (1154) / 4667 (5098) | 153 (37) / 543 (474) / 1891 (2088) |
 
 ## Constraints
 
@@ -68,21 +68,21 @@ From the Liberty, in ps, at the middle of each constraint table (both slews mid-
 
 | constraint | typ | slow | fast |
 |---|---|---|---|
-| min_pulse_width_high T | 211 | 343 | 142 |
-| min_pulse_width_low T | 106 | 160 | 73 |
-| min_pulse_width_high RST | 121 | 194 | 82 |
-| recovery_rising RST fall vs T | 420 | 557 | 338 |
-| removal_rising RST fall vs T | -273 | -334 | -215 |
-| setup_rising LD rise vs SCK | 413 | 576 | 307 |
-| setup_rising LD fall vs SCK | 266 | 359 | 198 |
-| hold_rising LD rise vs SCK | -219 | -300 | -174 |
-| hold_rising LD fall vs SCK | -123 | -214 | -55 |
-| setup_rising SI rise vs SCK | 394 | 546 | 295 |
-| setup_rising SI fall vs SCK | 248 | 326 | 185 |
-| hold_rising SI rise vs SCK | -201 | -271 | -159 |
-| hold_rising SI fall vs SCK | -112 | -201 | -47 |
-| min_pulse_width_high SCK | 141 | 234 | 96 |
-| min_pulse_width_low SCK | 86 | 130 | 59 |
+| min_pulse_width_high T | 205 | 333 | 142 |
+| min_pulse_width_low T | 101 | 155 | 68 |
+| min_pulse_width_high RST | 118 | 194 | 82 |
+| recovery_rising RST fall vs T | 422 | 551 | 336 |
+| removal_rising RST fall vs T | -266 | -326 | -211 |
+| setup_rising LD rise vs SCK | 432 | 608 | 320 |
+| setup_rising LD fall vs SCK | 292 | 396 | 213 |
+| hold_rising LD rise vs SCK | -234 | -318 | -182 |
+| hold_rising LD fall vs SCK | -143 | -248 | -69 |
+| setup_rising SI rise vs SCK | 396 | 551 | 295 |
+| setup_rising SI fall vs SCK | 255 | 339 | 192 |
+| hold_rising SI rise vs SCK | -196 | -266 | -158 |
+| hold_rising SI fall vs SCK | -116 | -210 | -50 |
+| min_pulse_width_high SCK | 138 | 229 | 96 |
+| min_pulse_width_low SCK | 89 | 140 | 63 |
 
 ## Energy and leakage
 
@@ -90,18 +90,18 @@ Internal energy per output edge at the same three points, small / middle / large
 
 | | typ | slow | fast |
 |---|---|---|---|
-| T -> Q rise | 33.40 / 26.71 / 32.16 | 20.80 / 21.10 / 23.60 | 32.75 / 34.08 / 51.43 |
-| T -> Q fall | 18.72 / 19.54 / 22.60 | 14.75 / 15.31 / 16.16 | 23.44 / 25.00 / 38.17 |
-| RST -> Q fall | 17.46 / 18.02 / 21.81 | 13.82 / 14.18 / 15.50 | 21.67 / 23.48 / 37.19 |
-| SCK -> SO rise | 14.85 / 15.39 / 21.41 | 11.62 / 11.53 / 14.39 | 14.73 / 16.77 / 33.83 |
-| SCK -> SO fall | 16.58 / 17.31 / 20.38 | 12.72 / 12.94 / 13.81 | 18.29 / 19.76 / 32.76 |
-| T fall, no output change | 14.95 / 14.61 / 18.63 | 11.92 / 11.68 / 12.74 | 18.31 / 18.76 / 34.04 |
-| RST fall, no output change | 21.09 / 21.17 / 24.91 | 16.74 / 16.59 / 17.75 | 26.95 / 27.75 / 41.56 |
-| LD rise, no output change | -0.33 / -0.23 / 4.08 | -0.09 / -0.22 / 1.36 | -0.64 / 0.53 / 14.81 |
-| LD fall, no output change | 6.15 / 6.29 / 10.54 | 4.85 / 4.75 / 6.22 | 7.66 / 9.01 / 23.27 |
-| SI rise, no output change | 10.62 / 14.58 / 18.74 | 9.03 / 11.41 / 12.90 | 16.64 / 18.68 / 32.83 |
-| SI fall, no output change | 17.94 / 16.69 / 20.55 | 14.39 / 13.10 / 14.35 | 20.27 / 22.19 / 35.31 |
-| SCK fall, no output change | 7.35 / 7.52 / 11.45 | 5.84 / 5.81 / 7.11 | 9.16 / 10.04 / 23.81 |
+| T -> Q rise | 35.20 / 26.25 / 31.73 | 20.47 / 20.70 / 23.20 | 32.32 / 33.62 / 51.01 |
+| T -> Q fall | 19.35 / 20.17 / 23.21 | 15.26 / 15.84 / 16.67 | 24.20 / 25.76 / 38.93 |
+| RST -> Q fall | 17.62 / 18.21 / 22.03 | 13.97 / 14.33 / 15.67 | 21.90 / 23.75 / 37.48 |
+| SCK -> SO rise | 14.91 / 15.68 / 21.77 | 11.65 / 11.70 / 14.62 | 14.38 / 16.75 / 33.92 |
+| SCK -> SO fall | 16.45 / 17.29 / 20.42 | 12.63 / 12.94 / 13.87 | 17.94 / 19.71 / 32.81 |
+| T fall, no output change | 13.88 / 13.73 / 17.79 | 11.24 / 10.97 / 12.06 | 17.35 / 17.72 / 33.12 |
+| RST fall, no output change | 20.30 / 20.34 / 24.14 | 16.10 / 15.91 / 17.09 | 25.92 / 26.74 / 40.61 |
+| LD rise, no output change | -0.67 / -0.55 / 3.78 | -0.34 / -0.48 / 1.11 | -1.03 / 0.14 / 14.47 |
+| LD fall, no output change | 6.25 / 6.39 / 10.67 | 4.94 / 4.83 / 6.32 | 7.78 / 9.14 / 23.44 |
+| SI rise, no output change | 10.70 / 15.41 / 19.60 | 9.15 / 12.03 / 13.58 | 17.17 / 19.64 / 33.75 |
+| SI fall, no output change | 18.38 / 16.65 / 20.46 | 14.63 / 13.03 / 14.29 | 20.42 / 22.22 / 35.12 |
+| SCK fall, no output change | 7.17 / 7.34 / 11.27 | 5.68 / 5.66 / 6.96 | 8.92 / 9.82 / 23.60 |
 | leakage (nW) | 0.819 | 3.681 | 1.633 |
 
 ## Waveforms
@@ -117,12 +117,12 @@ Beside `ref_cntbit`, both extracted, at typ with 10 fF (docs/compare.md: rise = 
 | | `skr_cntbit_x1` | `ref_cntbit` | ratio |
 |---|---|---|---|
 | area µm² | 94.3 | 123.4 | 0.765 |
-| delay rise ps | 271 | 248 | 1.09 |
-| delay fall ps | 370 | 230 | 1.61 |
-| energy / event fJ (+ clock) | 55.1 | 78.8 | 0.699 |
-| energy / idle cycle fJ (+ clock) | 19.94 | 31.14 | 0.64 |
-| leakage + bias nW | 0.809 | 1.23 | 0.659 |
-| C in, worst fF | 4.11 | 6.68 | 0.615 |
+| delay rise ps | 266 | 248 | 1.07 |
+| delay fall ps | 374 | 230 | 1.62 |
+| energy / event fJ (+ clock) | 54.3 | 78.8 | 0.689 |
+| energy / idle cycle fJ (+ clock) | 20.08 | 31.14 | 0.645 |
+| leakage + bias nW | 0.822 | 1.23 | 0.67 |
+| C in, worst fF | 4.31 | 6.68 | 0.645 |
 
 ---
 Generated by `skerro datasheet` from the cell's spec, LEF and lib/skerro_*.lib; characterisation method in docs/char.md.
