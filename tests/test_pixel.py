@@ -369,6 +369,25 @@ def test_route_cache_matches_fresh_route(tmp_path):
     assert k1 != k2
 
 
+def test_route_cache_keeps_holes(tmp_path):
+    """A routed net can close a ring of Metal1 (skr_cntbit_x1 has one): the cache
+    must give back the hole, not the hull (a hull-only cache filled it, and a
+    layout loaded from the cache differed from the routed one)."""
+    import klayout.db as db
+    mod = load("skr_hitlat_x1")
+    ring = db.Region(db.Box(0, 0, 1000, 600)) - db.Region(db.Box(300, 200, 700, 400))
+    cl = CellLayout(mod.CELL)
+    cl.width = 1.0
+    cl.top.shapes(cl._layer["Metal1"]).insert(ring)
+    path = tmp_path / "cache.json"
+    S._cache_store(cl, path)
+    back = CellLayout(mod.CELL)
+    assert S._cache_load(back, path)
+    got = db.Region(back.top.shapes(back._layer["Metal1"])).merged()
+    assert (got ^ ring).is_empty(), [str(p) for p in got.each()]
+    assert got.area() == ring.area() < db.Box(0, 0, 1000, 600).area()
+
+
 def test_route_cache_key_covers_every_generator_module(monkeypatch):
     """The generator is split over skerro/layout/static*.py: an edit of any of
     them (seen here as a changed source) must move the cache key, else a router

@@ -63,19 +63,19 @@ module skr_cntbit_x1 (Q, SO, T, RST, LD, SI, SCK
     /* verilator lint_on UNUSEDSIGNAL */
     /* verilator lint_off SPECIFYIGN */
     specify
-        (posedge T => (Q : T)) = (0.6279, 0.8636);
-        (posedge RST => (Q : 1'b0)) = (0.8375, 0.8375);
-        (posedge SCK => (SO : SCK)) = (0.5798, 0.8041);
-        $width(posedge T, 0.2108, 0, notifier);
-        $width(negedge T, 0.1064, 0, notifier);
-        $recrem(negedge RST, posedge T, 0.4196, -0.2729, notifier);
-        $width(posedge RST, 0.1209, 0, notifier);
-        $setuphold(posedge SCK, posedge LD, 0.4133, -0.2193, notifier);
-        $setuphold(posedge SCK, negedge LD, 0.2658, -0.1229, notifier);
-        $setuphold(posedge SCK, posedge SI, 0.3937, -0.2007, notifier);
-        $setuphold(posedge SCK, negedge SI, 0.2480, -0.1125, notifier);
-        $width(posedge SCK, 0.1412, 0, notifier);
-        $width(negedge SCK, 0.0861, 0, notifier);
+        (posedge T => (Q : T)) = (0.6217, 0.8672);
+        (posedge RST => (Q : 1'b0)) = (0.8349, 0.8349);
+        (posedge SCK => (SO : SCK)) = (0.5783, 0.7981);
+        $width(posedge T, 0.2050, 0, notifier);
+        $width(negedge T, 0.1006, 0, notifier);
+        $recrem(negedge RST, posedge T, 0.4221, -0.2662, notifier);
+        $width(posedge RST, 0.1180, 0, notifier);
+        $setuphold(posedge SCK, posedge LD, 0.4316, -0.2344, notifier);
+        $setuphold(posedge SCK, negedge LD, 0.2921, -0.1431, notifier);
+        $setuphold(posedge SCK, posedge SI, 0.3956, -0.1960, notifier);
+        $setuphold(posedge SCK, negedge SI, 0.2553, -0.1162, notifier);
+        $width(posedge SCK, 0.1383, 0, notifier);
+        $width(negedge SCK, 0.0890, 0, notifier);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

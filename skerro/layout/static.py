@@ -349,7 +349,10 @@ def _cache_store(cl: CellLayout, path) -> None:
     shapes = {}
     for lname in CACHE_LAYERS:
         reg = db.Region(cl.top.shapes(cl._layer[lname]))
-        shapes[lname] = [[[p.x, p.y] for p in poly.each_point_hull()] for poly in reg.each()]
+        # a hull alone would fill a polygon's holes (a Metal1 ring of one net in
+        # skr_cntbit_x1 came back from the cache closed): keep them, joined to
+        # the hull by cut lines
+        shapes[lname] = [[[p.x, p.y] for p in poly.resolved_holes().each_point_hull()] for poly in reg.each()]
     texts = [[sh.text_string, sh.text.x, sh.text.y] for sh in cl.top.shapes(cl._layer["Metal1.text"]).each()
              if sh.is_text()]
     data = {"width": cl.width, "shapes": shapes, "texts": texts, "pins": cl.pins}
