@@ -102,31 +102,39 @@ Checks (`tests/test_pinaccess.py`), each with a damaged copy:
   pattern. Damaged: the counter bit with Metal2 over its RST pin but for one
   0.48 track → DRT-0073 on RST; the footless OR8's LEF from before its pins
   had Metal2 (`tests/cases/skr_dor8_sfld_short_pads.lef`) → DRT-0085 on the
-  platform's grid.
+  platform's grid. Each damaged copy is placed once, where it fails (offset 0
+  and offset 2, R0): OpenROAD's pin access costs the counter bit about 14
+  CPU-s a placement, and a failing pattern search about 15, so the two
+  copies at all fourteen placements took 430 of the file's 780 CPU-s.
 - A LEF check (`skerro.lef.track_access_problems`): at every offset over both
   grids each pin offers a Via1 centred on a Metal2 track, its Metal1 enclosure
   inside the pin, V1.b from the cell's cuts, Metal2 room clear of the cell's
   other Metal2 (or, for a pin with Metal2 of its own, a Via2 on that
-  Metal2). Damaged: the counter bit's LEF from before the fix
-  (`tests/cases/skr_cntbit_x1_boxed_in_pins.lef`) → RST, SI, LD, Q, T; the
-  short-pad OR8 LEF → every A input, CLK and X. The domino cells are held to
+  Metal2), and for the pins a cell file names in `notes['metal3_tracks']`
+  (the counter bit's T and SI) room for that many Metal3 tracks. Damaged: the
+  counter bit's LEF from before the fix
+  (`tests/cases/skr_cntbit_x1_boxed_in_pins.lef`) → RST, SI, LD, Q, T; its LEF
+  with room for one Metal3 track (`tests/cases/skr_cntbit_x1_one_metal3_track.lef`)
+  → T and SI; the short-pad OR8 LEF → every A input, CLK and X. The domino cells are held to
   no miss (they had 55 to 112 each).
 
-Not met yet (targets row `track_access_misses`, 19): `skr_pclkbuf_x2`'s X
+Not met yet (targets row `track_access_misses`, 24): `skr_pclkbuf_x2`'s X
 (a vertical 0.30 µm strip: an on-track via fits at some offsets of the 0.42
 grid only; OpenROAD reaches it off the track, and the blocks route clean),
-and four static pins
-(`skr_mask_x1` Q/QN, `skr_tokpass_x1` GNT/TO) whose own Via1 lies in their
+and five static pins
+(`skr_mask_x1` Q/QN, `skr_tokpass_x1` GNT/TO, and since the counter bit
+keeps Metal2 for two Metal3 tracks at T and SI, `skr_cntbit_x1` Q at five
+offsets of the 0.42 grid) whose own Via1 lies in their
 access span: they are reached on their own Metal2 at some offsets only. A
 Via1 keep-out in the span moved those vias but widened the counter bit to
 26.40 µm (over its 99 µm² target), so it was not kept.
 
 ## Results
 
-Measured 17 December 2026 in a clean-clone CI run (`tests/test_block.py`,
-six cores shared with a second CI run, OpenROAD threads as the pool gives),
+Measured 17 December 2026 in a clean-clone CI run pinned to two cores
+(`taskset -c 0,1`, `tests/test_block.py` beside the Liberty regeneration),
 ORFS as installed, the kit's decks, the Skerro Liberty `lib/skerro_*.lib` as
-committed (regenerated for the pin bars). OpenSTA on `6_final.odb` with the
+committed. OpenSTA on `6_final.odb` with the
 OpenRCX parasitics ORFS wrote (`6_final.spef`); inputs and outputs at 20 % of
 the 10 ns period; power with every input toggling at 0.1 a cycle.
 
@@ -136,18 +144,28 @@ the 10 ns period; power with every input toggling at 0.1 a cycle.
 |---|---|
 | Skerro instances placed by the placer (FIXED) | 194 (0) |
 | core | 160.32 × 158.76 µm |
-| design area, utilization | 18,788 µm², 74 % |
+| design area, utilization | 18,795 µm², 74 % |
 | detailed route violations; DRT-0068/0071/0073/0074/0085 | 0; none |
-| route stage (wall, CI beside another run) | 813 s (362 s alone on four cores) |
+| route stage: global route with pin access, detailed route (CPU) | 468 + 248 CPU-s (was 724 + 1,491) |
+| route stage (wall, two cores beside the Liberty regeneration) | 1,035 s (was 2,850) |
 | kit DRC `--no_density`, both decks | 0 |
-| kit LVS (write_cdl + run_lvs.py deep) | match (294 devices, 934 nets) |
+| kit LVS (write_cdl + run_lvs.py deep) | match (294 devices, 935 nets) |
 | antenna: kit `--antenna_only`; OpenROAD | 0; 0 |
-| setup WNS typ / slow | 2.627 / 2.404 ns |
-| hold WNS typ / slow | 0.236 / 0.370 ns |
-| hit latch Q → HITOR (mask gate, OR16, output buffer) typ / slow | 0.323 / 0.519 ns |
-| HIT → HITOR (stretcher, hit latch, mask gate, OR16) typ / slow | 0.657 / 1.050 ns |
-| token chain, token register Q → TOK_OUT through 16 pixels, typ / slow | 1.572 / 2.524 ns |
+| setup WNS typ / slow | 2.637 / 2.198 ns |
+| hold WNS typ / slow | 0.235 / 0.367 ns |
+| hit latch Q → HITOR (mask gate, OR16, output buffer) typ / slow | 0.329 / 0.528 ns |
+| HIT → HITOR (stretcher, hit latch, mask gate, OR16) typ / slow | 0.650 / 1.038 ns |
+| token chain, token register Q → TOK_OUT through 16 pixels, typ / slow | 1.557 / 2.499 ns |
 | power typ / slow | 1.16 / 0.91 mW |
+
+The global route's 468 CPU-s are OpenROAD's pin access: on the platform's
+tracks a row of 3.78 µm meets the 0.48 µm Metal1 tracks at eight y offsets
+and a 0.48 µm site the 0.42 µm Metal2 tracks at seven x offsets, so the
+column holds about a hundred distinct placements of the counter bit, at
+about 14 CPU-s each (its pin access checks every candidate via against all
+of the cell's shapes; the kit's `sg13g2_dfrbp_1` takes 2.3). On the tech
+LEF's tracks every instance of a master is one of two (its orientation):
+78 CPU-s.
 
 **column16 on the tech LEF's tracks** (`skerro block column16 --tracks
 techlef`, by hand, 17 December 2026, three cores): 0 route violations, no

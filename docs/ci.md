@@ -34,43 +34,50 @@ then `.ci/run`, 16 December 2026): `make` 132 s; `.ci/run` 2,600 s (43.3
 min); 4,937 CPU-s over the stages, so the two cores were busy 95 % of the
 run.
 
-Measured again on 17 December 2026 with the real column (issue 13): a
-clean-clone `.ci/run` pinned to six cores (`taskset -c 2-7`, beside a
-two-core run on cores 0-1), 972 passed in 1,779 s (29.7 min), 8,226 CPU-s
-over the stages. The two-core run of the same tree (`taskset -c 0,1`, `.ci/run`
-alone, beside the six-core runs on the other cores): 973 passed, **67.5
-min, over the client's hour**; 7,597 CPU-s over the stages (the two cores
-97 % busy): test_char 2,754, test_block 2,622 (3,437 s of wall), test_pinaccess
-778, test_sim 623, test_abut_xor 229, test_noise 174, test_drc_lvs 104,
-test_pixel 84, test_mc 65, test_compare 58, the rest 103. A second six-core run of the
-final tree: 972 passed and one Ctrl-C test that found klayout still running
-the moment skerro had returned (fixed: the stop now waits for the killed
-groups), 33.2 min, 8,503 CPU-s.
+Measured again on 17 December 2026 with the real column (issue 13), before
+the counter bit's pin change: a clean-clone `.ci/run` on two cores
+(`taskset -c 0,1`, other runs on the other cores) took **75.1 min**, over
+the client's hour: 8,832 CPU-s over the stages, test_block 3,064 (the
+column's global route 724 CPU-s of pin access and detailed route 1,491, of
+which OpenROAD's "stubborn tiles" iterations on two violations took 1,100),
+test_char 3,312, test_pinaccess 781.
 
-| stage | budget CPU-s (targets.toml) | CPU-s, 17 Dec (six cores) | wall s, six cores |
-|---|---|---|---|
-| test_char (three Liberty files regenerated and compared, OpenSTA, re-simulation) | 900 | 2,852 | 1,074 |
-| test_block (column16 on the platform's tracks, allcells on the tech LEF's, kit DRC/LVS, antenna, timing, damaged copies) | 600 | 2,585 | 1,776 |
-| test_pinaccess (OpenROAD pin access of every cell over both grids, LEF check) | — | 823 | 879 |
-| test_sim (every cell at typ and slow against its Verilog model) | 550 | 650 | 386 |
-| test_drc_lvs | 150 | 304 | 595 |
-| test_abut_xor | 150 | 231 | 306 |
-| test_compare | 150 | 196 | 223 |
-| test_noise | 250 | 181 | 49 |
-| test_datasheet | 100 | 149 | 189 |
-| test_pixel | 150 | 76 | 136 |
-| test_mc | 100 | 71 | 19 |
-| everything else | 150 | 108 | 258 |
-| **all stages** | **3,600 (30 min on two cores)** | **8,226** | 1,779 (whole run) |
+**This tree, 17 December 2026**: the counter bit keeps Metal2 for two Metal3
+tracks at T and SI (docs/block.md), so the column's detailed route
+converges in a few iterations, and the pin-access damaged copies are placed
+once, where they fail. Clean clone, `CI=true taskset -c 0,1 bash .ci/run`
+(only `make` of another clone beside it on other cores at the end):
+975 passed, 0 failed, **51.1 min**, 5,947 CPU-s over the stages. The same
+tree on six cores (`taskset -c 2-7`, beside the two-core run): 975 passed,
+29.9 min.
 
-Where the hour goes now: the Liberty regeneration as before, and the two
-routed blocks (the column's placement and detailed routing on the
-platform's 0.42 grid took 492 s and 813 s of wall in the CI run beside
-another; 362 s of routing alone on four cores) with OpenROAD's pin access
-of every cell at seven site offsets in both orientations (823 CPU-s).
-The column is routed once for its test and its shuttle reports. Routing it
-on the tech LEF's grid instead (115 s there before the counter bit's
-`edge` change) is not possible while it does not route clean there.
+| stage | budget CPU-s (targets.toml) | two cores: CPU-s | two cores: wall s | before (two cores, CPU-s) |
+|---|---|---|---|---|
+| test_char (three Liberty files regenerated and compared, OpenSTA, re-simulation) | 900 | 2,801 | 2,206 | 3,312 |
+| test_block (column16 on the platform's tracks, allcells on the tech LEF's, kit DRC/LVS, antenna, timing, damaged copies) | 600 | 1,499 | 2,073 | 3,064 |
+| test_pinaccess (OpenROAD pin access of every cell over both grids, LEF check) | — | 412 | 421 | 781 |
+| test_sim (every cell at typ and slow against its Verilog model) | 550 | 497 | 380 | 627 |
+| test_abut_xor | 150 | 231 | 231 | 225 |
+| test_noise | 250 | 150 | 112 | 195 |
+| test_drc_lvs | 150 | 97 | 87 | 202 |
+| test_pixel | 150 | 61 | 98 | 87 |
+| test_mc | 100 | 59 | 48 | 89 |
+| test_compare | 150 | 49 | 76 | 83 |
+| test_datasheet | 100 | 10 | 18 | 18 |
+| everything else | 150 | 81 | 157 | 109 |
+| **all stages** | **3,600 (30 min on two cores)** | **5,947** | 3,003 (whole run) | 8,832 |
+
+The two cores were 99 % busy (5,947 CPU-s in 3,003 s of pytest). What is
+left over the 30-minute target is the Liberty regeneration (2,801 CPU-s
+against its 900) and the routed blocks (1,499 against 600).
+
+Where the hour went before this tree: the Liberty regeneration, and the
+column's routing on the platform's 0.42 grid, where OpenROAD's detailed
+router reached 0 violations only through its "stubborn tiles" iterations
+around two Metal2 violations at counter-bit pins (1,100 of 1,491 CPU-s),
+and the pin-access damaged copies (430 CPU-s). Both are gone: the first by
+fixing the cell (docs/block.md), the second by placing each damaged copy
+once where it fails.
 
 The earlier measurements "alone" (one test file on its own, `SKERRO_JOBS=2
 taskset -c 0,1`, 16 December 2026): test_char 2,675-2,741 CPU-s from a clean
@@ -136,13 +143,14 @@ apart).
   moves the mask latch's D-rise setup by up to 18.5 ps; fewer table points
   or a coarser delay step move transitions by several per cent. `python -m skerro.char.libdiff
   OLD.lib NEW.lib` states how far such a change moved every kind of number.
-* The routed blocks (issue 13): test_block.py went from 595 to 1,409 CPU-s
-  (measured 16 Dec 2026 on three cores beside other runs; the column16 and
-  test_block rows of the table). The earlier stages' 4,937 CPU-s become
-  about 5,750 + make, about 49 min on two cores if they stay as busy: inside
-  the client's hour, not inside `ci_minutes` (30). The column's detailed
-  routing on the platform's tracks is the largest part (365 s wall on
-  two threads against 115 s on the tech LEF's tracks); routing column16 on
-  the tech LEF's tracks in CI and allcells on the platform's would cost
-  less, but allcells does not route on the platform's tracks yet (DRT-0085
-  beside the domino cells, docs/block.md).
+* The routed blocks (issue 13): test_block.py 1,499 CPU-s on two cores.
+  The column's global route is 468 CPU-s of OpenROAD pin access (about a
+  hundred distinct placements of the counter bit on the platform's tracks,
+  14 CPU-s each; docs/block.md); on the tech LEF's tracks it is 78. Routing
+  column16 on the tech LEF's tracks in CI and allcells on the platform's
+  (both route clean on both, 17 December 2026) would save about 400 CPU-s,
+  at the price of CI no longer routing the client's column on the stock
+  set-up. Under load on more cores, OpenROAD's global placement burned
+  108 CPU-s where it needs 3 (six threads beside five other busy workers,
+  OpenMP threads spinning at barriers): `OMP_WAIT_POLICY=PASSIVE` for the
+  flow's tools is the lever to measure there; on two cores it did not show.
