@@ -213,21 +213,22 @@ no fill), against the kit's global rules:
 | TopMetal2 | 14.1 % | TM2.c/d 25–70 % | low |
 
 **Against kit cells** (this is the client's question: what does the Skerro
-column save?). Same ports, control RTL, SDC, utilization target, platform
+column save?), both run side by side on 17 December 2026 (`run_block`,
+two threads each, platform tracks). Same ports, control RTL, SDC, utilization target, platform
 tracks, power grid and checks; both clean (0 violations, kit DRC 0, LVS
 match, antenna 0).
 
 | | column16 (Skerro cells) | column16_kit (kit cells only) | Skerro / kit |
 |---|---|---|---|
 | core (65 % target) | 160.32 × 158.76 µm = 25,452 µm² | 178.56 × 173.88 µm = 31,048 µm² | 0.82 |
-| design area (cells, after resizing and CTS) | 18,788 µm² | 23,622 µm² | 0.80 |
+| design area (cells, after resizing and CTS) | 18,795 µm² | 23,622 µm² | 0.80 |
 | utilization | 74 % | 76 % | |
-| placed cells (fill included) | 1,250 | 2,107 | |
-| route stage (wall; Skerro alone on four cores, kit on 2–3 threads) | 362 s | 214 s | 1.7 |
-| setup WNS typ / slow | 2.627 / 2.404 ns | 4.886 / 3.241 ns | |
-| hold WNS typ / slow | 0.236 / 0.370 ns | 0.249 / 0.391 ns | |
-| hit latch → HITOR typ / slow | 0.323 / 0.519 ns | 1.037 / 1.644 ns | 0.31 |
-| token chain, register → TOK_OUT typ / slow | 1.572 / 2.524 ns | 0.689 / 1.111 ns | 2.3 |
+| placed cells (fill included) | 1,240 | 2,107 | |
+| route stage (wall; both at once, two threads each) | 326 s | 188 s | 1.7 |
+| setup WNS typ / slow | 2.637 / 2.198 ns | 4.886 / 3.241 ns | |
+| hold WNS typ / slow | 0.235 / 0.367 ns | 0.249 / 0.391 ns | |
+| hit latch → HITOR typ / slow | 0.329 / 0.528 ns | 1.037 / 1.644 ns | 0.32 |
+| token chain, register → TOK_OUT typ / slow | 1.557 / 2.499 ns | 0.689 / 1.111 ns | 2.3 |
 | power typ / slow | 1.16 / 0.91 mW | 1.75 / 1.39 mW | 0.66 |
 
 Read with care:
@@ -239,15 +240,16 @@ Read with care:
   while the Skerro column keeps the 16 `skr_tokpass_x1` stages in series
   (~90 ps a stage at typ); each grant is still one pixel's gates in both.
 - Power is OpenSTA's estimate from the Liberty files at one input activity;
-  the Skerro Liberty is the committed one (before this change's pin bars).
+  the Skerro Liberty is the committed one.
 - Both columns meet setup and hold at typ and slow with margin at the
   10 ns read-out clock; the Skerro column's smaller setup slack has not been
   traced to its path here.
-- Routing the Skerro column takes longer on the platform's tracks (365 s
-  against 115 s on the tech LEF's), most likely because the counter bits'
-  in-cell Metal2 (six runs along each bit, 128 bits) leaves the router
-  fewer ways across them when its Metal2 tracks do not line up with the
-  cells'; not measured further.
+- Routing the Skerro column takes longer on the platform's tracks: its
+  global route is mostly OpenROAD's pin access, about 14 CPU-s for each of
+  about a hundred distinct placements of the counter bit (the kit column's
+  flip-flops cost a sixth of that each); its detailed route now converges
+  in as few iterations as the kit column's (248 against 1,491 CPU-s before
+  the counter bit kept room for two Metal3 tracks at T and SI).
 
 The allcells block (every cell twice, 30 Skerro instances) routes clean on
 the tech LEF's tracks in CI. On the platform's tracks it stopped in global
